@@ -1,0 +1,50 @@
+* startup: a 10 ns supply ramp from 0 to {vdd} at t = 0; start-up from
+* seeded device-level noise; 150 ns. The macro's body is included at the top
+* level (cells/kumtank_body.inc), so the noise current can stand across the
+* tank nodes. benches/oscmeas.py (post script) prints t90_ns (from the ramp's
+* start to 90% of the final amplitude) and final_vpk, and prints t90 only
+* from a settled final amplitude of at least 0.4 V.
+*
+* Noise: a seeded trrandom Gaussian (unit sigma, 10 ps samples) scaled into
+* a current across tp-tn. Its size comes from .noise at the full-supply DC
+* point, run first: the input-referred noise current density across the
+* tank at 2.44 GHz, in (A/rtHz, the core's and the tank's devices together),
+* gives sigma = in / sqrt(2 dt) for white noise sampled every dt = 10 ps.
+* Both are printed (noise_in_a_rthz, noise_sigma_ua).
+vsup vext 0 dc {vdd} pwl(0 0 10n {vdd})
+rsp vext vdd1 1
+lsp vdd1 vdd 1n
+rsn vss vss1 1
+lsn vss1 0 1n
+vtun vt 0 0.9
+rtun vt vtune 1k
+rb2 vext b2 1k
+rb1 b1 vss 1k
+rb0 b0 vss 1k
+ibias vext ibias 100u
+rbias vext ibias 1meg
+xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+.include ../cells/kumtank_wires.sp
+.include ../cells/kumtank_body.inc
+.param nsigma=0
+vnz nz 0 dc 0 trrandom(2 10p 0 1 0)
+rnz nz 0 1meg
+bnoise tp tn i={nsigma}*v(nz)
+inref tp tn dc 0 ac 1
+.control
+set num_threads=1
+noise v(tp,tn) inref lin 1 2.44g 2.44g
+setplot noise1
+let in = inoise_spectrum
+let sig = in / sqrt(2 * 10p)
+echo "noise_in_a_rthz = $&in"
+let sig_ua = sig * 1e6
+echo "noise_sigma_ua = $&sig_ua"
+alterparam nsigma = $&sig
+reset
+save v(tp) v(tn) v(vext)
+tran 5p 150n 0 3p
+write startup.raw
+.endc
+.end

@@ -1,0 +1,89 @@
+* kumtank_band: three-bit binary band array of the Kumtank tank (tp/tn).
+* Code = 4 b2 + 2 b1 + b0; b = vdd switches a bit's capacitors in.
+* Per unit: tp - MIM - xp - nfet switch - xn - MIM - tn. Bit 0 is one unit,
+* bit 1 two, bit 2 four, as repeated instances (no m= on our own cells).
+*
+* Bias of the x nodes (design review R4, R5). Only nfets touch x. Each x has
+* a res_high_po of about 160 kohm (>= 50 kohm at every corner) to its bit's
+* bias node xb<k>:
+*   b = 0: xb = vdd/2 from a res_high_po divider, so x swings about vdd/2
+*          (+- 0.84 of the tank swing): with 0.9 V peak a side at ff, x spans
+*          0.22-1.69 V; no junction forward-biases, no oxide sees 1.95 V.
+*   b = 1: a small nfet pulls xb to vss; x then sits near 0 V through its own
+*          160 kohm (a weak pull-down, so an on cell does not ground its MIM
+*          in common mode) and the switch sees Vgs = vdd.
+* Switch gates are fed from b through about 60 kohm (see kumtank_band_bias).
+* Static current: vdd / 400 kohm per bit off, vdd / 200 kohm per bit on
+* (13.5 uA at code 0, 27 uA at code 7, tt; 31 uA at code 7, ff).
+* Figures (band_stress, tt/ss/ff): on 40.0/45.9/34.5 fF per unit, off
+* 7.3/8.0/6.5 fF, step 32.7/37.9/28.0 fF, Q on 56/53/64 at 2.44 GHz.
+*
+* Devices: sky130_fd_pr__nfet_01v8 (scale 1e-6: W, L in um),
+* sky130_fd_pr__cap_mim_m3_1 (c0 = top plate capm, c1 = bottom plate met3),
+* sky130_fd_pr__res_high_po_0p35 (third pin: substrate, on vss); res_high_po
+* body is about 0.93 kohm per um of length at tt (-9% ff, +13% ss).
+
+* ---------------------------------------------------------------------------
+* One unit cell: about 40 fF differential when on, at tt.
+.subckt kumtank_band_unit tp tn g xb vss
+* MIM 6.175 um square: (6.175 + 0.15 dw)^2 x 2 fF/um^2 = 80 fF a side at tt
+* (ss +15%, ff -14%); the two sides in series give 40 fF differential on.
+* Bottom plate (met3) on the tank node, which is low impedance and loaded
+* anyway; the top plate on x keeps x's parasitic low (off-state C).
+xcp xp tp sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
+xcn xn tn sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
+* Switch: Ron about 29 ohm on at tt, so the series-RC Q = 1/(w C Ron) is
+* 56 at 2.44 GHz with C = 40 fF (53 at ss, 64 at ff; >= 40 asked). A smaller
+* switch lowers the off C (7.3 fF a unit, diff.), but W = 22 (tried: off
+* 6.3 fF, Q 46 tt, 43 ss) leaves too little margin over 40. Minimum L for
+* the least Ron x Coff. nf odd (9 fingers of 3 um, 10 diffusion strips) puts
+* five strips on each of xp and xn, so the two x nodes carry equal junction
+* capacitance and the cell stays symmetric. Each strip 3 x 0.29 um:
+* ad = as = 5 x 3 x 0.29 = 4.35 um^2, pd = ps = 5 x 2 x (3 + 0.29) = 32.9 um.
+xsw xp g xn vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=9
++ ad=4.35 as=4.35 pd=32.9 ps=32.9
+* x bias resistors: l = 160 um of 0.35 um high-po, about 160 kohm at tt and
+* 147 kohm at ff (>= 50 kohm). Their loss, seen from the tank through the
+* MIM, sets the off cells' Q: l = 80 gave Q off 23 (a 32 kohm shunt on the
+* tank at code 0), l = 160 gives 49 (63 kohm beside the tank's 690 ohm Rp),
+* for +0.5 fF per off unit from the poly's own capacitance at the x end.
+xrp xp xb vss sky130_fd_pr__res_high_po_0p35 l=160
+xrn xn xb vss sky130_fd_pr__res_high_po_0p35 l=160
+.ends kumtank_band_unit
+
+* ---------------------------------------------------------------------------
+* Bias of one bit: xb = vdd/2 when b = 0, about 0 V when b = 1.
+.subckt kumtank_band_bias xb g b vdd vss
+* Gate feed of the bit's switches through l = 60 um (about 60 kohm): with
+* some 100 fF of gate capacitance the gate floats at f0 and 2 f0 and follows
+* x's common mode, so a 2 f0 ripple on the tank's common mode (x dips below
+* 0 V when on) does not add to the on switch's Vgs = vdd, and an on cell puts
+* less capacitance on the tank's common mode (R5). DC: no current.
+xrg b g vss sky130_fd_pr__res_high_po_0p35 l=60
+* Divider of two equal res_high_po (l = 200 um, about 200 kohm each): the
+* ratio tracks over res corners, so xb = vdd/2 at every corner.
+xrt vdd xb vss sky130_fd_pr__res_high_po_0p35 l=200
+xrb xb vss vss sky130_fd_pr__res_high_po_0p35 l=200
+* Pull-down for b = 1: Ron of a few kohm against 200 kohm: x at 7 mV (tt).
+* Its Vds is at most vdd/2; its drain sees no tank swing (x's differential
+* swing cancels at xb).
+xpd xb b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends kumtank_band_bias
+
+* ---------------------------------------------------------------------------
+.subckt kumtank_band tp tn b2 b1 b0 vdd vss
+* bit 0: one unit
+xbias0 xb0 g0 b0 vdd vss kumtank_band_bias
+xu0    tp tn g0 xb0 vss kumtank_band_unit
+* bit 1: two units
+xbias1 xb1 g1 b1 vdd vss kumtank_band_bias
+xu1a   tp tn g1 xb1 vss kumtank_band_unit
+xu1b   tp tn g1 xb1 vss kumtank_band_unit
+* bit 2: four units
+xbias2 xb2 g2 b2 vdd vss kumtank_band_bias
+xu2a   tp tn g2 xb2 vss kumtank_band_unit
+xu2b   tp tn g2 xb2 vss kumtank_band_unit
+xu2c   tp tn g2 xb2 vss kumtank_band_unit
+xu2d   tp tn g2 xb2 vss kumtank_band_unit
+.ends kumtank_band

@@ -1,0 +1,37 @@
+* kumtank_body.inc: the body of the macro kumtank, in one place. It is the
+* body of .subckt kumtank (cells/kumtank.sp), and the benches that inject
+* charge or current into inner nodes (srcres, pn) include it at their top
+* level, so that every bench simulates the same instances, Ls values, wire
+* loads and decoupling. Nets: vdd vss vtune b2 b1 b0 ibias outp outn (ports),
+* tp tn (tank), sp sn (source nodes).
+*
+* core: cross-coupled nfet and pfet pairs, no tail
+xcore tp tn sp sn vdd vss ibias kumtank_core
+* tank inductor, 4.5 nH differential, Q 10 at f0
+xltank tp tn kumtank_ltank
+* source inductors, Q 10 at 2 f0: Ls resonates with each source node's Cs at
+* 2 f0 (srcres centres it at 1.00 in oscillation at tt)
+xlsp vdd sp kumtank_lsrc L=2n fq=4.88g
+xlsn sn vss kumtank_lsrc L=2n fq=4.88g
+* fixed tank capacitance: the devices load the tank with less than the plan's
+* 0.3-0.45 pF, so fixed MIMs bring mid-band (code 4, vtune 0.9 V) to
+* 2.44 GHz. They go from each tank node to vss rather than across tp-tn: the
+* same 0.56 pF differential, and a common-mode capacitance of 1.1 pF a node
+* that shorts the pairs' second-harmonic imbalance current, which otherwise
+* rides on both tank nodes and makes the rise and fall of each unequal.
+xcfixp tp vss sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
+xcfixn tn vss sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
+* varactor, band array, buffer
+xvar tp tn vtune vdd vss kumtank_var
+xband tp tn b2 b1 b0 vdd vss kumtank_band
+xbuf tp tn outp outn ibias vdd vss kumtank_buf
+* estimated wire loads
+xwires tp tn sp sn outp outn vss kumtank_wires
+* supply decoupling: 5 x 45 um x 45 um MIM, about 20 pF; with the package's
+* 1 nH it resonates near 1.1 GHz, well below f0, and settles within the
+* 10 ns supply ramp's tail (Q about 7 with 1 ohm)
+xdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xdec5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45

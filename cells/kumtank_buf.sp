@@ -1,0 +1,49 @@
+* kumtank_buf: differential source-follower buffer from the tank to the
+* divider's input (100 fF a side, loaded by the bench or the next stage).
+* Ports: tp tn tank nodes (inputs), outp outn outputs, ibias reference
+* current into the pin (100 uA), vdd vss.
+*
+* Tank swing (about 1 V peak a side at tt) is more than the output needs
+* (0.6-0.7 V peak differential, three times a CML divider's 0.2 V), so each
+* input is a capacitive divider: cc 30 fF in series, cg 40 fF plus the
+* follower's gate to vss: about 0.4 of the swing reaches the gate, and the
+* tank sees about 18 fF a side (budget 25 fF).
+* Gate bias vb about 1.3 V (0.72 vdd) from a res_high_po divider: the output
+* then sits near 0.6 V, which leaves the mirror in saturation at the bottom
+* of the swing and keeps the gate below vdd at the top (no terminal pair
+* above 1.95 V). res_high_po_0p35 is about 1.09 kohm per um of length.
+* Follower current 600 uA a side from a 1:6 nfet mirror off ibias: gm of the
+* 20 um follower (about 7 mS) is well above w (100 + 50 fF) = 2.4 mS at
+* 2.52 GHz.
+.subckt kumtank_buf tp tn outp outn ibias vdd vss
+* bias divider: 27 k over 72 k, 18 uA; decoupled by 0.5 pF MIM
+xrt vdd vb vss sky130_fd_pr__res_high_po_0p35 l=25
+xrb vb vss vss sky130_fd_pr__res_high_po_0p35 l=66
+xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* input coupling (30 fF) and divider (40 fF) caps, gate bias through 50 k
+* (1/(w Cg) is about 1.5 k at f0, so 50 k loads the gate by less than 3%)
+xccp tp gp sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+xccn tn gn sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+xrgp vb gp vss sky130_fd_pr__res_high_po_0p35 l=46
+xrgn vb gn vss sky130_fd_pr__res_high_po_0p35 l=46
+* followers: 20 um in 4 fingers of 5 um
+xmfp vdd gp outp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+xmfn vdd gn outn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+* mirror: diode unit 8/0.5 (overdrive about 0.2 V at 100 uA), six equal
+* units a side (repeated, so each has its own mismatch draw)
+xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmp1 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmp2 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmp3 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmp4 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmp5 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmp6 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmn1 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmn2 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmn3 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmn4 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmn5 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xmn6 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+.ends kumtank_buf

@@ -1,0 +1,51 @@
+* kumtank_core: complementary cross-coupled pairs with no tail source.
+* Ports: tp tn tank nodes; sp sn the source nodes, which kumtank_lsrc ties
+* to vdd and vss through Ls (resonant with Cs at 2 f0); vdd vss; ibias, the
+* gate of the macro's nfet reference mirror (the diode-connected nfet on the
+* ibias pin, in kumtank_buf).
+*
+* Bias (design review R1). With both pairs DC-coupled, Vgs_n + Vsg_p = vdd
+* sets the current, which then follows process, supply and temperature: the
+* DC-coupled first cut had a loop gain of 2.3 at tt but 0.65 at ss / -40 C /
+* 1.71 V, code 7, vtune 1.6 (docs/failures.md). Here the pfet gates are
+* AC-coupled from the opposite tank node and biased from vbp, the gate of a
+* diode-connected pfet replica fed from a mirrored copy of ibias: the pfet
+* pair's DC current is set by the mirror, not by the thresholds, and the
+* nfet pair (DC-coupled, a diode at DC) takes whatever Vgs carries it.
+*
+*   core DC current = 2 x (Wp / Wrep) x Irep = 2 x (48 / 6) x 100 uA = 1.6 mA
+*
+* nfet 24 um (6 x 4 um), pfet 48 um (12 x 4 um), L 0.15 um, the least, for
+* the least capacitance; widths set for gm_n about gm_p at tt and the loop
+* gain at ss (both printed by benches/core_ss.sp). Sources on the outer
+* strips so the tank nodes carry the smaller drain diffusion; strips 0.29 um:
+*   nfet ad = 3*4*0.29  pd = 3*0.58   as = 4*4*0.29  ps = 4*0.58 + 2*4
+*   pfet ad = 6*4*0.29  pd = 6*0.58   as = 7*4*0.29  ps = 7*0.58 + 2*4
+.subckt kumtank_core tp tn sp sn vdd vss ibias
+* NMOS pair, DC-coupled, bodies on vss; sn swings about 0 V at 2 f0
+xmn1 tp tn sn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
+xmn2 tn tp sn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
+* PMOS pair, gates AC-coupled, n-well on vdd; sp swings about vdd at 2 f0
+xmp1 tp gp1 sp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=3.48 ps=16.06
+xmp2 tn gp2 sp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=3.48 ps=16.06
+* coupling: 220 fF MIM (10.5 um square), about 4x the pfet's gate
+* capacitance, so about 0.8 of the tank swing reaches the gate
+xccp1 tn gp1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xccp2 tp gp2 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+* gate bias through res_high_po l 37 um (about 40 kohm): 1/(w C) of the gate
+* is about 250 ohm at f0, so the resistor loads it by under 1%; the gate
+* settles within about 11 ns (40 kohm x 0.28 pF) of the supply ramp
+xrgp1 vbp gp1 vss sky130_fd_pr__res_high_po_0p35 l=37
+xrgp2 vbp gp2 vss sky130_fd_pr__res_high_po_0p35 l=37
+* replica: pfet 6 um (2 x 3 um), diode-connected, source on vdd as the pair's
+* is through Ls; fed 100 uA by one nfet mirror unit equal to the reference
+* diode on ibias (8/0.5, kumtank_buf)
+xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xmnb vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+* vbp decoupled to vdd, 0.5 pF MIM: the replica's and mirror's noise on vbp
+* is filtered above about 100 MHz (1/gm of the replica, about 2 kohm)
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* source-node capacitors Cs (MIM), sized with Ls from srcres in oscillation
+xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcsp sp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+.ends kumtank_core

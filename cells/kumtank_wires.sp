@@ -1,0 +1,16 @@
+* kumtank_wires: estimated wire loads of the macro's routing, as lumped
+* capacitance to vss. These are parasitics of wires not yet drawn, not
+* components: plain C elements, replaced by extraction once a block is drawn
+* (a drawn block then loses its share here). Estimates, from about
+* 0.04 fF/um for wide upper-metal tank wires over substrate:
+*   tp, tn  : 300 um of tank wiring (inductor, core, varactor, band, buffer)  12 fF
+*   sp, sn  : 150 um from the core to its source inductor                      6 fF
+*   outp/n  : 200 um to the divider's input                                     8 fF
+.subckt kumtank_wires tp tn sp sn outp outn vss
+cwtp tp vss 12f
+cwtn tn vss 12f
+cwsp sp vss 6f
+cwsn sn vss 6f
+cwop outp vss 8f
+cwon outn vss 8f
+.ends kumtank_wires

@@ -1,0 +1,388 @@
+"""Kumtank and its tail rival under the phase-noise ESTIMATE (pn/pn.py).
+
+Device names, terminals and sizes are read from the netlists themselves:
+$SIGNOFF_NETLIST (leaf cells), cells/*.sp for any subcircuit the body needs
+that the netlist does not hold, and the body files cells/kumtank_body.inc and
+cells/kumtank_tail_body.inc.  Nothing here is a hand-copied device list.
+"""
+
+import math
+import os
+import re
+
+import numpy as np
+
+from pn import (KB, KICK_FRAC, MOS_MODELS, NPH, OFFSETS, Osc, PnError, db, flatten,
+                log, mos_noise, parse_subckts, spice_lines, split_params, top_lines, total)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = os.path.join(ROOT, 'cells')   # replaced by a snapshot in the work folder
+BODY = 'cells/kumtank_body.inc'
+TAIL_BODY = 'cells/kumtank_tail_body.inc'
+TRUN = 8e-9       # run length: phase read over 2.5-6.5 ns (see pn.py Osc.isf), FM drift over 2.5-8 ns
+TWIN = 4e-9       # clean-run amplitude check over the last 4 ns
+DV_FM = 5e-3      # FM node step
+
+# The bench around the body (as benches/main.sp): supplies through 1 ohm + 1 nH,
+# vtune 0.9 V through 1 kohm, code 4 (b2 = vdd through 1 kohm), ibias 100 uA
+# with 1 Mohm beside it, 100 fF MIM on each output.
+BENCH = """vsup vext 0 {vdd}
+rsp vext vdd1 1
+lsp vdd1 vdd 1n
+rsn vss vss1 1
+lsn vss1 0 1n
+vtun vt 0 0.9
+rtun vt vtune 1k
+rb2 vext b2 1k
+rb1 b1 vss 1k
+rb0 b0 vss 1k
+ibias vext ibias 100u
+rbias vext ibias 1meg
+xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+"""
+SUPPLY_NETS = ('vdd', 'vss', '0')
+
+
+def need_file(path, what):
+    if not path or not os.path.exists(path) or os.path.getsize(path) == 0:
+        raise PnError(f'missing {what}: {path!r}')
+    return path
+
+
+def env_float(name):
+    v = os.environ.get(name)
+    try:
+        return float(v)
+    except (TypeError, ValueError):
+        raise PnError(f'environment {name} missing or not a number: {v!r}')
+
+
+def load_cells(netlist_path, body_text):
+    """Subcircuits from the signoff netlist, plus cells/<name>.sp for any that
+    the body needs and the netlist lacks.  Returns (subs, extra include paths)."""
+    text = open(netlist_path).read()
+    subs = parse_subckts(text)
+    subs.update(parse_subckts(body_text))     # any defined in the body itself
+    incs = []
+    todo = [l for l in top_lines(body_text)]
+    seen = set()
+    while todo:
+        l = todo.pop()
+        tok = l.split()
+        if not tok[0].startswith('x'):
+            continue
+        pos, _ = split_params(tok[1:])
+        name = pos[-1]
+        if name in seen or name.startswith('sky130_'):
+            continue
+        seen.add(name)
+        if name not in subs:
+            p = os.path.join(CELLS, f'{name}.sp')
+            if not os.path.exists(p):
+                raise PnError(f'subcircuit {name} is neither in $SIGNOFF_NETLIST nor in cells/{name}.sp')
+            subs.update(parse_subckts(open(p).read()))
+            if name not in subs:
+                raise PnError(f'cells/{name}.sp does not define {name}')
+            incs.append(p)
+        todo += subs[name]['lines']
+    return subs, incs
+
+
+def core_mos(els, tail=False):
+    """The oscillator's MOS noise sources: the core pairs (and the tail device)."""
+    # devices that drive the tank (drain on tp/tn), and the tail (drain on a
+    # pair's source node, source on a supply); bias devices act through the
+    # FM nodes (their gates' nets), not here
+    tn_ = tail_nodes(els)
+    out = []
+    for e in els:
+        if e['kind'] == 'x' and e['model'] in MOS_MODELS:
+            d, g, s, b = e['nets']
+            cells = '/'.join(e['cells'])
+            if not ('core' in cells or 'tail' in cells or not e['cells']):
+                continue
+            if d in ('tp', 'tn') or (tail and d in tn_ and s in SUPPLY_NETS):
+                out.append(e)
+    if not out:
+        raise PnError('no core MOS found in the body')
+    return out
+
+
+def series_rl(els, cell):
+    """(instance prefix, L, R, outer nets) of each series L-R of a given cell."""
+    groups = {}
+    for e in els:
+        if e['cells'] and e['cells'][-1] == cell and e['kind'] in 'lr':
+            pre = e['name'].rsplit('.', 1)[0]
+            groups.setdefault(pre, []).append(e)
+    out = []
+    for pre, g in sorted(groups.items()):
+        l = sum(e['value'] for e in g if e['kind'] == 'l')
+        r = sum(e['value'] for e in g if e['kind'] == 'r')
+        nets = {}
+        for e in g:
+            for n in e['nets']:
+                nets[n] = nets.get(n, 0) + 1
+        outer = [n for n, c in nets.items() if c == 1]
+        if len(outer) != 2 or l <= 0 or r <= 0:
+            raise PnError(f'{pre}: not a series L-R ({outer}, L {l}, R {r})')
+        out.append((pre, l, r, outer))
+    return out
+
+
+def tail_nodes(els):
+    """Non-supply source nets of the cross-coupled pairs (sp, sn, or a tail node)."""
+    out = set()
+    for e in els:
+        if e['kind'] == 'x' and e['model'] in MOS_MODELS:
+            d, g, s, b = e['nets']
+            if d in ('tp', 'tn') and s not in SUPPLY_NETS and s not in ('tp', 'tn'):
+                out.add(s)
+    return out
+
+
+def fm_groups(els, tail=False):
+    """Slow bias nodes (R10) as groups of equal sensitivity:
+    varactor gates and well, band x nodes (switch on / off), vtune."""
+    var_g, var_w, x_on, x_off = set(), set(), set(), set()
+    for e in els:
+        if e['kind'] != 'x' or e['model'] not in MOS_MODELS:
+            continue
+        d, g, s, b = e['nets']
+        cells = e['cells']
+        if cells and cells[0] == 'kumtank_var':
+            var_g.add(g)
+            if b not in SUPPLY_NETS:
+                var_w.add(b)
+        if cells and cells[0] == 'kumtank_band' and 'kumtank_band_unit' in cells:
+            grp = x_on if g.endswith('g2') else x_off
+            for n in (d, s):
+                grp.add(n)
+    groups = [('vtune', ['vtune'], 'alter vtun dc = {v}', 0.9 + DV_FM)]
+    # core bias (R1's fallback: AC-coupled pfet gates biased off ibias) and
+    # the rival's tail gate: their mirrors' and resistors' noise reaches the
+    # core current; these nodes settle in ns, so K comes from a 1% step of
+    # the bench's ibias (which also moves the buffer's bias a little)
+    tn_ = tail_nodes(els)
+    cg = set()
+    for e in els:
+        if e['kind'] == 'x' and e['model'] in MOS_MODELS:
+            d, g, s, b = e['nets']
+            if (d in ('tp', 'tn') or (tail and d in tn_ and s in SUPPLY_NETS)) \
+                    and g not in ('tp', 'tn') and g not in SUPPLY_NETS:
+                cg.add(g)
+    if cg:
+        groups.append(('core bias gates' if not tail else 'core bias / tail gates',
+                       sorted(cg), 'alter ibias dc = {v}', 101e-6))
+    if var_g:
+        groups.append(('varactor gates', sorted(var_g), '.ic', DV_FM))
+    if var_w:
+        groups.append(('varactor well', sorted(var_w), '.ic', DV_FM))
+    if x_on:
+        groups.append(('band x (on)', sorted(x_on), '.ic', DV_FM))
+    if x_off:
+        groups.append(('band x (off)', sorted(x_off), '.ic', DV_FM))
+    return groups
+
+
+def fm_group_gains(osc, groups):
+    """K per node (Hz/V) from one step run per group (all its nodes stepped
+    together; each node's K = K_group / n, equal by symmetry)."""
+    ref = osc.clean
+    vdr = ref['v(tp)'] - ref['v(tn)']
+    tfrom = osc.win[0]
+    from pn import freq_shift
+    gains, report = {}, []
+    for i, (label, nodes, how, val) in enumerate(groups):
+        save = ['tp', 'tn'] + nodes
+        if how == '.ic':
+            d = osc.restored(f'fm{i}', [(f'fm_{i}', [])], save,
+                             offset={n: val for n in nodes})[f'fm_{i}']
+        else:
+            d = osc.restored(f'fm{i}', [(f'fm_{i}', [how.format(v=val)])], save)[f'fm_{i}']
+        m = d['time'] >= tfrom
+        steps = []
+        for n in nodes:
+            steps.append(float(np.mean(d[f'v({n})'][m] - np.interp(d['time'][m], ref['time'], ref[f'v({n})']))))
+        step = float(np.mean(steps))
+        want = DV_FM if how == '.ic' else 1e-4
+        if abs(step) < 0.2 * want:
+            raise PnError(f'{osc.tag}: FM group {label} did not hold its step ({1e3 * step:.3f} mV)')
+        dfq = freq_shift(d['time'], d['v(tp)'] - d['v(tn)'], ref['time'], vdr, osc.f0, tfrom)
+        k = dfq / step / len(nodes)
+        for n in nodes:
+            gains[n] = k
+        report.append((label, len(nodes), step, k))
+        log(f'{osc.tag}: FM {label}: {len(nodes)} node(s), step {1e3 * step:.2f} mV held, '
+            f'K = {k / 1e6:.3f} MHz/V per node')
+    return gains, report
+
+
+def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
+    body = open(body_path).read()
+    els = list(flatten(top_lines(body), subs))
+    circuit = BENCH + f'.include {body_path}\n'
+    osc = Osc(work, tag, circuit, head=head, tsettle=40e-9, trun=TRUN, twin=TWIN,
+              tmax=4e-12, temp=temp)
+    osc.settle(f'.ic v(tp)={{vdd/2+0.025}} v(tn)={{vdd/2-0.025}}')
+    f0, w0 = osc.f0, 2 * math.pi * osc.f0
+    kt4 = 4 * KB * (temp + 273.15)
+
+    mos = core_mos(els, tail)
+    tank = series_rl(els, 'kumtank_ltank')
+    if len(tank) != 1:
+        raise PnError(f'expected one tank inductor, found {len(tank)}')
+    _, l_tank, r_tank, tank_nets = tank[0]
+    lsrc = series_rl(els, 'kumtank_lsrc')
+
+    # injection nodes: tp (tn by symmetry) and the pairs' non-supply source nets
+    src_nets = sorted(tail_nodes(els))
+    nodes = ['tp'] + src_nets
+    c_tank = 2 / (w0 * w0 * l_tank)          # single-ended tank node C
+    q = {'tp': KICK_FRAC * c_tank * osc.node_vpk['tp']}
+    # the same charge into every node (1% of the tank's C Vpk): the source
+    # nodes' own C Vpk is ~25x smaller and their phase shift would sink into
+    # the numerical floor (~0.03 mrad); their kick is ~30 mV on ~0.1 V swing
+    for n in src_nets:
+        q[n] = q['tp']
+    groups = fm_groups(els, tail)
+    fm_nodes = sorted({n for _, ns, _, _ in groups for n in ns})
+    mos_nets = sorted({n for e in mos for n in e['nets']} - {'0'})
+    osc.isf(nodes, q, half=set(src_nets), save=sorted(set(mos_nets + fm_nodes)))
+    partner = {'tn': ('tp', NPH // 2)}
+
+    # device noise along the cycle
+    devs, biases = [], {}
+    for e in mos:
+        par = {k: v for k, v in e['params'].items()}
+        devs.append((e['name'], e['model'], par))
+        biases[e['name']] = tuple(osc.at_phases(n) for n in e['nets'])
+    dn = mos_noise(work, tag, head, devs, biases)
+
+    sources = []
+    for e in mos:
+        d, g, s, b = e['nets']
+        h = osc.h_of(d, partner) - osc.h_of(s, partner)
+        sw, sf = dn[e['name']]
+        sources.append((e['name'], h, sw, sf))
+    # tank loss: series R as its equivalent current across the tank at f0,
+    # 4kT R / (R^2 + (w0 L)^2)
+    a, b = tank_nets
+    s_t = kt4 * r_tank / (r_tank ** 2 + (w0 * l_tank) ** 2)
+    sources.append(('tank series R (as 4kT R/|R+jw0L|^2 across the tank)',
+                    osc.h_of(a, partner) - osc.h_of(b, partner), np.full(NPH, s_t), {}))
+    # source inductors' series R: equivalent current at 2 f0 (the source
+    # nodes' ISF is mostly at 2 f0); its slow part acts as supply pushing
+    # (below -150 dBc/Hz at 1 MHz for 6 ohm), left out
+    for pre, l, r, (a, b) in lsrc:
+        s_s = kt4 * r / (r * r + (2 * w0 * l) ** 2)
+        sources.append((f'{pre} series R (as 4kT R/|R+j2w0L|^2)',
+                        osc.h_of(a, partner) - osc.h_of(b, partner), np.full(NPH, s_s), {}))
+
+    # FM from slow nodes
+    gains, fm_rep = fm_group_gains(osc, groups)
+    fm_s = osc.fm_noise(gains, 'vtun')
+    tot, per = total(sources, fm_s, f0)
+    # FM breakdown by group, K^2 S_v per node summed (correlation ignored;
+    # the total above keeps it)
+    fm_break = {}
+    for label, nodes_g, _, _ in groups:
+        fm_break[label] = [sum(gains[n] ** 2 * osc.fm_node_sv[n][j] for n in nodes_g) / (2 * df * df)
+                           for j, df in enumerate(OFFSETS)]
+
+    # core current: cycle average through the source inductors (sp side)
+    i_core = None
+    for pre, l, r, nets in lsrc:
+        if 'vdd' in nets:
+            i_core = abs(osc.cycle_avg(f'i(l.{pre}.l1)'))
+    i_supply = abs(osc.cycle_avg('i(lsp)'))
+    vds_min = None
+    if tail:
+        # the tail device: an nfet from a pair's source node to the supply
+        tn_ = tail_nodes(els)
+        tails = [e for e in mos if e['nets'][0] in tn_ and e['nets'][2] in SUPPLY_NETS]
+        if not tails:
+            raise PnError('tail rival: no tail device found (nfet from the pair sources to vss)')
+        vds_min = min(float(np.min(osc.clean[f'v({e["nets"][0]})'] - (
+            osc.clean[f'v({e["nets"][2]})'] if e['nets'][2] != '0' else 0.0))) for e in tails)
+    return {'f0': f0, 'vpk': osc.clean_vpk, 'tot': tot, 'per': per, 'i_core': i_core,
+            'i_supply': i_supply,
+            'vdd': vdd, 'fm': fm_rep, 'fm_break': fm_break, 'spread': osc.isf_spread, 'h': osc.h,
+            'vds_min': vds_min, 'state_v': len(osc.state_v), 'state_l': len(osc.state_l)}
+
+
+def signoff_run():
+    header = need_file(os.environ.get('SIGNOFF_HEADER'), 'SIGNOFF_HEADER file')
+    netlist = need_file(os.environ.get('SIGNOFF_NETLIST'), 'SIGNOFF_NETLIST file')
+    work = os.environ.get('SIGNOFF_DIR')
+    if not work:
+        raise PnError('SIGNOFF_DIR not set')
+    os.makedirs(work, exist_ok=True)
+    temp = env_float('SIGNOFF_TEMP')
+    vdd = env_float('SIGNOFF_VDD')
+    corner = os.environ.get('SIGNOFF_CORNER', '?')
+    # snapshot the cells so that an edit during the run cannot mix versions
+    global CELLS
+    import shutil
+    snap = os.path.join(work, 'cells_snapshot')
+    shutil.rmtree(snap, ignore_errors=True)
+    shutil.copytree(os.path.join(ROOT, 'cells'), snap)
+    CELLS = snap
+    body_path = need_file(os.path.join(snap, os.path.basename(BODY)), 'Kumtank body')
+    head = f'.include {header}\n.include {netlist}\n'
+    subs, incs = load_cells(netlist, open(body_path).read())
+    head += ''.join(f'.include {p}\n' for p in incs)
+    print(f'* pn at {corner}: every figure below is an ESTIMATE (ISF from charge kicks '
+          f'+ .noise densities along the cycle; schematic)')
+    r = estimate(work, 'kumtank', head, body_path, subs, temp, vdd)
+    report(r, 'Kumtank')
+    tail_path = os.path.join(snap, os.path.basename(TAIL_BODY))
+    rt = None
+    if os.path.exists(tail_path):
+        tsubs, tincs = load_cells(netlist, open(tail_path).read())
+        thead = f'.include {header}\n.include {netlist}\n' + ''.join(f'.include {p}\n' for p in tincs)
+        rt = estimate(work, 'tail', thead, tail_path, tsubs, temp, vdd, tail=True)
+        if rt['i_core'] is None:
+            # no source inductor to read: the core current is the supply
+            # current less what the shared buffer and bias draw in Kumtank
+            rt['i_core'] = rt['i_supply'] - (r['i_supply'] - r['i_core'])
+        report(rt, 'tail rival')
+    tags = ('100khz', '1mhz', '10mhz')
+    for df, t in zip(OFFSETS, tags):
+        print(f'pn_{t}_dbc = {db(r["tot"][df]):.2f}')
+    p_core = r['i_core'] * vdd
+    fom = db(r['tot'][1e6]) - 20 * math.log10(r['f0'] / 1e6) + 10 * math.log10(p_core / 1e-3)
+    print(f'fom_dbc = {fom:.2f}')
+    print(f'swing_vpk = {r["vpk"]:.4f}')
+    print(f'i_core_ma = {1e3 * r["i_core"]:.4f}')
+    print(f'f0_ghz = {r["f0"] / 1e9:.5f}')
+    if rt is not None:
+        print(f'tail_gain_db = {db(rt["tot"][1e6]) - db(r["tot"][1e6]):.2f}')
+        print(f'tail_swing_vpk = {rt["vpk"]:.4f}')
+        print(f'tail_i_core_ma = {1e3 * rt["i_core"]:.4f}')
+        print(f'tail_vds_min_v = {rt["vds_min"]:.4f}')
+    else:
+        print('* tail rival: cells/kumtank_tail_body.inc not found; tail_gain_db, '
+              'tail_swing_vpk, tail_i_core_ma, tail_vds_min_v not printed')
+    print('* ESTIMATE notes: FOM uses the core power (vdd x cycle-average core current); '
+          'left out: buffer, varactor and band-switch channel noise, source-inductor R '
+          'at low frequency (supply pushing), bench supply noise, and the near-carrier '
+          '(ISF) part of the noise on core bias gate nodes (counted only as FM)')
+    return 0
+
+
+def report(r, name):
+    core = f'{1e3 * r["i_core"]:.3f}' if r['i_core'] is not None else '(below)'
+    print(f'* {name} ESTIMATE: f0 {r["f0"] / 1e9:.4f} GHz, swing {r["vpk"]:.3f} V pk diff, '
+          f'core {core} mA, supply {1e3 * r["i_supply"]:.3f} mA; state {r["state_v"]} nodes + {r["state_l"]} '
+          f'inductor currents; ISF window spread {100 * r["spread"]:.2f}%')
+    for label, per in sorted(r['per'].items(), key=lambda kv: -kv[1][1e6]):
+        print(f'*   {name} ESTIMATE contribution {label}: ' +
+              ', '.join(f'{db(per[df]) if per[df] > 0 else -999:.1f}' for df in OFFSETS)
+              + ' dBc/Hz at 100k/1M/10M')
+    for label, n, step, k in r['fm']:
+        b = r['fm_break'][label]
+        print(f'*   {name} FM group {label}: {n} node(s), K {k / 1e6:.3f} MHz/V per node '
+              f'(step {1e3 * step:.2f} mV); K^2 Sv/(2 df^2) ESTIMATE ' +
+              ', '.join(f'{db(x) if x > 0 else -999:.1f}' for x in b) + ' dBc/Hz at 100k/1M/10M')
