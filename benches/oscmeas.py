@@ -278,7 +278,7 @@ def measure_window(raw, mask, pre, devices=None, vdd_node=None):
     return out
 
 
-def bench_main(raw, folder, push=False):
+def bench_main(raw, folder):
     pre = "xdut."
     t_all = raw["time"]
     mask = t_all >= t_all[-1] - 10e-9
@@ -300,8 +300,6 @@ def bench_main(raw, folder, push=False):
     if isup is None:
         raise BadInput("no vector i(vsup) (the supply source) in the output")
     say("i_total_ma", -cycle_mean(t, isup[mask], ups) * 1e3)
-    if push:
-        return
     say("sym_pct", symmetry_pct(t, [node(raw, pre + "tp")[mask], node(raw, pre + "tn")[mask]]))
     say("vstress_v", w["stress"])
     print(f"note: largest terminal-pair voltage at {w['stress_at']}")
@@ -311,16 +309,20 @@ def bench_main(raw, folder, push=False):
 
 def bench_push(folder):
     """Two runs of main, at vdd and vdd + 30 mV: |df/dVDD| in MHz/V."""
-    fs = []
+    fs, supplies = [], []
     for name in ("push_lo.raw", "push_hi.raw"):
         raw = read_raw(os.path.join(folder, name))
         mask = raw["time"] >= raw["time"][-1] - 10e-9
+        supplies.append(float(np.mean(node(raw, "vext")[mask])))
         w = measure_window(raw, mask, "xdut.")
         if not w["ok"]:
             print(f"note: no oscillation in {name} ({w['why']}): pushing not printed")
             say("osc_ok", 0, "{}")
             return
         fs.append(w["f"])
+    step = supplies[1] - supplies[0]
+    if abs(step - 0.03) > 1e-4:
+        raise BadInput(f"the two runs' supplies differ by {step * 1e3:.2f} mV, not 30 mV")
     say("osc_ok", 1, "{}")
     say("f_lo_ghz", fs[0] / 1e9)
     say("pushing_mhz_v", abs(fs[1] - fs[0]) / 0.03 / 1e6)

@@ -4,6 +4,10 @@
 * tank nodes. benches/oscmeas.py (post script) prints t90_ns (from the ramp's
 * start to 90% of the final amplitude) and final_vpk, and prints t90 only
 * from a settled final amplitude of at least 0.4 V.
+* The ramp is a raised cosine from 0 at t = 0 to {vdd} at 10 ns, from a
+* B-source: a PWL ramp stopped the ff run on 'timestep too small' at the
+* supply node at its breakpoints (10 ns; with eased corners, 0.5 ns), and a
+* B-source sets no breakpoint.
 *
 * Noise: a seeded trrandom Gaussian (unit sigma, 10 ps samples) scaled into
 * a current across tp-tn. Its size comes from .noise at the full-supply DC
@@ -11,7 +15,7 @@
 * tank at 2.44 GHz, in (A/rtHz, the core's and the tank's devices together),
 * gives sigma = in / sqrt(2 dt) for white noise sampled every dt = 10 ps.
 * Both are printed (noise_in_a_rthz, noise_sigma_ua).
-vsup vext 0 dc {vdd} pwl(0 0 10n {vdd})
+bsup vext 0 v={vdd}*0.5*(1-cos(3.14159265*min(time,10n)/10n))
 rsp vext vdd1 1
 lsp vdd1 vdd 1n
 rsn vss vss1 1

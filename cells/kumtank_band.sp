@@ -24,24 +24,28 @@
 * body is about 0.93 kohm per um of length at tt (-9% ff, +13% ss).
 
 * ---------------------------------------------------------------------------
-* One unit cell: about 40 fF differential when on, at tt.
+* One unit cell: about 56 fF differential when on, at tt.
 .subckt kumtank_band_unit tp tn g xb vss
-* MIM 6.175 um square: (6.175 + 0.15 dw)^2 x 2 fF/um^2 = 80 fF a side at tt
-* (ss +15%, ff -14%); the two sides in series give 40 fF differential on.
+* MIM 7.334 um square: (7.334 + 0.15 dw)^2 x 2 fF/um^2 = 112 fF a side at tt
+* (ss +15%, ff -14%); the two sides in series give 56 fF differential on.
+* Scaled 1.4x (MIM area and switch width) from the first 6.175 um / 27 um
+* unit, whose 32.7 fF step left coverage_low missed at ff (2.418 GHz, tune
+* ff; docs/failures.md): the MIM's +-11.5% corners move f by +-5.5%, so the
+* band must span more than the 2.36-2.52 GHz the specification asks at tt.
 * Bottom plate (met3) on the tank node, which is low impedance and loaded
 * anyway; the top plate on x keeps x's parasitic low (off-state C).
-xcp xp tp sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
-xcn xn tn sky130_fd_pr__cap_mim_m3_1 w=6.175 l=6.175
-* Switch: Ron about 29 ohm on at tt, so the series-RC Q = 1/(w C Ron) is
-* 56 at 2.44 GHz with C = 40 fF (53 at ss, 64 at ff; >= 40 asked). A smaller
-* switch lowers the off C (7.3 fF a unit, diff.), but W = 22 (tried: off
-* 6.3 fF, Q 46 tt, 43 ss) leaves too little margin over 40. Minimum L for
-* the least Ron x Coff. nf odd (9 fingers of 3 um, 10 diffusion strips) puts
-* five strips on each of xp and xn, so the two x nodes carry equal junction
-* capacitance and the cell stays symmetric. Each strip 3 x 0.29 um:
-* ad = as = 5 x 3 x 0.29 = 4.35 um^2, pd = ps = 5 x 2 x (3 + 0.29) = 32.9 um.
-xsw xp g xn vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=9
-+ ad=4.35 as=4.35 pd=32.9 ps=32.9
+xcp xp tp sky130_fd_pr__cap_mim_m3_1 w=7.334 l=7.334
+xcn xn tn sky130_fd_pr__cap_mim_m3_1 w=7.334 l=7.334
+* Switch: W 37.8 (9 fingers of 4.2 um), 1.4x the first cut's 27 um with the
+* MIM, so Ron x C and the on Q (56 tt, 53 ss, 64 ff with the 27 um unit) stay.
+* A smaller switch lowers the off C, but W/C 0.48 of the first cut's W 22
+* trial gave Q 46 tt / 43 ss, too little margin over 40. Minimum L for the
+* least Ron x Coff. nf odd (9 fingers, 10 diffusion strips) puts five strips
+* on each of xp and xn, so the two x nodes carry equal junction capacitance
+* and the cell stays symmetric. Each strip 4.2 x 0.29 um:
+* ad = as = 5 x 4.2 x 0.29 = 6.09 um^2, pd = ps = 5 x 2 x (4.2 + 0.29) = 44.9 um.
+xsw xp g xn vss sky130_fd_pr__nfet_01v8 w=37.8 l=0.15 nf=9
++ ad=6.09 as=6.09 pd=44.9 ps=44.9
 * x bias resistors: l = 160 um of 0.35 um high-po, about 160 kohm at tt and
 * 147 kohm at ff (>= 50 kohm). Their loss, seen from the tank through the
 * MIM, sets the off cells' Q: l = 80 gave Q off 23 (a 32 kohm shunt on the

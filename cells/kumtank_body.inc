@@ -19,8 +19,8 @@ xlsn sn vss kumtank_lsrc L=2n fq=4.88g
 * same 0.56 pF differential, and a common-mode capacitance of 1.1 pF a node
 * that shorts the pairs' second-harmonic imbalance current, which otherwise
 * rides on both tank nodes and makes the rise and fall of each unequal.
-xcfixp tp vss sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
-xcfixn tn vss sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6
+xcfixp tp vss sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
+xcfixn tn vss sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
 * varactor, band array, buffer
 xvar tp tn vtune vdd vss kumtank_var
 xband tp tn b2 b1 b0 vdd vss kumtank_band

@@ -5,9 +5,11 @@
 *
 * Tank swing (about 1 V peak a side at tt) is more than the output needs
 * (0.6-0.7 V peak differential, three times a CML divider's 0.2 V), so each
-* input is a capacitive divider: cc 30 fF in series, cg 40 fF plus the
-* follower's gate to vss: about 0.4 of the swing reaches the gate, and the
-* tank sees about 18 fF a side (budget 25 fF).
+* input is a capacitive divider: cc 45 fF in series, cg 33 fF plus the
+* follower's gate to vss: about 0.5 of the swing reaches the gate, and the
+* tank sees about 22 fF a side (budget 25 fF). (The first cut's 30/40 fF,
+* 0.37 of the swing, left 0.44 V at ss once the core current was cut for
+* stress.)
 * Gate bias vb about 1.3 V (0.72 vdd) from a res_high_po divider: the output
 * then sits near 0.6 V, which leaves the mirror in saturation at the bottom
 * of the swing and keeps the gate below vdd at the top (no terminal pair
@@ -20,12 +22,12 @@
 xrt vdd vb vss sky130_fd_pr__res_high_po_0p35 l=25
 xrb vb vss vss sky130_fd_pr__res_high_po_0p35 l=66
 xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-* input coupling (30 fF) and divider (40 fF) caps, gate bias through 50 k
+* input coupling (45 fF) and divider (33 fF) caps, gate bias through 50 k
 * (1/(w Cg) is about 1.5 k at f0, so 50 k loads the gate by less than 3%)
-xccp tp gp sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xccn tn gn sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
-xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+xccp tp gp sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xccn tn gn sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcgp gp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcgn gn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xrgp vb gp vss sky130_fd_pr__res_high_po_0p35 l=46
 xrgn vb gn vss sky130_fd_pr__res_high_po_0p35 l=46
 * followers: 20 um in 4 fingers of 5 um

@@ -13,14 +13,18 @@
 * pair's DC current is set by the mirror, not by the thresholds, and the
 * nfet pair (DC-coupled, a diode at DC) takes whatever Vgs carries it.
 *
-*   core DC current = 2 x (Wp / Wrep) x Irep = 2 x (48 / 6) x 100 uA = 1.6 mA
+*   core DC current = 2 x (Wp / Wrep) x Irep = 2 x (72 / 20) x 100 uA = 0.72 mA
 *
-* nfet 24 um (6 x 4 um), pfet 48 um (12 x 4 um), L 0.15 um, the least, for
+* The current is set from stress, not from swing: with Wrep 12 (1.2 mA) the
+* swing at ff, code 0, vtune 0.2 put 2.10 V across the pfet's drain and
+* source (tune ff; docs/failures.md), over the 1.95 V that R11 allows.
+*
+* nfet 24 um (6 x 4 um), pfet 72 um (12 x 6 um), L 0.15 um, the least, for
 * the least capacitance; widths set for gm_n about gm_p at tt and the loop
 * gain at ss (both printed by benches/core_ss.sp). Sources on the outer
 * strips so the tank nodes carry the smaller drain diffusion; strips 0.29 um:
 *   nfet ad = 3*4*0.29  pd = 3*0.58   as = 4*4*0.29  ps = 4*0.58 + 2*4
-*   pfet ad = 6*4*0.29  pd = 6*0.58   as = 7*4*0.29  ps = 7*0.58 + 2*4
+*   pfet ad = 6*6*0.29  pd = 6*0.58   as = 7*6*0.29  ps = 7*0.58 + 2*6
 .subckt kumtank_core tp tn sp sn vdd vss ibias
 * NMOS pair, DC-coupled, bodies on vss; sn swings about 0 V at 2 f0
 xmn1 tp tn sn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
@@ -30,16 +34,16 @@ xmp1 tp gp1 sp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 p
 xmp2 tn gp2 sp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=3.48 ps=16.06
 * coupling: 220 fF MIM (10.5 um square), about 4x the pfet's gate
 * capacitance, so about 0.8 of the tank swing reaches the gate
-xccp1 tn gp1 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-xccp2 tp gp2 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xccp1 tn gp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccp2 tp gp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * gate bias through res_high_po l 37 um (about 40 kohm): 1/(w C) of the gate
 * is about 250 ohm at f0, so the resistor loads it by under 1%; the gate
 * settles within about 11 ns (40 kohm x 0.28 pF) of the supply ramp
 xrgp1 vbp gp1 vss sky130_fd_pr__res_high_po_0p35 l=37
 xrgp2 vbp gp2 vss sky130_fd_pr__res_high_po_0p35 l=37
-* replica: pfet 6 um (2 x 3 um), diode-connected, source on vdd as the pair's
+* replica: pfet 20 um (2 x 10 um), diode-connected, source on vdd as the pair's
 * is through Ls; fed 100 uA by one nfet mirror unit equal to the reference
-* diode on ibias (8/0.5, kumtank_buf)
+* diode on ibias (8/0.5, kumtank_buf). ad = 10 x 0.29, as = 2 x 10 x 0.29.
 xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 xmnb vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
 * vbp decoupled to vdd, 0.5 pF MIM: the replica's and mirror's noise on vbp
