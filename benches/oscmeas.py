@@ -331,9 +331,12 @@ def bench_push(folder):
 def bench_tune(raw, folder, windows):
     """windows: [(code, vtune, t_start, t_end)]: each point's f and swing."""
     devices = mos_terminals(run_texts(folder))
+    varactor = [d for d in devices if ".xvar." in d[0]]
+    if not varactor:
+        raise BadInput("no varactor MOS (xdut.xvar.*) found in the netlist")
     pre = "xdut."
     t_all = raw["time"]
-    table, dead, worst_stress = {}, [], (0.0, "")
+    table, dead, worst_stress, worst_var = {}, [], (0.0, ""), (0.0, "")
     for code, vt, a, b in windows:
         mask = (t_all >= a) & (t_all <= b)
         w = measure_window(raw, mask, pre, devices)
@@ -343,6 +346,8 @@ def bench_tune(raw, folder, windows):
             continue
         table[(code, vt)] = (w["f"], w["swing"])
         worst_stress = max(worst_stress, (w["stress"], f"code {code} vtune {vt}: {w['stress_at']}"))
+        v_stress, v_at = stress(raw, varactor, mask)
+        worst_var = max(worst_var, (v_stress, f"code {code} vtune {vt}: {v_at}"))
         print(f"point code {code} vtune {vt}: f {w['f'] / 1e9:.4f} GHz swing {w['swing']:.3f} V")
     say("swing_min_vpk", min(s for f, s in table.values()))
     if dead:
@@ -366,6 +371,8 @@ def bench_tune(raw, folder, windows):
     say("overlap_min_pct", min(overlaps))
     say("vstress_v", worst_stress[0])
     print(f"note: largest terminal-pair voltage at {worst_stress[1]}")
+    say("var_vstress_v", worst_var[0])
+    print(f"note: largest terminal-pair voltage of the varactor at {worst_var[1]}")
 
 
 def envelope(t, x, ups):
@@ -462,8 +469,25 @@ def bench_srcres(folder):
                   f"phase {np.degrees(np.angle(z[-1])):.1f} deg")
         lin = abs(z[-1] - z[rep]) / abs(z[rep]) * 100
         say(f"lin_{side}_pct", lin)
-        fs = zero_phase([r * f0 for r in tones[:-1]], z[:-1])
-        say(f"ratio_{side}", fs / (2 * f0))
+        freqs = [r * f0 for r in tones[:-1]]
+        phases = np.angle(np.asarray(z[:-1]))
+        if np.all(phases <= 0) or np.all(phases > 0):
+            # no crossing: the resonance lies outside the tones, below them if
+            # every tone sees a capacitance, above them if every tone sees an
+            # inductance. The nearest tone then bounds the ratio; such a bound
+            # is printed only where it lies outside source_resonance's
+            # 0.85-1.15, so that it can only fail the row, never pass it.
+            below = bool(np.all(phases <= 0))
+            bound = (min(freqs) if below else max(freqs)) / (2 * f0)
+            if 0.85 <= bound <= 1.15:
+                raise BadInput(f"s{side}: the phase of V/I does not cross zero within the tones, "
+                               f"and the nearest tone's ratio {bound:.3f} decides nothing")
+            print(f"note: s{side}: no zero crossing of the phase of V/I within the tones; the "
+                  f"resonance lies {'below' if below else 'above'} them, so ratio_{side} is printed "
+                  f"as the nearest tone's ratio, {'an upper' if below else 'a lower'} bound")
+            say(f"ratio_{side}", bound)
+        else:
+            say(f"ratio_{side}", zero_phase(freqs, z[:-1]) / (2 * f0))
         ac = read_raw(os.path.join(folder, f"src_ac_{side}.raw"))
         try:
             f_ac = zero_phase(ac["frequency"], node(ac, "s" + side))

@@ -14,8 +14,9 @@ xltank tp tn kumtank_ltank
 xlsp vdd sp kumtank_lsrc L=2n fq=4.88g
 xlsn sn vss kumtank_lsrc L=2n fq=4.88g
 * fixed tank capacitance: the devices load the tank with less than the plan's
-* 0.3-0.45 pF, so fixed MIMs bring mid-band (code 4, vtune 0.9 V) to
-* 2.44 GHz. They go from each tank node to vss rather than across tp-tn: the
+* 0.3-0.45 pF, so fixed MIMs set the band's span, about 2.20-2.69 GHz at tt
+* (tune), for 2.36-2.52 GHz at every corner; mid-band (code 4, vtune 0.9 V)
+* falls near 2.39 GHz at tt. They go from each tank node to vss rather than across tp-tn: the
 * same 0.56 pF differential, and a common-mode capacitance of 1.1 pF a node
 * that shorts the pairs' second-harmonic imbalance current, which otherwise
 * rides on both tank nodes and makes the rise and fall of each unequal.
