@@ -223,14 +223,16 @@ def mos_terminals(texts):
                 continue
             args = [w for w in words[1:] if "=" not in w]
             cell = args[-1].lower()
-            nets = [mapping.get(n.lower(), prefix + n.lower()) for n in args[:-1]]
+            # node 0 (gnd) is global: the same net at every level
+            nets = ["0" if n.lower() in ("0", "gnd") else mapping.get(n.lower(), prefix + n.lower())
+                    for n in args[:-1]]
             path = prefix + words[0].lower()
             if MOS.match(cell):
                 found.append((path, nets[:4]))
             elif cell in subckts:
                 ports, body = subckts[cell]
                 walk(body, path + ".", {p.lower(): n for p, n in zip(ports, nets)})
-    walk(top, "", {"0": "0", "gnd": "0"})
+    walk(top, "", {})
     return found
 
 

@@ -9,11 +9,14 @@
 * supply node at its breakpoints (10 ns; with eased corners, 0.5 ns), and a
 * B-source sets no breakpoint.
 *
-* Noise: a seeded trrandom Gaussian (unit sigma, 10 ps samples) scaled into
+* Noise: a seeded trrandom Gaussian (unit sigma, 9.7 ps samples) scaled into
 * a current across tp-tn. Its size comes from .noise at the full-supply DC
 * point, run first: the input-referred noise current density across the
 * tank at 2.44 GHz, in (A/rtHz, the core's and the tank's devices together),
-* gives sigma = in / sqrt(2 dt) for white noise sampled every dt = 10 ps.
+* gives sigma = in / sqrt(2 dt) for white noise sampled every dt = 9.7 ps.
+* dt is not a divisor of the run's 150 ns: with 10 ps, a sample's breakpoint
+* fell within rounding of the run's end and ngspice stopped on 'timestep too
+* small' there (a dead core, tests/dead_core.sh).
 * Both are printed (noise_in_a_rthz, noise_sigma_ua).
 bsup vext 0 v={vdd}*0.5*(1-cos(3.14159265*min(time,10n)/10n))
 rsp vext vdd1 1
@@ -32,7 +35,7 @@ xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 .include ../cells/kumtank_wires.sp
 .include ../cells/kumtank_body.inc
 .param nsigma=0
-vnz nz 0 dc 0 trrandom(2 10p 0 1 0)
+vnz nz 0 dc 0 trrandom(2 9.7p 0 1 0)
 rnz nz 0 1meg
 bnoise tp tn i={nsigma}*v(nz)
 inref tp tn dc 0 ac 1
@@ -41,7 +44,7 @@ set num_threads=1
 noise v(tp,tn) inref lin 1 2.44g 2.44g
 setplot noise1
 let in = inoise_spectrum
-let sig = in / sqrt(2 * 10p)
+let sig = in / sqrt(2 * 9.7p)
 echo "noise_in_a_rthz = $&in"
 let sig_ua = sig * 1e6
 echo "noise_sigma_ua = $&sig_ua"

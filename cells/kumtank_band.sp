@@ -15,8 +15,9 @@
 * Switch gates are fed from b through about 60 kohm (see kumtank_band_bias).
 * Static current: vdd / 400 kohm per bit off, vdd / 200 kohm per bit on
 * (13.5 uA at code 0, 27 uA at code 7, tt; 31 uA at code 7, ff).
-* Figures (band_stress, tt/ss/ff): on 40.0/45.9/34.5 fF per unit, off
-* 7.3/8.0/6.5 fF, step 32.7/37.9/28.0 fF, Q on 56/53/64 at 2.44 GHz.
+* Figures (band_stress, tt/ss/ff, the 1.4x unit): on 56.0/64.0/48.6 fF per
+* unit, off 9.8/10.7/8.8 fF, step 46.2/53.3/39.8 fF, Q on 57/53/62 and
+* Q off 61/67/53 at 2.44 GHz; worst terminal pair 1.81/1.72/1.90 V.
 *
 * Devices: sky130_fd_pr__nfet_01v8 (scale 1e-6: W, L in um),
 * sky130_fd_pr__cap_mim_m3_1 (c0 = top plate capm, c1 = bottom plate met3),

@@ -13,11 +13,12 @@
 * pair's DC current is set by the mirror, not by the thresholds, and the
 * nfet pair (DC-coupled, a diode at DC) takes whatever Vgs carries it.
 *
-*   core DC current = 2 x (Wp / Wrep) x Irep = 2 x (72 / 20) x 100 uA = 0.72 mA
+*   core DC current = 2 x (Wp / Wrep) x Irep = 2 x (72 / 12) x 100 uA = 1.2 mA
 *
-* The current is set from stress, not from swing: with Wrep 12 (1.2 mA) the
-* swing at ff, code 0, vtune 0.2 put 2.10 V across the pfet's drain and
-* source (tune ff; docs/failures.md), over the 1.95 V that R11 allows.
+* That is the DC point only: in oscillation the cycle-average core current
+* is about 2 mA at tt (pn), set by the swing. A larger replica (Wrep 14 and
+* 20, 1.03 and 0.72 mA) moved the ff stress by less than 0.05 V and cost
+* loop gain at ss (docs/failures.md); the gate coupling below sets the swing.
 *
 * nfet 24 um (6 x 4 um), pfet 72 um (12 x 6 um), L 0.15 um, the least, for
 * the least capacitance; widths set for gm_n about gm_p at tt and the loop
@@ -32,18 +33,22 @@ xmn2 tn tp sn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=1.
 * PMOS pair, gates AC-coupled, n-well on vdd; sp swings about vdd at 2 f0
 xmp1 tp gp1 sp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=3.48 ps=16.06
 xmp2 tn gp2 sp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=3.48 ps=16.06
-* coupling: 220 fF MIM (10.5 um square), about 4x the pfet's gate
-* capacitance, so about 0.8 of the tank swing reaches the gate
+* coupling: 102 fF MIM (7 um square): about 0.6 of the tank swing reaches
+* the gate (acpl, core_ss). The first cut's 220 fF (10.5 um, 0.8) drove the
+* pfets so hard that the swing, not the mirror, set the current, and the
+* drain-source stress reached 1.99-2.10 V at ff (docs/failures.md); 0.6
+* keeps the loop gain at ss, code 7, vtune 1.6 at 1.73 (core_ss)
 xccp1 tn gp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xccp2 tp gp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * gate bias through res_high_po l 37 um (about 40 kohm): 1/(w C) of the gate
-* is about 250 ohm at f0, so the resistor loads it by under 1%; the gate
-* settles within about 11 ns (40 kohm x 0.28 pF) of the supply ramp
+* node (coupling MIM and gate, about 0.16 pF) is about 400 ohm at f0, so the
+* resistor loads it by about 1%; the gate settles with a time constant of
+* about 7 ns (40 kohm x 0.16 pF) after the supply ramp
 xrgp1 vbp gp1 vss sky130_fd_pr__res_high_po_0p35 l=37
 xrgp2 vbp gp2 vss sky130_fd_pr__res_high_po_0p35 l=37
-* replica: pfet 20 um (2 x 10 um), diode-connected, source on vdd as the pair's
+* replica: pfet 12 um (2 x 6 um), diode-connected, source on vdd as the pair's
 * is through Ls; fed 100 uA by one nfet mirror unit equal to the reference
-* diode on ibias (8/0.5, kumtank_buf). ad = 10 x 0.29, as = 2 x 10 x 0.29.
+* diode on ibias (8/0.5, kumtank_buf). ad = 6 x 0.29, as = 2 x 6 x 0.29.
 xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 xmnb vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
 * vbp decoupled to vdd, 0.5 pF MIM: the replica's and mirror's noise on vbp

@@ -22,7 +22,20 @@ xmn2 tn tp st vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=6 ad=7.83 as=10.44 pd=1
 xmp1 tp tn vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=0.15 nf=12 ad=23.49 as=27.41 pd=3.48 ps=31.06
 xmp2 tn tp vdd vdd sky130_fd_pr__pfet_01v8 w=162 l=0.15 nf=12 ad=23.49 as=27.41 pd=3.48 ps=31.06
 * tail: 21 x the reference diode's 8/0.5 (2.1 mA from 100 uA)
-xmt st ibias vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.5 nf=21 ad=25.52 as=25.52 pd=6.38 ps=22.38
+xmt st tg vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.5 nf=21 ad=25.52 as=25.52 pd=6.38 ps=22.38
+* tail gate filter, as a tail design would have it: 6 x res_high_po l 300
+* (about 2 Mohm) from ibias and 2 x 2 pF MIM to vss, a pole near 20 kHz.
+* Without it the reference diode's noise on the tail gate dominated the
+* rival (FM through the tail current, K about 1 GHz/V; pn at tt) and made
+* the comparison unfair to it
+xrf1 ibias tg1 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrf2 tg1 tg2 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrf3 tg2 tg3 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrf4 tg3 tg4 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrf5 tg4 tg5 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrf6 tg5 tg vss sky130_fd_pr__res_high_po_0p35 l=300
+xcf1 tg vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcf2 tg vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * tail capacitor, 0.8 pF MIM: holds st near its mean, so the 2 f0 ripple does
 * not push the tail into triode (without it st dipped to 0.26 V at tt)
 xct st vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

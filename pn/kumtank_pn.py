@@ -164,17 +164,23 @@ def fm_groups(els, tail=False):
     # the rival's tail gate: their mirrors' and resistors' noise reaches the
     # core current; these nodes settle in ns, so K comes from a 1% step of
     # the bench's ibias (which also moves the buffer's bias a little)
+    # The rival's tail gate sits behind an RC filter of microseconds, so it is
+    # stepped through .ic as the other slow nodes are.
     tn_ = tail_nodes(els)
-    cg = set()
+    cg, tg = set(), set()
     for e in els:
         if e['kind'] == 'x' and e['model'] in MOS_MODELS:
             d, g, s, b = e['nets']
-            if (d in ('tp', 'tn') or (tail and d in tn_ and s in SUPPLY_NETS)) \
-                    and g not in ('tp', 'tn') and g not in SUPPLY_NETS:
+            if g in ('tp', 'tn') or g in SUPPLY_NETS:
+                continue
+            if d in ('tp', 'tn'):
                 cg.add(g)
+            elif tail and d in tn_ and s in SUPPLY_NETS:
+                tg.add(g)
     if cg:
-        groups.append(('core bias gates' if not tail else 'core bias / tail gates',
-                       sorted(cg), 'alter ibias dc = {v}', 101e-6))
+        groups.append(('core bias gates', sorted(cg), 'alter ibias dc = {v}', 101e-6))
+    if tg:
+        groups.append(('tail gate', sorted(tg), '.ic', DV_FM))
     if var_g:
         groups.append(('varactor gates', sorted(var_g), '.ic', DV_FM))
     if var_w:

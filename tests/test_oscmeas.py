@@ -1,0 +1,156 @@
+"""Tests of benches/oscmeas.py: the oscillation check, frequency, symmetry,
+tone extraction on a known RLC node, stress, and its failures on missing or
+garbled input. Run: python3 -m pytest tests/test_oscmeas.py -q"""
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import oscmeas as om  # noqa: E402
+
+F0 = 2.4e9
+
+
+def sine(f=F0, amp=1.0, n=4000, cycles=30, phase=0.0, harm2=0.0):
+    t = np.linspace(0, cycles / f, n * cycles // 10)
+    return t, amp * np.sin(2 * np.pi * f * t + phase) + harm2 * np.sin(4 * np.pi * f * t + 0.3)
+
+
+def test_known_sine_frequency_and_swing():
+    t, x = sine(amp=0.8)
+    ok, why, f, swing, ups = om.oscillation(t, x)
+    assert ok, why
+    assert abs(f / F0 - 1) < 1e-5
+    assert abs(swing - 0.8) < 1e-3
+
+
+def test_second_harmonic_does_not_double_the_frequency():
+    t, x = sine(amp=0.8, harm2=0.3)
+    ok, _, f, _, _ = om.oscillation(t, x)
+    assert ok and abs(f / F0 - 1) < 1e-4
+
+
+def test_dead_or_short_waveforms_are_not_oscillations():
+    t, x = sine(amp=0.05)
+    assert not om.oscillation(t, x)[0]          # swing below 0.1 V
+    t, x = sine(amp=1.0, cycles=5)
+    assert not om.oscillation(t, x)[0]          # fewer than 10 crossings
+    t = np.linspace(0, 10e-9, 5000)
+    assert not om.oscillation(t, np.full_like(t, 0.9))[0]
+
+
+def trapezoid(t, period, rise, fall, lo=0.0, hi=1.8):
+    """Periodic trapezoid: rise, high, fall, low (high and low equal)."""
+    flat = (period - rise - fall) / 2
+    p = np.mod(t, period)
+    y = np.full_like(t, lo)
+    r = p < rise
+    y[r] = lo + (hi - lo) * p[r] / rise
+    y[(p >= rise) & (p < rise + flat)] = hi
+    f = (p >= rise + flat) & (p < rise + flat + fall)
+    y[f] = hi - (hi - lo) * (p[f] - rise - flat) / fall
+    return y
+
+
+def test_symmetry_of_known_edges_either_order():
+    period = 1 / F0
+    t = np.linspace(0, 30 * period, 60000)
+    a = trapezoid(t, period, 80e-12, 100e-12)
+    b = trapezoid(t, period, 100e-12, 80e-12)
+    want = abs(80 - 100) / 90 * 100          # linear edges: 20-80% is 0.6 of each
+    assert abs(om.symmetry_pct(t, [a]) - want) < 0.5
+    assert abs(om.symmetry_pct(t, [b]) - want) < 0.5
+    # the worst of two nodes, in both orders
+    c = trapezoid(t, period, 90e-12, 92e-12)
+    assert abs(om.symmetry_pct(t, [a, c]) - want) < 0.5
+    assert abs(om.symmetry_pct(t, [c, a]) - want) < 0.5
+
+
+def test_tone_phasor_amplitude_and_phase():
+    t = np.linspace(0, 20e-9, 40001)
+    x = 0.3 * np.cos(2 * np.pi * 5e9 * t + 0.7) + 1.0 * np.sin(2 * np.pi * F0 * t)
+    a = om.tone_phasor(t, x, 5e9)
+    assert abs(abs(a) - 0.3) < 3e-3
+    assert abs(np.angle(a) - 0.7) < 1e-2
+
+
+def test_zero_phase_of_a_parallel_resonance():
+    f = np.linspace(4e9, 6e9, 9)
+    w, w0 = 2 * np.pi * f, 2 * np.pi * 4.8e9
+    z = 1 / (1 / 300 + 1j * (w / w0 - w0 / w) / 60)
+    assert abs(om.zero_phase(f, z) / 4.8e9 - 1) < 0.01
+    with pytest.raises(om.BadInput):
+        om.zero_phase(f[:3], z[:3])            # all below resonance: no crossing
+
+
+def run_rlc(tmp_path, amp, ftone, tag):
+    deck = open(os.path.join(ROOT, "tests", "cases", "oscmeas", "rlc_tone.sp")).read()
+    deck = deck.replace(".param amp=0 ftone=5.28e9", f".param amp={amp} ftone={ftone}")
+    d = tmp_path / tag
+    d.mkdir()
+    (d / "deck.sp").write_text(deck)
+    res = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, timeout=300)
+    assert res.returncode == 0, res.stdout + res.stderr
+    return om.read_raw(str(d / "out.raw"))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_tone_extraction_on_a_known_rlc_node(tmp_path):
+    r, l, c = 300.0, 2e-9, 0.5497e-12
+    clean = run_rlc(tmp_path, 0, 5.28e9, "clean")
+    for k, ft in enumerate((4.0e9, 4.8e9, 5.6e9)):
+        run = run_rlc(tmp_path, 20e-6, ft, f"tone{k}")
+        z = om.tone_impedance(clean, run, "sn", ft, 20e-6)
+        w = 2 * np.pi * ft
+        want = 1 / (1 / r + 1j * w * c + 1 / (1j * w * l))
+        assert abs(z - want) / abs(want) < 0.02, (ft, z, want)
+
+
+def test_stress_picks_the_worst_pair():
+    t = np.linspace(0, 1e-9, 11)
+    raw = {"time": t, "v(d)": np.full(11, 1.9), "v(g)": np.zeros(11), "v(s)": np.full(11, 0.1),
+           "v(b)": np.full(11, -0.05)}
+    worst, where = om.stress(raw, [("xm1", ["d", "g", "s", "b"])], np.ones(11, bool))
+    assert abs(worst - 1.95) < 1e-9 and where == "xm1 db"
+    raw["v(g)"] = np.full(11, -0.2)
+    worst, where = om.stress(raw, [("xm1", ["d", "g", "s", "b"])], np.ones(11, bool))
+    assert abs(worst - 2.1) < 1e-9 and where == "xm1 dg"
+
+
+def test_mos_terminals_flattens_subcircuits():
+    deck = "xdut a b top\n.end\n"
+    cells = (".subckt top x y\nxm1 x y 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             "xi x n1 inner\n.ends\n.subckt inner p q\nxm2 p q p p sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+             "+ ad=1\n.ends\n")
+    got = dict(om.mos_terminals([deck, cells]))
+    assert got["xdut.xm1"] == ["a", "b", "0", "0"]
+    assert got["xdut.xi.xm2"] == ["a", "xdut.n1", "a", "a"]
+
+
+def test_missing_and_garbled_raw_files_fail(tmp_path):
+    with pytest.raises(om.BadInput):
+        om.read_raw(str(tmp_path / "none.raw"))
+    bad = tmp_path / "bad.raw"
+    bad.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n")
+    with pytest.raises(om.BadInput):
+        om.read_raw(str(bad))
+    short = tmp_path / "short.raw"
+    short.write_bytes(b"Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n"
+                      b"\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n" + b"\0" * 20)
+    with pytest.raises(om.BadInput):
+        om.read_raw(str(short))
+
+
+def test_command_line_fails_with_a_message(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    for args in (["main"], ["startup"], ["srcres"], ["push"], ["nobench"], []):
+        res = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "oscmeas.py")] + args,
+                             env=env, capture_output=True, text=True, timeout=60)
+        assert res.returncode != 0
+        assert "oscmeas:" in res.stderr
+        assert " = " not in res.stdout.replace("error: oscmeas:", "")

@@ -25,7 +25,7 @@ fixture, test only).
    ... uic`, and `alter @l.x.l1[ic] = i` for each inductor. Each kicked run is
    compared with a clean run from the same state, so a restore glitch cancels;
    the clean run must stay within 3% of the settled amplitude and 0.3% of its
-   frequency, and two clean runs in separate ngspice sessions must agree.
+   frequency, and two clean runs in separate ngspice processes must agree.
 3. **ISF.** Kick q = 1% of C_node V_pk,tp (C_node = 2 / (w0^2 L_tank)) as a
    10 ps trapezoid current at phase k/16 (k = 0..15) after the crossing,
    one period in, into tp; the same q into sp and sn (their own C V is ~25x
@@ -34,7 +34,7 @@ fixture, test only).
    period, so they take 8 phases. h(k) = dphi/q in rad/C, dphi from all zero
    crossings (both edges, interpolated) over 2.5-6.5 ns of an 8 ns run,
    against the clean run (the plan said 20 ns runs; see "Findings" for why
-   the phase is read early). Every run is its own ngspice session. tn = tp shifted half a period. Sign and linearity:
+   the phase is read early). Every run is its own ngspice process. tn = tp shifted half a period. Sign and linearity:
    -q at the phase of largest |h| and half a period later must give -h within
    10%.
 4. **Device noise.** Each MOS that drives the tank (read from the netlist:
@@ -121,7 +121,7 @@ mean nothing).
 - MOS internal body nodes (rbodymod: `...#body`, `#dbody`, `#sbody`) are in
   the saved state but cannot be set by `.ic` (tried: they start near 0 V).
   They are left to uic; the glitch cancels in kicked minus clean.
-- Within one ngspice session, a second `tran ... uic` starts those unset
+- Within one ngspice process, a second `tran ... uic` starts those unset
   nodes from the previous run's end, not from 0; so every run is now its own
   session (about 2 s each, models included).
 - On the real circuit, kicked and clean runs drift apart by about 0.3 mrad

@@ -22,7 +22,7 @@ to a bias node vb. One res_high_po divider off vdd sets nw and vb.
 Every pfet has ad/as/pd/ps from 5 um fingers and 0.29 um diffusions (6 shared
 drain strips; 5 shared + 2 outer source strips).
 
-## Departures from the plan (for the lead)
+## Departures from the plan
 
 1. **The n-well is not on vdd.** With the well on vdd the measured stress
    fails or the C-V leaves the window (same cell, well moved to vdd, same
@@ -104,9 +104,13 @@ vtune 0.2: 0.69, 1.91, 1.22; vtune 1.6: 1.74, 1.56, 0.18.
   (after microseconds, through 2.2 Mohm) the mean returns to vb, so the true
   C-V sits about 30 mV lower in vtune than printed. Not corrected in the
   bench.
-- **Stress margin at ff is 39 mV**, at an assumed 0.9 V a side; main at ff
-  code 0 vtune 0.2 gives the real swing. If that swing is higher, raise
-  W/Cc (fixed C goes up) or lower nw - vb (centre rises).
+- **Stress at ff inside the oscillator is over 1.95 V.** The C-V bench
+  assumes 0.9 V a side at ff; in the macro (tune ff, code 0, vtune 0.2) the
+  swing is larger and the varactor's gate-to-well pair reaches 2.017 V
+  (stress_varactor row, pending). At vtune 1.6 V, the second review's case,
+  the varactor stays lower: the gate then sees 30% of the swing. Cures: a
+  smaller swing at the top of the band (the core's stress_tune miss has the
+  same cause) or a lower nw - vb (the C-V centre rises).
 - **Slow nodes for pn (R10)**: each gate (2.2 Mohm, about 0.9 pF, pole
   about 80 kHz, independent on the two sides), vb (142 kohm, 0.46 pF, common
   to both gates, then filtered by the gate RC), nw (508 kohm, 1.84 pF to vdd,

@@ -1,0 +1,103 @@
+# Design failures
+
+Each note: what failed, where it was seen, its cause and its fix. Figures
+are schematic, from `signoff sim signoff/kumtank.toml BENCH --corner C` runs
+of the cells as they stood then (the run is named with each figure).
+
+## F1. The DC-coupled core did not start at ss (core, R1), attempt 1 of the bias
+- Seen: core_ss at ss/-40 C/1.71 V, code 7, vtune 1.6 with both pairs
+  DC-coupled (nfet 24 um, pfet 48 um): loop gain 0.65, no start-up; loop gain
+  2.3 at tt. A 16/40 um pair did not start at ss either.
+- Cause: without a tail, Vgs_n + Vsg_p = vdd sets the current, which falls
+  about tenfold from tt to ss cold at 1.71 V (R1).
+- Fix (R1's fallback, attempt 2 of the bias): pfet gates AC-coupled through
+  MIM from the opposite tank node, biased from vbp, the gate of a
+  diode-connected pfet replica fed from a mirrored copy of ibias. The nfet
+  pair stays DC-coupled.
+
+## F2. The first tank oscillated at 4.03 GHz (tank plan)
+- Seen: main at tt with the devices, varactor and band array alone on the
+  4.5 nH tank.
+- Cause: the devices load the tank with much less than the plan's fixed
+  0.3-0.45 pF.
+- Fix: fixed MIMs on the tank nodes (cells/kumtank_body.inc).
+
+## F3. Rise and fall differed by 9-10% (symmetry)
+- Seen: main at tt, sym_pct 9-10%, with the fixed MIM across tp-tn.
+- Cause: the pairs' second-harmonic imbalance current rode on both tank
+  nodes in common mode, with only the devices' capacitance to shunt it.
+- Fix: the fixed capacitance goes from each tank node to vss (the same
+  differential C, and about 1.1 pF of common-mode C a node): sym_pct at
+  most 0.54% over the 20 mismatch samples at tt (signoff run of commit
+  9f7862c).
+
+## F4. srcres found no zero crossing (source nodes, R5)
+- Seen: srcres at tt; the phase of V/I at sn stayed inductive over all tones.
+- Cause: the devices' source capacitance alone, with Ls 2 nH, resonates far
+  above 2 f0.
+- Fix: a MIM Cs on each source node (15 um square), sized from srcres in
+  oscillation: ratio_n 1.018, ratio_p 1.012 at tt (srcres tt).
+
+## F5. The varactor's oxide was overstressed with its n-well on vdd (varactor, R2)
+- Seen: var_cv, well on vdd, gate bias 0.056 vdd: gate-to-well 2.23 V tt,
+  2.40 V ff; with the gate bias raised to 0.306 vdd the stress held but the
+  C-V centre moved to 1.37-1.41 V and delta-C fell to 55 fF at ss.
+- Cause: the well on vdd stands vdd - vb + the gate's swing from the gate.
+- Fix: the well on nw = 0.75 vdd from the bias divider (docs/blocks/var.md).
+
+## F6. coverage_low missed at ff (band array, frequency plan)
+- Seen: tune ff, f_lo 2.418 GHz (row: at most 2.36), with a 32.7 fF step per
+  code at tt (6.175 um unit MIM, 27 um switch).
+- Cause: the MIM's cap corners move f by about +-5.5%, and the band spanned
+  only 2.28-2.66 GHz at tt; the span at tt must be about 2.20-2.69 GHz.
+- Fix: the band unit scaled 1.4x (7.334 um MIM, 37.8 um switch: step 46 fF,
+  Q on unchanged) and the fixed MIMs cut from 23.6 to 23.0 um: tune ff f_lo
+  2.341 GHz, tune ss f_hi 2.572 GHz, overlap at least 25.6% (ss).
+
+## F7. Drain-source stress over 1.95 V at ff (core, R11): three attempts, still open in tune
+- Seen: main ff, vstress_v 2.032 V (pfet drain-source, mid-band); tune ff
+  2.10 V at code 0, vtune 0.2 (the top of the band, where Rp is highest).
+- Cause: the swing, not the bias mirror, sets the cycle-average current;
+  with 0.8 of the tank swing on the pfet gates the tank swings from below
+  vss to near vdd, and the 2 f0 ripple on sn (down to -0.14 V) adds to it.
+- Attempt 1: replica 12 -> 14 um (DC core current 1.2 -> 1.03 mA), with
+  the band and buffer changes of F6 and F8: main ff 1.987 V, tune ff
+  2.090 V. The current in oscillation barely moved.
+- Attempt 2: Ls 2 -> 1.2 nH (with Cs 20.5 um, the same resonance) to halve
+  the 2 f0 impedance, replica 20 um: main ff 1.986 V; sn's minimum moved
+  only from -0.139 to -0.123 V. Reverted.
+- Attempt 3: pfet gate coupling MIM 10.5 -> 7 um (gate share 0.8 -> 0.6),
+  replica back to 12 um (with 20 um the loop gain at ss fell to 1.37 and
+  the core had not settled within 60 ns, core_ss ss): main ff 1.940 V (row
+  stress_main met), tune ff 2.043 V at code 0, vtune 0.2 (row stress_tune
+  missed, pending); the varactor's gate-to-well 2.017 V there (row
+  stress_varactor missed, pending). Loop gain at ss code 7 vtune 1.6: 1.73,
+  below R1's budget of 2 (core_ss ss).
+- Still open: an amplitude that does not grow with Rp at the top of the
+  band (an amplitude loop on vbp, or a band-dependent bias) is the next
+  step; both rows stay pending with their figures.
+
+## F8. The buffer's output fell towards 0.4 V at ss (buffer)
+- Seen: main ss, buf_vpk 0.443 V with the 30/40 fF input divider, before
+  the core's swing was cut for F7.
+- Cause: the divider passed 0.37 of the tank swing.
+- Fix: cc 45 fF, cg 33 fF (about 0.5 of the swing): buf_vpk 0.516 V at ss
+  (signoff run of commit 9f7862c).
+
+## F9. The start-up bench stopped on 'timestep too small' (bench)
+- Seen: startup ff, at the PWL supply ramp's corner (10 ns, and 0.5 ns once
+  the corners were eased); startup on the dead-core copy, at 150 ns.
+- Cause: breakpoints of the ramp, and the run's end, fell within rounding
+  of a breakpoint of the 10 ps trrandom noise source.
+- Fix: the ramp is a raised cosine from a B-source (no breakpoints) and the
+  noise step is 9.7 ps, which divides neither 10 ns nor 150 ns.
+
+## F10. The rival's tail left saturation (tail rival, R7), still short
+- Seen: a bench of the rival at tt (main's deck on kumtank_tail, outside
+  CI): with 36/108 um pairs the tail node dipped to 0.19 V; with 54/162 um
+  pairs to 0.26 V, and with a 0.8 pF tail capacitor the pn bench reads a
+  least tail Vds of 0.29 V (pn tt).
+- Cause: Vgs_n + Vsg_p at 1.05 mA a device leaves about 0.3 V of a 1.8 V
+  supply, and the pair's 2 f0 current ripples the tail node.
+- Fix so far: wider pairs and the tail capacitor; the rival stays 10 mV
+  short of R7's 0.3 V (docs/review.md). The rival gates nothing (stretch).
