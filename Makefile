@@ -41,6 +41,9 @@ regenerate:
 dead-core:
 	sh tests/dead_core.sh
 
-# the whole sign-off; exits 1 on SIGNOFF FAIL, 2 on SIGNOFF ERROR
+# the whole sign-off (exits 1 on SIGNOFF FAIL, 2 on SIGNOFF ERROR), then the
+# wall time of each bench run for the log (design review R9)
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@$(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(PYTHON) tests/bench_times.py build/signoff/kumtank || status=1; \
+	exit $$status

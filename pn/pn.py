@@ -472,9 +472,9 @@ class Osc:
 
     def restored(self, name, runs, save, offset=None, extra=''):
         """Runs from the saved state, each (label, [control lines before tran])
-        in its own ngspice session: nodes that .ic cannot set (MOS internal
+        in its own ngspice process: nodes that .ic cannot set (MOS internal
         body nodes) then start alike in every run (a second tran in one
-        session would start them from the previous run's end, which moved
+        process would start them from the previous run's end, which moved
         the phase by ~0.3 mrad over 20 ns).  Returns {label: data}."""
         save_s = ' '.join(f'v({n})' for n in save)
         ics = self.ic_lines(offset) + '\n' + extra

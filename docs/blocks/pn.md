@@ -52,9 +52,10 @@ fixture, test only).
    (one-sided densities; L is single-sideband relative to the carrier).
 7. **FM (R10).** Slow bias nodes: vtune (step of the bench's source),
    varactor gates, varactor well, band x nodes (switch on / off), and the
-   core's bias gates (the pfet gates of R1's fallback; for the rival also the
-   tail's gate), which settle in ns and so are stepped by a 1% step of the
-   bench's ibias (that also moves the buffer's bias a little). The bias
+   core's bias gates (the pfet gates of R1's fallback), which settle in ns
+   and so are stepped by a 1% step of the bench's ibias (that also moves the
+   buffer's bias a little); for the rival also the tail's gate, which sits
+   behind an RC filter of microseconds and is stepped through `.ic`. The bias
    devices' own noise (mirror, gate resistors) enters here, through .noise of
    those nodes, not through the ISF. One step run per group (all
    its nodes stepped together by 5 mV through `.ic`, so a node that does not
@@ -92,29 +93,36 @@ noise reaching the slow nodes is taken at DC-point bias.
 
 ## Run at tt (schematic)
 
-`signoff sim signoff/kumtank.toml pn --corner tt` (57 s wall; the cells as
-they stood at 04:37, with the AC-coupled pfet gates):
+`signoff sim signoff/kumtank.toml pn --corner tt` on commit a51d048 (about
+3 minutes wall, Kumtank and the rival):
 
 | figure (ESTIMATE, schematic, tt) | value |
 |---|---|
-| pn_100khz_dbc | -81.72 |
-| pn_1mhz_dbc | -113.83 (row: at most -108) |
-| pn_10mhz_dbc | -141.49 |
-| fom_dbc | -175.82 (core power) |
-| swing_vpk | 1.770 |
-| i_core_ma | 2.104 |
-| f0_ghz | 2.446 |
+| pn_100khz_dbc | -81.88 |
+| pn_1mhz_dbc | -115.45 (row: at most -108) |
+| pn_10mhz_dbc | -141.79 |
+| fom_dbc | -177.50 (core power) |
+| swing_vpk | 1.612 |
+| i_core_ma | 1.994 |
+| f0_ghz | 2.397 |
+| tail_gain_db | 9.06 (stretch row: at least 6) |
+| tail_swing_vpk | 1.529 |
+| tail_i_core_ma | 1.959 |
+| tail_vds_min_v | 0.273 (R7 asks 0.3) |
 
-Largest terms at 1 MHz: FM from slow nodes -114.1 dBc/Hz, of which the
-varactor gates -117.4 as uncorrelated nodes (the rest is their common part:
-both gates hang on one bias node vb, so its noise adds coherently); core
-nfets -132.4 each; tank series R -132.5; vtune behind 1 kohm -131.2; core
-pfets -135.3 each; core bias gates -132.5. ISF window spread 1.8%. Kumtank only: the
-tail rival's body (cells/kumtank_tail_body.inc) did not exist when this was
-run, so tail_gain_db and the rival's swing, current and least Vds were not
-printed. The rival's code path ran once on a throw-away tail body written
-for the purpose outside the repository (not the lead's rival; its figures
-mean nothing).
+Largest terms of Kumtank at 1 MHz: FM from slow nodes -115.8 dBc/Hz, of
+which the varactor gates -117.2 (both gates hang on one bias node vb, so
+its noise adds coherently); vtune behind 1 kohm -131.2; tank series R
+-132.0; core pfets -133.6 each; core nfets -134.2 each; core bias gates
+-133.4. ISF window spread 1.65%.
+
+The rival (cells/kumtank_tail.sp): its tail device -108.2 dBc/Hz at 1 MHz
+(its 2 f0 noise and flicker reach the tank through the pairs), its tail
+gate as FM -112.0 (K about -1.08 GHz/V: the tail current sets the swing,
+and the swing the varactor's C), its nfets -127.4 each. Without the tail
+gate's RC filter (a first version of the rival) the reference diode's noise
+on that gate gave -94.3 dBc/Hz and a tail_gain_db of 21.4 dB, a comparison
+unfair to the rival; the filter is now part of it.
 
 ## Findings
 
@@ -123,7 +131,7 @@ mean nothing).
   They are left to uic; the glitch cancels in kicked minus clean.
 - Within one ngspice process, a second `tran ... uic` starts those unset
   nodes from the previous run's end, not from 0; so every run is now its own
-  session (about 2 s each, models included).
+  ngspice process (about 2 s each, models included).
 - On the real circuit, kicked and clean runs drift apart by about 0.3 mrad
   over 20 ns whatever the kick's sign (h is about 5 mrad per kick): +q and -q
   then disagreed by 12% at 20 ns. Read at 2.5-6.5 ns (the kick's AM has
@@ -131,8 +139,8 @@ mean nothing).
   within the 10% check. The drift is taken to be numerical (the kick's
   breakpoints change the time grid, and the step sets a frequency warp of
   about (w h)^2/12); a smaller max step was not tried.
-- A cell edited while the bench ran (kumtank_var.sp at 04:20) once gave two
-  sessions of the same deck different frequencies; hence the snapshot.
+- A cell edited while the bench ran once gave two ngspice processes of the
+  same deck different frequencies; hence the snapshot.
 - A cold start with `uic` (every node 0 V) of the whole macro settled at
   3.74 GHz, 2.09 V pk, not at 2.42 GHz: a second mode. From the DC point
   (as main) it settles at 2.41 GHz. The start-up bench (supply ramp) should
