@@ -42,7 +42,10 @@ drain strips; 5 shared + 2 outer source strips).
    here: at vtune 1.6 the gate sees 30% of the swing, gate-to-vtune is
    1.73 V at tt and 1.74 V at ff. The binding pair is gate-to-well at vtune
    0.2 (the gate sees 70% there).
-3. **Fixed capacitance.** The price of the low gate share is the varactor's
+3. **A vss port.** The plan's ports are tp tn vtune vdd; the cell adds vss,
+   the foot of the bias divider, the vb decoupling MIM and the poly
+   resistors' substrate terminal.
+4. **Fixed capacitance.** The price of the low gate share is the varactor's
    minimum: 65.9 fF differential at vtune 0.2 (tt), 70.9 ss, 61.6 ff. The
    frequency plan's fixed 0.3-0.45 pF must carry it.
 
