@@ -6,9 +6,10 @@
 xcore tp tn st vdd vss ibias kumtank_tail_core
 xltank tp tn kumtank_ltank
 * fixed capacitors smaller than Kumtank's (23.0 um): the rival's wider pairs
-* load the tank more; 20.2 um brings its mid-band back to Kumtank's f0 at tt
-xcfixp tp vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-xcfixn tn vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+* load the tank more; 17.1 um brings its mid-band to 2.388 GHz at tt, within
+* 0.4% of Kumtank's
+xcfixp tp vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
+xcfixn tn vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
 xvar tp tn vtune vdd vss kumtank_var
 xband tp tn b2 b1 b0 vdd vss kumtank_band
 xbuf tp tn outp outn ibias vdd vss kumtank_buf
