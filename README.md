@@ -41,7 +41,7 @@ cells/kumtank_tail.sp, kumtank_tail_core.sp, kumtank_tail_body.inc).
 Every figure of every row of the specification at the typical corner
 (1.80 V, 27 C), from the schematic, taken from
 build/signoff/kumtank/spec/values.csv and the benches' logs of the CI run
-(`.ci/run` on a clean clone with an empty HOME) of commit 5d2e42d. The
+(`.ci/run` on a clean clone with an empty HOME) of commit 86cef68. The
 phase-noise figures are ESTIMATES (impulse sensitivity function from charge
 kicks and .noise densities along the cycle: docs/blocks/pn.md).
 
@@ -61,7 +61,7 @@ kicks and .noise densities along the cycle: docs/blocks/pn.md).
 | source_resonance_p | srcres.ratio_p | 1.012 (.ac: 1.006) | 0.85 to 1.15 | met |
 | current | main.i_total_ma | 3.351 mA | at most 5 mA | met |
 | model_agreement | model.freq_err_pct | not measured: the model is not built | at most 1.5% | pending |
-| tail_advantage (stretch) | pn.tail_gain_db | 9.06 dB (ESTIMATE) | at least 6 dB | met (7.97 at ss) |
+| tail_advantage (stretch) | pn.tail_gain_db | 12.15 dB (ESTIMATE) | at least 6 dB | met (12.42 at ss, 13.03 at ff) |
 | pushing (stretch) | push.pushing_mhz_v | 48.9 MHz/V | at most 50 MHz/V | met at tt; missed at ff (55.4) |
 | stress_main (project) | main.vstress_v | 1.833 V | at most 1.95 V | met (1.940 at ff) |
 | stress_tune (project) | tune.vstress_v | 1.935 V | at most 1.95 V | met at tt; missed at ff (2.043), pending |
@@ -71,15 +71,7 @@ Other figures at tt from the same run: main f0_ghz 2.397 (mid-band, code 4,
 vtune 0.9 V), sn_min_v -0.052, sp_over_vdd_v 0.024; startup final_vpk
 1.618; pn pn_100khz_dbc -81.88, pn_10mhz_dbc -141.79, fom_dbc -177.50
 (core power, 1.994 mA cycle-average core current), all ESTIMATES; the rival
-kumtank_tail: swing 1.529 V, core current 1.959 mA, least tail Vds 0.273 V
-(pn tt, commit a51d048, the same cells).
-
-Rows at the other corners: all met except the two project rows on stress
-at ff, which stand in signoff/pending with their figures (stress_tune
-2.043 V and stress_varactor 2.017 V at ff, code 0, vtune 0.2 V;
-docs/failures.md F7); the model row is pending until the model exists.
-The stretch row pushing is missed at ff (55.4 MHz/V, at most 50;
-stretch rows gate nothing).
+kumtank_tail: swing 1.498 V, core current 1.988 mA, least tail Vds 0.333 V.
 
 ## Install and run
 

@@ -92,12 +92,23 @@ of the cells as they stood then (the run is named with each figure).
 - Fix: the ramp is a raised cosine from a B-source (no breakpoints) and the
   noise step is 9.7 ps, which divides neither 10 ns nor 150 ns.
 
-## F10. The rival's tail left saturation (tail rival, R7), still short
+## F10. The rival's tail left saturation (tail rival, R7)
 - Seen: a bench of the rival at tt (main's deck on kumtank_tail, outside
   CI): with 36/108 um pairs the tail node dipped to 0.19 V; with 54/162 um
-  pairs to 0.26 V, and with a 0.8 pF tail capacitor the pn bench reads a
-  least tail Vds of 0.29 V (pn tt).
-- Cause: Vgs_n + Vsg_p at 1.05 mA a device leaves about 0.3 V of a 1.8 V
+  pairs and a 0.8 pF tail capacitor the pn bench read a least tail Vds of
+  0.273 V (pn tt, commit a51d048).
+- Cause: Vgs_n + Vsg_p at 1 mA a device leaves about 0.3 V of a 1.8 V
   supply, and the pair's 2 f0 current ripples the tail node.
-- Fix so far: wider pairs and the tail capacitor; the rival stays 10 mV
-  short of R7's 0.3 V (docs/review.md). The rival gates nothing (stretch).
+- Fix: pairs of 72/216 um and 1.6 pF on the tail node: least tail Vds
+  0.333 V at tt (pn tt, commit 86cef68), with the fixed MIMs cut to 17.1 um
+  so that the rival runs at 2.400 GHz beside Kumtank's 2.397. At ss/-40 C/
+  1.71 V the tail still falls to about 0.15 V (a bench of the rival at ss,
+  outside CI): the headroom a tail costs at low supply.
+
+## F11. The rival's tail gate carried the reference's noise (tail rival, R7)
+- Seen: pn tt, commit 209ade6: the rival's FM from its tail gate was
+  -94.3 dBc/Hz at 1 MHz (K about -1.05 GHz/V) and tail_gain_db read 21.4 dB.
+- Cause: the tail gate sat straight on the ibias diode; its noise moves the
+  tail current, the swing, and through the varactor the frequency.
+- Fix: an RC filter on the tail gate (about 2 Mohm, 4 pF), as a tail design
+  has: that FM term fell to -112.0 dBc/Hz (pn tt, commit a51d048).

@@ -1,11 +1,11 @@
 # Design review: findings and the tests or runs that cover them
 
 The plan's design review (findings R1-R11) and what covers each. "CI run"
-is `.ci/run` on a clean clone with an empty HOME, of commit 5d2e42d (the
+is `.ci/run` on a clean clone with an empty HOME, of commit 86cef68 (the
 cells as they stand); its log's figures are quoted. Block benches that no
 row uses were run with `signoff sim signoff/kumtank.toml BENCH --corner C`
-on the cells as they stand (commit 5d2e42d and later; those cells are
-unchanged since). The second review's cases are in doc/design_review.rst.
+on the cells as they stand (the blocks' cells are unchanged since commit
+5d2e42d; the rival's changed in 86cef68). The second review's cases are in doc/design_review.rst.
 
 | finding | test or run | result | state |
 |---|---|---|---|
@@ -15,9 +15,9 @@ unchanged since). The second review's cases are in doc/design_review.rst.
 | R4 off band cells' stress | band_stress at tt/ss/ff, code 0, 0.9 V a side (docs/blocks/band.md); main vstress_v at every corner | band alone: 1.81 / 1.72 / 1.90 V (on switch Vgs = vdd); off cells at most 1.69 V; x stays 0.11-1.69 V. main: 1.833 / 1.737 / 1.940 V | met |
 | R5 source-node resonance | srcres at every corner, tones in steady oscillation (CI run); tests/test_oscmeas.py tone extraction on a known RLC node (within 2% of the analytic Z at 0.83-1.17 of resonance) | ratio_n 1.018 / 1.031 / 1.013, ratio_p 1.012 / 1.018 / 1.002 (tt/ss/ff); the .ac at the DC point beside it reads ratio_n 1.110 at tt; the planted fault (Ls_n 8 nH) fails source_resonance_n (faults check, CI run) | met |
 | R6 budgets at the band's low end | tune swing_min_vpk at every corner (CI run); core_ss at ss code 7 vtune 1.6; tune ff for the code 0, vtune 0.2 point | swing_min 1.397 tt, 1.226 ss, 1.586 ff; loop gain 1.73 at ss (budget 2); at ff code 0 vtune 0.2 the stress is 2.043 V | open in part: loop gain under 2, stress at ff (stress_tune, pending). core_ss runs only the ss point; the ff point is read from tune |
-| R7 tail rival's headroom | pn at every corner prints both swings, both currents and the tail's least Vds (CI run; pn tt) | tt: Kumtank 1.612 V, 1.994 mA; rival 1.529 V, 1.959 mA; least tail Vds 0.273 V; tail_gain_db 9.06 (7.97 ss, 10.62 ff) | open: the rival's tail Vds is 27 mV short of 0.3 V (docs/failures.md F10); the stretch row gates nothing |
+| R7 tail rival's headroom | pn at every corner prints both swings, both currents and the tail's least Vds (CI run) | tt: Kumtank 1.612 V, 1.994 mA; rival 1.498 V, 1.988 mA; least tail Vds 0.333 V; tail_gain_db 12.15 (12.42 ss, 13.03 ff). At ss/-40 C/1.71 V the rival's tail Vds falls to 0.177 V (pn ss) | met at tt, where R7 sizes the rival (docs/failures.md F10, F11); at ss the tail leaves saturation, which a tail design cannot help at 1.71 V |
 | R8 figures from dead runs | tests/dead_core.sh (pfet pair as diodes; main, startup, tune at tt on a patched copy; CI run); tests/test_oscmeas.py (dead and short waveforms are not oscillations; missing or garbled input fails) | CI run: main prints swing 1e-7 V and buf 7e-6 V (missed), no current or stress; startup prints final 0.17 mV and no t90; tune prints swing_min 1e-10 V and no frequency, overlap or stress; no row met | met |
-| R9 CI time | bench times printed by tests/bench_times.py in the CI log (below) | make test 476 s on 8 cores | met (under 30 minutes) |
+| R9 CI time | bench times printed by tests/bench_times.py in the CI log (below) | make test 466 s on 8 cores | met (under 30 minutes) |
 | R10 slow nodes as FM | pn's FM groups (vtune, varactor gates and well, band x, core bias gates; the rival's tail gate); tests/test_pn.py (a known K and S_v give their FM line) | tt: FM -115.8 dBc/Hz at 1 MHz in all, varactor gates -117.2, vtune -131.2, core bias gates -133.4 | met (the estimate's own limits in docs/blocks/pn.md) |
 | R11 device stress | main vstress_v, sn_min_v, sp_over_vdd_v at every corner with the row stress_main; tune over all points with stress_tune and stress_varactor (CI run) | main: 1.833 / 1.737 / 1.940 V; sn_min -0.052 V at tt; tune: 1.935 / 1.833 / 2.043 V; varactor 1.935 / 1.833 / 2.017 V | stress_main met; stress_tune and stress_varactor missed at ff and pending, after three recorded attempts (F7) |
 
@@ -25,20 +25,20 @@ unchanged since). The second review's cases are in doc/design_review.rst.
 
 Wall time of each run; signoff runs them side by side on 8 cores, and
 `make test` as a whole (generated-file check, unit tests, dead-core case,
-`signoff run` with its fault) took 476 s.
+`signoff run` with its fault) took 466 s.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| main | 12 s | 9 s | 10 s |
-| main, 20 mismatch samples at tt | 188 s in all, 12 s the longest | | |
-| tune | 100 s | 97 s | 93 s |
-| startup | 37 s | 43 s | 33 s |
-| srcres | 115 s | 125 s | 113 s |
-| push | 18 s | 18 s | 16 s |
-| pn (Kumtank and the rival) | 127 s | 126 s | 132 s |
+| main | 9 s | 9 s | 10 s |
+| main, 20 mismatch samples at tt | 213 s in all, 19 s the longest | | |
+| tune | 93 s | 83 s | 104 s |
+| startup | 39 s | 35 s | 41 s |
+| srcres | 116 s | 119 s | 113 s |
+| push | 17 s | 18 s | 15 s |
+| pn (Kumtank and the rival) | 130 s | 134 s | 138 s |
 
-The spec check took 240 s and the faults check (srcres at three corners on
-the patched copy) 136 s.
+The spec check took 242 s and the faults check (srcres at three corners on
+the patched copy) 119 s.
 
 ## Other checks noted here
 

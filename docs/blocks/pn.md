@@ -93,8 +93,8 @@ noise reaching the slow nodes is taken at DC-point bias.
 
 ## Run at tt (schematic)
 
-`signoff sim signoff/kumtank.toml pn --corner tt` on commit a51d048 (about
-3 minutes wall, Kumtank and the rival):
+`signoff sim signoff/kumtank.toml pn --corner tt` on the cells of commit
+86cef68 (about 3 minutes wall, Kumtank and the rival):
 
 | figure (ESTIMATE, schematic, tt) | value |
 |---|---|
@@ -105,10 +105,10 @@ noise reaching the slow nodes is taken at DC-point bias.
 | swing_vpk | 1.612 |
 | i_core_ma | 1.994 |
 | f0_ghz | 2.397 |
-| tail_gain_db | 9.06 (stretch row: at least 6) |
-| tail_swing_vpk | 1.529 |
-| tail_i_core_ma | 1.959 |
-| tail_vds_min_v | 0.273 (R7 asks 0.3) |
+| tail_gain_db | 12.15 (stretch row: at least 6) |
+| tail_swing_vpk | 1.498 |
+| tail_i_core_ma | 1.988 |
+| tail_vds_min_v | 0.333 (R7 asks at least 0.3) |
 
 Largest terms of Kumtank at 1 MHz: FM from slow nodes -115.8 dBc/Hz, of
 which the varactor gates -117.2 (both gates hang on one bias node vb, so
@@ -116,13 +116,14 @@ its noise adds coherently); vtune behind 1 kohm -131.2; tank series R
 -132.0; core pfets -133.6 each; core nfets -134.2 each; core bias gates
 -133.4. ISF window spread 1.65%.
 
-The rival (cells/kumtank_tail.sp): its tail device -108.2 dBc/Hz at 1 MHz
-(its 2 f0 noise and flicker reach the tank through the pairs), its tail
-gate as FM -112.0 (K about -1.08 GHz/V: the tail current sets the swing,
-and the swing the varactor's C), its nfets -127.4 each. Without the tail
-gate's RC filter (a first version of the rival) the reference diode's noise
-on that gate gave -94.3 dBc/Hz and a tail_gain_db of 21.4 dB, a comparison
-unfair to the rival; the filter is now part of it.
+The rival (cells/kumtank_tail.sp, f0 2.400 GHz): its tail device -105.0
+dBc/Hz at 1 MHz (its 2 f0 noise and flicker reach the tank through the
+pairs), FM from slow nodes -108.5 (its filtered tail gate -108.8: K about
+-1.5 GHz/V, since the tail current sets the swing and the swing the varactor's
+C), its nfets -127.0 each, tank series R -128.0. Without the tail gate's RC
+filter the reference diode's noise on that gate had given -94.3 dBc/Hz and
+a tail_gain_db of 21.4 dB (docs/failures.md F11), a comparison unfair to the
+rival.
 
 ## Findings
 
