@@ -20,7 +20,7 @@ generated:
 	$(PYTHON) benches/gen_tune.py > $$d/tune_sources.inc && \
 	$(PYTHON) benches/gen_saves.py > $$d/stress_saves.inc && \
 	cp tests/faults/ls_n_f0.patch tests/faults/dead_core.patch $$d/ && \
-	sh tests/faults/make_patch.sh && sh tests/faults/make_dead_core.sh && \
+	sh tests/faults/make_patches.sh && \
 	status=0; \
 	cmp $$d/tune_sources.inc benches/tune_sources.inc || status=1; \
 	cmp $$d/stress_saves.inc benches/stress_saves.inc || status=1; \
@@ -34,8 +34,7 @@ generated:
 regenerate:
 	$(PYTHON) benches/gen_tune.py > benches/tune_sources.inc
 	$(PYTHON) benches/gen_saves.py > benches/stress_saves.inc
-	sh tests/faults/make_patch.sh
-	sh tests/faults/make_dead_core.sh
+	sh tests/faults/make_patches.sh
 
 # design review R8: a dead core prints no passing figure
 dead-core:
