@@ -19,14 +19,12 @@ generated:
 	@d=$$(mktemp -d) && \
 	$(PYTHON) benches/gen_tune.py > $$d/tune_sources.inc && \
 	$(PYTHON) benches/gen_saves.py > $$d/stress_saves.inc && \
-	cp tests/faults/ls_n_f0.patch tests/faults/dead_core.patch $$d/ && \
-	sh tests/faults/make_patches.sh && \
+	sh tests/faults/make_patches.sh $$d && \
 	status=0; \
 	cmp $$d/tune_sources.inc benches/tune_sources.inc || status=1; \
 	cmp $$d/stress_saves.inc benches/stress_saves.inc || status=1; \
 	cmp $$d/ls_n_f0.patch tests/faults/ls_n_f0.patch || status=1; \
 	cmp $$d/dead_core.patch tests/faults/dead_core.patch || status=1; \
-	cp $$d/ls_n_f0.patch $$d/dead_core.patch tests/faults/; \
 	rm -rf $$d; \
 	if [ $$status -ne 0 ]; then echo "generated files are stale: run make regenerate"; exit 1; fi; \
 	echo "generated files are up to date"

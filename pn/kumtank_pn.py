@@ -160,12 +160,12 @@ def fm_groups(els, tail=False):
             for n in (d, s):
                 grp.add(n)
     groups = [('vtune', ['vtune'], 'alter vtun dc = {v}', 0.9 + DV_FM)]
-    # core bias (R1's fallback: AC-coupled pfet gates biased off ibias) and
-    # the rival's tail gate: their mirrors' and resistors' noise reaches the
-    # core current; these nodes settle in ns, so K comes from a 1% step of
-    # the bench's ibias (which also moves the buffer's bias a little)
-    # The rival's tail gate sits behind an RC filter of microseconds, so it is
-    # stepped through .ic as the other slow nodes are.
+    # core bias gates (R1's fallback: AC-coupled pfet gates biased off ibias)
+    # and the rival's tail gate: their mirrors' and resistors' noise reaches
+    # the core current. The core bias gates settle in ns, so their K comes
+    # from a 1% step of the bench's ibias (which also moves the buffer's bias
+    # a little); the tail gate sits behind an RC filter of microseconds, so it
+    # is stepped through .ic as the other slow nodes are.
     tn_ = tail_nodes(els)
     cg, tg = set(), set()
     for e in els:

@@ -5,11 +5,10 @@
 # at tt; none of their rows may be met: each figure they print must fail its
 # row, or be absent ("not measured"). Run from the project's root.
 set -u
-root=$(pwd)
 copy=build/dead_core/project
 rm -rf build/dead_core
 mkdir -p "$copy"
-git ls-files -z | (cd "$root" && xargs -0 tar -cf -) | tar -xf - -C "$copy" || { echo "dead_core: copying the project failed"; exit 1; }
+git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy" || { echo "dead_core: copying the project failed"; exit 1; }
 (cd "$copy" && patch -s -p1 < tests/faults/dead_core.patch) || { echo "dead_core: the patch did not apply"; exit 1; }
 status=0
 for bench in main startup tune; do

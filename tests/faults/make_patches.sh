@@ -1,11 +1,13 @@
 #!/bin/sh
-# Writes the deliberate test bugs in tests/faults/ (generated; run from the
-# project's root after an edit of the lines they change):
+# Writes the deliberate test bugs into tests/faults/, or into the folder given
+# as its argument (generated; run from the project's root after an edit of
+# the lines they change):
 #   ls_n_f0.patch    Ls_n sized for f0 instead of 2 f0 (cells/kumtank_body.inc),
 #                    the [[fault]] of signoff/kumtank.toml
 #   dead_core.patch  the pfet pair wired as diodes (cells/kumtank_core.sp),
 #                    the dead-core case of tests/dead_core.sh
 set -e
+dir=${1:-tests/faults}
 
 # write_patch FILE OUT LINES SED_SCRIPT: the patch of FILE by SED_SCRIPT, which
 # must change LINES lines, to OUT, after the header lines read from stdin
@@ -27,14 +29,14 @@ write_patch() {
   rm -rf "$d"
 }
 
-write_patch cells/kumtank_body.inc tests/faults/ls_n_f0.patch 1 \
+write_patch cells/kumtank_body.inc "$dir/ls_n_f0.patch" 1 \
   's/^xlsn sn vss kumtank_lsrc L=2n /xlsn sn vss kumtank_lsrc L=8n /' <<'TXT'
 deliberate test bug: Ls_n sized for f0 instead of 2 f0.
 Ls_n is made four times too large (8 nH), so the NMOS source node resonates
 with its Cs near f0, not 2 f0; srcres must then miss source_resonance_n.
 TXT
 
-write_patch cells/kumtank_core.sp tests/faults/dead_core.patch 2 \
+write_patch cells/kumtank_core.sp "$dir/dead_core.patch" 2 \
   's/^xmp1 tp gp1 sp vdd /xmp1 tp tp sp vdd /; s/^xmp2 tn gp2 sp vdd /xmp2 tn tn sp vdd /' <<'TXT'
 deliberate test bug: the pfet pair wired as diodes instead of cross-coupled.
 Each pfet's gate is tied to its own drain, so the pfets load the tank instead
