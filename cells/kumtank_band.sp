@@ -12,9 +12,12 @@
 *   b = 1: a small nfet pulls xb to vss; x then sits near 0 V through its own
 *          160 kohm (a weak pull-down, so an on cell does not ground its MIM
 *          in common mode) and the switch sees Vgs = vdd.
-* Switch gates are fed from b through about 60 kohm (see kumtank_band_bias).
+* Switch gates are fed from b through about 60 kohm (see kumtank_band_bias);
+* each b pin is pulled down through about 0.93 Mohm, so an open pin reads 0
+* (design review R16).
 * Static current: vdd / 400 kohm per bit off, vdd / 200 kohm per bit on
-* (13.5 uA at code 0, 27 uA at code 7, tt; 31 uA at code 7, ff).
+* (13.5 uA at code 0, 27 uA at code 7, tt; 31 uA at code 7, ff), plus about
+* 2 uA from each pin driven high, through its pull-down.
 * Figures (band_stress, tt/ss/ff, the 1.4x unit): on 56.0/64.0/48.6 fF per
 * unit, off 9.8/10.7/8.8 fF, step 46.2/53.3/39.8 fF, Q on 57/53/62 and
 * Q off 61/67/53 at 2.44 GHz; worst terminal pair 1.81/1.72/1.90 V.
@@ -65,6 +68,16 @@ xrn xn xb vss sky130_fd_pr__res_high_po_0p35 l=160
 * 0 V when on) does not add to the on switch's Vgs = vdd, and an on cell puts
 * less capacitance on the tank's common mode (R5). DC: no current.
 xrg b g vss sky130_fd_pr__res_high_po_0p35 l=60
+* Pin pull-down (design review R16): an open band pin would float, and a
+* switch left half on (Ron near the cell's reactance) loads the tank; the
+* first cut's swing fell to 0.41 V at ss with a pin at 0.9 V. Four
+* res_high_po of l = 250 um in series, about 0.93 Mohm at tt (0.85 ff,
+* 1.05 ss): a pin that leakage pulls towards 0.9 V through 10 Mohm sits
+* below 0.1 V, and a pin driven to vdd draws about 2 uA.
+xrpd1 b pd1 vss sky130_fd_pr__res_high_po_0p35 l=250
+xrpd2 pd1 pd2 vss sky130_fd_pr__res_high_po_0p35 l=250
+xrpd3 pd2 pd3 vss sky130_fd_pr__res_high_po_0p35 l=250
+xrpd4 pd3 vss vss sky130_fd_pr__res_high_po_0p35 l=250
 * Divider of two equal res_high_po (l = 200 um, about 200 kohm each): the
 * ratio tracks over res corners, so xb = vdd/2 at every corner.
 xrt vdd xb vss sky130_fd_pr__res_high_po_0p35 l=200
