@@ -19,6 +19,9 @@
 # The row's g (met1) and xb (met3) run along its centre line. The bits' bias
 # (kumtank_band_bias) sit in one column right of the rows, with b, vdd and
 # vss. tp and tn trunks (met5) run up the left side and join the rows' buses.
+# Dummy columns hold two MIMs with their plates shorted (top plate tied to
+# the bottom plate, which sits on the row's tp or tn bus): LVS drops them.
+# The units' x nodes carry inner labels (xu2a_xp ...), the schematic's names.
 # No .mag is saved: the script only writes the GDS.
 
 # ---- sizes from cells/kumtank_band.sp (edit here to resize) ----
