@@ -1,12 +1,16 @@
-* var_cv: kumtank_var large-signal C-V and device stress with the tank's swing
+* var_cv: kumtank_var large-signal C-V, loss and device stress with the tank's swing
 *
 * tp/tn are driven differentially at 2.44 GHz around the tank's common mode
-* vdd/2 (ideal sources: bench only). vtune steps 0.2 .. 1.6 V in 8 points.
-* Each point is a fresh transient from the DC operating point (not uic), so
-* the slow gate-bias and well nodes start at their bias; dvg_max_mv checks how
-* far the gates' mean moved over the window. Effective differential C from the
-* fundamental of the differential current, quadrature part:
-*   C = I_cos / (2 pi f0 Vdiff),  Vdiff = 2 vcv (peak).
+* vdd/2 (ideal sources: bench only). ibias is 100 uA into a diode-connected
+* 8/0.5 nfet, as the macro's buffer (xmd) sinks it. vtune steps 0.2 .. 1.6 V
+* in 8 points. Each point is a fresh transient from the DC operating point
+* (not uic): 20 cycles (8 ns, about 5 gate time constants) of settling, then
+* 4 measured; dvg_max_mv checks how far the gates' mean sits from their DC
+* point in the window. From the fundamental of the differential current:
+*   C = I_cos / (2 pi f0 Vdiff),  Rpar = Vdiff / I_sin  (differential),
+*   Vdiff = 2 vcv (peak); Q = I_cos / I_sin.
+* Rpar is the loss the varactor (gate resistors and channel) puts across the
+* tank, against the tank's own Rp of about 690 ohm differential.
 * Stress: vtune 0.2 and 1.6 at the corner's largest expected side swing
 * (0.75 V at tt and ss, 0.9 V at ff, from design review R11), largest |V|
 * across any two terminals of the varactor pfets (gate, vtune = S/D, well).
@@ -23,24 +27,28 @@ btp tpx cm v = v(amp)*sin(2*3.141592653589793*f0*time)
 btn tnx cm v = -v(amp)*sin(2*3.141592653589793*f0*time)
 vmp tpx tp 0
 vmn tnx tn 0
-xdut tp tn vtune vdd 0 kumtank_var
+* ibias: 100 uA into a diode-connected 8/0.5 nfet, as the macro's buffer sinks it
+iref vdd ibias 100u
+xmd ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xdut tp tn vtune ibias vdd 0 kumtank_var
 * differential current into the varactor times cos and sin of the drive
 bq q 0 v = 0.5*(i(vmp)-i(vmn))*cos(2*3.141592653589793*f0*time)
 bi ii 0 v = 0.5*(i(vmp)-i(vmn))*sin(2*3.141592653589793*f0*time)
-.save v(q) v(ii) v(amp) v(vtune) v(xdut.gp) v(xdut.gn) v(xdut.nw) v(xdut.vb) i(vt) v(stp)
+.save v(q) v(ii) v(amp) v(vtune) v(xdut.gp) v(xdut.gn) v(xdut.nw) v(xdut.nwr) v(xdut.pm) i(vt) v(stp) i(vsup)
 .control
 set num_threads=1
 let pi = 3.141592653589793
 let tper = 1/2.44e9
 let w = 2*pi*2.44e9
 let ncyc = 4
-let t1 = 2*tper
+let t1 = 20*tper
 let t2 = t1 + ncyc*tper
 let tmax = tper/200
 let npt = 8
 * everything lives in the const plot so that later transients see it
 let cv = vector(8)
 let qv = vector(8)
+let rp = vector(8)
 let vtv = vector(8)
 let dvg = vector(8)
 let k = 0
@@ -69,17 +77,18 @@ while k < npt
   meas tran vgp avg v(xdut.gp) from=$&t1 to=$&t2
   meas tran vgn avg v(xdut.gn) from=$&t1 to=$&t2
   let vamp0 = v(amp)[0]
-  let vbb = v(xdut.vb)[0]
+  let vbb = v(xdut.gp)[0]
   let vnw = v(xdut.nw)[0]
   let ic = 2*iq/(ncyc*tper)
   let is = 2*ip/(ncyc*tper)
   let cv[k] = ic/(2*vamp0*w)
   let qv[k] = abs(ic/is)
+  let rp[k] = 2*vamp0/is
   let vtv[k] = vtk
   let dvg[k] = 1000*max(abs(vgp - vbb), abs(vgn - vbb))
   let k = k + 1
 end
-print vtv cv qv dvg
+print vtv cv qv dvg rp
 * stress runs at the corner's largest side swing
 let vstv = v(stp)[0]
 alter vamp dc = vstv
@@ -143,12 +152,28 @@ echo "delta_c_ff = $&dc"
 echo "vcentre_v = $&vcen"
 echo "mono = $&mono"
 echo "q_min = $&qmin"
+let q02 = qv[0]
+let q08 = qv[3]
+let q16 = qv[7]
+let rp02 = rp[0]/1000
+let rp08 = rp[3]/1000
+let rp16 = rp[7]/1000
+echo "q_v02 = $&q02"
+echo "q_v08 = $&q08"
+echo "q_v16 = $&q16"
+echo "rpar_v02_kohm = $&rp02"
+echo "rpar_v08_kohm = $&rp08"
+echo "rpar_v16_kohm = $&rp16"
 echo "dvg_max_mv = $&dmax"
 echo "vox_max_v = $&voxm"
 echo "vox_v02_v = $&vox02"
 echo "vox_v16_v = $&vox16"
 echo "ivtune_v16_ua = $&ivt16"
 echo "vnw_v = $&vnw"
-echo "vb_v = $&vbb"
+* current the block draws from vdd (its well bias), less the bench's 100 uA
+let ibv = -i(vsup)[0]*1e6 - 100
+let vnwr = v(xdut.nwr)[0]
+echo "vnwr_v = $&vnwr"
+echo "ivdd_ua = $&ibv"
 .endc
 .end

@@ -23,7 +23,7 @@ xlsn sn vss kumtank_lsrc L=2n fq=4.88g
 xcfixp tp vss sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
 xcfixn tn vss sky130_fd_pr__cap_mim_m3_1 w=23.0 l=23.0
 * varactor, band array, buffer
-xvar tp tn vtune vdd vss kumtank_var
+xvar tp tn vtune ibias vdd vss kumtank_var
 xband tp tn b2 b1 b0 vdd vss kumtank_band
 xbuf tp tn outp outn ibias vdd vss kumtank_buf
 * estimated wire loads

@@ -10,7 +10,7 @@ xltank tp tn kumtank_ltank
 * 0.4% of Kumtank's
 xcfixp tp vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
 xcfixn tn vss sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
-xvar tp tn vtune vdd vss kumtank_var
+xvar tp tn vtune ibias vdd vss kumtank_var
 xband tp tn b2 b1 b0 vdd vss kumtank_band
 xbuf tp tn outp outn ibias vdd vss kumtank_buf
 * wire loads: Kumtank's, with its sn wire on the tail node and its sp wire on vdd
