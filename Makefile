@@ -1,14 +1,18 @@
 # Kumtank: make main (the main bench at tt), make test (all that CI runs).
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 PYTHON ?= python3
 CONFIG := signoff/kumtank.toml
 
-.PHONY: main test unit generated dead-core signoff regenerate
+.PHONY: main test unit generated dead-core layout pngs signoff regenerate \
+	crossings mismatch startup-codes
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := kumtank_band
 
 main:
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
 
-test: generated unit dead-core signoff
+test: generated unit dead-core layout signoff
 
 # unit tests of the measurement scripts and the phase-noise estimate
 unit:
@@ -17,11 +21,9 @@ unit:
 # the committed generated files equal what their generators write now
 generated:
 	@d=$$(mktemp -d) && \
-	$(PYTHON) benches/gen_tune.py > $$d/tune_sources.inc && \
 	$(PYTHON) benches/gen_saves.py > $$d/stress_saves.inc && \
 	sh tests/faults/make_patches.sh $$d && \
 	status=0; \
-	cmp $$d/tune_sources.inc benches/tune_sources.inc || status=1; \
 	cmp $$d/stress_saves.inc benches/stress_saves.inc || status=1; \
 	cmp $$d/ls_n_f0.patch tests/faults/ls_n_f0.patch || status=1; \
 	cmp $$d/dead_core.patch tests/faults/dead_core.patch || status=1; \
@@ -30,7 +32,6 @@ generated:
 	echo "generated files are up to date"
 
 regenerate:
-	$(PYTHON) benches/gen_tune.py > benches/tune_sources.inc
 	$(PYTHON) benches/gen_saves.py > benches/stress_saves.inc
 	sh tests/faults/make_patches.sh
 
@@ -38,9 +39,40 @@ regenerate:
 dead-core:
 	sh tests/dead_core.sh
 
+# the drawn blocks' GDS, from their Magic Tcl scripts (build/layout/)
+layout:
+	mkdir -p build/layout
+	for b in $(DRAWN); do $(MAGIC) layout/$$b.tcl < /dev/null || exit 1; \
+	  test -s build/layout/$$b.gds || { echo "layout: no build/layout/$$b.gds"; exit 1; }; done
+
+# the small PNG of each drawn block in docs/ (committed; from the GDS)
+pngs: layout
+	for b in $(DRAWN); do $(PYTHON_EXE) layout/$${b}_png.py || exit 1; done
+
+# outside CI: main, tune, startup and each block's shortest bench at the
+# crossings of the specification's ranges (benches/crossings.sh)
+crossings:
+	sh benches/crossings.sh
+
+# outside CI: 20 fixed-seed mismatch samples of main at ss and at ff
+mismatch:
+	mkdir -p build/mismatch
+	for c in ss ff; do $(SIGNOFF) sim $(CONFIG) main --corner $$c --samples 20 \
+	  > build/mismatch/main.$$c.log 2>&1 || exit 1; grep -E "^main $$c|^row" build/mismatch/main.$$c.log; done
+
+# outside CI: start-up at band codes 0 and 7 at every corner (design review R15)
+startup-codes:
+	mkdir -p build/startup_codes
+	for c in tt ss ff; do for k in 0 7; do \
+	  $(SIGNOFF) sim $(CONFIG) startup --corner $$c --samples 0 --at code=$$k \
+	    > build/startup_codes/startup.$$c.code$$k.log 2>&1 || exit 1; done; done
+	$(PYTHON) tools/figure_table.py build/startup_codes/*.log
+
 # the whole sign-off (exits 1 on SIGNOFF FAIL, 2 on SIGNOFF ERROR), then the
 # wall time of each bench run for the log (design review R9)
 signoff:
-	@$(SIGNOFF) run $(CONFIG); status=$$?; \
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(PYTHON) tests/bench_times.py build/signoff/kumtank || status=1; \
+	$(SIGNOFF) run signoff/kumtank_drawn.toml || status=1; \
 	exit $$status

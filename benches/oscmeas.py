@@ -330,17 +330,20 @@ def bench_push(folder):
     say("pushing_mhz_v", abs(fs[1] - fs[0]) / 0.03 / 1e6)
 
 
-def bench_tune(raw, folder, windows):
-    """windows: [(code, vtune, t_start, t_end)]: each point's f and swing."""
+# the tune bench's points, in the order of its deck's loop (tune{k}.raw)
+TUNE_POINTS = [(code, vt) for code in range(8) for vt in (0.2, 0.9, 1.6)]
+
+
+def bench_tune(points, folder):
+    """points: [(code, vtune, raw)], each its own run: each point's f and swing."""
     devices = mos_terminals(run_texts(folder))
     varactor = [d for d in devices if ".xvar." in d[0]]
     if not varactor:
         raise BadInput("no varactor MOS (xdut.xvar.*) found in the netlist")
     pre = "xdut."
-    t_all = raw["time"]
     table, dead, worst_stress, worst_var = {}, [], (0.0, ""), (0.0, "")
-    for code, vt, a, b in windows:
-        mask = (t_all >= a) & (t_all <= b)
+    for code, vt, raw in points:
+        mask = np.ones(len(raw["time"]), bool)
         w = measure_window(raw, mask, pre, devices)
         if not w["ok"]:
             dead.append(f"code {code} vtune {vt}: {w['why']}")
@@ -352,6 +355,7 @@ def bench_tune(raw, folder, windows):
         worst_var = max(worst_var, (v_stress, f"code {code} vtune {vt}: {v_at}"))
         print(f"point code {code} vtune {vt}: f {w['f'] / 1e9:.4f} GHz swing {w['swing']:.3f} V")
     say("swing_min_vpk", min(s for f, s in table.values()))
+    say("swing_max_vpk", max(s for f, s in table.values()))
     if dead:
         for d in dead:
             print(f"note: no oscillation at {d}")
@@ -388,8 +392,13 @@ def envelope(t, x, ups):
     return np.array(times), np.array(amps)
 
 
+BAND_PLAN_HZ = (2.0e9, 2.9e9)   # every code and vtune at every corner lies inside (R15)
+
+
 def bench_startup(raw, t_ramp=0.0):
-    """t90 from the start of the supply ramp, from a settled final amplitude."""
+    """t90 from the start of the supply ramp, from a settled final amplitude
+    at a final frequency inside the band plan (design review R15: a start in
+    another mode, such as a 3.7 GHz one, prints no t90)."""
     t = raw["time"]
     vd = node(raw, "tp") - node(raw, "tn")
     last = t >= t[-1] - 20e-9
@@ -410,6 +419,11 @@ def bench_startup(raw, t_ramp=0.0):
     if final < 0.4 or settled > 5:
         say("osc_ok", 0, "{}")
         print("note: final amplitude below 0.4 V or not settled (spread over 5%): t90 not printed")
+        return
+    if not BAND_PLAN_HZ[0] <= f <= BAND_PLAN_HZ[1]:
+        say("osc_ok", 0, "{}")
+        print(f"note: final frequency {f / 1e9:.3f} GHz lies outside the band plan "
+              f"({BAND_PLAN_HZ[0] / 1e9:.1f}-{BAND_PLAN_HZ[1] / 1e9:.1f} GHz): another mode; t90 not printed")
         return
     say("osc_ok", 1, "{}")
     above = np.nonzero(ea >= 0.9 * final)[0]
@@ -512,20 +526,17 @@ def main(argv):
     elif kind == "push":
         bench_push(folder)
     elif kind == "tune":
-        sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-        import gen_tune
-        raw = read_raw(os.path.join(folder, "tune.raw"))
         wins = []
-        for code, vt, _, a, b in gen_tune.schedule()[0]:
-            mask = (raw["time"] >= a) & (raw["time"] <= b)
-            got_vt = float(np.mean(node(raw, "vt")[mask]))
+        for k, (code, vt) in enumerate(TUNE_POINTS):
+            raw = read_raw(os.path.join(folder, f"tune{k}.raw"))
+            got_vt = float(np.mean(node(raw, "vt")))
             vdd = float(np.max(node(raw, "vext")))
-            got = sum(1 << k for k in range(3) if np.mean(node(raw, f"b{k}s")[mask]) > vdd / 2)
+            got = sum(1 << b for b in range(3) if np.mean(node(raw, f"b{b}s") - node(raw, "vssm")) > vdd / 2)
             if abs(got_vt - vt) > 1e-3 or got != code:
-                raise BadInput(f"the deck's sources do not follow benches/gen_tune.py at {a * 1e9:.1f} ns "
-                               f"(code {got}, vtune {got_vt:.3f}); regenerate benches/tune_sources.inc")
-            wins.append((code, vt, a, b))
-        bench_tune(raw, folder, wins)
+                raise BadInput(f"tune{k}.raw holds code {got}, vtune {got_vt:.3f}, "
+                               f"not code {code}, vtune {vt} (the deck's loop and TUNE_POINTS disagree)")
+            wins.append((code, vt, raw))
+        bench_tune(wins, folder)
     elif kind == "startup":
         bench_startup(read_raw(os.path.join(folder, "startup.raw")))
     elif kind == "srcres":

@@ -1,5 +1,5 @@
-#!/usr/bin/env python3
-"""Kumtank phase-noise ESTIMATE (signoff command bench "pn").
+"""The phase-noise ESTIMATE's method (the library of the command bench "pn";
+its entry point is pn/pn.py, its Kumtank-specific part pn/kumtank_pn.py).
 
 ngspice has no periodic noise analysis, so this is an estimate from an
 impulse sensitivity function (ISF) and .noise densities along the cycle:
@@ -8,10 +8,17 @@ impulse sensitivity function (ISF) and .noise densities along the cycle:
      rising zero crossing of v(tp)-v(tn): every node voltage (inner nodes
      included) and every inductor current.
   2. From that state (.ic + uic, inductor currents by alter @l..[ic]) run one
-     clean transient and one transient per kick: a 10 ps current pulse of
-     about 1% of C*Vpk into node n at phase k/16.  h_n(k) = dphi/dq (rad/C)
-     from the final zero-crossing shift against the clean run.  The sign (and
-     linearity) is checked by a kick of opposite sign at two phases.
+     clean transient and one transient per kick, each 20 ns: a Gaussian
+     current pulse (sigma 3 ps) of about 1% of C*Vpk into node n at phase
+     k/16.  h_n(k) = dphi/dq (rad/C) from the zero-crossing shift against the
+     clean run over the run's last 4 ns.  The sign (and linearity) is checked
+     by a kick of opposite sign at two phases, and the agreement of +q and -q
+     is traced along the run (design review R18).  The kick is a B-source
+     driven by two DC sources (amplitude, time), so the clean run holds the
+     same circuit with amplitude 0: a PULSE source's breakpoints restart the
+     integration at first order, and a kicked run then drifted from a clean
+     one by about 0.3 mrad over 20 ns whatever the kick's sign (+q and -q
+     disagreed by 12% at 20 ns; with the B-source, by under 1%).
   3. A noise current from a to b sees h(a) - h(b) (it removes charge from a).
      Per source, with one-sided densities S_w (white) and S_f (flicker excess
      at the offset) taken at the same 16 phases:
@@ -22,11 +29,8 @@ impulse sensitivity function (ISF) and .noise densities along the cycle:
          L_fm(df) = S_fm(df) / (2 df^2)   ( = K^2 S_v / (2 df^2), one node)
   5. FOM = L - 20 log10(f0/df) + 10 log10(P / 1 mW).
 
-Run by signoff (environment SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_VDD, SIGNOFF_TEMP, ...) or on a kit-free test fixture:
-    python3 pn/pn.py --fixture tests/cases/pn/rlc.sp [--param rd=2k] [--work DIR]
-Exits non-zero (2) with a message on any missing or garbled input or failed
-simulation.
+Every failure raises PnError with a message; pn/pn.py turns it into a
+non-zero exit.
 """
 
 import math
@@ -40,8 +44,10 @@ import numpy as np
 KB = 1.380649e-23
 NPH = 16                 # ISF phases per period
 KICK_FRAC = 0.01         # kick charge, fraction of C * Vpk
-KICK_W = 10e-12          # kick pulse length (trapezoid 1 ps / 9 ps / 1 ps)
+KICK_SIG = 3e-12         # kick: a Gaussian current pulse of this sigma, from a B-source
+WIN = 4e-9               # the ISF's phase is read over the last WIN of each run (less 0.5 ns)
 OFFSETS = (1e5, 1e6, 1e7)
+TRUN = 20e-9             # kicked run length, as the specification sets it
 
 
 _trapz = getattr(np, 'trapezoid', None) or getattr(np, 'trapz')
@@ -389,11 +395,10 @@ class Osc:
     """One oscillator bench: circuit text at top level (tp, tn nets) and the
     decks made from it in a work folder."""
 
-    def __init__(self, work, tag, circuit, head='', tsettle=40e-9, trun=20e-9,
-                 twin=4e-9, tmax=4e-12, temp=27.0, win=(2.5e-9, 6.5e-9)):
+    def __init__(self, work, tag, circuit, head='', tsettle=40e-9, trun=TRUN,
+                 twin=4e-9, tmax=4e-12, temp=27.0):
         self.work, self.tag, self.circuit, self.head = work, tag, circuit, head
         self.tsettle, self.trun, self.twin, self.tmax, self.temp = tsettle, trun, twin, tmax, temp
-        self.win = win          # ISF phase window, s after the restore
         os.makedirs(work, exist_ok=True)
         with open(os.path.join(work, '.spiceinit'), 'w') as f:
             f.write('set num_threads=1\n')
@@ -498,18 +503,21 @@ class Osc:
         phases are kicked.  Returns (h, clean run data, kick times)."""
         T = 1 / self.f0
         tk = [T + k * T / NPH for k in range(NPH)]
-        kick_src = '\n'.join(f'ik_{n} 0 {n} pulse(0 0 1 1p 1p 9p 1)' for n in nodes)
+        # kick i(t) = v(ka) exp(-(t - v(kt))^2 / (2 sigma^2)) into node n: no
+        # breakpoint; charge = v(ka) sigma sqrt(2 pi)
+        kick_src = '\n'.join(f'vka_{n} ka_{n} 0 dc 0\nvkt_{n} kt_{n} 0 dc 1\n'
+                             f'bk_{n} 0 {n} i = v(ka_{n})*exp(-0.5*((time-v(kt_{n}))/{KICK_SIG:g})^2)'
+                             for n in nodes)
 
         def pulse(n, k, sign=1.0):
-            amp = sign * qnode[n] / KICK_W
-            td = tk[k] - KICK_W / 2 - 0.5e-12
-            return f'alter @ik_{n}[pulse] = [ 0 {amp:.6g} {td:.6g} 1p 1p 9p 1 ]'
+            amp = sign * qnode[n] / (KICK_SIG * math.sqrt(2 * math.pi))
+            return [f'alter vka_{n} dc = {amp:.9g}', f'alter vkt_{n} dc = {tk[k]:.9g}']
 
-        zero = [f'alter @ik_{n}[pulse] = [ 0 0 1 1p 1p 9p 1 ]' for n in nodes]
+        zero = []
         runs = [('clean', list(zero))]
         for n in nodes:
             for k in range(NPH // 2 if n in half else NPH):
-                runs.append((f'k_{n}_{k}', zero + [pulse(n, k)]))
+                runs.append((f'k_{n}_{k}', zero + pulse(n, k)))
         sv = ['tp', 'tn'] + [s for s in save if s not in ('tp', 'tn')]
         data = self.restored('isf', runs, sv, extra=kick_src)
         c = data['clean']
@@ -519,11 +527,8 @@ class Osc:
             raise PnError(f'{self.tag}: clean run drifted from the settled state '
                           f'({vpkc:.3f} V vs {self.vpk:.3f} V, {fc / 1e9:.4f} vs {self.f0 / 1e9:.4f} GHz)')
         self.clean_vpk = vpkc
-        # phase over an early window, once the kick's AM has settled (~2 ns):
-        # later, kicked and clean runs drift apart by ~0.3 mrad over 20 ns
-        # whatever the kick's sign (a numerical effect of the kick's
-        # breakpoints on the time grid, seen on the real circuit)
-        tfrom, tto = self.win
+        # phase over the run's last WIN, long after the kick's AM has settled
+        tfrom, tto = self.trun - WIN - 0.5e-9, self.trun - 0.5e-9
         h, spread = {}, 0.0
         for n in nodes:
             m = NPH // 2 if n in half else NPH
@@ -538,21 +543,34 @@ class Osc:
             h[n] = hv
         hmax = max(np.max(np.abs(v)) for v in h.values())
         # sign and linearity: the opposite kick at the first node's largest |h|
-        # and half a period later (two phases, design review R9)
+        # and half a period later (two phases, design review R9), with the
+        # agreement of +q and -q traced along the run (R18)
         n = nodes[0]
         k1 = int(np.argmax(np.abs(h[n])))
         chk = [(n, k1), (n, (k1 + NPH // 2) % NPH)]
         neg = self.restored('isfsign', [('clean2', list(zero))] +
-                            [(f'neg_{n}_{k}', zero + [pulse(n, k, -1.0)]) for n, k in chk],
+                            [(f'neg_{n}_{k}', zero + pulse(n, k, -1.0)) for n, k in chk],
                             sv, extra=kick_src)
         c2 = neg['clean2']
         if np.max(np.abs(np.interp(c['time'], c2['time'], c2['v(tp)']) - c['v(tp)'])) > 1e-3 * self.vpk:
             raise PnError(f'{self.tag}: two clean runs from the same state differ')
+        wins = [(a, a + WIN) for a in np.arange(2.5e-9, self.trun - WIN - 0.49e-9, WIN)] + [(tfrom, tto)]
+        self.pm_trace, self.pm_worst = [], 0.0
         for n, k in chk:
             d = neg[f'neg_{n}_{k}']
-            ph, _ = phase_shift(d['time'], d['v(tp)'] - d['v(tn)'], c['time'], vdc, self.f0, tfrom, tto)
-            hn = -ph / qnode[n]
-            if abs(h[n][k]) < 0.2 * hmax or abs(hn - h[n][k]) > 0.1 * abs(h[n][k]):
+            dp = data[f'k_{n}_{k}']
+            trace = []
+            for a, b in wins:
+                php, _ = phase_shift(dp['time'], dp['v(tp)'] - dp['v(tn)'], c['time'], vdc, self.f0, a, b)
+                phn, _ = phase_shift(d['time'], d['v(tp)'] - d['v(tn)'], c['time'], vdc, self.f0, a, b)
+                trace.append((a, b, php, phn))
+            self.pm_trace.append((n, k, trace))
+            hn = -trace[-1][3] / qnode[n]
+            agree = abs(hn - h[n][k]) / abs(h[n][k])
+            self.pm_worst = max(self.pm_worst, agree)
+            log(f'{self.tag}: +q/-q at {n} phase {k}/{NPH}, phase (mrad) along the run: ' +
+                ', '.join(f'{a * 1e9:.1f}-{b * 1e9:.1f} ns {1e3 * p:+.4f}/{1e3 * q:+.4f}' for a, b, p, q in trace))
+            if abs(h[n][k]) < 0.2 * hmax or agree > 0.05:
                 raise PnError(f'{self.tag}: ISF sign/linearity check failed at {n} phase {k}/{NPH}: '
                               f'+q gives {h[n][k]:.4g}, -q gives {hn:.4g} rad/C')
         self.h, self.isf_spread = h, spread / hmax
@@ -744,49 +762,3 @@ def fixture_run(path, work, overrides=None, trun=20e-9):
     ref = {df: leeson_rlc(temp, osc.f0, r, cd, osc.clean_vpk, df) for df in OFFSETS}
     return {'f0': osc.f0, 'vpk': osc.clean_vpk, 'tot': tot, 'per': per, 'ref': ref,
             'h': osc.h['tp'], 'spread': osc.isf_spread}
-
-
-# ---------------------------------------------------------------- main
-
-def main(argv):
-    import argparse
-    ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
-    ap.add_argument('--fixture', help='kit-free test fixture deck (ideal RLC)')
-    ap.add_argument('--param', action='append', default=[], help='fixture .param override name=value')
-    ap.add_argument('--work', help='work folder for the fixture (default /tmp/pn_fixture)')
-    ap.add_argument('--trun', type=float, default=20e-9, help='kicked run length, s')
-    a = ap.parse_args(argv)
-    if a.fixture:
-        ov = {}
-        for p in a.param:
-            if '=' not in p:
-                raise PnError(f'bad --param {p}')
-            k, v = p.split('=', 1)
-            ov[k.strip().lower()] = v.strip()
-        r = fixture_run(a.fixture, a.work or '/tmp/pn_fixture', ov, a.trun)
-        print('* ESTIMATE of phase noise on the ideal RLC test fixture (not the product)')
-        print(f'f0_ghz = {r["f0"] / 1e9:.6f}')
-        print(f'swing_vpk = {r["vpk"]:.6f}')
-        print(f'isf_spread_pct = {100 * r["spread"]:.4f}')
-        for df, tag in zip(OFFSETS, ('100khz', '1mhz', '10mhz')):
-            print(f'pn_{tag}_dbc = {db(r["tot"][df]):.4f}')
-            print(f'ref_{tag}_dbc = {db(r["ref"][df]):.4f}')
-        return 0
-    from kumtank_pn import signoff_run
-    return signoff_run()
-
-
-def cli(argv):
-    try:
-        return main(argv)
-    except PnError as exc:
-        print(f'pn: ERROR: {exc}', file=sys.stderr)
-        print(f'* pn: ERROR: {exc}')
-        return 2
-
-
-if __name__ == '__main__':
-    # run as the module 'pn' so that kumtank_pn shares its classes
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import pn as _pn
-    sys.exit(_pn.cli(sys.argv[1:]))

@@ -1,9 +1,10 @@
 """Kumtank and its tail rival under the phase-noise ESTIMATE (pn/pn.py).
 
 Device names, terminals and sizes are read from the netlists themselves:
-$SIGNOFF_NETLIST (leaf cells), cells/*.sp for any subcircuit the body needs
-that the netlist does not hold, and the body files cells/kumtank_body.inc and
-cells/kumtank_tail_body.inc.  Nothing here is a hand-copied device list.
+$SIGNOFF_NETLIST (every block that the bench's cell list names, extracted
+where drawn; none is read from cells/) and the body files, the macro's
+wiring, cells/kumtank_body.inc and cells/kumtank_tail_body.inc (copied to
+the run folder first).  Nothing here is a hand-copied device list.
 """
 
 import math
@@ -12,14 +13,15 @@ import re
 
 import numpy as np
 
-from pn import (KB, KICK_FRAC, MOS_MODELS, NPH, OFFSETS, Osc, PnError, db, flatten,
-                log, mos_noise, parse_subckts, spice_lines, split_params, top_lines, total)
+from isf import (KB, KICK_FRAC, MOS_MODELS, NPH, OFFSETS, Osc, PnError, db, flatten,
+                 freq_shift, log, mos_noise, parse_subckts, spice_lines, split_params,
+                 top_lines, total)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = os.path.join(ROOT, 'cells')   # replaced by a snapshot in the work folder
 BODY = 'cells/kumtank_body.inc'
 TAIL_BODY = 'cells/kumtank_tail_body.inc'
-TRUN = 8e-9       # run length: phase read over 2.5-6.5 ns (see pn.py Osc.isf), FM drift over 2.5-8 ns
+TRUN = 20e-9      # run length, as specified: ISF phase read over its last 4 ns (pn/isf.py)
+FM_FROM = 2.5e-9  # FM: frequency from the drift of crossings over 2.5 ns to the run's end
 TWIN = 4e-9       # clean-run amplitude check over the last 4 ns
 DV_FM = 5e-3      # FM node step
 
@@ -59,34 +61,26 @@ def env_float(name):
 
 
 def load_cells(netlist_path, body_text):
-    """Subcircuits from the signoff netlist, plus cells/<name>.sp for any that
-    the body needs and the netlist lacks.  Returns (subs, extra include paths)."""
-    text = open(netlist_path).read()
-    subs = parse_subckts(text)
-    subs.update(parse_subckts(body_text))     # any defined in the body itself
-    incs = []
-    todo = [l for l in top_lines(body_text)]
-    seen = set()
+    """Subcircuits from the signoff netlist ($SIGNOFF_NETLIST), which holds
+    every block that the bench's cell list names, extracted where a block is
+    drawn (design review R19). None is read from cells/: a subcircuit that the
+    body needs and the netlist lacks is an error. Returns (subs, names used)."""
+    subs = parse_subckts(open(netlist_path).read())
+    used, todo = [], list(top_lines(body_text))
     while todo:
-        l = todo.pop()
-        tok = l.split()
+        tok = todo.pop().split()
         if not tok[0].startswith('x'):
             continue
         pos, _ = split_params(tok[1:])
         name = pos[-1]
-        if name in seen or name.startswith('sky130_'):
+        if name in used or name.startswith('sky130_'):
             continue
-        seen.add(name)
         if name not in subs:
-            p = os.path.join(CELLS, f'{name}.sp')
-            if not os.path.exists(p):
-                raise PnError(f'subcircuit {name} is neither in $SIGNOFF_NETLIST nor in cells/{name}.sp')
-            subs.update(parse_subckts(open(p).read()))
-            if name not in subs:
-                raise PnError(f'cells/{name}.sp does not define {name}')
-            incs.append(p)
+            raise PnError(f'subcircuit {name} is not in $SIGNOFF_NETLIST ({netlist_path}): '
+                          f'list its block in the pn bench\'s cell')
+        used.append(name)
         todo += subs[name]['lines']
-    return subs, incs
+    return subs, sorted(used)
 
 
 def core_mos(els, tail=False):
@@ -151,7 +145,9 @@ def fm_groups(els, tail=False):
             continue
         d, g, s, b = e['nets']
         cells = e['cells']
-        if cells and cells[0] == 'kumtank_var':
+        # the varactor's capacitors: pfets of kumtank_var with source and
+        # drain on one net (vtune); its bias devices are left to .noise
+        if cells and cells[0] == 'kumtank_var' and d == s:
             var_g.add(g)
             if b not in SUPPLY_NETS:
                 var_w.add(b)
@@ -192,27 +188,50 @@ def fm_groups(els, tail=False):
     return groups
 
 
+I_FM = 2e-6      # DC current step into a node that does not hold an .ic step
+
+
 def fm_group_gains(osc, groups):
     """K per node (Hz/V) from one step run per group (all its nodes stepped
-    together; each node's K = K_group / n, equal by symmetry)."""
+    together; each node's K = K_group / n, equal by symmetry).
+
+    A slow node is stepped through .ic and holds the step for the run. A node
+    whose bias settles within the run (a gate biased through a few kohm)
+    does not: it is stepped instead by a DC current into it (I_FM, scaled
+    once so that the node moves about DV_FM), which shifts it by I R and
+    holds. Either way K = df / (the node's held step), measured."""
     ref = osc.clean
     vdr = ref['v(tp)'] - ref['v(tn)']
-    tfrom = osc.win[0]
-    from pn import freq_shift
+    tfrom = FM_FROM
+
+    def held(d, nodes):
+        m = d['time'] >= tfrom
+        return float(np.mean([np.mean(d[f'v({n})'][m] - np.interp(d['time'][m], ref['time'], ref[f'v({n})']))
+                              for n in nodes]))
+
+    def current_step(i, nodes, amp):
+        src = '\n'.join(f'ifm{i}_{j} 0 {n} dc 0' for j, n in enumerate(nodes))
+        pre = [f'alter ifm{i}_{j} dc = {amp:.6g}' for j in range(len(nodes))]
+        return osc.restored(f'fmi{i}', [(f'fmi_{i}', pre)], ['tp', 'tn'] + nodes, extra=src)[f'fmi_{i}']
+
     gains, report = {}, []
     for i, (label, nodes, how, val) in enumerate(groups):
         save = ['tp', 'tn'] + nodes
         if how == '.ic':
             d = osc.restored(f'fm{i}', [(f'fm_{i}', [])], save,
                              offset={n: val for n in nodes})[f'fm_{i}']
+            want, step, via = DV_FM, held(d, nodes), '.ic'
+            if abs(step) < 0.2 * want:
+                # a fast node: a DC current step instead
+                d = current_step(i, nodes, I_FM)
+                step = held(d, nodes)
+                if 0 < abs(step) < 0.2 * DV_FM or abs(step) > 5 * DV_FM:
+                    d = current_step(i, nodes, I_FM * DV_FM / abs(step))
+                    step = held(d, nodes)
+                want, via = 0.2 * DV_FM, 'a DC current step'
         else:
             d = osc.restored(f'fm{i}', [(f'fm_{i}', [how.format(v=val)])], save)[f'fm_{i}']
-        m = d['time'] >= tfrom
-        steps = []
-        for n in nodes:
-            steps.append(float(np.mean(d[f'v({n})'][m] - np.interp(d['time'][m], ref['time'], ref[f'v({n})']))))
-        step = float(np.mean(steps))
-        want = DV_FM if how == '.ic' else 1e-4
+            want, step, via = 1e-4, held(d, nodes), 'the bench source'
         if abs(step) < 0.2 * want:
             raise PnError(f'{osc.tag}: FM group {label} did not hold its step ({1e3 * step:.3f} mV)')
         dfq = freq_shift(d['time'], d['v(tp)'] - d['v(tn)'], ref['time'], vdr, osc.f0, tfrom)
@@ -220,8 +239,8 @@ def fm_group_gains(osc, groups):
         for n in nodes:
             gains[n] = k
         report.append((label, len(nodes), step, k))
-        log(f'{osc.tag}: FM {label}: {len(nodes)} node(s), step {1e3 * step:.2f} mV held, '
-            f'K = {k / 1e6:.3f} MHz/V per node')
+        log(f'{osc.tag}: FM {label}: {len(nodes)} node(s), step {1e3 * step:.2f} mV held '
+            f'(through {via}), K = {k / 1e6:.3f} MHz/V per node')
     return gains, report
 
 
@@ -315,7 +334,8 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
     return {'f0': f0, 'vpk': osc.clean_vpk, 'tot': tot, 'per': per, 'i_core': i_core,
             'i_supply': i_supply,
             'vdd': vdd, 'fm': fm_rep, 'fm_break': fm_break, 'spread': osc.isf_spread, 'h': osc.h,
-            'vds_min': vds_min, 'state_v': len(osc.state_v), 'state_l': len(osc.state_l)}
+            'vds_min': vds_min, 'state_v': len(osc.state_v), 'state_l': len(osc.state_l),
+            'pm': osc.pm_worst}
 
 
 def signoff_run():
@@ -328,26 +348,31 @@ def signoff_run():
     temp = env_float('SIGNOFF_TEMP')
     vdd = env_float('SIGNOFF_VDD')
     corner = os.environ.get('SIGNOFF_CORNER', '?')
-    # snapshot the cells so that an edit during the run cannot mix versions
-    global CELLS
+    # copy the bodies (the macro's wiring; the blocks come from the netlist)
+    # so that an edit during the run cannot mix versions
     import shutil
-    snap = os.path.join(work, 'cells_snapshot')
+    snap = os.path.join(work, 'bodies')
     shutil.rmtree(snap, ignore_errors=True)
-    shutil.copytree(os.path.join(ROOT, 'cells'), snap)
-    CELLS = snap
+    os.makedirs(snap)
+    for b in (BODY, TAIL_BODY):
+        if os.path.exists(os.path.join(ROOT, b)):
+            shutil.copy(os.path.join(ROOT, b), snap)
     body_path = need_file(os.path.join(snap, os.path.basename(BODY)), 'Kumtank body')
     head = f'.include {header}\n.include {netlist}\n'
-    subs, incs = load_cells(netlist, open(body_path).read())
-    head += ''.join(f'.include {p}\n' for p in incs)
+    subs, used = load_cells(netlist, open(body_path).read())
+    print(f'* pn simulates {BODY} with these subcircuits, all from $SIGNOFF_NETLIST '
+          f'({netlist}): {", ".join(used)}')
     print(f'* pn at {corner}: every figure below is an ESTIMATE (ISF from charge kicks '
-          f'+ .noise densities along the cycle; schematic)')
+          f'+ .noise densities along the cycle; on the netlists named above)')
     r = estimate(work, 'kumtank', head, body_path, subs, temp, vdd)
     report(r, 'Kumtank')
     tail_path = os.path.join(snap, os.path.basename(TAIL_BODY))
     rt = None
     if os.path.exists(tail_path):
-        tsubs, tincs = load_cells(netlist, open(tail_path).read())
-        thead = f'.include {header}\n.include {netlist}\n' + ''.join(f'.include {p}\n' for p in tincs)
+        tsubs, tused = load_cells(netlist, open(tail_path).read())
+        thead = head
+        print(f'* pn simulates {TAIL_BODY} with these subcircuits, all from $SIGNOFF_NETLIST: '
+              f'{", ".join(tused)}')
         rt = estimate(work, 'tail', thead, tail_path, tsubs, temp, vdd, tail=True)
         if rt['i_core'] is None:
             # no source inductor to read: the core current is the supply
@@ -363,6 +388,8 @@ def signoff_run():
     print(f'swing_vpk = {r["vpk"]:.4f}')
     print(f'i_core_ma = {1e3 * r["i_core"]:.4f}')
     print(f'f0_ghz = {r["f0"] / 1e9:.5f}')
+    # +q and -q kicks at two phases, at the end of the 20 ns runs (R18)
+    print(f'isf_pm_agree_pct = {100 * r["pm"]:.3f}')
     if rt is not None:
         print(f'tail_gain_db = {db(rt["tot"][1e6]) - db(r["tot"][1e6]):.2f}')
         print(f'tail_swing_vpk = {rt["vpk"]:.4f}')

@@ -132,6 +132,44 @@ def test_mos_terminals_flattens_subcircuits():
     assert got["xdut.xi.xm2"] == ["a", "xdut.n1", "a", "a"]
 
 
+def startup_raw(f, amp=0.7, t_end=150e-9, t_start=20e-9, tau=8e-9):
+    """A start-up waveform: nothing until t_start, then an envelope growing
+    to amp with time constant tau, at frequency f, on tp - tn."""
+    t = np.linspace(0, t_end, int(t_end * f * 60))
+    env = np.where(t < t_start, 0.0, amp * (1 - np.exp(-(t - t_start) / tau)))
+    v = env * np.sin(2 * np.pi * f * t)
+    return {"time": t, "v(tp)": 0.9 + v / 2, "v(tn)": 0.9 - v / 2}
+
+
+def figures(text):
+    return {k.strip(): float(v) for k, v in
+            (line.split("=") for line in text.splitlines() if " = " in line)}
+
+
+def test_startup_t90_of_a_known_envelope(capsys):
+    om.bench_startup(startup_raw(2.4e9))
+    got = figures(capsys.readouterr().out)
+    want = (20e-9 + 8e-9 * np.log(10)) * 1e9     # 90% of the final amplitude
+    assert got["osc_ok"] == 1
+    assert abs(got["t90_ns"] - want) < 1.0, got     # within a cycle-sampled envelope
+    assert abs(got["final_vpk"] - 0.7) < 0.01
+    # a factor of two in tau moves t90 by about 18 ns: caught
+    om.bench_startup(startup_raw(2.4e9, tau=16e-9))
+    assert figures(capsys.readouterr().out)["t90_ns"] > want + 10
+
+
+def test_startup_in_another_mode_prints_no_t90(capsys):
+    # design review R15: a start that settles at 3.7 GHz (outside the band
+    # plan, 2.0-2.9 GHz) must not read as a start-up
+    om.bench_startup(startup_raw(3.7e9))
+    out = capsys.readouterr().out
+    got = figures(out)
+    assert got["osc_ok"] == 0
+    assert "t90_ns" not in got
+    assert abs(got["f_final_ghz"] - 3.7) < 0.01
+    assert "outside the band plan" in out
+
+
 def test_missing_and_garbled_raw_files_fail(tmp_path):
     with pytest.raises(om.BadInput):
         om.read_raw(str(tmp_path / "none.raw"))

@@ -1,4 +1,5 @@
-"""Tests of the phase-noise ESTIMATE (pn/pn.py), kit-free.
+"""Tests of the phase-noise ESTIMATE (pn/isf.py, the method, and pn/pn.py,
+its entry point), kit-free.
 
 The ideal RLC fixture (tests/cases/pn/rlc.sp) has a known answer,
 kT w0^2 R / (Q^2 V^2 dw^2) with Q = w0 R C (Leeson, resistor noise only,
@@ -15,7 +16,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, 'pn'))
-import pn  # noqa: E402
+import isf  # noqa: E402
 
 FIX = os.path.join(ROOT, 'tests', 'cases', 'pn', 'rlc.sp')
 PN = os.path.join(ROOT, 'pn', 'pn.py')
@@ -23,28 +24,28 @@ PN = os.path.join(ROOT, 'pn', 'pn.py')
 
 @pytest.fixture(scope='module')
 def base(tmp_path_factory):
-    return pn.fixture_run(FIX, str(tmp_path_factory.mktemp('rlc1')))
+    return isf.fixture_run(FIX, str(tmp_path_factory.mktemp('rlc1')))
 
 
 @pytest.fixture(scope='module')
 def double_r(tmp_path_factory):
     # R doubled, gm halved: same loop gain gm R, so the tanh restorer holds
     # the same amplitude
-    return pn.fixture_run(FIX, str(tmp_path_factory.mktemp('rlc2')), {'rd': '2k', 'gm': '1.5m'})
+    return isf.fixture_run(FIX, str(tmp_path_factory.mktemp('rlc2')), {'rd': '2k', 'gm': '1.5m'})
 
 
 def test_rlc_matches_leeson(base):
-    for df in pn.OFFSETS:
-        assert abs(pn.db(base['tot'][df]) - pn.db(base['ref'][df])) < 0.5
+    for df in isf.OFFSETS:
+        assert abs(isf.db(base['tot'][df]) - isf.db(base['ref'][df])) < 0.5
     # white noise only: exactly 20 dB a decade
-    assert abs(pn.db(base['tot'][1e5]) - pn.db(base['tot'][1e6]) - 20) < 1e-6
+    assert abs(isf.db(base['tot'][1e5]) - isf.db(base['tot'][1e6]) - 20) < 1e-6
 
 
 def test_rlc_reference_by_hand(base):
     # the reference itself, against numbers typed in: T = 300.15 K, f0 2.4 GHz,
     # R 1 kohm, C 0.5 pF, V 0.74 V, 1 MHz: Q = 7.540, L = -121.15 dBc/Hz
-    ref = pn.leeson_rlc(27.0, 2.4e9, 1e3, 0.5e-12, 0.74, 1e6)
-    assert abs(pn.db(ref) - (-121.15)) < 0.02
+    ref = isf.leeson_rlc(27.0, 2.4e9, 1e3, 0.5e-12, 0.74, 1e6)
+    assert abs(isf.db(ref) - (-121.15)) < 0.02
     assert 2.38e9 < base['f0'] < 2.42e9 and 0.6 < base['vpk'] < 0.9
 
 
@@ -61,37 +62,37 @@ def test_isf_sign_and_size(base):
 
 def test_double_r_moves_3db(base, double_r):
     assert abs(double_r['vpk'] / base['vpk'] - 1) < 0.01
-    d = pn.db(double_r['tot'][1e6]) - pn.db(base['tot'][1e6])
+    d = isf.db(double_r['tot'][1e6]) - isf.db(base['tot'][1e6])
     assert abs(d - (-10 * math.log10(2))) < 0.3
-    assert abs(pn.db(double_r['tot'][1e6]) - pn.db(double_r['ref'][1e6])) < 0.5
+    assert abs(isf.db(double_r['tot'][1e6]) - isf.db(double_r['ref'][1e6])) < 0.5
 
 
 def test_fm_line_exact():
     # K = 50 MHz/V, S_v = 1e-16 V^2/Hz, 1 MHz: 2.5e15 * 1e-16 / 2e12 = 1.25e-13
-    assert pn.fm_line(50e6, 1e-16, 1e6) == pytest.approx(1.25e-13, rel=1e-12)
-    assert pn.fm_line(-50e6, 1e-16, 1e6) == pn.fm_line(50e6, 1e-16, 1e6)
-    assert pn.fm_line(50e6, 1e-16, 1e5) == pytest.approx(1.25e-11, rel=1e-12)
+    assert isf.fm_line(50e6, 1e-16, 1e6) == pytest.approx(1.25e-13, rel=1e-12)
+    assert isf.fm_line(-50e6, 1e-16, 1e6) == isf.fm_line(50e6, 1e-16, 1e6)
+    assert isf.fm_line(50e6, 1e-16, 1e5) == pytest.approx(1.25e-11, rel=1e-12)
     # the same line through the summing path (S_fm = K^2 S_v)
-    s = np.array([50e6 ** 2 * 1e-16] * len(pn.OFFSETS))
-    tot, per = pn.total([], s, 2.4e9)
-    for df in pn.OFFSETS:
-        assert tot[df] == pytest.approx(pn.fm_line(50e6, 1e-16, df), rel=1e-12)
+    s = np.array([50e6 ** 2 * 1e-16] * len(isf.OFFSETS))
+    tot, per = isf.total([], s, 2.4e9)
+    for df in isf.OFFSETS:
+        assert tot[df] == pytest.approx(isf.fm_line(50e6, 1e-16, df), rel=1e-12)
 
 
 def test_isf_line_known_values():
-    k = np.arange(pn.NPH) * 2 * math.pi / pn.NPH
+    k = np.arange(isf.NPH) * 2 * math.pi / isf.NPH
     dw = 2 * math.pi * 1e6
     # white: h = A sin, S constant -> A^2 S / 2 / (2 dw^2)
     a, s = 3e11, 1e-22
-    assert pn.isf_line(a * np.sin(k), np.full(pn.NPH, s), np.zeros(pn.NPH), dw) == \
+    assert isf.isf_line(a * np.sin(k), np.full(isf.NPH, s), np.zeros(isf.NPH), dw) == \
         pytest.approx(a * a * s / 4 / dw ** 2, rel=1e-9)
     # flicker: h = A sin with S_f = (B (1 + sin))^2: mean(h sqrt(S_f)) = A B / 2
     b = 1e-11
     sf = (b * (1 + np.sin(k))) ** 2
-    assert pn.isf_line(a * np.sin(k), np.zeros(pn.NPH), sf, dw) == \
+    assert isf.isf_line(a * np.sin(k), np.zeros(isf.NPH), sf, dw) == \
         pytest.approx((a * b / 2) ** 2 / (2 * dw ** 2), rel=1e-9)
     # a flicker source under an odd ISF with constant density cancels
-    assert pn.isf_line(a * np.sin(k), np.zeros(pn.NPH), np.full(pn.NPH, b * b), dw) < 1e-12 * (a * b) ** 2 / dw ** 2
+    assert isf.isf_line(a * np.sin(k), np.zeros(isf.NPH), np.full(isf.NPH, b * b), dw) < 1e-12 * (a * b) ** 2 / dw ** 2
 
 
 def test_crossings_and_phase_shift():
@@ -99,12 +100,12 @@ def test_crossings_and_phase_shift():
     f = 2.4e9
     v = np.sin(2 * math.pi * f * t)
     vk = np.sin(2 * math.pi * f * t + 0.01)
-    ph, spread = pn.phase_shift(t, vk, t, v, f, 5e-9)
+    ph, spread = isf.phase_shift(t, vk, t, v, f, 5e-9)
     assert ph == pytest.approx(0.01, rel=1e-3) and spread < 1e-5
-    ph, _ = pn.phase_shift(t, v, t, vk, f, 5e-9)
+    ph, _ = isf.phase_shift(t, v, t, vk, f, 5e-9)
     assert ph == pytest.approx(-0.01, rel=1e-3)
     vf = np.sin(2 * math.pi * (f + 1e6) * t)
-    assert pn.freq_shift(t, vf, t, v, f, 2e-9) == pytest.approx(1e6, rel=1e-3)
+    assert isf.freq_shift(t, vf, t, v, f, 2e-9) == pytest.approx(1e6, rel=1e-3)
 
 
 def test_netlist_flatten():
@@ -119,8 +120,8 @@ l1 p m {L}
 r1 m q {6.2832*4.88g*L/10}
 .ends
 """
-    subs = pn.parse_subckts(text)
-    els = list(pn.flatten(['x1 tp tn outer l=3n'], subs))
+    subs = isf.parse_subckts(text)
+    els = list(isf.flatten(['x1 tp tn outer l=3n'], subs))
     m = [e for e in els if e['kind'] == 'x'][0]
     assert m['name'] == 'x1.xi.xm1' and m['nets'] == ['tp', 'x1.xi.g', 'tn', '0']
     r = [e for e in els if e['name'] == 'x1.r1'][0]
@@ -162,21 +163,21 @@ def test_garbled_vdd_fails(tmp_path):
 def test_garbled_outputs_fail(tmp_path):
     p = tmp_path / 'x.dat'
     p.write_text('time v(tp)\n0 1\n1e-12 2 3\n')
-    with pytest.raises(pn.PnError, match='garbled'):
-        pn.read_wrdata(str(p))
+    with pytest.raises(isf.PnError, match='garbled'):
+        isf.read_wrdata(str(p))
     p.write_text('time v(tp)\n0 1\n1e-12 nan\n')
-    with pytest.raises(pn.PnError, match='garbled'):
-        pn.read_wrdata(str(p))
+    with pytest.raises(isf.PnError, match='garbled'):
+        isf.read_wrdata(str(p))
     p.write_text('time v(tp)\n0 1\n1e-12 x\n')
-    with pytest.raises(pn.PnError, match='garbled'):
-        pn.read_wrdata(str(p))
-    with pytest.raises(pn.PnError, match='missing'):
-        pn.read_wrdata(str(tmp_path / 'none.dat'))
+    with pytest.raises(isf.PnError, match='garbled'):
+        isf.read_wrdata(str(p))
+    with pytest.raises(isf.PnError, match='missing'):
+        isf.read_wrdata(str(tmp_path / 'none.dat'))
     raw = tmp_path / 'x.raw'
     raw.write_text('Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n'
                    '\t1\tv(tp)\tvoltage\nValues:\n 0\t0\n\t1\n 1\t1e-12\n')
-    with pytest.raises(pn.PnError, match='garbled'):
-        pn.read_raw_ascii(str(raw))
+    with pytest.raises(isf.PnError, match='garbled'):
+        isf.read_raw_ascii(str(raw))
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -203,21 +204,21 @@ def test_device_noise_path(tmp_path):
     # the .noise path of mos_noise on a kit-free stand-in: a 1 kohm resistor
     # from drain to source gives 4kT/R, flat (one-sided, A^2/Hz), no flicker
     head = '.subckt fake_mos d g s b\nr1 d s 1k\n.ends\n.temp 27\n'
-    ph = tuple(np.full(pn.NPH, v) for v in (0.5, 0.3, 0.0, 0.0))
-    out = pn.mos_noise(str(tmp_path), 't', head, [('xf', 'fake_mos', {})], {'xf': ph})
+    ph = tuple(np.full(isf.NPH, v) for v in (0.5, 0.3, 0.0, 0.0))
+    out = isf.mos_noise(str(tmp_path), 't', head, [('xf', 'fake_mos', {})], {'xf': ph})
     sw, sf = out['xf']
-    want = 4 * pn.KB * 300.15 / 1e3
+    want = 4 * isf.KB * 300.15 / 1e3
     assert np.allclose(sw, want, rtol=1e-3)
-    for df in pn.OFFSETS:
+    for df in isf.OFFSETS:
         assert np.all(sf[df] < 1e-3 * want)
 
 
 def test_fm_noise_path(tmp_path):
     # S of K v(n) for a node held by 1 kohm: K^2 4kT R (the VCVS chain and
     # the squared density), two nodes add
-    osc = pn.Osc(str(tmp_path), 'fm', 'r1 n1 0 1k\nr2 n2 0 2k\n.temp 27\n')
+    osc = isf.Osc(str(tmp_path), 'fm', 'r1 n1 0 1k\nr2 n2 0 2k\n.temp 27\n')
     s = osc.fm_noise({'n1': 50e6, 'n2': -20e6}, None)
-    kt4 = 4 * pn.KB * 300.15
+    kt4 = 4 * isf.KB * 300.15
     want = 50e6 ** 2 * kt4 * 1e3 + 20e6 ** 2 * kt4 * 2e3
     assert np.allclose(s, want, rtol=1e-3)
     assert osc.fm_node_sv['n1'] == pytest.approx(np.full(3, kt4 * 1e3), rel=1e-3)
