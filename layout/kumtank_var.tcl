@@ -1,0 +1,525 @@
+# kumtank_var layout: the tuning varactor of the Kumtank tank, with its biases.
+#
+# Draws cells/kumtank_var.sp from the kit's device generators and plain
+# paint, and writes build/layout/kumtank_var.gds. Run from the project's root:
+#   mkdir -p build/layout
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         layout/kumtank_var.tcl
+# With KV_DRC=1 in the environment it also prints Magic's full DRC count.
+#
+# Floorplan (um; y up; the top part mirror-symmetric about x = 0, tp on the
+# left, tn on the right):
+#   - varactor array at the centre: eight pfet units (W 30 = 12 x 2.5, L 1)
+#     in two rows of four, one n-well (nw) with an n-tap ring (li + met1)
+#     and a p-tap ring (vss) round it. Top row A B A B, bottom row B A B A
+#     (A on gp, B on gn): the centroids coincide at the centre, and the
+#     mirror about x = 0 exchanges A and B. Each unit's gate contacts face
+#     its row's outer edge (met1 bar); its S/D strips reach the vtune bar
+#     (met1) on the array's centre line. Gate tracks (met2) run above and
+#     below the array, one on gp and one on gn each, each trimmed to the
+#     units it serves (a track's fringe loads the gate: about 84 aF/um).
+#     Size about 109 x 63 um.
+#   - gp: tracks out to the left, a met2 spine, the gate resistor Rgp
+#     (res_high_po_1p41, vertical) to vss, and the bottom plates (met3) of the
+#     two coupling MIMs (10x10), one above the other; their top plates (met4)
+#     are joined by the tp trunk on met5. gn: the mirror image on the right.
+#   - vtune: met3 from the vtune bar at the centre up to the top edge.
+#   - below: an nw line (met2) and a vss line (met2) across the block;
+#     the filter row: rref then ten snakes in series (res_high_po_0p35),
+#     left to right, terminals at the bottom, with the two 28x28 MIMs to vss
+#     over them (bottom plates on vss, top plates on nw joined by met5);
+#     the mirror row at the bottom: pfets (xpo, xpd, own n-well on vdd), then
+#     the eight-nfet stack on ibias, p-tap and the vss line.
+# Ports (labels on metal, top cell): tp tn (met5), vtune (met3), ibias (met1),
+# vdd vss (met2). Inner labels gp gn nw nwr pm: the schematic's names, so
+# that benches probe the same nets on the extracted netlist.
+# No .mag is saved: the script only writes the GDS.
+
+# ---- sizes from cells/kumtank_var.sp (edit here to resize) ----
+set var_wf   2.5    ;# varactor finger width: W 30 = 12 x 2.5
+set var_nf   12     ;# fingers a unit (even: S/D strips all on vtune)
+set var_l    1.0    ;# varactor L (less overlap C than 0.5 at the same W L)
+set cc_s     10     ;# coupling MIM side (2 a side, 412 fF)
+set rg_l     4      ;# gate resistor res_high_po_1p41 length (about 1.2 kohm)
+set nb_wf    4      ;# well-bias nfet finger: 8/0.5 in 2 fingers (xmd's unit)
+set nb_l     0.5
+set pb_wf    4      ;# mirror pfet finger: 8/2 in 2 fingers
+set pb_l     2
+set rref_l   121    ;# rref res_high_po_0p35 (135 kohm)
+set rref_nx  6      ;# ... a snake of this many segments (even)
+set rf_l     270    ;# filter resistors, ten in series (3.0 Mohm)
+set rf_nx    10
+set cw_s     28     ;# nw decoupling MIM side (2 x, 3.1 pF)
+# A snake's extracted length falls short of nx x segment by about 3.5 um
+# (its end contacts sit inside the outer segments; as in the band's script):
+# each segment is lengthened by its share of that.
+set snake_corr 3.5
+
+# ---- floorplan numbers ----
+set Yrow  [expr {$var_wf / 2.0 + 0.75}]  ;# row origins at +-Yrow (bottom row flipped)
+set mim_x 46.6      ;# coupling MIM centres at +-mim_x, y +-mim_y
+set mim_y 5.8
+set rg_x  39.0      ;# gate resistor centres at +-rg_x
+set Ysn  -29.0      ;# filter snakes' centre
+set Ym   -47.5      ;# mirror row's device origin
+
+# ---- helpers ----
+proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [r5 $x1] [r5 $y1] [r5 $x2] [r5 $y2]
+    paint $layer
+}
+# one device cell from a kit generator, drawn in default units
+proc mk {dev args} {
+    set u [lindex [units] 0]
+    units default
+    set p [dict merge [sky130::${dev}_defaults] $args]
+    set name [string map {sky130_fd_pr__ kv_} $dev]_[magic::get_gencell_hash $p]
+    if {[cellname list exists $name] == 0} {
+        cellname create $name
+        pushstack $name
+        sky130::${dev}_draw $p
+        property library sky130
+        property gencell $dev
+        property parameters $p
+        popstack
+    }
+    units $u
+    return $name
+}
+# place a generator cell with its origin (the device's centre) at x y
+proc put {cell orient x y} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [r5 $x] [r5 $y]
+    select clear
+}
+# li pad -> met1 (mcon), optionally on up to met2 (via1) and met3 (via2)
+proc stack_li {x y top} {
+    rect mcon [expr {$x-0.115}] [expr {$y-0.2}] [expr {$x+0.115}] [expr {$y+0.2}]
+    rect m1   [expr {$x-0.16}] [expr {$y-0.3}] [expr {$x+0.16}] [expr {$y+0.3}]
+    if {$top >= 2} {
+        rect via1 [expr {$x-0.16}] [expr {$y-0.2}] [expr {$x+0.16}] [expr {$y+0.2}]
+        rect m2   [expr {$x-0.2}] [expr {$y-0.3}] [expr {$x+0.2}] [expr {$y+0.3}]
+    }
+    if {$top >= 3} {
+        rect via2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+        rect m3   [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    }
+}
+# met1 -> met2 (via1), met2 -> met3 (via2) at x y, 0.4 um square pads
+proc v12 {x y} {
+    rect via1 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect m1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+proc v23 {x y} {
+    rect via2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect m2 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+}
+# a tap strip (li over contacts over diffusion), horizontal or vertical,
+# with mcon + met1 along it when m1 is set
+proc tap {kind x1 y1 x2 y2 {m1 0}} {
+    if {$kind eq "n"} { set d nsd; set c nsc } else { set d psd; set c psc }
+    rect $d $x1 $y1 $x2 $y2
+    set cx [expr {($x1+$x2)/2.0}]
+    set cy [expr {($y1+$y2)/2.0}]
+    if {$x2 - $x1 >= $y2 - $y1} {
+        rect $c [expr {$x1+0.3}] [expr {$cy-0.085}] [expr {$x2-0.3}] [expr {$cy+0.085}]
+        rect li [expr {$x1+0.2}] [expr {$cy-0.085}] [expr {$x2-0.2}] [expr {$cy+0.085}]
+        if {$m1} {
+            rect mcon [expr {$x1+0.4}] [expr {$cy-0.115}] [expr {$x2-0.4}] [expr {$cy+0.115}]
+            rect m1 [expr {$x1+0.3}] [expr {$cy-0.2}] [expr {$x2-0.3}] [expr {$cy+0.2}]
+        }
+    } else {
+        rect $c [expr {$cx-0.085}] [expr {$y1+0.3}] [expr {$cx+0.085}] [expr {$y2-0.3}]
+        rect li [expr {$cx-0.085}] [expr {$y1+0.2}] [expr {$cx+0.085}] [expr {$y2-0.2}]
+        if {$m1} {
+            rect mcon [expr {$cx-0.115}] [expr {$y1+0.4}] [expr {$cx+0.115}] [expr {$y2-0.4}]
+            rect m1 [expr {$cx-0.2}] [expr {$y1+0.3}] [expr {$cx+0.2}] [expr {$y2-0.3}]
+        }
+    }
+}
+proc lbl {name layer x1 y1 x2 y2} {
+    box values [r5 $x1] [r5 $y1] [r5 $x2] [r5 $y2]
+    label $name c $layer
+    port make
+}
+proc ilbl {name layer x1 y1 x2 y2} {
+    box values [r5 $x1] [r5 $y1] [r5 $x2] [r5 $y2]
+    label $name c $layer
+}
+
+# ---- devices ----
+# varactor unit: gate contacts on one side only (L 1 leaves room), no guard
+set c_var [mk sky130_fd_pr__pfet_01v8 w $var_wf l $var_l nf $var_nf guard 0 topc 1 botc 0]
+set c_cc  [mk sky130_fd_pr__cap_mim_m3_1 w $cc_s l $cc_s]
+set c_rg  [mk sky130_fd_pr__res_high_po_1p41 l $rg_l guard 0]
+set c_nb  [mk sky130_fd_pr__nfet_01v8 w $nb_wf l $nb_l nf 2 guard 0 topc 1 botc 0]
+set c_pb  [mk sky130_fd_pr__pfet_01v8 w $pb_wf l $pb_l nf 2 guard 0 topc 1 botc 0]
+set c_cw  [mk sky130_fd_pr__cap_mim_m3_1 w $cw_s l $cw_s]
+set rf_seg [r5 [expr {($rf_l + $snake_corr) / $rf_nx}]]
+set rr_seg [r5 [expr {($rref_l + $snake_corr) / $rref_nx}]]
+set c_rf  [mk sky130_fd_pr__res_high_po_0p35 l $rf_seg nx $rf_nx snake 1 guard 0]
+set c_rr  [mk sky130_fd_pr__res_high_po_0p35 l $rr_seg nx $rref_nx snake 1 guard 0]
+
+# drawn hierarchically in kumtank_var_h, then flattened into kumtank_var
+load kumtank_var_h
+units microns
+snap internal
+box values 0 0 0 0
+
+# ---- varactor array ----
+# generator geometry of a unit (origin at its centre, gate contacts up):
+# S/D strips met1 at x = -7.74 + 1.29 j (j = 0..12), y -1.43..1.07;
+# gate pads met1 y 1.275..1.505, x within +-7.6; diffusion x +-7.885.
+set sd_x0  [expr {-($var_nf / 2.0) * ($var_l + 0.29)}]
+set sd_p   [expr {$var_l + 0.29}]
+set dhx    [expr {-$sd_x0 + 0.145}]
+set g_y0   [expr {$var_wf / 2.0 - 0.18 + 0.205}]    ;# 1.275
+set d_y0   [expr {-$var_wf / 2.0 - 0.18}]           ;# -1.43
+set d_y1   [expr {$var_wf / 2.0 - 0.18}]            ;#  1.07
+set P      [expr {2.0 * $dhx + 1.23}]            ;# column pitch, 17.0 (diffusions 1.23 apart)
+set trk_n  [expr {$Yrow + $g_y0 + 1.0}]   ;# near track (met2) bottom edge
+set trk_f  [expr {$trk_n + 1.5}]          ;# far track bottom edge (1 um gap: gp-gn coupling)
+set trk_w  0.5
+set xa     [expr {1.5 * $P + $dhx}]       ;# array's diffusion half width
+set ring_n [expr {$xa + 0.6}]             ;# n-tap ring inner edge (x)
+set ring_ny [expr {$trk_f + $trk_w + 0.6}] ;# n-tap ring inner edge (y)
+set tap_w  0.6
+set nw_x   [expr {$ring_n + $tap_w + 0.4}]
+set nw_y   [expr {$ring_ny + $tap_w + 0.4}]
+set ring_p [expr {$nw_x + 0.9}]           ;# p-tap ring inner edge (x)
+set ring_py [expr {$nw_y + 0.9}]
+set spine  [expr {$ring_p + $tap_w + 0.6}] ;# gp/gn spine (met2) inner edge
+
+# rows: top A B A B, bottom B A B A (A = gp = side -1, B = gn = side +1)
+set top_pat {-1 1 -1 1}
+set bot_pat {1 -1 1 -1}
+foreach row {1 -1} pat [list $top_pat $bot_pat] {
+    set oy [expr {$row * $Yrow}]
+    if {$row > 0} { set o 0 } else { set o v }
+    for {set k 0} {$k < 4} {incr k} {
+        set cx [expr {($k - 1.5) * $P}]
+        put $c_var $o $cx $oy
+        # S/D strips down (up) to the vtune bar on the centre line
+        for {set j 0} {$j <= $var_nf} {incr j} {
+            set x [expr {$cx + $sd_x0 + $j * $sd_p}]
+            if {$row > 0} {
+                rect m1 [expr {$x-0.115}] 0.0 [expr {$x+0.115}] [expr {$oy+$d_y0+0.1}]
+            } else {
+                rect m1 [expr {$x-0.115}] [expr {$oy-$d_y0-0.1}] [expr {$x+0.115}] 0.0
+            }
+        }
+        # gate bar across the unit's pads, and a met1 stub out to its track
+        # (it passes under the near track to reach the far one):
+        # top row: gp near, gn far; bottom row: gn near, gp far
+        set side [lindex $pat $k]
+        if {$row > 0} {
+            set near [expr {$side < 0}]
+        } else {
+            set near [expr {$side > 0}]
+        }
+        if {$near} { set ty [expr {$trk_n + $trk_w/2.0}] } else { set ty [expr {$trk_f + $trk_w/2.0}] }
+        set gy0 [expr {$g_y0}]
+        set gy1 [expr {$g_y0 + 0.3}]
+        if {$row > 0} {
+            rect m1 [expr {$cx-$dhx+0.29}] [expr {$Yrow+$gy0}] [expr {$cx+$dhx-0.29}] [expr {$Yrow+$gy1}]
+            rect m1 [expr {$cx-0.2}] [expr {$Yrow+$gy0}] [expr {$cx+0.2}] [expr {$ty+0.2}]
+            v12 $cx $ty
+        } else {
+            rect m1 [expr {$cx-$dhx+0.29}] [expr {-$Yrow-$gy1}] [expr {$cx+$dhx-0.29}] [expr {-$Yrow-$gy0}]
+            rect m1 [expr {$cx-0.2}] [expr {-$ty-0.2}] [expr {$cx+0.2}] [expr {-$Yrow-$gy0}]
+            v12 $cx [expr {-$ty}]
+        }
+    }
+}
+# vtune bar (met1) on the centre line
+rect m1 [expr {-$xa-0.2}] -0.3 [expr {$xa+0.2}] 0.3
+# gate tracks, each from its own side's spine to its farthest unit only
+# (a track's fringe, about 84 aF/um, loads the gate; trimmed tracks also
+# overlap less); top: near gp, far gn; bottom: near gn, far gp. The mirror
+# about x = 0 maps each gp track onto a gn track of the same length.
+foreach {yb side pat} [list $trk_n -1 $top_pat $trk_f 1 $top_pat \
+        [expr {-$trk_n-$trk_w}] 1 $bot_pat [expr {-$trk_f-$trk_w}] -1 $bot_pat] {
+    set ks [lsearch -all $pat $side]
+    if {$side < 0} {
+        set xe [expr {([lindex $ks end] - 1.5) * $P + 0.3}]
+        rect m2 [expr {-$spine-0.6}] $yb $xe [expr {$yb+$trk_w}]
+    } else {
+        set xe [expr {([lindex $ks 0] - 1.5) * $P - 0.3}]
+        rect m2 $xe $yb [expr {$spine+0.6}] [expr {$yb+$trk_w}]
+    }
+}
+# spines (met2), gp at left, gn at right
+set sp_y [expr {$trk_f + $trk_w}]
+rect m2 [expr {-$spine-0.6}] [expr {-$sp_y}] [expr {-$spine}] $sp_y
+rect m2 $spine [expr {-$sp_y}] [expr {$spine+0.6}] $sp_y
+ilbl gp m2 [expr {-$spine-0.6}] -0.3 [expr {-$spine}] 0.3
+ilbl gn m2 $spine -0.3 [expr {$spine+0.6}] 0.3
+# one n-well over the array and the n-tap ring (li + met1: nw)
+rect nwell [expr {-$nw_x}] [expr {-$nw_y}] $nw_x $nw_y
+set ro [expr {$ring_n + $tap_w}]
+set roy [expr {$ring_ny + $tap_w}]
+tap n [expr {-$ro}] $ring_ny $ro $roy 1
+tap n [expr {-$ro}] [expr {-$roy}] $ro [expr {-$ring_ny}] 1
+tap n [expr {-$ro}] [expr {-$ring_ny}] [expr {-$ring_n}] $ring_ny 1
+tap n $ring_n [expr {-$ring_ny}] $ro $ring_ny 1
+# met1 across the corners (the strips' li stop short of each other)
+foreach sx {-1 1} {
+    foreach sy {-1 1} {
+        set cx [expr {$sx*($ring_n+0.3)}]
+        set cy [expr {$sy*$ring_ny}]
+        rect m1 [expr {$cx-0.2}] [expr {$cy-0.5}] [expr {$cx+0.2}] [expr {$cy+0.5}]
+    }
+}
+ilbl nw m1 [expr {-$ro+1.0}] [expr {-$roy+0.2}] [expr {-$ro+2.0}] [expr {-$ring_ny-0.2}]
+# p-tap ring round the well (li only; vss)
+set po [expr {$ring_p + $tap_w}]
+set poy [expr {$ring_py + $tap_w}]
+tap p [expr {-$po}] $ring_py $po $poy
+tap p [expr {-$po}] [expr {-$poy}] $po [expr {-$ring_py}]
+tap p [expr {-$po}] [expr {-$ring_py}] [expr {-$ring_p}] $ring_py
+tap p $ring_p [expr {-$ring_py}] $po $ring_py
+
+# ---- vtune: via stack at the centre, met3 up to the top edge ----
+set y_top [expr {$mim_y + $cc_s/2.0 + 0.9}]
+v12 0 0
+v23 0 0
+rect m3 -0.4 -0.4 0.4 $y_top
+lbl vtune m3 -0.4 [expr {$y_top-1.0}] 0.4 $y_top
+
+# ---- gate resistors, coupling MIMs, tp/tn trunks (mirror pair) ----
+# lines below the top part
+set L0 [expr {-$mim_y - $cc_s/2.0 - 1.8}]      ;# nw line (met2) top edge
+set L1 [expr {$L0 - 1.3}]                      ;# vss line (met2) top edge
+set rg_half [expr {$rg_l / 2.0}]
+foreach s {-1 1} {
+    set g [expr {$s < 0 ? "gp" : "gn"}]
+    set t [expr {$s < 0 ? "tp" : "tn"}]
+    # resistor: top terminal (met1 y rg_half-0.055 .. rg_half+2.05) on the gate
+    # net, bottom terminal to vss
+    put $c_rg 0 [expr {$s*$rg_x}] 0
+    set ry [expr {$rg_half + 1.0}]
+    rect m2 [expr {min($s*($rg_x+2.0), $s*$spine)}] [expr {$ry-0.5}] [expr {max($s*($rg_x+2.0), $s*$spine)}] [expr {$ry+0.5}]
+    v12 [expr {$s*$rg_x - 0.3}] $ry
+    v12 [expr {$s*$rg_x + 0.3}] $ry
+    # vss end: met1 down to the vss line
+    rect m1 [expr {$s*$rg_x-0.4}] [expr {$L1-0.8}] [expr {$s*$rg_x+0.4}] [expr {-$rg_half-1.0}]
+    v12 [expr {$s*$rg_x}] [expr {$L1-0.4}]
+    # two coupling MIMs, bottom-plate strip towards the array
+    set o [expr {$s < 0 ? "0" : "h"}]
+    put $c_cc $o [expr {$s*$mim_x}] $mim_y
+    put $c_cc $o [expr {$s*$mim_x}] [expr {-$mim_y}]
+    # bottom plates: met3 bar on their inner edges, via2 to the gate line
+    set mo [expr {$mim_x - $cc_s/2.0 - 0.93}]   ;# met3 inner edge
+    set yb [expr {$mim_y + $cc_s/2.0 + 0.2}]
+    # (the via2 keeps 1.8 um from the capm, outside the bottom plate)
+    rect m3 [expr {min($s*($mo-0.8), $s*($mo+0.8))}] [expr {-$yb}] [expr {max($s*($mo-0.8), $s*($mo+0.8))}] $yb
+    v23 [expr {$s*($mo-0.4)}] $ry
+    # top plates (met4) to the trunk (met5) through via4
+    set tx0 [expr {$mim_x + $cc_s/2.0 + 0.535 - 0.45}]  ;# outer edge, inset
+    set tx1 [expr {$mim_x - $cc_s/2.0 + 0.925 + 0.45}]  ;# inner edge, inset
+    foreach my [list $mim_y [expr {-$mim_y}]] {
+        rect via4 [expr {min($s*$tx0, $s*$tx1)}] [expr {$my-4.35}] [expr {max($s*$tx0, $s*$tx1)}] [expr {$my+4.35}]
+    }
+    rect m5 [expr {min($s*($tx0+0.3), $s*($tx1-0.3))}] [expr {-$mim_y-4.65}] [expr {max($s*($tx0+0.3), $s*($tx1-0.3))}] [expr {$mim_y+4.65}]
+    lbl $t m5 [expr {min($s*($tx0+0.3), $s*($tx1-0.3))}] -1.0 [expr {max($s*($tx0+0.3), $s*($tx1-0.3))}] 1.0
+}
+
+# ---- nw and vss lines; drops from the rings ----
+set xnw [expr {$mim_x + 8.0}]                  ;# nw riser (met2) at the right
+set xvs [expr {-$mim_x - 6.5}]                 ;# vss riser (met2) at the left
+rect m2 -21.0 [expr {$L0-0.5}] [expr {$xnw+0.6}] $L0
+rect m2 [expr {$xvs}] [expr {$L1-0.8}] [expr {$rg_x+0.6}] $L1
+foreach s {-1 1} {
+    # nw: met1 from the n-tap ring's bottom side down to the nw line
+    set x [expr {$s*($xa-13.385)}]
+    rect m1 [expr {$x-0.3}] [expr {$L0-0.5}] [expr {$x+0.3}] [expr {-$ring_ny-0.3}]
+    v12 $x [expr {$L0-0.25}]
+    # vss: p-tap ring's bottom side (li) to met1, down to the vss line
+    set x [expr {$s*($xa-3.385)}]
+    set yp [expr {-$ring_py-$tap_w/2.0}]
+    rect mcon [expr {$x-0.5}] [expr {$yp-0.115}] [expr {$x+0.5}] [expr {$yp+0.115}]
+    rect m1 [expr {$x-0.6}] [expr {$L1-0.8}] [expr {$x+0.6}] [expr {$yp+0.2}]
+    v12 $x [expr {$L1-0.4}]
+}
+ilbl vss m2 $xvs [expr {$L1-0.8}] [expr {$xvs+1.0}] $L1
+
+# ---- filter row: rref, rf1 .. rf10, left to right, terminals at the bottom ----
+set rf_w  [expr {0.83 * $rf_nx - 0.48}]     ;# poly width of a filter snake
+set rr_w  [expr {0.83 * $rref_nx - 0.48}]
+set gap   2.0                               ;# poly to poly between snakes
+set tot   [expr {$rr_w + 10*$rf_w + 10*$gap}]
+set x0    [expr {-$tot/2.0}]
+set yt    [expr {$Ysn - $rf_seg/2.0}]       ;# poly bottom edge (terminal end)
+set ty    [expr {$yt + 0.6}]                ;# contact on a terminal
+# terminals: list of {left right} x per resistor, in chain order
+set cxr [expr {$x0 + $rr_w/2.0}]
+put $c_rr 0 $cxr [expr {$yt + $rr_seg/2.0}]
+set term(rref) [list [expr {$cxr-$rr_w/2.0+0.175}] [expr {$cxr+$rr_w/2.0-0.175}]]
+set x [expr {$x0 + $rr_w + $gap}]
+for {set k 1} {$k <= 10} {incr k} {
+    set cx [expr {$x + $rf_w/2.0}]
+    put $c_rf 0 $cx $Ysn
+    set term($k) [list [expr {$cx-$rf_w/2.0+0.175}] [expr {$cx+$rf_w/2.0-0.175}]]
+    set x [expr {$x + $rf_w + $gap}]
+}
+# li hops between neighbours' terminals (nwr, nf1 .. nf9)
+set prev [lindex $term(rref) 1]
+for {set k 1} {$k <= 10} {incr k} {
+    set nx [lindex $term($k) 0]
+    rect li [expr {$prev-0.175}] $yt [expr {$nx+0.175}] [expr {$yt+0.3}]
+    set prev [lindex $term($k) 1]
+}
+# rref's left terminal: vss, out to the vss riser
+set xr [lindex $term(rref) 0]
+stack_li $xr $ty 2
+rect m2 $xvs [expr {$ty-0.3}] [expr {$xr+0.2}] [expr {$ty+0.3}]
+# rf10's right terminal: nw, out to the nw riser
+set xn [lindex $term(10) 1]
+stack_li $xn $ty 2
+rect m2 [expr {$xn-0.2}] [expr {$ty-0.3}] [expr {$xnw+0.6}] [expr {$ty+0.3}]
+# nwr: rref / rf1 junction, down to xpo's drain on met3
+set xj [lindex $term(rref) 1]
+stack_li $xj $ty 3
+ilbl nwr m2 [expr {$xj-0.2}] [expr {$ty-0.3}] [expr {$xj+0.2}] [expr {$ty+0.3}]
+# risers
+set ybot [expr {$Ym - 4.2}]
+rect m2 $xnw [expr {$ty-0.3}] [expr {$xnw+0.6}] $L0
+rect m2 $xvs $ybot [expr {$xvs+1.0}] $L1
+
+# ---- nw decoupling MIMs over the filter row ----
+set cw_cx [expr {$cw_s/2.0 + 0.93 + 1.0}]   ;# met3 2 um apart (capm.11)
+put $c_cw h [expr {-$cw_cx}] $Ysn
+put $c_cw 0 $cw_cx $Ysn
+# top plates (met4, x from 1.0 + 0.395 to the capm's outer edge) to met5
+set ti [expr {1.0 + 0.395 + 0.45}]
+set to [expr {$cw_cx + $cw_s/2.0 - 0.925 - 0.45}]
+set th [expr {$cw_s/2.0 - 0.195 - 0.45}]
+foreach s {-1 1} {
+    rect via4 [expr {min($s*$ti, $s*$to)}] [expr {$Ysn-$th}] [expr {max($s*$ti, $s*$to)}] [expr {$Ysn+$th}]
+}
+rect m5 [expr {-$to-0.3}] [expr {$Ysn-$th-0.3}] [expr {$to+0.3}] [expr {$Ysn+$th+0.3}]
+# met5 arm to the nw riser, via4/via3/via2 stack on it
+set ya [expr {$Ysn + $th - 2.0}]
+rect m5 $to [expr {$ya-1.0}] [expr {$xnw+1.4}] [expr {$ya+1.0}]
+set xs [expr {$xnw + 0.3}]
+rect via4 [expr {$xs-0.8}] [expr {$ya-0.8}] [expr {$xs+0.8}] [expr {$ya+0.8}]
+rect m4 [expr {$xs-0.9}] [expr {$ya-0.9}] [expr {$xs+0.9}] [expr {$ya+0.9}]
+rect via3 [expr {$xs-0.3}] [expr {$ya-0.3}] [expr {$xs+0.3}] [expr {$ya+0.3}]
+rect m3 [expr {$xs-0.4}] [expr {$ya-0.4}] [expr {$xs+0.4}] [expr {$ya+0.4}]
+v23 $xs $ya
+# bottom plates (met3) up to the vss line: a met3 tab on each, via2
+foreach s {-1 1} {
+    set x [expr {$s * $cw_cx}]
+    rect m3 [expr {$x-1.0}] [expr {$Ysn+$cw_s/2.0}] [expr {$x+1.0}] [expr {$L1-0.1}]
+    v23 [expr {$x-0.5}] [expr {$L1-0.4}]
+    v23 [expr {$x+0.5}] [expr {$L1-0.4}]
+}
+
+# ---- mirror row ----
+# generator geometry (origin at the device's centre, gate contacts up):
+# nfet 2 x 4/0.5: strips at x -0.79 0 0.79, y -2.155..1.845; gate pads
+#   met1 y 2.005..2.235; diffusion x +-0.935
+# pfet 2 x 4/2:  strips at x -2.29 0 2.29, y -2.18..1.82; gate pads
+#   met1 y 2.025..2.255; diffusion x +-2.435, n-well +-2.615
+set pp 5.6                                   ;# pfet pitch
+set xpo [expr {$x0 + 3.0}]
+set xpd [expr {$xpo + $pp}]
+set np 3.0                                   ;# nfet pitch
+set xn1 [expr {$xpd + 2.615 + 1.6 + 1.06}]
+put $c_pb 0 $xpo $Ym
+put $c_pb 0 $xpd $Ym
+for {set k 1} {$k <= 8} {incr k} {
+    set xk($k) [expr {$xn1 + ($k-1)*$np}]
+    put $c_nb 0 $xk($k) $Ym
+}
+set yu [expr {$Ym + 0.7}]                     ;# upper via level
+set yl [expr {$Ym - 1.3}]                     ;# lower via level
+# pfets: one n-well (vdd), n-tap below; sources (outer strips) down to the
+# tap's met1 and up on the vdd bar (met2); xpd's drain up to the gate bar
+set pw0 [expr {$xpo - 2.615 - 0.4}]
+set pw1 [expr {$xpd + 2.615 + 0.4}]
+set ytap [expr {$Ym - 3.0}]
+rect nwell $pw0 [expr {$ytap-0.8}] $pw1 [expr {$Ym+2.32}]
+tap n [expr {$pw0+0.4}] [expr {$ytap-0.3}] [expr {$pw1-0.4}] [expr {$ytap+0.3}] 1
+foreach xc [list $xpo $xpd] {
+    foreach dx {-2.29 2.29} {
+        rect m1 [expr {$xc+$dx-0.115}] [expr {$ytap}] [expr {$xc+$dx+0.115}] [expr {$Ym-2.1}]
+        v12 [expr {$xc+$dx}] $yu
+    }
+}
+rect m2 [expr {$xpo-2.5}] [expr {$yu-0.2}] [expr {$xpd+2.5}] [expr {$yu+0.2}]
+lbl vdd m2 [expr {$xpo-2.5}] [expr {$yu-0.2}] [expr {$xpo-1.5}] [expr {$yu+0.2}]
+# pm: both gates (met1 bar), xpd's drain, mb1's drain (met2 lower level)
+rect m1 [expr {$xpo-2.1}] [expr {$Ym+2.025}] [expr {$xpd+2.1}] [expr {$Ym+2.3}]
+rect m1 [expr {$xpd-0.115}] [expr {$Ym+1.7}] [expr {$xpd+0.115}] [expr {$Ym+2.1}]
+v12 $xpd $yl
+v12 $xk(1) $yl
+rect m2 [expr {$xpd-0.2}] [expr {$yl-0.2}] [expr {$xk(1)+0.2}] [expr {$yl+0.2}]
+ilbl pm m2 [expr {$xpd+1.0}] [expr {$yl-0.2}] [expr {$xpd+1.4}] [expr {$yl+0.2}]
+# nwr: xpo's drain, via2 to met3, up to the rref / rf1 junction
+v12 $xpo $yl
+v23 $xpo $yl
+rect m3 [expr {min($xpo,$xj)-0.3}] [expr {$yl-0.3}] [expr {min($xpo,$xj)+0.3}] [expr {$ty}]
+rect m3 [expr {min($xpo,$xj)-0.3}] [expr {$ty-0.3}] [expr {max($xpo,$xj)+0.3}] [expr {$ty+0.3}]
+rect m3 [expr {$xpo-0.3}] [expr {$yl-0.3}] [expr {$xpo+0.3}] [expr {$ty+0.3}]
+# nfet stack: gates on ibias (met1 bar); mb_k's sources (outer strips,
+# upper met2) to mb_k+1's drain (middle strip, lower met2); mb8's sources
+# down to the p-tap (vss)
+rect m1 [expr {$xk(1)-0.7}] [expr {$Ym+2.005}] [expr {$xk(8)+0.7}] [expr {$Ym+2.3}]
+lbl ibias m1 [expr {$xk(8)-0.5}] [expr {$Ym+2.005}] [expr {$xk(8)+0.7}] [expr {$Ym+2.3}]
+for {set k 1} {$k <= 8} {incr k} {
+    set x $xk($k)
+    v12 [expr {$x-0.79}] $yu
+    v12 [expr {$x+0.79}] $yu
+    rect m2 [expr {$x-0.99}] [expr {$yu-0.2}] [expr {$x+0.99}] [expr {$yu+0.2}]
+    if {$k < 8} {
+        rect m2 [expr {$x+0.59}] [expr {$yl-0.2}] [expr {$x+0.99}] [expr {$yu+0.2}]
+        v12 $xk([expr {$k+1}]) $yl
+        rect m2 [expr {$x+0.59}] [expr {$yl-0.2}] [expr {$xk([expr {$k+1}])+0.2}] [expr {$yl+0.2}]
+    } else {
+        foreach dx {-0.79 0.79} {
+            rect m1 [expr {$x+$dx-0.115}] [expr {$ytap}] [expr {$x+$dx+0.115}] [expr {$Ym-2.1}]
+        }
+    }
+}
+set nt0 [expr {$xk(1) - 1.5}]
+set nt1 [expr {$xk(8) + 1.5}]
+tap p $nt0 [expr {$ytap-0.3}] $nt1 [expr {$ytap+0.3}] 1
+# vss line (met2) under the mirror row, from the vss riser to the p-tap
+rect m2 $xvs [expr {$ybot}] [expr {$nt1}] [expr {$ybot+0.8}]
+foreach x [list [expr {$nt0+1.0}] [expr {($nt0+$nt1)/2.0}] [expr {$nt1-1.0}]] {
+    rect m1 [expr {$x-0.2}] [expr {$ybot}] [expr {$x+0.2}] [expr {$ytap}]
+    v12 $x [expr {$ybot+0.4}]
+}
+lbl vss m2 [expr {$nt1-1.5}] $ybot $nt1 [expr {$ybot+0.8}]
+
+# ---- flatten, write, check ----
+select top cell
+flatten kumtank_var
+load kumtank_var
+units microns
+select top cell
+set bb [box values]
+puts "KV size [format %.2f [expr {[lindex $bb 2]-[lindex $bb 0]}]] x [format %.2f [expr {[lindex $bb 3]-[lindex $bb 1]}]] um"
+puts "KV snakes: rf $rf_nx x $rf_seg um, rref $rref_nx x $rr_seg um"
+file mkdir build/layout
+gds write build/layout/kumtank_var.gds
+puts "KV wrote build/layout/kumtank_var.gds"
+# (after the write: Magic's DRC switches the CIF output style, and a GDS
+# written after it lacks the high-po resistors' RPM layer)
+if {[info exists ::env(KV_DRC)] && $::env(KV_DRC) ne "0"} {
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n [drc list count total]
+    puts "KV magic drc (full): $n"
+    if {$n > 0} {
+        foreach {why boxes} [drc listall why] {
+            puts "KV drc: $why ([llength $boxes]) first: [lindex $boxes 0]"
+        }
+    }
+}
+quit -noprompt
