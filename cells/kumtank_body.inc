@@ -5,8 +5,10 @@
 * loads and decoupling. Nets: vdd vss vtune b2 b1 b0 ibias outp outn (ports),
 * tp tn (tank), sp sn (source nodes).
 *
-* core: cross-coupled nfet and pfet pairs, no tail
-xcore tp tn sp sn vdd vss ibias kumtank_core
+* core: cross-coupled nfet and pfet pairs, no tail; its pfet bias vbp is
+* set by the amplitude loop (peak detector against an ibias threshold)
+xcore tp tn sp sn vdd vss vbp kumtank_core
+xalc tp tn ibias vbp vdd vss kumtank_alc
 * tank inductor, 4.5 nH differential, Q 10 at f0
 xltank tp tn kumtank_ltank
 * source inductors, Q 10 at 2 f0: Ls resonates with each source node's Cs at

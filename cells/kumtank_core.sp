@@ -1,19 +1,21 @@
 * kumtank_core: complementary cross-coupled pairs with no tail source.
 * Ports: tp tn tank nodes; sp sn the source nodes, which kumtank_lsrc ties
-* to vdd and vss through Ls (resonant with Cs at 2 f0); vdd vss; ibias, the
-* gate of the macro's nfet reference mirror (the diode-connected nfet on the
-* ibias pin, in kumtank_buf).
+* to vdd and vss through Ls (resonant with Cs at 2 f0); vdd vss; vbp, the
+* pfet replica's gate and drain, whose current the amplitude loop
+* (kumtank_alc, design review R13) sinks.
 *
 * Bias (design review R1). With both pairs DC-coupled, Vgs_n + Vsg_p = vdd
 * sets the current, which then follows process, supply and temperature: the
 * DC-coupled first cut had a loop gain of 2.3 at tt but 0.65 at ss / -40 C /
 * 1.71 V, code 7, vtune 1.6 (docs/failures.md). Here the pfet gates are
 * AC-coupled from the opposite tank node and biased from vbp, the gate of a
-* diode-connected pfet replica fed from a mirrored copy of ibias: the pfet
-* pair's DC current is set by the mirror, not by the thresholds, and the
-* nfet pair (DC-coupled, a diode at DC) takes whatever Vgs carries it.
+* diode-connected pfet replica whose current the amplitude loop sets: the
+* pfet pair's DC current is set by the replica, not by the thresholds, and
+* the nfet pair (DC-coupled, a diode at DC) takes whatever Vgs carries it.
 *
-*   core DC current = 2 x (Wp / Wrep) x Irep = 2 x (72 / 12) x 100 uA = 1.2 mA
+*   core DC current = 2 x (Wp / Wrep) x Irep = 2 x (72 / 12) x 250 uA = 3 mA
+*   at the DC point (the loop's start-up drive); in oscillation the loop
+*   lowers Irep until the swing sits at its set point (kumtank_alc).
 *
 * That is the DC point only: in oscillation the cycle-average core current
 * is about 2 mA at tt (pn), set by the swing. A larger replica (Wrep 14 and
@@ -26,7 +28,7 @@
 * strips so the tank nodes carry the smaller drain diffusion; strips 0.29 um:
 *   nfet ad = 3*4*0.29  pd = 3*0.58   as = 4*4*0.29  ps = 4*0.58 + 2*4
 *   pfet ad = 6*6*0.29  pd = 6*0.58   as = 7*6*0.29  ps = 7*0.58 + 2*6
-.subckt kumtank_core tp tn sp sn vdd vss ibias
+.subckt kumtank_core tp tn sp sn vdd vss vbp
 * NMOS pair, DC-coupled, bodies on vss; sn swings about 0 V at 2 f0
 xmn1 tp tn sn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
 xmn2 tn tp sn vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32
@@ -40,20 +42,25 @@ xmp2 tn gp2 sp vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 p
 * keeps the loop gain at ss, code 7, vtune 1.6 at 1.73 (core_ss)
 xccp1 tn gp1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xccp2 tp gp2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* gate bias through res_high_po l 37 um (about 40 kohm): 1/(w C) of the gate
-* node (coupling MIM and gate, about 0.16 pF) is about 400 ohm at f0, so the
-* resistor loads it by about 1%; the gate settles with a time constant of
-* about 7 ns (40 kohm x 0.16 pF) after the supply ramp
-xrgp1 vbp gp1 vss sky130_fd_pr__res_high_po_0p35 l=37
-xrgp2 vbp gp2 vss sky130_fd_pr__res_high_po_0p35 l=37
+* gate bias through res_high_po l 9.2 um (about 10 kohm): it sits inside the
+* amplitude loop, whose slowest pole it sets with the tank envelope (about
+* 5 ns together, where 40 kohm gave 10-15 ns and forced a slower loop);
+* the tank sees it as about 2 R / 0.6^2 differential, some 55 kohm against
+* Rp near 690 ohm (about 1% of Q; loop gain at ss unchanged at 1.74 for
+* 100 uA, core_ss); its 4kTR on the gate is half that of 40 kohm
+xrgp1 vbp gp1 vss sky130_fd_pr__res_high_po_0p35 l=9.2
+xrgp2 vbp gp2 vss sky130_fd_pr__res_high_po_0p35 l=9.2
 * replica: pfet 12 um (2 x 6 um), diode-connected, source on vdd as the pair's
-* is through Ls; fed 100 uA by one nfet mirror unit equal to the reference
-* diode on ibias (8/0.5, kumtank_buf). ad = 6 x 0.29, as = 2 x 6 x 0.29.
+* is through Ls; its current comes from the amplitude loop (kumtank_alc):
+* 250 uA at the DC point (start-up: loop gain 2.2-2.4 at ss, code 7, vtune
+* 1.6, against 1.74 at the former 100 uA), and in oscillation what holds
+* the swing, about 20-200 uA over corners and band. ad = 6 x 0.29,
+* as = 2 x 6 x 0.29.
 xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-xmnb vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
-* vbp decoupled to vdd, 0.5 pF MIM: the replica's and mirror's noise on vbp
-* is filtered above about 100 MHz (1/gm of the replica, about 2 kohm)
-xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* vbp decoupled to vdd, 0.13 pF MIM: with the replica's 1/gm (1-5 kohm over
+* the loop's range) its pole stays under 1 ns, fast beside the loop's
+* 5 ns; the gate RC (10 kohm, 0.25 pF) filters vbp's noise above 60 MHz
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * source-node capacitors Cs (MIM), sized with Ls from srcres in oscillation
 xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcsp sp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
