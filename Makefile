@@ -7,7 +7,7 @@ CONFIG := signoff/kumtank.toml
 .PHONY: main test unit generated dead-core layout pngs signoff regenerate \
 	crossings mismatch startup-codes
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := kumtank_band
+DRAWN := kumtank_band kumtank_var kumtank_core
 
 main:
 	$(SIGNOFF) sim $(CONFIG) main --corner tt

@@ -10,6 +10,12 @@
 * swing that the pfet's AC-coupled gate sees, from the same .ac), Y the differential
 * admittance of the whole tank with the core in place, at the frequency
 * where Im Y = 0 (Re Y < 0 when the core more than cancels the tank's loss).
+* Gm is read from a second, isolated copy of the core (xcopy), held by
+* ideal sources at the first one's DC point: with tp driven alone, the
+* current into its tn port is Y21 = gm_n + a gm_p (xmn2's gate and, through
+* the coupling MIM, xmp2's sit on tp), so Gm = Re Y21 / 2 at the resonance.
+* It names no device, so it reads the extracted core as well as the
+* schematic (extraction renumbers devices).
 * Start-up: 60 ns from a 50 mV differential kick, t90 and final amplitude by
 * benches/oscmeas.py (post script).
 vsup vext 0 {vdd}
@@ -29,24 +35,37 @@ xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 .include ../cells/kumtank_wires.sp
 .include ../cells/kumtank_body.inc
 iac tn tp dc 0 ac 1
+vqtp qtp 0 dc 0.9 ac 1
+vqtn qtn 0 dc 0.9
+vqsp qsp 0 dc 1.7
+vqsn qsn 0 dc 0.1
+vqdd qdd 0 dc 1.8
+vqss qss 0 dc 0
+vqbp qbp 0 dc 1.0
+xcopy qtp qtn qsp qsn qdd qss qbp kumtank_core
 .ic v(tp)={vdd/2+0.025} v(tn)={vdd/2-0.025}
 .control
 set num_threads=1
 op
-let gmn = @m.xcore.xmn1.msky130_fd_pr__nfet_01v8[gm]
-let gmp = @m.xcore.xmp1.msky130_fd_pr__pfet_01v8[gm]
 let idc = -i(vsup)
-let gmn_ms = gmn * 1e3
-let gmp_ms = gmp * 1e3
 let idc_ma = idc * 1e3
-echo "gm_n_ms = $&gmn_ms"
-echo "gm_p_ms = $&gmp_ms"
 echo "i_dc_ma = $&idc_ma"
-set gmns = "$&gmn"
-set gmps = "$&gmp"
+* hold the copy at this DC point
+let q_tp = v(tp)
+let q_tn = v(tn)
+let q_sp = v(sp)
+let q_sn = v(sn)
+let q_dd = v(vdd)
+let q_ss = v(vss)
+let q_bp = v(vbp)
+alter vqtp dc = $&q_tp
+alter vqtn dc = $&q_tn
+alter vqsp dc = $&q_sp
+alter vqsn dc = $&q_sn
+alter vqdd dc = $&q_dd
+alter vqss dc = $&q_ss
+alter vqbp dc = $&q_bp
 ac lin 801 1.5g 3.5g
-let gmn_c = $gmns
-let gmp_c = $gmps
 let y = 1 / (v(tp) - v(tn))
 let yi = imag(y)
 let yr = real(y)
@@ -55,7 +74,13 @@ meas ac yres find yr at=fres
 * the pfet's gate sees the coupling divider's share a of the tank swing
 let ag = abs(v(xcore.gp2) / v(tp))
 meas ac acpl find ag at=fres
-let gmeff = (gmn_c + acpl * gmp_c) / 2
+* Y21 of the copy: current into its tn port per volt on tp
+let y21r = real(-i(vqtn))
+meas ac gm2 find y21r at=fres
+let gmeff = gm2 / 2
+let gm_ms = gm2 * 1e3
+echo "gm_ms = $&gm_ms"
+echo "acpl = $&acpl"
 let loop_gain = gmeff / (gmeff + yres)
 let fres_ghz = fres / 1e9
 echo "f_ac_ghz = $&fres_ghz"

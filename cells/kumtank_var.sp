@@ -46,17 +46,18 @@ xcp1 tp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcp2 tp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn1 tn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcn2 tn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* varactor units: pfet W 30 (12 fingers of 2.5 um) L 1, 4 a side
+* varactor units: pfet W 30 (6 fingers of 5 um; 12 of 2.5 um gave the same
+* delta-C drawn and twice the devices to simulate, and more gate-to-well C) L 1, 4 a side
 * (common-centroid in layout), S/D on vtune, body on nw.
-* ad/pd: 6 shared drain strips 2.5 x 0.29 um; as/ps: 5 shared + 2 outer strips.
-xmp1 vtune gp vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=12 ad=4.35 as=5.075 pd=3.48 ps=9.06
-xmp2 vtune gp vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=12 ad=4.35 as=5.075 pd=3.48 ps=9.06
-xmp3 vtune gp vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=12 ad=4.35 as=5.075 pd=3.48 ps=9.06
-xmp4 vtune gp vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=12 ad=4.35 as=5.075 pd=3.48 ps=9.06
-xmn1 vtune gn vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=12 ad=4.35 as=5.075 pd=3.48 ps=9.06
-xmn2 vtune gn vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=12 ad=4.35 as=5.075 pd=3.48 ps=9.06
-xmn3 vtune gn vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=12 ad=4.35 as=5.075 pd=3.48 ps=9.06
-xmn4 vtune gn vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=12 ad=4.35 as=5.075 pd=3.48 ps=9.06
+* ad/pd: 3 drain strips 5 x 0.29 um; as/ps: 2 shared + 2 outer source strips.
+xmp1 vtune gp vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+xmp2 vtune gp vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+xmp3 vtune gp vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+xmp4 vtune gp vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+xmn1 vtune gn vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+xmn2 vtune gn vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+xmn3 vtune gn vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+xmn4 vtune gn vtune nw sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
 * gate bias: about 1.2 kohm from each gate to vss (255 ohm contacts + 4 um of 230 ohm/um)
 xrgp gp vss vss sky130_fd_pr__res_high_po_1p41 l=4
 xrgn gn vss vss sky130_fd_pr__res_high_po_1p41 l=4

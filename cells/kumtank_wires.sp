@@ -3,12 +3,15 @@
 * components: plain C elements, replaced by extraction once a block is drawn
 * (a drawn block then loses its share here). Estimates, from about
 * 0.04 fF/um for wide upper-metal tank wires over substrate:
-*   tp, tn  : 300 um of tank wiring (inductor, core, varactor, band, buffer)  12 fF
+*   tp, tn  : 150 um of tank wiring between the blocks (inductor, core,
+*             varactor, band, buffer); the buses inside the drawn band array
+*             and varactor (the other 150 um of the first estimate's 300 um)
+*             are in their extractions                                       6 fF
 *   sp, sn  : 150 um from the core to its source inductor                      6 fF
 *   outp/n  : 200 um to the divider's input                                     8 fF
 .subckt kumtank_wires tp tn sp sn outp outn vss
-cwtp tp vss 12f
-cwtn tn vss 12f
+cwtp tp vss 6f
+cwtn tn vss 6f
 cwsp sp vss 6f
 cwsn sn vss 6f
 cwop outp vss 8f

@@ -36,8 +36,8 @@
 # No .mag is saved: the script only writes the GDS.
 
 # ---- sizes from cells/kumtank_var.sp (edit here to resize) ----
-set var_wf   2.5    ;# varactor finger width: W 30 = 12 x 2.5
-set var_nf   12     ;# fingers a unit (even: S/D strips all on vtune)
+set var_wf   5.0    ;# varactor finger width: W 30 = 6 x 5.0
+set var_nf   6      ;# fingers a unit (even: S/D strips all on vtune)
 set var_l    1.0    ;# varactor L (less overlap C than 0.5 at the same W L)
 set cc_s     10     ;# coupling MIM side (2 a side, 412 fF)
 set rg_l     4      ;# gate resistor res_high_po_1p41 length (about 1.2 kohm)

@@ -151,7 +151,12 @@ def fm_groups(els, tail=False):
             var_g.add(g)
             if b not in SUPPLY_NETS:
                 var_w.add(b)
-        if cells and cells[0] == 'kumtank_band' and 'kumtank_band_unit' in cells:
+        # the band switches: nfets of kumtank_band between two x nodes (drain
+        # and source off the supplies), in its unit cells or, once the band
+        # is drawn and extracted flat, anywhere in it; on at mid-band (code 4)
+        # where the gate is bit 2's
+        if (cells and cells[0] == 'kumtank_band' and d != s
+                and d not in SUPPLY_NETS and s not in SUPPLY_NETS):
             grp = x_on if g.endswith('g2') else x_off
             for n in (d, s):
                 grp.add(n)

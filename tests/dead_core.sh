@@ -2,7 +2,9 @@
 # Dead-core case (design review R8): the pfet pair wired as diodes
 # (tests/faults/dead_core.patch, a deliberate test bug applied to a copy of
 # the project in build/dead_core/). main, startup and tune run on that copy
-# at tt; none of their rows may be met: each figure they print must fail its
+# at tt, on the schematics (--schematic: the patch changes
+# cells/kumtank_core.sp, which the drawn core's extraction would not see);
+# none of their rows may be met: each figure they print must fail its
 # row, or be absent ("not measured"). Run from the project's root.
 set -u
 copy=build/dead_core/project
@@ -13,7 +15,7 @@ git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy" || { echo "dead_core
 status=0
 for bench in main startup tune; do
   log="build/dead_core/$bench.log"
-  (cd "$copy" && signoff sim signoff/kumtank.toml "$bench" --corner tt --samples 0) > "$log" 2>&1
+  (cd "$copy" && signoff sim signoff/kumtank.toml "$bench" --corner tt --samples 0 --schematic) > "$log" 2>&1
   rc=$?
   echo "dead_core: $bench (signoff sim exit $rc):"
   grep -E "^$bench tt:|^row " "$log" | sed 's/^/  /'

@@ -44,6 +44,8 @@ of the cells as they stood then (the run is named with each figure).
   C-V centre moved to 1.37-1.41 V and delta-C fell to 55 fF at ss.
 - Cause: the well on vdd stands vdd - vb + the gate's swing from the gate.
 - Fix: the well on nw = 0.75 vdd from the bias divider (docs/blocks/var.md).
+  Replaced since (F13): the well is now biased from ibias and decoupled to
+  vss, and the gates sit on vss.
 
 ## F6. coverage_low missed at ff (band array, frequency plan)
 - Seen: tune ff, f_lo 2.418 GHz (row: at most 2.36), with a 32.7 fF step per
@@ -112,3 +114,46 @@ of the cells as they stood then (the run is named with each figure).
   tail current, the swing, and through the varactor the frequency.
 - Fix: an RC filter on the tail gate (about 2 Mohm, 4 pF), as a tail design
   has: that FM term fell to -112.0 dBc/Hz (pn tt, commit a51d048).
+
+## F12. The start-up bench sized its noise at zero supply (bench)
+- Seen: startup tt printed noise_in_a_rthz 4.93e-12 A/rtHz; an operating
+  point of the same deck gave v(vext) = 0 V. The deck's comment said the
+  .noise ran at the full-supply DC point.
+- Cause: the supply is a B-source ramp of `time`, which is 0 at the DC point,
+  so the .noise saw an unpowered macro: the tank's loss alone, no device
+  noise.
+- Fix: the ramp's time is shifted by a parameter ton, 10 ns (the ramp done)
+  for the .noise and 0 for the start-up; ibias ramps the same way. The
+  current noise at the full-supply DC point is 1.25e-11 A/rtHz at tt
+  (`signoff sim signoff/kumtank.toml startup --corner tt`).
+
+## F13. The varactor's gate bias set the phase noise (varactor, R12, R17)
+- Seen: pn tt (CI run of commit 86cef68): -115.45 dBc/Hz at 1 MHz, of which
+  FM from the varactor gates -117.2 (2.2 Mohm with about 0.9 pF a gate,
+  pole 80 kHz); pushing 48.9 MHz/V at tt and 55.4 at ff, much of it from the
+  well on 0.75 vdd.
+- Cause: a gate-bias resistor above 1/(2 pi df Cgate) passes its noise to the
+  gate at the offsets that matter; biases that are fractions of vdd carry
+  the supply into the frequency.
+- Fix: each gate on vss through res_high_po_1p41 l=4 (about 1.2 kohm, pole
+  near 100 MHz, settling in about 2 ns); the well from a mirrored copy of
+  ibias into 135 kohm, filtered by 3 Mohm and 3.1 pF to vss; varactor units
+  30/1 (four a side) for delta-C with less fixed C. Figures in
+  docs/blocks/var.md. The price is tank loss (the varactor's parallel R is
+  4.7 kohm differential at vtune 0.2, tt) and a well that settles in about
+  10 us after power-up.
+
+## F14. The ISF's kicked and clean runs drifted apart (pn, R18)
+- Seen: pn on the first cut: kicked and clean runs drifted apart by about
+  0.3 mrad over 20 ns whatever the kick's sign, so +q and -q disagreed by 12%
+  at 20 ns and the phase was read at 2.5-6.5 ns of 8 ns runs.
+- Traced: with the kick's PULSE source at zero amplitude but its breakpoints
+  kept, the clean run alone drifted by 0.05 mrad (max step 4 ps) and 0.1 mrad
+  (1 ps) over 20 ns: a smaller step does not help; the breakpoints do it
+  (ngspice restarts the integration at first order at each one).
+- Fix: the kick is a Gaussian current pulse (sigma 3 ps) from a B-source
+  driven by two DC sources, so no breakpoint is set and the clean run holds
+  the same circuit at zero amplitude. On the same state, +q and -q then agree
+  within 1% at the end of 20 ns runs (a trial at tt on the cells of commit
+  2735bb3); pn reads the phase over the last 4 ns of each 20 ns run and
+  fails where +q and -q differ by more than 5%.
