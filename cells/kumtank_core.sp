@@ -62,6 +62,9 @@ xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd
 * 5 ns; the gate RC (10 kohm, 0.25 pF) filters vbp's noise above 60 MHz
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * source-node capacitors Cs (MIM), sized with Ls from srcres in oscillation
-xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xcsp sp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* on the drawn core: sp carries about 67 fF of wiring (sn 35 fF), so with
+* 15 um on both srcres read ratio_p 0.954, ratio_n 1.022 at tt, and 13.8 um
+* on sp 1.044: 15.3 um on sn and 14.4 um on sp centre both near 1.00
+xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
+xcsp sp vdd sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
 .ends kumtank_core

@@ -57,7 +57,8 @@ set rp_wf 6.0     ;# replica pfet finger width: W 12 = 2 x 6
 set rp_l  0.15    ;# replica length (2 fingers, drain in the middle)
 set cc_s  7.0     ;# coupling MIM side (xccp1, xccp2)
 set cb_s  8.0     ;# vbp decoupling MIM side (xcbp)
-set cs_s  15.0    ;# source-node MIM side (xcsn, xcsp), re-centred by srcres
+set cs_s  15.3    ;# source-node MIM side of xcsn (and the floorplan's slot), re-centred by srcres
+set csp_s 14.4    ;# source-node MIM side of xcsp, re-centred by srcres (drawn in xcsn's slot)
 set rg_l  9.2     ;# gate resistor length (res_high_po_0p35, straight)
 
 # ---- helpers ----
@@ -253,6 +254,7 @@ proc dummy {kind xd w L x_rail} {
 
 # ---- devices from the kit's generators ----
 set c_cs  [mk sky130_fd_pr__cap_mim_m3_1 w $cs_s l $cs_s]
+set c_csp [mk sky130_fd_pr__cap_mim_m3_1 w $csp_s l $csp_s]
 set c_cc  [mk sky130_fd_pr__cap_mim_m3_1 w $cc_s l $cc_s]
 set c_cb  [mk sky130_fd_pr__cap_mim_m3_1 w $cb_s l $cb_s]
 set c_rg  [mk sky130_fd_pr__res_high_po_0p35 l $rg_l guard 0]
@@ -323,7 +325,9 @@ set x_end [expr {$x_csp + $cs_w}]
 
 # ---- source-node MIMs, bottom-plate strips on the cell's outer ends ----
 set b_csn [place_ll $c_cs h $x_csn [expr {-$cs_h / 2.0}]]
-set b_csp [place_ll $c_cs 0 $x_csp [expr {-$cs_h / 2.0}]]
+set csp_box [cellbox $c_csp 0]
+set csp_h [expr {[lindex $csp_box 3] - [lindex $csp_box 1]}]
+set b_csp [place_ll $c_csp 0 $x_csp [expr {-$csp_h / 2.0}]]
 
 # ---- a pair block ----
 # kind n: p-tap ring on vss; kind p: n-well, n-tap ring on vdd.

@@ -161,12 +161,16 @@ def fm_groups(els, tail=False):
             for n in (d, s):
                 grp.add(n)
     groups = [('vtune', ['vtune'], 'alter vtun dc = {v}', 0.9 + DV_FM)]
-    # core bias gates (R1's fallback: AC-coupled pfet gates biased off ibias)
-    # and the rival's tail gate: their mirrors' and resistors' noise reaches
-    # the core current. The core bias gates settle in ns, so their K comes
-    # from a 1% step of the bench's ibias (which also moves the buffer's bias
-    # a little); the tail gate sits behind an RC filter of microseconds, so it
-    # is stepped through .ic as the other slow nodes are.
+    # core bias gates (the AC-coupled pfet gates, biased from the replica
+    # that the amplitude loop feeds) and the rival's tail gate: their
+    # mirrors' and resistors' noise reaches the core current. The core bias
+    # gates settle in ns, so they are stepped by a DC current (fm_group_gains):
+    # the amplitude loop, running in the step run, answers the step as it
+    # answers noise inside its bandwidth, so K is the closed loop's. Their
+    # S_v comes from .noise at the DC point, where the loop is at full drive
+    # and does not answer: the estimate counts the loop's own output noise
+    # without the loop's suppression (pessimistic). The tail gate sits behind
+    # an RC filter of microseconds and holds an .ic step.
     tn_ = tail_nodes(els)
     cg, tg = set(), set()
     for e in els:
@@ -179,7 +183,7 @@ def fm_groups(els, tail=False):
             elif tail and d in tn_ and s in SUPPLY_NETS:
                 tg.add(g)
     if cg:
-        groups.append(('core bias gates', sorted(cg), 'alter ibias dc = {v}', 101e-6))
+        groups.append(('core bias gates', sorted(cg), '.ic', DV_FM))
     if tg:
         groups.append(('tail gate', sorted(tg), '.ic', DV_FM))
     if var_g:
@@ -190,6 +194,22 @@ def fm_groups(els, tail=False):
         groups.append(('band x (on)', sorted(x_on), '.ic', DV_FM))
     if x_off:
         groups.append(('band x (off)', sorted(x_off), '.ic', DV_FM))
+    # the amplitude loop's decoupled nodes (its threshold, detector and
+    # reference holds: nets of kumtank_alc with a MIM to a supply), each its
+    # own group: noise there moves the set point, so the swing, so (through
+    # the varactor and the devices' capacitance) the frequency; K is measured
+    # with the loop running
+    alc = set()
+    for e in els:
+        if (e['kind'] == 'x' and e['model'] == 'sky130_fd_pr__cap_mim_m3_1'
+                and e['cells'] and e['cells'][0] == 'kumtank_alc'):
+            a, b = e['nets'][:2]
+            if b in SUPPLY_NETS and a not in SUPPLY_NETS:
+                alc.add(a)
+            elif a in SUPPLY_NETS and b not in SUPPLY_NETS:
+                alc.add(b)
+    for n in sorted(alc):
+        groups.append((f'amplitude loop {n}', [n], '.ic', DV_FM))
     return groups
 
 

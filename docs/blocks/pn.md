@@ -5,10 +5,12 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient. The estimate combines an impulse sensitivity function (ISF) from
 charge kicks with `.noise` densities at bias points along the cycle.
 
-Files: `pn/pn.py` (method, ngspice I/O, the fixture entry point),
-`pn/kumtank_pn.py` (Kumtank and the tail rival: netlist reading, noise
-sources, printout), `tests/test_pn.py`, `tests/cases/pn/rlc.sp` (the ideal
-fixture, test only).
+Files: `pn/isf.py` (the method: netlist reading, ngspice I/O, ISF, device
+noise, FM, the fixture), `pn/kumtank_pn.py` (Kumtank and the tail rival:
+noise sources, FM groups, printout; imports isf only), `pn/pn.py` (the entry
+point of the command bench and of the fixture; imports both; design review
+R20), `tests/test_pn.py`, `tests/cases/pn/rlc.sp` (the ideal fixture, test
+only).
 
 ## Method
 
@@ -18,25 +20,35 @@ fixture, test only).
    code 4, ibias 100 uA with 1 Mohm, 100 fF MIM per output. 40 ns from the
    DC point with `.ic` on tp/tn (no `uic`: see "Findings"). The state is
    interpolated at the last rising zero crossing of v(tp)-v(tn): every node
-   voltage, inner nodes included (173 at tt), and every inductor current (5).
-   The cells are copied to `$SIGNOFF_DIR/cells_snapshot` first, so that a cell
-   edited during the run cannot mix versions.
+   voltage, inner nodes included, and every inductor current (5). Every
+   block comes from `$SIGNOFF_NETLIST`, which holds each block that the
+   bench's `cell` list names (extracted where drawn); none is read from
+   cells/, and the log names the subcircuits used (design review R19). The
+   two body files (the macro's wiring) are copied to `$SIGNOFF_DIR/bodies`
+   first, so that an edit during the run cannot mix versions.
 2. **Restore.** Each run starts with `.ic v(node)=...` for every node, `tran
    ... uic`, and `alter @l.x.l1[ic] = i` for each inductor. Each kicked run is
    compared with a clean run from the same state, so a restore glitch cancels;
    the clean run must stay within 3% of the settled amplitude and 0.3% of its
    frequency, and two clean runs in separate ngspice processes must agree.
 3. **ISF.** Kick q = 1% of C_node V_pk,tp (C_node = 2 / (w0^2 L_tank)) as a
-   10 ps trapezoid current at phase k/16 (k = 0..15) after the crossing,
-   one period in, into tp; the same q into sp and sn (their own C V is ~25x
-   smaller and their shift would sink into the ~0.03 mrad numerical floor;
-   the kick is ~30 mV on ~0.1 V of swing). Source nodes repeat every half
-   period, so they take 8 phases. h(k) = dphi/q in rad/C, dphi from all zero
-   crossings (both edges, interpolated) over 2.5-6.5 ns of an 8 ns run,
-   against the clean run (the plan said 20 ns runs; see "Findings" for why
-   the phase is read early). Every run is its own ngspice process. tn = tp shifted half a period. Sign and linearity:
-   -q at the phase of largest |h| and half a period later must give -h within
-   10%.
+   Gaussian current pulse (sigma 3 ps) at phase k/16 (k = 0..15) after the
+   crossing, one period in, into tp; the same q into sp and sn (their own
+   C V is ~25x smaller and their shift would sink into the numerical floor).
+   Source nodes repeat every half period, so they take 8 phases. Each run
+   lasts 20 ns, as specified; h(k) = dphi/q in rad/C, dphi from all zero
+   crossings (both edges, interpolated) over the run's last 4 ns (15.5-19.5
+   ns), against the clean run. Every run is its own ngspice process. tn = tp
+   shifted half a period. The kick is a B-source driven by two DC sources
+   (amplitude and time) so that it sets no breakpoint, and the clean run
+   holds the same source at zero amplitude: with a PULSE kick the
+   breakpoints restarted the integration at first order and kicked and clean
+   runs drifted apart by about 0.3 mrad over 20 ns whatever the kick's sign
+   (traced in docs/failures.md F14; design review R18). Sign and linearity:
+   -q at the phase of largest |h| and half a period later must give -h
+   within 5% at the end of the run; the +q and -q phases are traced in
+   4 ns windows along the run in the log, and the worst disagreement is
+   printed as `isf_pm_agree_pct`.
 4. **Device noise.** Each MOS that drives the tank (read from the netlist:
    drain on tp or tn; for the rival also the nfet from the pairs' source node
    to a supply) is copied into
@@ -50,20 +62,31 @@ fixture, test only).
 6. **Sum.** Per source
    `L(dw) = [mean(h^2 S_w) + mean(h sqrt(S_f))^2] / (2 dw^2)`, summed
    (one-sided densities; L is single-sideband relative to the carrier).
-7. **FM (R10).** Slow bias nodes: vtune (step of the bench's source),
-   varactor gates, varactor well, band x nodes (switch on / off), and the
-   core's bias gates (the pfet gates of R1's fallback), which settle in ns
-   and so are stepped by a 1% step of the bench's ibias (that also moves the
-   buffer's bias a little); for the rival also the tail's gate, which sits
-   behind an RC filter of microseconds and is stepped through `.ic`. The bias
-   devices' own noise (mirror, gate resistors) enters here, through .noise of
-   those nodes, not through the ISF. One step run per group (all
-   its nodes stepped together by 5 mV through `.ic`, so a node that does not
-   hold its step is caught; K per node = K_group / n, equal by symmetry);
-   K = df/dV from the drift of crossing times against the clean run. Then
-   `.noise` at the DC point of sum K_i v(node_i), built from a VCVS chain in
-   the measurement deck, so correlated node noise adds coherently:
-   `L_fm = S_fm / (2 df^2)` (= K^2 S_v / (2 df^2) for one node).
+7. **FM (R10).** Bias nodes whose noise moves the frequency: vtune (a step
+   of the bench's source), the varactor's gates (its capacitor pfets' gates,
+   on vss through about 1.2 kohm) and well, the band x nodes (switch on /
+   off), the core's bias gates (the AC-coupled pfet gates, biased from the
+   replica that the amplitude loop feeds), each decoupled node of the
+   amplitude loop (its threshold, detector and reference holds: a net of
+   kumtank_alc with a MIM to a supply, one group each), and for the rival
+   the tail's gate. The bias devices' own noise (mirrors, gate resistors,
+   the loop's devices) enters here, through .noise of those nodes, not
+   through the ISF. One step run per group, all its nodes stepped together:
+   by 5 mV through `.ic` where the node holds it (a slow node), else (a
+   node that settles within the run: the varactor gates, the core's bias
+   gates, the loop's nodes) by a DC current into each node, scaled once so
+   that it moves about 5 mV; K = df / (the node's held step), from the drift
+   of crossing times over 2.5-20 ns against the clean run, with the
+   amplitude loop running, so a node inside the loop gets the closed loop's
+   K. K per node = K_group / n (equal by symmetry). Then `.noise` at the DC
+   point of sum K_i v(node_i), built from a VCVS chain in the measurement
+   deck, so correlated node noise adds coherently:
+   `L_fm = S_fm / (2 df^2)` (= K^2 S_v / (2 df^2) for one node). At the DC
+   point the amplitude loop is at full drive and does not answer, so S_v of
+   the nodes inside it holds the loop's own output noise without the loop's
+   suppression: that part of the estimate is pessimistic. Nodes of one loop
+   are stepped one at a time and summed, so noise that reaches two of them
+   may be counted twice: pessimistic again.
 8. **FOM** = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with P =
    vdd x the cycle-average core current (through the pfet source inductor).
 
