@@ -11,7 +11,13 @@
 * change), and start_settle_ns (from the kick to within 2% of the
 * amplitude before the step), from the cycle-by-cycle envelope.
 * vmark marks the step's time for the post script (a bench-side flag,
-* driving nothing).
+* driving nothing). The step also moves the threshold's own nodes (vgbh,
+* vgb: 40 fF each, about 2 ns since the second pass); with 0.2 pF they took
+* about 10 ns, and the loop, once it had integral gain, copied that
+* settling into the swing: the slow tail of the first pass's settle_ns.
+* The integrator's node vre is saved for reading the loop by hand; the
+* loop gain and phase near crossover are not measured here (see
+* docs/blocks/alc.md).
 .param tstep=70n
 vsup vext 0 {vdd}
 rsp vext vdd1 1
@@ -33,7 +39,7 @@ xdut vddm vssm vtune b2 b1 b0 ibias outp outn kumtank
 .ic v(xdut.tp)={vdd/2+0.025} v(xdut.tn)={vdd/2-0.025}
 .control
 set num_threads=1
-save v(xdut.tp) v(xdut.tn) v(mark) v(xdut.vbp) v(xdut.xalc.vpk) v(xdut.xalc.vr)
+save v(xdut.tp) v(xdut.tn) v(mark) v(xdut.vbp) v(xdut.xalc.vpk) v(xdut.xalc.vr) v(xdut.xalc.vre)
 tran 4p 150n 0 4p
 write alc_step.raw
 .endc

@@ -4,35 +4,50 @@
 * kumtank_buf); vbp, the pfet replica's gate/drain in kumtank_core, into
 * which this block sinks the replica current; vdd vss.
 *
-* Scheme. A full-wave peak detector (nfet followers xmd1/xmd2, gates
-* AC-coupled to tp/tn and biased at vgb) drives vpk to vgb + k A - Vgs, with
-* A the single-ended peak swing and k about 0.85 the coupling share. A matched
-* reference follower pair (xmr1/xmr2, same size and current) sits at
-* vr = vgbh - Vgs, with vgbh = vgb + Ig Rset, Ig a copy of ibias: the loop
-* balances when k A = Ig Rset + (the detector's peak-conduction offset), a
-* threshold from ibias times a poly resistance, never a fraction of vdd (R17).
-* A pfet pair compares vpk with vr and steers a 50 uA copy of ibias: the side
-* with vpk on its gate feeds a 1:5 nfet mirror that sinks the replica current
-* from vbp. At the DC point (no swing) vpk sits far below vr, so that side
-* takes the whole tail and the replica gets its largest current, 250 uA:
-* full drive at start, no stable state at zero current. As the swing grows,
-* vpk rises, the pair steers the tail away and the replica current falls to
-* what holds the set point (about 20 uA at ff, code 0, vtune 0.2; about
-* 200 uA at ss, -40 C, code 7, vtune 1.6).
+* Scheme: a proportional-integral loop.
+* Detector and threshold (as in the first pass). A full-wave peak detector
+* (nfet followers xmd1/xmd2, gates AC-coupled to tp/tn and biased at vgb)
+* drives vpk to vgb + k A - Vgs (k about 0.85 the coupling share, A the
+* single-ended peak swing; dvpk/dA_diff about 0.35 measured). A matched
+* reference follower pair (xmr1/xmr2) sits at vr = vgbh - Vgs, with
+* vgbh - vgb = Ig Rset, Ig a copy of ibias: a threshold from ibias times a
+* poly resistance, never a fraction of vdd (R17).
+* Proportional path (the fast one). A pfet pair compares vpk with vre and
+* steers a 50 uA copy of ibias; the vpk side feeds a 1:5 nfet mirror that
+* sinks the replica current from vbp (0-250 uA). Its gain, about 2-3 round
+* the loop, is all the core's ~5 ns response allows for a phase margin near
+* 60 deg; alone it let the swing follow the corner (1.16-1.62 V pk over
+* corners, codes and vtune).
+* Integral path (the slow one). A degenerated pfet OTA (xmia/xmib, 20 kohm
+* in each source) compares vpk with vr and integrates the error on cx
+* (node vre, about 50 fF), which is the other gate of the steering pair: vre
+* moves the proportional path's balance point until vpk = vr, whatever
+* replica current that takes at the corner, code and vtune. Its DC gain is
+* about gm Rx = 6 (rx, 150 kohm from vr, defines vre at the DC point),
+* which makes the loop's low-frequency gain about 15-20 (the swing's
+* spread over corners, codes and vtune fell from 1.16-1.62 to 1.31-1.51 V);
+* its rate gm / cx sits a few times below the proportional crossover.
+* Anti-windup (conditional integration): the OTA's tail is a copy of the
+* steering pair's *other* side (va, via xmt1/xmt2/xmit): while the pair is
+* saturated at full drive (no swing: the DC point, start-up) that side and
+* so the integrator carry no current, and rx holds vre at vr. So the DC
+* point has full drive (vpk far below vre: 250 uA replica current, no
+* stable state at zero current) and the integrator starts from its middle,
+* not from a rail; a plain integrator (no such enable) or a clamp of vre to
+* vpk + |Vgs_p| wound up at the DC point and took 40-60 ns to unwind
+* (docs/blocks/alc.md). What winds up is then only the last few ns of the
+* start-up, while vpk passes the pair's range below vr; rx returns it.
 *
-* Dynamics. No pole is added: the loop's slowest pole is the core's own
-* response of swing to replica current (about 5 ns: the pfet gate bias RC,
-* now 10 kohm, and the tank envelope), and the block's poles (detector
-* hold cap, pair, mirror) are each under about 1 ns. The loop gain at low
-* frequency is about 2-3 (the pair, in moderate inversion, moves the replica
-* current about e-fold per 100 mV), which leaves a phase margin near 60 deg at
-* tt and lets a 50 mV kick settle within about 20-30 ns. A lag filter for
-* more static gain was tried (vbp filtered, 25 ns): the start-up overshoot
-* then took over 60 ns to decay, so it was left out.
+* Dynamics. Poles: the core's response of swing to replica current (about
+* 5 ns: gate bias RC and tank envelope), the integrator (vre, zero of the
+* PI near 5 ns), the threshold nodes vgbh/vgb (now 40 fF each: about 2 ns;
+* 0.2 pF gave 10 ns, and the swing then followed the threshold's own
+* settling after an ibias step, the slow tail of the first pass's
+* settle_ns), and the detector, pair and mirror (each under about 1 ns).
 *
-* Slow nodes (for pn's FM groups): vgb, vgbh (the threshold, 0.2 pF each,
-* fed by res_high_po), vpk and vr (the detector and reference, 0.24 pF), and
-* the core's vbp and gp1/gp2.
+* Slow nodes (for pn's FM groups): vre (the integrator), vgb, vgbh (the
+* threshold, fed by res_high_po), vpk and vr (detector and reference,
+* 0.24 pF), and the core's vbp and gp1/gp2.
 *
 * Diffusions: strips 0.29 um; single fingers ad = as = W 0.29, pd = ps = 2 (W + 0.29).
 .subckt kumtank_alc tp tn ibias vbp vdd vss
@@ -42,20 +57,24 @@
 xmnr pd ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
 xmpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 * tail of the steering pair, half a unit: 50 uA (times 5 in the output
-* mirror: the 250 uA start-up drive, loop gain 2.2-2.4 at ss code 7, core_ss)
+* mirror: the 250 uA start-up drive, loop gain >= 2 at ss code 7, core_ss)
 xmpt vcs pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
 * threshold string: 25 uA (a quarter unit) through Rset then Rg:
-* vgbh - vgb = Ig Rset, about 0.40 V, the set point (about 1.4 V pk diff
-* at tt); vgb = Ig Rg, about 0.55 V, puts the detector gates low enough
-* that their peak (vgb + k A, about 1.15 V) leaves every terminal pair far
-* below 1.95 V, and keeps vpk, vr about 0.3-0.45 V for the 25 uA sinks.
+* vgbh - vgb = Ig Rset, about 0.47 V (l 19.5): with the integrator
+* (vpk = vr) it sets the swing at mid-band to 1.34 ss / 1.39 tt / 1.42 ff
+* V pk diff (main); 16.5 um (0.40 V) would give about 1.16 V;
+* vgb = Ig Rg, about 0.55 V, keeps the detector gates' peak (vgb + k A,
+* about 1.15 V) far below 1.95 V to any terminal, and vpk, vr about
+* 0.35-0.55 V for the 25 uA sinks.
 * res_high_po_0p35 is about 1.09 kohm per um of length.
 xmpg vgbh pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrset vgbh vgb vss sky130_fd_pr__res_high_po_0p35 l=16.5
+xrset vgbh vgb vss sky130_fd_pr__res_high_po_0p35 l=19.5
 xrg vgb vss vss sky130_fd_pr__res_high_po_0p35 l=31.2
-* 0.2 pF each: their resistors' noise filtered above about 30 MHz
-xcgh vgbh vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcg vgb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 40 fF each: the threshold settles in about 2 ns after an ibias step (0.2 pF
+* took 10 ns, which the loop, once it had gain, copied into the swing); the
+* resistors' noise is filtered above about 100 MHz, far past the loop
+xcgh vgbh vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcg vgb vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * --- peak detector ---
 * coupling 40 fF (4.5 um square) against the follower's gate (about 8 fF):
 * k about 0.85; the tank sees about 7 fF a side
@@ -79,13 +98,14 @@ xmr1 vdd vgbh vr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 xmr2 vdd vgbh vr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcr vr vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xms2 vr ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- steering pair ---
+* --- proportional path: steering pair, vpk against vre ---
 * pfets 96/0.15 (8 x 12 um), wells on their common source (no body
-* effect, gates at 0.3-0.5 V leave the 50 uA tail in saturation at 1.71 V);
+* effect, gates at 0.3-0.6 V leave the 50 uA tail in saturation at 1.71 V);
 * wide for the most gain at 25 uA a side (moderate inversion)
-xma va vr vcs vcs sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
+xma va vre vcs vcs sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
 xmb vo vpk vcs vcs sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
-* the other side's load, a diode like the output's, so both drains sit alike
+* the other side's load, a diode like the output's, so both drains sit
+* alike; it also sets the integrator's tail (xmt1)
 xmab va va vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * --- output mirror 1:5 into the replica (vbp) ---
 * units 4/0.25: short, so the diode node's pole stays under 1 ns down to
@@ -97,4 +117,32 @@ xmo2 vbp vo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8
 xmo3 vbp vo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo4 vbp vo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo5 vbp vo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- integral path ---
+* enable: xmt1 copies the va side's current (0 at full drive, about 25 uA
+* at balance) into a pfet diode; xmit gives the OTA 0.4 of it (about 10 uA
+* at balance, none while the pair is saturated: conditional integration)
+xmt1 nt va vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2 nt nt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmit vci nt vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.46 as=0.46 pd=3.8 ps=3.8
+* OTA: pfets 2/0.5 with 20 kohm in each source (l 18.3): gm about 40 uS,
+* linear over about +-0.2 V, so the rate gm / cx, not the tail, sets how
+* fast vre moves; vpk below vr pushes vre up (more drive)
+xrsa vci sa vss sky130_fd_pr__res_high_po_0p35 l=18.3
+xrsb vci sb vss sky130_fd_pr__res_high_po_0p35 l=18.3
+xmia vma vr sa sa sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmib vre vpk sb sb sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load 2/1: long, for output resistance well above rx
+xmla vma vma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlb vre vma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* integrating cap, 5 um square (about 50 fF): 40 fF (4.5 um) met every
+* row only just (ff overshoot 26%, ss start 29.9 ns), 32 fF overshot 28.5%
+* at ff; 65 fF and 0.13 pF settled too slowly (ss start 39 ns)
+xcx vre vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* rx about 150 kohm (l 140) from vr: holds vre at vr when the OTA is off
+* (DC point) and bounds the integrator's DC gain near 6; with cx it
+* returns vre within a few ns when the start-up has wound it up while the
+* pair sits at full drive (the OTA is off then). More rx is more gain and
+* a slower return: 300 kohm (gain 10-20) took 20 ns for it at ss, 200
+* kohm left ss start_settle_ns at 30.8; 100 kohm let ff sit 0.04 V higher
+xrx vr vre vss sky130_fd_pr__res_high_po_0p35 l=140
 .ends kumtank_alc
