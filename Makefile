@@ -47,7 +47,8 @@ layout:
 
 # the small PNG of each drawn block in docs/ (committed; from the GDS)
 pngs: layout
-	for b in $(DRAWN); do $(PYTHON_EXE) layout/$${b}_png.py || exit 1; done
+	for b in $(DRAWN); do w=480; [ $$b = kumtank_core ] && w=640; \
+	  $(PYTHON_EXE) layout/gds_png.py $$b $$w || exit 1; done
 
 # outside CI: main, tune, startup and each block's shortest bench at the
 # crossings of the specification's ranges (benches/crossings.sh)

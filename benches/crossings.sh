@@ -69,7 +69,7 @@ benches=${CROSSING_BENCHES:-"main tune startup openpin core_ss alc_step var_cv b
 # one corner a job, the benches of a corner one after another, six at once
 for c in $corners; do echo "$c"; done | xargs -P 6 -I{} sh -c '
   for b in '"$benches"'; do
-    signoff sim '"$out"'/kumtank_crossings.toml "$b" --corner {} --samples 0 > '"$out"'/"$b".{}.log 2>&1
+    signoff sim '"$out"'/kumtank_crossings.toml "$b" --corner {} --samples 0 --out '"$out"'/run.{} > '"$out"'/"$b".{}.log 2>&1
     echo "crossings: $b at {}: exit $?"
   done'
 status=0

@@ -1,22 +1,27 @@
 #!/usr/bin/env python3
-"""Render the band array's GDS to a small PNG (KLayout in batch).
+"""Render a drawn block's GDS to a small PNG (KLayout in batch).
 
-Generates docs/layout_kumtank_band.png from build/layout/kumtank_band.gds:
-    $PYTHON_EXE layout/kumtank_band_png.py [GDS] [PNG] [WIDTH]
-Layers drawn (SKY130 GDS numbers), lowest first: diffusion, poly, li,
-met1 to met5 and the MIM's capm, each in its own colour.
+Generates docs/layout_CELL.png from build/layout/CELL.gds (`make pngs` runs
+it for every drawn block: kumtank_band, kumtank_var, kumtank_core):
+    $PYTHON_EXE layout/gds_png.py CELL [WIDTH]
+Layers drawn (SKY130 GDS numbers), lowest first: n-well (outline),
+diffusion, poly, li, met1 to met5 and the MIM's capm, each in its own colour.
 """
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/kumtank_band.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "docs/layout_kumtank_band.png"
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 480
+if len(sys.argv) < 2:
+    sys.exit("usage: gds_png.py CELL [WIDTH]")
+cell = sys.argv[1]
+gds = f"build/layout/{cell}.gds"
+png = f"docs/layout_{cell}.png"
+width = int(sys.argv[2]) if len(sys.argv) > 2 else 480
 
 # (layer, datatype, name, colour, dither pattern: 0 solid, 1 hollow, 5 sparse)
 LAYERS = [
+    (64, 20, "nwell", 0x7fb07f, 1),
     (65, 20, "diff", 0x2e8b57, 0),
     (65, 44, "tap", 0x2e8b57, 0),
     (66, 20, "poly", 0xd03030, 0),

@@ -75,9 +75,11 @@ of the cells as they stood then (the run is named with each figure).
   missed, pending); the varactor's gate-to-well 2.017 V there (row
   stress_varactor missed, pending). Loop gain at ss code 7 vtune 1.6: 1.73,
   below R1's budget of 2 (core_ss ss).
-- Still open: an amplitude that does not grow with Rp at the top of the
-  band (an amplitude loop on vbp, or a band-dependent bias) is the next
-  step; both rows stay pending with their figures.
+- Fix (attempt 4, design review R13): the amplitude loop kumtank_alc
+  (docs/blocks/alc.md) sets the replica current from a peak detector against
+  an ibias threshold. The core's and the varactor's stress then stay well
+  inside 1.95 V at every corner (varactor 1.807 V in tune ff, the alc
+  block's second pass); what is left is a band switch (F16).
 
 ## F8. The buffer's output fell towards 0.4 V at ss (buffer)
 - Seen: main ss, buf_vpk 0.443 V with the 30/40 fF input divider, before
@@ -157,3 +159,35 @@ of the cells as they stood then (the run is named with each figure).
   within 1% at the end of 20 ns runs (a trial at tt on the cells of commit
   2735bb3); pn reads the phase over the last 4 ns of each 20 ns run and
   fails where +q and -q differ by more than 5%.
+
+## F15. The amplitude loop carries its reference's flicker into the frequency (amplitude loop, pn)
+- Seen: pn tt on the drawn blocks with the first pass of kumtank_alc:
+  -100.8 dBc/Hz at 1 MHz (ESTIMATE), where the same cells without the loop
+  gave -118.3; the largest terms are FM groups: the core's bias gates
+  (-108.8), the loop's nodes vre (-106.5), vpk (-109.4), vr (-110.3) and vgbh
+  (-117.6). A .noise of v(xalc.vr) at 1 MHz at the DC point reads about
+  270 nV/rtHz, almost all flicker of the ibias reference diode (xbuf.xmd) and
+  the loop's own copy of it (xalc.xmnr); on the core's bias gates, the
+  threshold copy (xalc.xmpg) and the output mirror (xalc.xmo).
+- Cause: the loop is fast (settling in tens of ns, as the benches need) and
+  sets the swing to Ig Rset: the flicker of the small 8/0.5 mirror devices
+  that make Ig is a flicker of the swing's set point inside the loop's
+  bandwidth, and the swing moves the frequency (the varactor's and the
+  devices' large-signal capacitance). pn counts the nodes one by one from
+  .noise at the DC point, where the loop is at full drive, so the figure is
+  pessimistic, but the mechanism is real.
+- Still open: the fix is a quiet threshold (long, large-area mirror devices
+  for Ig and its reference, and an RC filter on the threshold that does not
+  slow the start-up drive), then the same for the detector's sinks. The
+  phase_noise row stands in signoff/pending with its figure.
+
+## F16. A band switch's gate to source passes 1.95 V at ff (band array, R4, R11)
+- Seen: tune ff with the amplitude loop: 1.956 V, a band switch (code 1,
+  vtune 0.9 V); main ff 1.945 V, the same switch kind.
+- Cause: an on switch holds Vgs = vdd (1.89 V at ff) by design, and its
+  source (the x node, pulled down weakly) rides the tank's 2 f0 common-mode
+  ripple below 0 V; the gate, fed through 60 kohm, follows only part of it.
+  The amplitude loop holds the differential swing but not that ripple.
+- Still open: the switch's gate drive could be taken from a lower rail than
+  vdd (a diode drop), which the band array's Q must then be checked for;
+  stress_tune stands in signoff/pending with its figure.
