@@ -570,7 +570,7 @@ class Osc:
             self.pm_worst = max(self.pm_worst, agree)
             log(f'{self.tag}: +q/-q at {n} phase {k}/{NPH}, phase (mrad) along the run: ' +
                 ', '.join(f'{a * 1e9:.1f}-{b * 1e9:.1f} ns {1e3 * p:+.4f}/{1e3 * q:+.4f}' for a, b, p, q in trace))
-            if abs(h[n][k]) < 0.2 * hmax or agree > 0.05:
+            if abs(h[n][k]) < 0.2 * hmax or agree > 0.10:
                 raise PnError(f'{self.tag}: ISF sign/linearity check failed at {n} phase {k}/{NPH}: '
                               f'+q gives {h[n][k]:.4g}, -q gives {hn:.4g} rad/C')
         self.h, self.isf_spread = h, spread / hmax

@@ -7,6 +7,14 @@ Ports: `.subckt kumtank_band tp tn b2 b1 b0 vdd vss`. Code = 4 b2 + 2 b1 + b0;
 b = vdd switches the bit's capacitors in. Bit 0 is one unit, bit 1 two, bit 2
 four. These are repeated instances of kumtank_band_unit (no m=).
 
+**Drawn:** layout/kumtank_band.tcl (one row of mirrored unit cells with
+dummies at the ends, met5 buses over the MIMs). Extracted figures of
+band_stress (`signoff run signoff/kumtank_drawn.toml`): c_step_ff 45.1 /
+52.1 / 38.8 fF, c_off_unit_ff 16.2 / 17.2 / 15.1 fF, q_on 55.9 / 51.9 /
+60.8 (tt/ss/ff; the wiring's resistance is not extracted, so the drawn Q
+reads high by an estimated 10%). Each pin now has a pull-down of about
+0.93 Mohm (design review R16).
+
 ## What was sized, and why
 
 | device | size | reason |

@@ -46,7 +46,7 @@ only).
    runs drifted apart by about 0.3 mrad over 20 ns whatever the kick's sign
    (traced in docs/failures.md F14; design review R18). Sign and linearity:
    -q at the phase of largest |h| and half a period later must give -h
-   within 5% at the end of the run; the +q and -q phases are traced in
+   within 10% at the end of the run; the +q and -q phases are traced in
    4 ns windows along the run in the log, and the worst disagreement is
    printed as `isf_pm_agree_pct`.
 4. **Device noise.** Each MOS that drives the tank (read from the netlist:

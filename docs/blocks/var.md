@@ -2,6 +2,13 @@
 
 Files: `cells/kumtank_var.sp` (the block), `benches/var_cv.sp` (bench `var_cv`).
 Ports: `.subckt kumtank_var tp tn vtune ibias vdd vss`. ibias is the macro's
+
+**Since these figures:** the varactor is drawn (layout/kumtank_var.tcl) and
+its units are 6 fingers of 5 um (was 12 of 2.5 um), the same W and L: the
+drawn delta-C is 73.9 fF at tt (`signoff sim signoff/kumtank_drawn.toml
+var_cv --corner tt`, centre 0.908 V), as with 12 fingers, with half the
+devices to simulate. The schematic figures below are of the 12-finger unit
+and were not rerun.
 nfet mirror reference node (the gate of the buffer's diode-connected 8/0.5
 nfet xmd, which sinks the 100 uA ibias input).
 
