@@ -4,15 +4,15 @@ PYTHON_EXE ?= python3
 PYTHON ?= python3
 CONFIG := signoff/kumtank.toml
 
-.PHONY: main test unit generated dead-core layout pngs signoff regenerate \
+.PHONY: main test unit generated dead-core layout extract pngs signoff regenerate \
 	crossings mismatch startup-codes
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := kumtank_band kumtank_var kumtank_core
 
-main:
+main: extract
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
 
-test: generated unit dead-core layout signoff
+test: generated unit dead-core extract signoff
 
 # unit tests of the measurement scripts and the phase-noise estimate
 unit:
@@ -45,6 +45,15 @@ layout:
 	for b in $(DRAWN); do $(MAGIC) layout/$$b.tcl < /dev/null || exit 1; \
 	  test -s build/layout/$$b.gds || { echo "layout: no build/layout/$$b.gds"; exit 1; }; done
 
+# the netlists that the benches simulate for the drawn blocks: Magic's C-only
+# extraction (signoff extract writes build/extracted/), with the fingers of
+# each MOS merged into one device (build/merged/, named in signoff/kumtank.toml)
+extract: layout
+	$(SIGNOFF) extract signoff/kumtank_drawn.toml $(DRAWN)
+	mkdir -p build/merged
+	for b in $(DRAWN); do $(PYTHON) tools/merge_fingers.py build/extracted/$$b.spice \
+	  build/merged/$$b.spice || exit 1; done
+
 # the small PNG of each drawn block in docs/ (committed; from the GDS)
 pngs: layout
 	for b in $(DRAWN); do w=480; [ $$b = kumtank_core ] && w=640; \
@@ -52,17 +61,17 @@ pngs: layout
 
 # outside CI: main, tune, startup and each block's shortest bench at the
 # crossings of the specification's ranges (benches/crossings.sh)
-crossings:
+crossings: extract
 	sh benches/crossings.sh
 
 # outside CI: 20 fixed-seed mismatch samples of main at ss and at ff
-mismatch:
+mismatch: extract
 	mkdir -p build/mismatch
 	for c in ss ff; do $(SIGNOFF) sim $(CONFIG) main --corner $$c --samples 20 \
 	  > build/mismatch/main.$$c.log 2>&1 || exit 1; grep -E "^main $$c|^row" build/mismatch/main.$$c.log; done
 
 # outside CI: start-up at band codes 0 and 7 at every corner (design review R15)
-startup-codes:
+startup-codes: extract
 	mkdir -p build/startup_codes
 	for c in tt ss ff; do for k in 0 7; do \
 	  $(SIGNOFF) sim $(CONFIG) startup --corner $$c --samples 0 --at code=$$k \
