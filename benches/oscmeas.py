@@ -129,6 +129,17 @@ def cycle_mean(t, x, ups):
         else np.trapz(np.interp(grid, t, x), grid) / (b - a)
 
 
+def envelope_ripple_pct(t, vd, ups):
+    """Spread of the per-cycle peak of a differential waveform over the
+    window, (max - min) / mean in %: a steady swing reads a fraction of a
+    percent; an amplitude loop that settles late or rings in a limit cycle
+    (squegging) reads its envelope's swing."""
+    peaks = [float(np.max(vd[(t >= a) & (t < b)])) for a, b in zip(ups[:-1], ups[1:])]
+    if len(peaks) < 4:
+        raise BadInput(f"{len(peaks)} whole cycles in the window; at least 4 are needed")
+    return (max(peaks) - min(peaks)) / np.mean(peaks) * 100
+
+
 def edge_times(t, x):
     """Mean 20-80% rise and fall times of a single-ended waveform."""
     lo, hi = np.min(x), np.max(x)
@@ -302,7 +313,9 @@ def bench_main(raw, folder):
     if isup is None:
         raise BadInput("no vector i(vsup) (the supply source) in the output")
     say("i_total_ma", -cycle_mean(t, isup[mask], ups) * 1e3)
-    say("sym_pct", symmetry_pct(t, [node(raw, pre + "tp")[mask], node(raw, pre + "tn")[mask]]))
+    vp, vn = node(raw, pre + "tp")[mask], node(raw, pre + "tn")[mask]
+    say("env_ripple_pct", envelope_ripple_pct(t, vp - vn, ups))
+    say("sym_pct", symmetry_pct(t, [vp, vn]))
     say("vstress_v", w["stress"])
     print(f"note: largest terminal-pair voltage at {w['stress_at']}")
     say("sn_min_v", float(np.min(node(raw, pre + "sn")[mask])))

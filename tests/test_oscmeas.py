@@ -35,6 +35,22 @@ def test_second_harmonic_does_not_double_the_frequency():
     assert ok and abs(f / F0 - 1) < 1e-4
 
 
+def test_envelope_ripple_steady_and_modulated():
+    t, x = sine(amp=1.4, cycles=24)
+    ups = om.crossings(t, x)
+    assert om.envelope_ripple_pct(t, x, ups) < 0.1
+    # a 12 ns limit cycle of +-15% (as the amplitude loop's squegging read)
+    env = 1.4 * (1 + 0.15 * np.sin(2 * np.pi * t / 12e-9))
+    xm = env * np.sin(2 * np.pi * F0 * t)
+    assert 25 < om.envelope_ripple_pct(t, xm, om.crossings(t, xm)) < 31
+
+
+def test_envelope_ripple_needs_whole_cycles():
+    t, x = sine(amp=1.4, cycles=3)
+    with pytest.raises(om.BadInput):
+        om.envelope_ripple_pct(t, x, om.crossings(t, x))
+
+
 def test_dead_or_short_waveforms_are_not_oscillations():
     t, x = sine(amp=0.05)
     assert not om.oscillation(t, x)[0]          # swing below 0.1 V
