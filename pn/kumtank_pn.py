@@ -14,7 +14,7 @@ import re
 import numpy as np
 
 from isf import (KB, KICK_FRAC, MOS_MODELS, NPH, OFFSETS, Osc, PnError, db, flatten,
-                 freq_shift, log, mos_noise, parse_subckts, spice_lines, split_params,
+                 freq_shift, log, mos_noise, parse_subckts, read_wrdata, run_ngspice, spice_lines, split_params,
                  top_lines, total)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -81,6 +81,32 @@ def load_cells(netlist_path, body_text):
         used.append(name)
         todo += subs[name]['lines']
     return subs, sorted(used)
+
+
+def oriented(els):
+    """MOS elements with drain and source named as a schematic would: an
+    extracted netlist names either diffusion the drain (Magic wrote half of
+    the core's fingers with the tank node as source), and core_mos,
+    tail_nodes and fm_groups read the drain as the tank or tail side. A MOS
+    with its source on tp/tn (and drain off them), or its drain on a supply
+    (and source off them), has the two exchanged, with ad/as and pd/ps."""
+    out = []
+    for e in els:
+        if e['kind'] == 'x' and e['model'] in MOS_MODELS:
+            d, g, s, b = e['nets']
+            swap = ((s in ('tp', 'tn') and d not in ('tp', 'tn'))
+                    or (d in SUPPLY_NETS and s not in SUPPLY_NETS))
+            if swap:
+                e = dict(e)
+                e['nets'] = [s, g, d, b]
+                par = dict(e['params'])
+                for a, c in (('ad', 'as'), ('pd', 'ps')):
+                    if a in par or c in par:
+                        par[a], par[c] = par.get(c), par.get(a)
+                        par = {k: v for k, v in par.items() if v is not None}
+                e['params'] = par
+        out.append(e)
+    return out
 
 
 def core_mos(els, tail=False):
@@ -242,16 +268,21 @@ def fm_group_gains(osc, groups):
     gains, report = {}, []
     for i, (label, nodes, how, val) in enumerate(groups):
         save = ['tp', 'tn'] + nodes
+        amp = None
         if how == '.ic':
             d = osc.restored(f'fm{i}', [(f'fm_{i}', [])], save,
                              offset={n: val for n in nodes})[f'fm_{i}']
             want, step, via = DV_FM, held(d, nodes), '.ic'
-            if abs(step) < 0.2 * want:
-                # a fast node: a DC current step instead
-                d = current_step(i, nodes, I_FM)
+            if abs(step) < 0.5 * want:
+                # a fast node, or one that a loop pulls back (the amplitude
+                # loop's integrator held 1.1 of 5 mV): a DC current step
+                # instead, whose z_closed / z_open then counts the loop
+                amp = I_FM
+                d = current_step(i, nodes, amp)
                 step = held(d, nodes)
                 if 0 < abs(step) < 0.2 * DV_FM or abs(step) > 5 * DV_FM:
-                    d = current_step(i, nodes, I_FM * DV_FM / abs(step))
+                    amp = I_FM * DV_FM / abs(step)
+                    d = current_step(i, nodes, amp)
                     step = held(d, nodes)
                 want, via = 0.2 * DV_FM, 'a DC current step'
         else:
@@ -263,15 +294,55 @@ def fm_group_gains(osc, groups):
         k = dfq / step / len(nodes)
         for n in nodes:
             gains[n] = k
-        report.append((label, len(nodes), step, k))
+        report.append((label, len(nodes), step, k, amp))
         log(f'{osc.tag}: FM {label}: {len(nodes)} node(s), step {1e3 * step:.2f} mV held '
             f'(through {via}), K = {k / 1e6:.3f} MHz/V per node')
     return gains, report
 
 
+def open_impedance(osc, groups, rep):
+    """The DC impedance of each current-stepped FM node at the DC point (no
+    oscillation: the amplitude loop at full drive and not answering), from
+    two operating points, without and with the step run's current into
+    every node of its group: z_open = dv / I per node.
+
+    Why (docs/blocks/pn.md, closed-loop nodes): a node inside the amplitude
+    loop holds only z_closed = step / I of a current put into it, since the
+    loop answers it, while .noise at the DC point gives its voltage noise
+    with the loop open, S_v = S_i z_open^2 for the currents that reach it.
+    Its FM is (df/dI)^2 S_i = (K z_closed / z_open)^2 S_v: the effective K
+    is K z_closed / z_open. For a node outside the loop z_closed = z_open
+    and nothing changes."""
+    stepped = [(i, nodes, amp) for i, ((label, nodes, _, _), (_, _, _, _, amp))
+               in enumerate(zip(groups, rep)) if amp is not None]
+    if not stepped:
+        return {}
+    src = [f'izo{i}_{j} 0 {n} dc 0' for i, nodes, _ in stepped for j, n in enumerate(nodes)]
+    allnodes = sorted({n for _, nodes, _ in stepped for n in nodes})
+    vecs = ' '.join(f'v({n})' for n in allnodes)
+    ctl = [f'op', f'wrdata {osc.tag}_zo_base.dat {vecs}', 'destroy all']
+    for i, nodes, amp in stepped:
+        ctl += [f'alter izo{i}_{j} dc = {amp:.9g}' for j in range(len(nodes))]
+        ctl += ['op', f'wrdata {osc.tag}_zo_{i}.dat {vecs}', 'destroy all']
+        ctl += [f'alter izo{i}_{j} dc = 0' for j in range(len(nodes))]
+    p = osc.deck('zopen', '\n'.join(src), '\n'.join(ctl))
+    run_ngspice(p, osc.work)
+    base = read_wrdata(os.path.join(osc.work, f'{osc.tag}_zo_base.dat'), 1)
+    z = {}
+    for i, nodes, amp in stepped:
+        d = read_wrdata(os.path.join(osc.work, f'{osc.tag}_zo_{i}.dat'), 1)
+        for n in nodes:
+            dv = float(d[f'v({n})'][0] - base[f'v({n})'][0])
+            if not dv > 0:
+                raise PnError(f'{osc.tag}: FM node {n}: a current of {amp:.3g} A into it at the '
+                              f'DC point moved it by {1e3 * dv:.4g} mV (no positive impedance)')
+            z[n] = dv / amp
+    return z
+
+
 def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
     body = open(body_path).read()
-    els = list(flatten(top_lines(body), subs))
+    els = oriented(flatten(top_lines(body), subs))
     circuit = BENCH + f'.include {body_path}\n'
     osc = Osc(work, tag, circuit, head=head, tsettle=40e-9, trun=TRUN, twin=TWIN,
               tmax=4e-12, temp=temp)
@@ -332,6 +403,20 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
 
     # FM from slow nodes
     gains, fm_rep = fm_group_gains(osc, groups)
+    # nodes inside the amplitude loop: K scaled by z_closed / z_open (open_impedance)
+    z_open = open_impedance(osc, groups, fm_rep)
+    zrep = []
+    for (label, nodes, _, _), (_, n, step, k, amp) in zip(groups, fm_rep):
+        if amp is None:
+            zrep.append(None)
+            continue
+        z_closed = step / amp
+        zo = float(np.mean([z_open[m] for m in nodes]))
+        for m in nodes:
+            gains[m] = k * z_closed / z_open[m]
+        zrep.append((z_closed, zo))
+        log(f'{osc.tag}: FM {label}: z_closed {z_closed:.4g} ohm, z_open {zo:.4g} ohm at the '
+            f'DC point: effective K {k * z_closed / zo / 1e6:.4g} MHz/V per node')
     fm_s = osc.fm_noise(gains, 'vtun')
     tot, per = total(sources, fm_s, f0)
     # FM breakdown by group, K^2 S_v per node summed (correlation ignored;
@@ -358,7 +443,7 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
             osc.clean[f'v({e["nets"][2]})'] if e['nets'][2] != '0' else 0.0))) for e in tails)
     return {'f0': f0, 'vpk': osc.clean_vpk, 'tot': tot, 'per': per, 'i_core': i_core,
             'i_supply': i_supply,
-            'vdd': vdd, 'fm': fm_rep, 'fm_break': fm_break, 'spread': osc.isf_spread, 'h': osc.h,
+            'vdd': vdd, 'fm': fm_rep, 'fm_z': zrep, 'fm_break': fm_break, 'spread': osc.isf_spread, 'h': osc.h,
             'vds_min': vds_min, 'state_v': len(osc.state_v), 'state_l': len(osc.state_l),
             'pm': osc.pm_worst}
 
@@ -439,8 +524,12 @@ def report(r, name):
         print(f'*   {name} ESTIMATE contribution {label}: ' +
               ', '.join(f'{db(per[df]) if per[df] > 0 else -999:.1f}' for df in OFFSETS)
               + ' dBc/Hz at 100k/1M/10M')
-    for label, n, step, k in r['fm']:
+    for (label, n, step, k, amp), zz in zip(r['fm'], r['fm_z']):
         b = r['fm_break'][label]
+        zs = ''
+        if zz is not None:
+            zs = (f', z_closed/z_open {zz[0]:.4g}/{zz[1]:.4g} ohm, effective K '
+                  f'{k * zz[0] / zz[1] / 1e6:.3f} MHz/V')
         print(f'*   {name} FM group {label}: {n} node(s), K {k / 1e6:.3f} MHz/V per node '
-              f'(step {1e3 * step:.2f} mV); K^2 Sv/(2 df^2) ESTIMATE ' +
+              f'(step {1e3 * step:.2f} mV{zs}); K^2 Sv/(2 df^2) ESTIMATE ' +
               ', '.join(f'{db(x) if x > 0 else -999:.1f}' for x in b) + ' dBc/Hz at 100k/1M/10M')

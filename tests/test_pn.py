@@ -222,3 +222,44 @@ def test_fm_noise_path(tmp_path):
     want = 50e6 ** 2 * kt4 * 1e3 + 20e6 ** 2 * kt4 * 2e3
     assert np.allclose(s, want, rtol=1e-3)
     assert osc.fm_node_sv['n1'] == pytest.approx(np.full(3, kt4 * 1e3), rel=1e-3)
+
+
+def test_open_impedance_of_a_known_network(tmp_path):
+    """kumtank_pn.open_impedance: a current into each stepped node at the DC
+    point, on a resistor network of known impedance (1k from a to ground,
+    2k from a to b, 2k from b to ground): z(a) = 1k || 4k, z(b) = 2k || 3k;
+    a group stepped through .ic (amp None) is not measured."""
+    import kumtank_pn
+    osc = isf.Osc(str(tmp_path), 'zt', 'r1 a 0 1k\nr2 a b 2k\nr3 b 0 2k\nr4 c 0 5k\n')
+    groups = [('ga', ['a'], '.ic', 0.01), ('gb', ['b'], '.ic', 0.01), ('gc', ['c'], '.ic', 0.01)]
+    rep = [('ga', 1, 0.01, 1e6, 1e-6), ('gb', 1, 0.01, 1e6, 3e-6), ('gc', 1, 0.01, 1e6, None)]
+    z = kumtank_pn.open_impedance(osc, groups, rep)
+    assert abs(z['a'] - 800) < 0.5 and abs(z['b'] - 1200) < 0.5 and 'c' not in z
+
+
+def test_open_impedance_refuses_a_node_that_does_not_move(tmp_path):
+    import kumtank_pn
+    osc = isf.Osc(str(tmp_path), 'zt', 'v1 a 0 dc 0.5\n')
+    with pytest.raises(isf.PnError):
+        kumtank_pn.open_impedance(osc, [('ga', ['a'], '.ic', 0.01)], [('ga', 1, 0.01, 1e6, 1e-6)])
+
+
+def test_extracted_mos_oriented_as_in_a_schematic():
+    """kumtank_pn.oriented: a finger written with the tank node as its
+    source, or its drain on a supply, has drain and source exchanged, with
+    its junction areas; other elements stay as they are."""
+    import kumtank_pn
+    els = [{'kind': 'x', 'name': 'x0', 'nets': ['sp', 'gp1', 'tp', 'vdd'], 'model': 'sky130_fd_pr__pfet_01v8',
+            'params': {'w': '6', 'ad': '1', 'as': '2', 'pd': '3', 'ps': '4'}, 'cells': ('kumtank_core',)},
+           {'kind': 'x', 'name': 'x1', 'nets': ['tp', 'gp1', 'sp', 'vdd'], 'model': 'sky130_fd_pr__pfet_01v8',
+            'params': {'w': '6'}, 'cells': ('kumtank_core',)},
+           {'kind': 'x', 'name': 'x2', 'nets': ['vss', 'g', 'nt', 'vss'], 'model': 'sky130_fd_pr__nfet_01v8',
+            'params': {'w': '6', 'ad': '1'}, 'cells': ('kumtank_tail_core',)},
+           {'kind': 'r', 'name': 'r1', 'nets': ['tp', 'vss'], 'value': 1.0, 'cells': ()}]
+    out = kumtank_pn.oriented(els)
+    assert out[0]['nets'] == ['tp', 'gp1', 'sp', 'vdd']
+    assert out[0]['params'] == {'w': '6', 'ad': '2', 'as': '1', 'pd': '4', 'ps': '3'}
+    assert out[1]['nets'] == ['tp', 'gp1', 'sp', 'vdd']
+    assert out[2]['nets'] == ['nt', 'g', 'vss', 'vss'] and out[2]['params'] == {'w': '6', 'as': '1'}
+    assert out[3] is els[3]
+    assert els[0]['nets'] == ['sp', 'gp1', 'tp', 'vdd']   # the input is not changed

@@ -193,3 +193,20 @@ of the cells as they stood then (the run is named with each figure).
 - Still open: the switch's gate drive could be taken from a lower rail than
   vdd (a diode drop), which the band array's Q must then be checked for;
   stress_tune stands in signoff/pending with its figure.
+
+## F18. pn counted half of the drawn core's fingers (pn)
+- Seen: with the drawn core's fingers merged into one device each
+  (tools/merge_fingers.py), pn stopped with "no core MOS found in the
+  body": the merged devices kept their first finger's orientation, drain
+  on sp/sn and source on tp/tn. The extraction before the merge had half
+  of each pair's fingers written that way (6 of 12 fingers of each pfet
+  and 3 of 6 of each nfet with the tank node as source).
+- Cause: pn read a MOS as a core device only when its drain was on tp or
+  tn, as in the schematic. On the extracted core it silently took half the
+  fingers, so the core's channel noise in the estimates of the CI runs of
+  commits 12af6a6 and 8c4f216 was about 3 dB low (their totals were set by
+  the amplitude loop's FM, not by the core).
+- Fix: every MOS is oriented as a schematic would name it before the
+  sources are read (pn/kumtank_pn.py `oriented`, with a test in
+  tests/test_pn.py); a body with no MOS on tp/tn still fails with a
+  message.

@@ -83,10 +83,33 @@ only).
    deck, so correlated node noise adds coherently:
    `L_fm = S_fm / (2 df^2)` (= K^2 S_v / (2 df^2) for one node). At the DC
    point the amplitude loop is at full drive and does not answer, so S_v of
-   the nodes inside it holds the loop's own output noise without the loop's
-   suppression: that part of the estimate is pessimistic. Nodes of one loop
-   are stepped one at a time and summed, so noise that reaches two of them
-   may be counted twice: pessimistic again.
+   a node inside the loop holds the loop's own output noise without the
+   loop's suppression. **Closed-loop nodes.** A node stepped by a current I
+   holds z_closed = step / I with the loop running, while at the DC point
+   the same current moves it by z_open I (two operating points, without
+   and with the step's current into every node of its group: the deck
+   `zopen`). The currents that reach the node give S_v = S_i z_open^2 at
+   the DC point and the frequency moves by df/dI = K z_closed per ampere,
+   so its FM is (K z_closed / z_open)^2 S_v: the VCVS chain uses the
+   effective K = K z_closed / z_open. Outside the loop z_closed = z_open and
+   nothing changes (the varactor gates read 1190 / 1201 ohm at tt); the
+   core's bias gates read 1939 / 11570 ohm (the loop answers a third of
+   what reaches them), the detector's hold vpk a z_closed near zero (the
+   integrator returns it to the reference). A node counts as holding an
+   `.ic` step only if it keeps half of it to the end of the run; the
+   loop's integrator vre kept 1.1 of 5 mV, and is stepped by a current.
+   The printout gives K, z_closed / z_open and the effective K of each
+   current-stepped group. What stays approximate: z_open is a DC
+   impedance at the DC point (the loop's nodes have their poles above 20
+   MHz, so it holds at 1 MHz), and the loop's OTA, off at the DC point,
+   adds no noise there.
+   **Orientation.** An extracted netlist names either diffusion the drain:
+   Magic wrote half of the core's fingers with the tank node as source,
+   and until the fingers were merged this estimate took only the fingers
+   whose drain was on tp/tn (half the core's channel noise). Every MOS is
+   now oriented as a schematic would name it (the tank or tail side the
+   drain, a supply the source; `oriented`) before the sources are read
+   (docs/failures.md F18).
 8. **FOM** = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with P =
    vdd x the cycle-average core current (through the pfet source inductor).
 
