@@ -9,18 +9,23 @@
 *   b = 0: xb = vdd/2 from a res_high_po divider, so x swings about vdd/2
 *          (+- 0.84 of the tank swing): with 0.9 V peak a side at ff, x spans
 *          0.22-1.69 V; no junction forward-biases, no oxide sees 1.95 V.
-*   b = 1: a small nfet pulls xb to vss; x then sits near 0 V through its own
-*          160 kohm (a weak pull-down, so an on cell does not ground its MIM
-*          in common mode) and the switch sees Vgs = vdd.
+*   b = 1: a small nfet pulls xb down through a short res_high_po (l = 10)
+*          to a tap of the divider at about 0.053 vdd (0.095 V tt, 0.100 V
+*          ff); x then sits there through its own 160 kohm (a weak pull-down,
+*          so an on cell does not ground its MIM in common mode) and the
+*          switch sees Vgs = vdd - 0.1 V. The lift is margin against the
+*          tank's 2 f0 common-mode ripple, which x rides below its bias and
+*          the gate follows only in part (docs/failures.md F16): with x on
+*          vss, tune ff read 1.956 V gate to source.
 * Switch gates are fed from b through about 60 kohm (see kumtank_band_bias);
 * each b pin is pulled down through about 0.93 Mohm, so an open pin reads 0
 * (design review R16).
-* Static current: vdd / 400 kohm per bit off, vdd / 200 kohm per bit on
-* (13.5 uA at code 0, 27 uA at code 7, tt; 31 uA at code 7, ff), plus about
-* 2 uA from each pin driven high, through its pull-down.
-* Figures (band_stress, tt/ss/ff, the 1.4x unit): on 56.0/64.0/48.6 fF per
-* unit, off 9.8/10.7/8.8 fF, step 46.2/53.3/39.8 fF, Q on 57/53/62 and
-* Q off 61/67/53 at 2.44 GHz; worst terminal pair 1.81/1.72/1.90 V.
+* Static current: vdd / 400 kohm per bit off, vdd / 211 kohm per bit on
+* (13.5 uA at code 0, 25.6 uA at code 7, tt; 29.5 uA at code 7, ff), plus
+* about 2 uA from each pin driven high, through its pull-down.
+* Figures (band_stress on this schematic, tt/ss/ff): step 46.2/53.3/39.8 fF,
+* Q on 53.7/49.2/59.3 at 2.44 GHz (57/53/62 with x on vss: the 0.1 V lift
+* costs Vgs, so Ron rises 5-8%); worst terminal pair 1.72/1.64/1.81 V.
 *
 * Devices: sky130_fd_pr__nfet_01v8 (scale 1e-6: W, L in um),
 * sky130_fd_pr__cap_mim_m3_1 (c0 = top plate capm, c1 = bottom plate met3),
@@ -60,7 +65,7 @@ xrn xn xb vss sky130_fd_pr__res_high_po_0p35 l=160
 .ends kumtank_band_unit
 
 * ---------------------------------------------------------------------------
-* Bias of one bit: xb = vdd/2 when b = 0, about 0 V when b = 1.
+* Bias of one bit: xb = vdd/2 when b = 0, about 0.053 vdd when b = 1.
 .subckt kumtank_band_bias xb g b vdd vss
 * Gate feed of the bit's switches through l = 60 um (about 60 kohm): with
 * some 100 fF of gate capacitance the gate floats at f0 and 2 f0 and follows
@@ -82,10 +87,20 @@ xrpd4 pd3 vss vss sky130_fd_pr__res_high_po_0p35 l=250
 * ratio tracks over res corners, so xb = vdd/2 at every corner.
 xrt vdd xb vss sky130_fd_pr__res_high_po_0p35 l=200
 xrb xb vss vss sky130_fd_pr__res_high_po_0p35 l=200
-* Pull-down for b = 1: Ron of a few kohm against 200 kohm: x at 7 mV (tt).
-* Its Vds is at most vdd/2; its drain sees no tank swing (x's differential
-* swing cancels at xb).
-xpd xb b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
+* Pull-down for b = 1, through xrl (l = 10 um, about 10.5 kohm with its
+* contacts at tt): xb = vdd (xrl + Ron) / (xrt + xrl + Ron), with xrb
+* (200 kohm) beside xrl: 0.095 V tt, 0.089 V ss, 0.100 V ff. xrl and xrt are
+* the same res_high_po, so the tap holds its ratio of vdd over res corners
+* and temperature; the nfet's Ron (about 1 kohm) is a tenth of the leg. The
+* lift costs the switch 0.1 V of Vgs: Q on 53.7/49.2/59.3 against 57/53/62
+* (tt/ss/ff) with xb on vss; l = 12 (0.11 V) gave 53.2/48.5/58.8, and l = 8
+* (0.08 V) 54.3/49.9/59.8 for 15 mV less margin. In series with the drain,
+* not at the divider's foot, so the b = 0 divider (xrt, xrb) is unchanged
+* and the nfet keeps its source and body on vss (full Vgs, no body effect).
+* Its Vds is at most vdd/2; it sees no tank swing (x's differential swing
+* cancels at xb).
+xrl xb xt vss sky130_fd_pr__res_high_po_0p35 l=10
+xpd xt b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kumtank_band_bias
 

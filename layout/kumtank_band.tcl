@@ -48,12 +48,16 @@ set rx_nx   10      ;# ... drawn as a snake of this many segments (even)
 set rg_l    60      ;# gate feed b -> g
 set rpd_l   1000    ;# pin pull-down, four l = 250 in series, one snake here
 set rd_l    200     ;# xb divider, two of them (vdd-xb, xb-vss)
+set rl_l    10      ;# lift: xb -> pull-down drain (x at 0.053 vdd when on)
 set pd_w    1.0     ;# xb pull-down nfet
 set bias_seg 24.0   ;# longest snake segment in the bias blocks, um
 # A snake's extracted length falls short of nx x segment by about 3.5 um
 # (its end contacts sit inside the segments; measured with Magic's extract
 # on 2 to 10 segments): each segment is lengthened by its share of that.
 set snake_corr 3.5
+# ... but a two-segment snake falls short by about 4.0 um (the lift: 2 x 6.75
+# extracted 9.47 um, 2 x 7.0 extracts 9.97)
+set snake_corr2 4.0
 set bus_w   3.5     ;# tp/tn bus width (met5 only): 1.1 ohm end to end
 
 set bits {2 1 0}
@@ -148,9 +152,10 @@ proc snake_nx {l segmax} {
     if {$n % 2} { incr n }
     return $n
 }
-foreach {key l} [list rg $rg_l rpd $rpd_l rd $rd_l] {
+foreach {key l} [list rg $rg_l rpd $rpd_l rd $rd_l rl $rl_l] {
     set nx($key) [snake_nx $l $bias_seg]
-    set seg($key) [r5 [expr {($l + $snake_corr) / $nx($key)}]]
+    set corr [expr {$nx($key) == 2 ? $snake_corr2 : $snake_corr}]
+    set seg($key) [r5 [expr {($l + $corr) / $nx($key)}]]
     set cell($key) [mk sky130_fd_pr__res_high_po_0p35 l $seg($key) nx $nx($key) snake 1 guard 0]
 }
 set c_pd   [mk sky130_fd_pr__nfet_01v8 w $pd_w l 0.15 nf 1 guard 0 topc 0 botc 1]
@@ -345,7 +350,7 @@ foreach {s net} {1 tp -1 tn} {
     lbl $net m5 [expr {$xm-1.0}] $y0 [expr {$xm+1.0}] $y1
 }
 puts "KB unit [format %.2f $uw] x [format %.2f [expr {2*$row_top}]] um, row [format %.2f [expr {$x_row1-$x_row0}]] um, bus [format %.2f [expr {$x_units1-$x_units0}]] um"
-puts "KB rx snake: $rx_nx x [r5 $rx_seg] um; rg $nx(rg) x $seg(rg), rpd $nx(rpd) x $seg(rpd), rd $nx(rd) x $seg(rd)"
+puts "KB rx snake: $rx_nx x [r5 $rx_seg] um; rg $nx(rg) x $seg(rg), rpd $nx(rpd) x $seg(rpd), rd $nx(rd) x $seg(rd), rl $nx(rl) x $seg(rl)"
 
 # ---- bias of each bit (kumtank_band_bias) ----
 # A block: snakes with their terminals on the far side from the row; beyond
@@ -376,7 +381,7 @@ proc bias_snake {key x} {
     return [list [expr {$x + 0.175}] [expr {$x + [wid $key] - 0.175}]]
 }
 proc bias_width {} {
-    return [expr {1.5 + [wid rg] + 1.0 + [wid rpd] + 1.0 + 1.7 + 1.6 + 2*[wid rd] + 1.0 + 0.5}]
+    return [expr {1.5 + [wid rg] + 1.0 + [wid rpd] + 1.0 + 1.7 + 1.6 + [wid rl] + 1.0 + 2*[wid rd] + 1.0 + 0.5}]
 }
 proc bias_block {b xo xd} {
     global c_pd lb_y lvss_y lxb_y lvdd_y pad_y bs
@@ -384,7 +389,8 @@ proc bias_block {b xo xd} {
     set x_rpd [expr {$x_rg + [wid rg] + 1.0}]
     set x_tap [expr {$x_rpd + [wid rpd] + 1.0}]
     set x_npd [expr {$x_tap + 0.5 + 1.2}]
-    set x_rbb [expr {$x_npd + 1.6}]
+    set x_rl  [expr {$x_npd + 1.6}]
+    set x_rbb [expr {$x_rl + [wid rl] + 1.0}]
     set x_rt  [expr {$x_rbb + [wid rd] + 1.0}]
     set x_lend [expr {$x_rt + [wid rd] + 0.5}]
     # gate feed b -> g: g pad up to the block's centre line, on to the drop
@@ -397,7 +403,7 @@ proc bias_block {b xo xd} {
     lassign [bias_snake rpd $x_rpd] pa pv
     term $pa $lb_y
     term $pv $lvss_y
-    # substrate tap, and the pull-down nfet (gate b, drain xb, source vss)
+    # substrate tap, and the pull-down nfet (gate b, drain xt, source vss)
     set ty [yy -9.0]
     rect psd $x_tap [expr {$ty-2.0}] [expr {$x_tap+0.5}] [expr {$ty+2.0}]
     rect psc [expr {$x_tap+0.165}] [expr {$ty-1.5}] [expr {$x_tap+0.335}] [expr {$ty+1.5}]
@@ -414,11 +420,17 @@ proc bias_block {b xo xd} {
     set gpy [expr {$ty - $bs*0.52}]
     rect m1 [expr {$x_npd-0.145}] [yy [expr {$lb_y-0.26}]] [expr {$x_npd+0.145}] $gpy
     rect via1 [expr {$x_npd-0.145}] [yy [expr {$lb_y-0.2}]] [expr {$x_npd+0.145}] [yy [expr {$lb_y+0.2}]]
-    # drain to the block's centre line (met3), and to the xb line (met2)
+    # drain (met1) right, past the device, and down to the lift resistor's
+    # first terminal (xt); the lift's other terminal goes to the xb line
     rect m1 [expr {$dx-0.13}] [expr {$ty-0.26}] [expr {$dx+0.13}] [expr {$ty+0.26}]
-    rect via1 [expr {$dx-0.13}] [expr {$ty-0.2}] [expr {$dx+0.13}] [expr {$ty+0.2}]
-    rect m2 [expr {$dx-0.2}] [expr {$ty-0.3}] [expr {$dx+0.4}] [expr {$ty+0.3}]
-    rect via2 [expr {$dx}] [expr {$ty-0.2}] [expr {$dx+0.4}] [expr {$ty+0.2}]
+    set xt_x [expr {$x_npd + 0.9}]
+    rect m1 [expr {$dx-0.13}] [expr {$ty-0.16}] [expr {$xt_x+0.16}] [expr {$ty+0.16}]
+    rect m1 [expr {$xt_x-0.16}] [yy $pad_y] [expr {$xt_x+0.16}] $ty
+    lassign [bias_snake rl $x_rl] pt px
+    stack_li $pt [yy $pad_y] 1
+    rect m1 [expr {$xt_x-0.16}] [yy [expr {$pad_y-0.16}]] [expr {$pt+0.16}] [yy [expr {$pad_y+0.16}]]
+    term $px $lxb_y
+    # xb: the drop from the block's centre line (met3) down to the xb line
     rect m3 [expr {$dx-0.1}] [yy [expr {$lxb_y-0.3}]] [expr {$dx+0.5}] [yy 0.3]
     rect m3 [expr {$xd-0.3}] [yy -0.3] [expr {$dx+0.5}] [yy 0.3]
     rect via2 [expr {$dx}] [yy [expr {$lxb_y-0.2}]] [expr {$dx+0.4}] [yy [expr {$lxb_y+0.2}]]
