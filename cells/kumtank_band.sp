@@ -16,7 +16,7 @@
 *          switch sees Vgs = vdd - 0.1 V. The lift is margin against the
 *          tank's 2 f0 common-mode ripple, which x rides below its bias and
 *          the gate follows only in part (docs/failures.md F16): with x on
-*          vss, tune ff read 1.956 V gate to source.
+*          vss, tune ff read 1.956 V gate to source; lifted, 1.872 V.
 * Switch gates are fed from b through about 60 kohm (see kumtank_band_bias);
 * each b pin is pulled down through about 0.93 Mohm, so an open pin reads 0
 * (design review R16).
@@ -70,8 +70,11 @@ xrn xn xb vss sky130_fd_pr__res_high_po_0p35 l=160
 * Gate feed of the bit's switches through l = 60 um (about 60 kohm): with
 * some 100 fF of gate capacitance the gate floats at f0 and 2 f0 and follows
 * x's common mode, so a 2 f0 ripple on the tank's common mode (x dips below
-* 0 V when on) does not add to the on switch's Vgs = vdd, and an on cell puts
-* less capacitance on the tank's common mode (R5). DC: no current.
+* its bias when on) adds only in part to the on switch's Vgs, and an on cell
+* puts less capacitance on the tank's common mode (R5). The part it follows
+* lifts the gate above vdd: gate to body 1.906 V in tune ff, the array's
+* largest pair once x is lifted. l = 20 took 3 mV off that (main ff): kept
+* at 60. DC: no current.
 xrg b g vss sky130_fd_pr__res_high_po_0p35 l=60
 * Pin pull-down (design review R16): an open band pin would float, and a
 * switch left half on (Ron near the cell's reactance) loads the tank; the
@@ -87,9 +90,9 @@ xrpd4 pd3 vss vss sky130_fd_pr__res_high_po_0p35 l=250
 * ratio tracks over res corners, so xb = vdd/2 at every corner.
 xrt vdd xb vss sky130_fd_pr__res_high_po_0p35 l=200
 xrb xb vss vss sky130_fd_pr__res_high_po_0p35 l=200
-* Pull-down for b = 1, through xrl (l = 10 um, about 10.5 kohm with its
-* contacts at tt): xb = vdd (xrl + Ron) / (xrt + xrl + Ron), with xrb
-* (200 kohm) beside xrl: 0.095 V tt, 0.089 V ss, 0.100 V ff. xrl and xrt are
+* Pull-down for b = 1, through xrl (l = 10 um, about 10 kohm with its
+* contacts at tt): xb = vdd (xrl + Ron) / (xrt + xrl + Ron), less some 5%
+* for xrb (200 kohm) beside xrl + Ron: 0.095 V tt, 0.089 V ss, 0.100 V ff. xrl and xrt are
 * the same res_high_po, so the tap holds its ratio of vdd over res corners
 * and temperature; the nfet's Ron (about 1 kohm) is a tenth of the leg. The
 * lift costs the switch 0.1 V of Vgs: Q on 53.7/49.2/59.3 against 57/53/62
