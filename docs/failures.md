@@ -190,9 +190,19 @@ of the cells as they stood then (the run is named with each figure).
   source (the x node, pulled down weakly) rides the tank's 2 f0 common-mode
   ripple below 0 V; the gate, fed through 60 kohm, follows only part of it.
   The amplitude loop holds the differential swing but not that ripple.
-- Still open: the switch's gate drive could be taken from a lower rail than
-  vdd (a diode drop), which the band array's Q must then be checked for;
-  stress_tune stands in signoff/pending with its figure.
+- Fix: an on cell's x nodes are lifted to about 0.053 vdd (0.09-0.10 V)
+  instead of vss: a res_high_po of about 10 kohm between xb and the bit's
+  pull-down nfet (a ratio of the divider's own resistor type, so it holds
+  over corners; the off-state divider is unchanged). tune ff at commit
+  fb0c7e5: the on switches' largest Vgs 1.872 V; tune.vstress_v 1.8186 /
+  1.8298 / 1.9057 V (tt/ss/ff), the ff figure now the same switch's gate to
+  body (vdd plus the part of the ripple that the gate follows), which the
+  lift cannot move (a 20 kohm gate feed took only 3 mV off it). Cost: the
+  on-state Q 4-7% lower (band_q_on drawn 52.7 / 48.2 / 58.1). A gate drive a
+  diode drop below vdd was not taken: it costs far more Ron. The benches
+  read the switch 40-55 mV high in Vgs and 7-11 mV in Vgb, since their
+  window (30-40 ns) opens before an on cell's x has climbed back to its
+  bias after the start-up's common-mode dip (about 30 ns): pessimistic.
 
 ## F18. pn counted half of the drawn core's fingers (pn)
 - Seen: with the drawn core's fingers merged into one device each
