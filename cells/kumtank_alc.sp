@@ -14,10 +14,10 @@
 * poly resistance, never a fraction of vdd (R17).
 * Proportional path (the fast one). A pfet pair compares vpk with vre and
 * steers a 50 uA copy of ibias; the vpk side feeds a 1:5 nfet mirror that
-* sinks the replica current from vbp (0-250 uA). Its gain, about 2-3 round
-* the loop, is all the core's ~5 ns response allows for a phase margin near
-* 60 deg; alone it let the swing follow the corner (1.16-1.62 V pk over
-* corners, codes and vtune).
+* sinks the replica current from vbp (0-250 uA). Its gain (about 2-3 round
+* the loop with the first cut's 96 um pair, less with 6 um; not measured)
+* is bounded by the core's ~5 ns response; alone it let the swing follow
+* the corner (1.16-1.62 V pk over corners, codes and vtune).
 * Integral path (the slow one). A degenerated pfet OTA (xmia/xmib, 20 kohm
 * in each source) compares vpk with vr and integrates the error on cx
 * (node vre, about 50 fF), which is the other gate of the steering pair: vre
@@ -39,15 +39,22 @@
 * start-up, while vpk passes the pair's range below vr; rx returns it.
 *
 * Dynamics. Poles: the core's response of swing to replica current (about
-* 5 ns: gate bias RC and tank envelope), the integrator (vre, zero of the
-* PI near 5 ns), the threshold nodes vgbh/vgb (now 40 fF each: about 2 ns;
-* 0.2 pF gave 10 ns, and the swing then followed the threshold's own
-* settling after an ibias step, the slow tail of the first pass's
-* settle_ns), and the detector, pair and mirror (each under about 1 ns).
+* 5 ns: gate bias RC and tank envelope), the integrator (vre: 1 + gm Zx
+* is a lag whose middle sits near gm / (2 pi cx)), the threshold nodes
+* vgbh/vgb (40 fF each: about 2 ns; 0.2 pF gave 10 ns, and the swing then
+* followed the threshold's own settling after an ibias step), and the
+* detector, pair and mirror. The detector is a peak detector: it follows
+* a falling envelope only as fast as its sink drains the hold cap, so its
+* lag grows with the ring. Third pass (stability at the crossings): with a
+* 96 um pair, 0.24 pF hold caps and a 50 fF cx the loop squegged (a 12 ns
+* limit cycle, envelope 1.03-1.44 V) at -40 C with res/cap low, ff 1.89 V
+* and ss 1.71 V, and at tt -40 C 1.89 V: the OTA's gm up and cx down put
+* the integrator's lag on the crossover, where the pair's weak-inversion
+* gain was highest. Now pair 6 um, hold caps 72 fF, cx 0.13 pF.
 *
 * Slow nodes (for pn's FM groups): vre (the integrator), vgb, vgbh (the
 * threshold, fed by res_high_po), vpk and vr (detector and reference,
-* 0.24 pF), and the core's vbp and gp1/gp2.
+* 72 fF), and the core's vbp and gp1/gp2.
 *
 * Diffusions: strips 0.29 um; single fingers ad = as = W 0.29, pd = ps = 2 (W + 0.29).
 .subckt kumtank_alc tp tn ibias vbp vdd vss
@@ -88,22 +95,37 @@ xrb2 vgb gd2 vss sky130_fd_pr__res_high_po_0p35 l=92
 * recharge vpk within a cycle's peak
 xmd1 vdd gd1 vpk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd2 vdd gd2 vpk vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* hold cap 0.24 pF: droop 25 uA / (0.24 pF x 2 f0) about 20 mV between
-* peaks; its pole with the followers' 1/gm is under 1 ns
-xcpk vpk vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* hold cap 72 fF (6 um): a falling envelope pulls vpk down no faster than
+* the sink's 25 uA / C, 0.35 V/ns; the droop between peaks is 25 uA /
+* (72 fF x 2 f0), about 70 mV, and lifts the set point some 10 mV. The
+* first cut's 0.24 pF (11 um, 0.1 V/ns) lagged at the loop's crossover:
+* the loop squegged (a 12 ns limit cycle) at -40 C with res/cap low;
+* 0.51 pF made it far worse, 0.13 pF (8 um) rang at ss/res-cap low/1.89 V
+* (docs/blocks/alc.md). Keep Isink / C at or above 0.35 V/ns: half the
+* sink current with this cap rang again (8% envelope spread)
+xcpk vpk vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * sink 25 uA: a quarter of the ibias unit (2/0.5)
 xms1 vpk ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- reference: the detector's twin at vgbh, with no swing ---
 xmr1 vdd vgbh vr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr2 vdd vgbh vr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcr vr vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* as xcpk, so vr and vpk answer an ibias step alike
+xcr vr vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xms2 vr ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- proportional path: steering pair, vpk against vre ---
-* pfets 96/0.15 (8 x 12 um), wells on their common source (no body
-* effect, gates at 0.3-0.6 V leave the 50 uA tail in saturation at 1.71 V);
-* wide for the most gain at 25 uA a side (moderate inversion)
-xma va vre vcs vcs sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
-xmb vo vpk vcs vcs sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=8 ad=13.92 as=17.4 pd=2.32 ps=26.9
+* pfets 6/0.15 (one finger), wells on their common source (no body
+* effect). With gates at 0.2-0.6 V the tail keeps 0.24 V at ss/1.71 V,
+* in triode there, yet carrying 40.5 uA (42.7 with the 96 um pair); at
+* the DC point (vpk near 0.1 V) it carries its 50 uA (core_ss unchanged).
+* 6 um, not the first cut's 96: less proportional gain, most where the
+* loop squegged (cold: at 25 uA, tt op, gm / I is 12.9 /V at 27 C and
+* 15.8 at -40 C for 12 um, against 15.4 and 19.8 for 96 um; 6 um lower
+* still), and the wide pair's gate capacitance loaded vpk and, at
+* start-up, coupled the rise of vcs into vre: a windup of up to 0.12 V at
+* ss that rx and cx then had to return (ss start_settle). 24 um rang at
+* ss/res-cap low/-40 C/1.89 V, 12 um there at band code 0 (alc.md)
+xma va vre vcs vcs sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmb vo vpk vcs vcs sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * the other side's load, a diode like the output's, so both drains sit
 * alike; it also sets the integrator's tail (xmt1)
 xmab va va vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -134,10 +156,13 @@ xmib vre vpk sb sb sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 * mirror load 2/1: long, for output resistance well above rx
 xmla vma vma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlb vre vma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* integrating cap, 5 um square (about 50 fF): 40 fF (4.5 um) met every
-* row only just (ff overshoot 26%, ss start 29.9 ns), 32 fF overshot 28.5%
-* at ff; 65 fF and 0.13 pF settled too slowly (ss start 39 ns)
-xcx vre vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* integrating cap, 8 um square (about 0.13 pF). The integrator adds a lag
+* whose middle sits near gm / (2 pi cx); with 50 fF (5 um) that was about
+* 130 MHz (an estimate), close to the 80 MHz of the limit cycle, and at
+* cold and res/cap low (OTA gm up, cx down) the loop squegged. 0.13 pF
+* puts it near 50 MHz; with the narrower pair the start-up leaves less
+* windup, so ss start_settle stays near 21.5 ns (7 um rang more at code 0)
+xcx vre vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * rx about 150 kohm (l 140) from vr: holds vre at vr when the OTA is off
 * (DC point) and bounds the integrator's DC gain near 6; with cx it
 * returns vre within a few ns when the start-up has wound it up while the
