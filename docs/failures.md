@@ -220,3 +220,25 @@ of the cells as they stood then (the run is named with each figure).
   sources are read (pn/kumtank_pn.py `oriented`, with a test in
   tests/test_pn.py); a body with no MOS on tp/tn still fails with a
   message.
+
+## F17. The amplitude loop squegged at cold and fast crossings (amplitude loop)
+- Seen: main's window at ff/-40 C/1.89 V read sym_pct 89-110% (limit 10):
+  the swing was not steady but rang in a limit cycle of about 12 ns,
+  1.03-1.44 V pk differential, for as long as it was run (150 ns). The
+  same at ss transistors with passives low, -40 C, 1.71 V (0.87-1.37 V)
+  and at tt/-40 C/1.89 V. The new figure main.env_ripple_pct (the spread
+  of the per-cycle peak over the window) read 36.3, 30.9 and 15.9% there,
+  0.4-2% where the loop settles.
+- Cause: the proportional path's gain rose at cold (the 96 um steering
+  pair in moderate inversion: gm/I 15.4 /V at 27 C, 19.8 at -40 C), while
+  the peak detector follows a falling envelope only at Isink / C_hold
+  (25 uA into 0.24 pF, 0.1 V/ns) and the integrator's lag sat near the
+  crossover: too little phase margin at the crossings, not at the three
+  corners, so alc_step (18% overshoot at ff) showed it only as a warning.
+- Fix: steering pair 96 -> 6 um, hold caps 0.24 pF -> 72 fF (4x faster
+  decay), integrating cap 50 -> 130 fF (docs/blocks/alc.md, commit 702df75).
+  env_ripple_pct at most 1.09% at every corner with -40/85 C and 1.71/1.89
+  V, at ss with passives low and ff with passives high; alc_step overshoot
+  under 0.4%. The project's rows amplitude_steady, swing_crossings,
+  function_crossings and stress_crossings now run main at those crossings
+  at every corner in CI.
