@@ -301,43 +301,57 @@ def fm_group_gains(osc, groups):
 
 
 def open_impedance(osc, groups, rep):
-    """The DC impedance of each current-stepped FM node at the DC point (no
-    oscillation: the amplitude loop at full drive and not answering), from
-    two operating points, without and with the step run's current into
-    every node of its group: z_open = dv / I per node.
+    """The DC impedance matrix of the current-stepped FM groups at the DC
+    point (no oscillation: the amplitude loop at full drive and not
+    answering), from operating points without and with the step run's
+    current into every node of one group at a time. Returns (labels,
+    Z) with Z[g][h] = the mean move of group g's nodes per ampere put into
+    each node of group h (ohm).
 
-    Why (docs/blocks/pn.md, closed-loop nodes): a node inside the amplitude
-    loop holds only z_closed = step / I of a current put into it, since the
-    loop answers it, while .noise at the DC point gives its voltage noise
-    with the loop open, S_v = S_i z_open^2 for the currents that reach it.
-    Its FM is (df/dI)^2 S_i = (K z_closed / z_open)^2 S_v: the effective K
-    is K z_closed / z_open. For a node outside the loop z_closed = z_open
-    and nothing changes."""
-    stepped = [(i, nodes, amp) for i, ((label, nodes, _, _), (_, _, _, _, amp))
-               in enumerate(zip(groups, rep)) if amp is not None]
+    Why (docs/blocks/pn.md, closed-loop nodes): the currents that reach the
+    groups' nodes, i, give the voltages .noise reads at the DC point,
+    v = Z i; in oscillation each moves the frequency by K_I = df / I (the
+    step run's, the loop and every other node free). So
+    df = K_I . Z^-1 v: the effective gains are w = Z^-T K_I. On one node
+    this is K z_closed / z_open (z_closed = step / I): inside the loop the
+    node holds less than at the DC point. Off the diagonal, it keeps a
+    node's noise from being counted again on the nodes it reaches (the
+    threshold vgbh reaches the reference vr through its follower, and vr
+    the integrator vre through rx)."""
+    stepped = [(label, nodes, amp) for (label, nodes, _, _), (_, _, _, _, amp)
+               in zip(groups, rep) if amp is not None]
     if not stepped:
-        return {}
-    src = [f'izo{i}_{j} 0 {n} dc 0' for i, nodes, _ in stepped for j, n in enumerate(nodes)]
+        return [], np.zeros((0, 0))
+    src = [f'izo{i}_{j} 0 {n} dc 0' for i, (_, nodes, _) in enumerate(stepped)
+           for j, n in enumerate(nodes)]
     allnodes = sorted({n for _, nodes, _ in stepped for n in nodes})
     vecs = ' '.join(f'v({n})' for n in allnodes)
-    ctl = [f'op', f'wrdata {osc.tag}_zo_base.dat {vecs}', 'destroy all']
-    for i, nodes, amp in stepped:
+    ctl = ['op', f'wrdata {osc.tag}_zo_base.dat {vecs}', 'destroy all']
+    for i, (_, nodes, amp) in enumerate(stepped):
         ctl += [f'alter izo{i}_{j} dc = {amp:.9g}' for j in range(len(nodes))]
         ctl += ['op', f'wrdata {osc.tag}_zo_{i}.dat {vecs}', 'destroy all']
         ctl += [f'alter izo{i}_{j} dc = 0' for j in range(len(nodes))]
     p = osc.deck('zopen', '\n'.join(src), '\n'.join(ctl))
     run_ngspice(p, osc.work)
     base = read_wrdata(os.path.join(osc.work, f'{osc.tag}_zo_base.dat'), 1)
-    z = {}
-    for i, nodes, amp in stepped:
-        d = read_wrdata(os.path.join(osc.work, f'{osc.tag}_zo_{i}.dat'), 1)
-        for n in nodes:
-            dv = float(d[f'v({n})'][0] - base[f'v({n})'][0])
-            if not dv > 0:
-                raise PnError(f'{osc.tag}: FM node {n}: a current of {amp:.3g} A into it at the '
-                              f'DC point moved it by {1e3 * dv:.4g} mV (no positive impedance)')
-            z[n] = dv / amp
-    return z
+    z = np.zeros((len(stepped), len(stepped)))
+    for h, (label_h, nodes_h, amp) in enumerate(stepped):
+        d = read_wrdata(os.path.join(osc.work, f'{osc.tag}_zo_{h}.dat'), 1)
+        for g, (_, nodes_g, _) in enumerate(stepped):
+            z[g, h] = float(np.mean([d[f'v({n})'][0] - base[f'v({n})'][0]
+                                     for n in nodes_g])) / amp
+        if not z[h, h] > 0:
+            raise PnError(f'{osc.tag}: FM group {label_h}: a current into it at the DC point '
+                          f'moved it by {1e3 * z[h, h] * amp:.4g} mV (no positive impedance)')
+    return [label for label, _, _ in stepped], z
+
+
+def effective_gains(k_i, z):
+    """w = Z^-T K_I (see open_impedance); fails on a singular Z."""
+    if np.linalg.cond(z) > 1e12:
+        raise PnError(f'the FM groups\' impedance matrix at the DC point is singular '
+                      f'(condition {np.linalg.cond(z):.3g})')
+    return np.linalg.solve(z.T, np.asarray(k_i, dtype=float))
 
 
 def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
@@ -404,19 +418,27 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
     # FM from slow nodes
     gains, fm_rep = fm_group_gains(osc, groups)
     # nodes inside the amplitude loop: K scaled by z_closed / z_open (open_impedance)
-    z_open = open_impedance(osc, groups, fm_rep)
-    zrep = []
-    for (label, nodes, _, _), (_, n, step, k, amp) in zip(groups, fm_rep):
-        if amp is None:
-            zrep.append(None)
-            continue
-        z_closed = step / amp
-        zo = float(np.mean([z_open[m] for m in nodes]))
+    z_labels, z = open_impedance(osc, groups, fm_rep)
+    by_label = {label: (nodes, step, k, amp) for (label, nodes, _, _), (_, _, step, k, amp)
+                in zip(groups, fm_rep)}
+    # K_I = df / I, I put into each node of the group: K (a node's share of
+    # df per volt held) times the group's n nodes times the held step per ampere
+    k_i = [by_label[lb][2] * len(by_label[lb][0]) * by_label[lb][1] / by_label[lb][3]
+           for lb in z_labels]
+    w = effective_gains(k_i, z) if z_labels else []
+    zrep = {}
+    for g, lb in enumerate(z_labels):
+        nodes, step, k, amp = by_label[lb]
+        # the group's gain w acts on the mean of its nodes: w / n a node
         for m in nodes:
-            gains[m] = k * z_closed / z_open[m]
-        zrep.append((z_closed, zo))
-        log(f'{osc.tag}: FM {label}: z_closed {z_closed:.4g} ohm, z_open {zo:.4g} ohm at the '
-            f'DC point: effective K {k * z_closed / zo / 1e6:.4g} MHz/V per node')
+            gains[m] = w[g] / len(nodes)
+        zrep[lb] = (step / amp, z[g, g], w[g] / len(nodes))
+        log(f'{osc.tag}: FM {lb}: z_closed {step / amp:.4g} ohm, z_open {z[g, g]:.4g} ohm at the '
+            f'DC point; K {k / 1e6:.4g}, effective {w[g] / len(nodes) / 1e6:.4g} MHz/V a node')
+    if z_labels:
+        log(f'{osc.tag}: FM groups\' DC impedance matrix (ohm; row = moved, column = fed), '
+            f'{", ".join(z_labels)}:\n' + '\n'.join(' '.join(f'{x:11.4g}' for x in row) for row in z))
+    zrep = [zrep.get(label) for label, _, _, _ in groups]
     fm_s = osc.fm_noise(gains, 'vtun')
     tot, per = total(sources, fm_s, f0)
     # FM breakdown by group, K^2 S_v per node summed (correlation ignored;
@@ -529,7 +551,7 @@ def report(r, name):
         zs = ''
         if zz is not None:
             zs = (f', z_closed/z_open {zz[0]:.4g}/{zz[1]:.4g} ohm, effective K '
-                  f'{k * zz[0] / zz[1] / 1e6:.3f} MHz/V')
+                  f'{zz[2] / 1e6:.3f} MHz/V')
         print(f'*   {name} FM group {label}: {n} node(s), K {k / 1e6:.3f} MHz/V per node '
               f'(step {1e3 * step:.2f} mV{zs}); K^2 Sv/(2 df^2) ESTIMATE ' +
               ', '.join(f'{db(x) if x > 0 else -999:.1f}' for x in b) + ' dBc/Hz at 100k/1M/10M')

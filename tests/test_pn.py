@@ -225,16 +225,33 @@ def test_fm_noise_path(tmp_path):
 
 
 def test_open_impedance_of_a_known_network(tmp_path):
-    """kumtank_pn.open_impedance: a current into each stepped node at the DC
-    point, on a resistor network of known impedance (1k from a to ground,
-    2k from a to b, 2k from b to ground): z(a) = 1k || 4k, z(b) = 2k || 3k;
-    a group stepped through .ic (amp None) is not measured."""
+    """kumtank_pn.open_impedance: a current into each stepped group at the
+    DC point, on a resistor network of known impedance (1k from a to
+    ground, 2k from a to b, 2k from b to ground): Z = [[800, 400], [400,
+    1200]] ohm (row = moved, column = fed); a group stepped through .ic
+    (amp None) is not measured."""
     import kumtank_pn
     osc = isf.Osc(str(tmp_path), 'zt', 'r1 a 0 1k\nr2 a b 2k\nr3 b 0 2k\nr4 c 0 5k\n')
     groups = [('ga', ['a'], '.ic', 0.01), ('gb', ['b'], '.ic', 0.01), ('gc', ['c'], '.ic', 0.01)]
     rep = [('ga', 1, 0.01, 1e6, 1e-6), ('gb', 1, 0.01, 1e6, 3e-6), ('gc', 1, 0.01, 1e6, None)]
-    z = kumtank_pn.open_impedance(osc, groups, rep)
-    assert abs(z['a'] - 800) < 0.5 and abs(z['b'] - 1200) < 0.5 and 'c' not in z
+    labels, z = kumtank_pn.open_impedance(osc, groups, rep)
+    assert labels == ['ga', 'gb']
+    assert np.allclose(z, [[800, 400], [400, 1200]], atol=0.5)
+
+
+def test_effective_gains_count_a_chain_once():
+    """A follower chain: noise on a reaches b whole (Z = [[R, 0], [R, R]]:
+    current into a moves a and b alike, current into b moves b alone). With
+    K_I of b alone (a moves f only through b: K_I,a = K_I,b), the effective
+    gain of a is 0 and of b K_I,b / R: a's noise, which b's voltage
+    carries, is counted once, on b. On one node w = K_I / z."""
+    import kumtank_pn
+    r = 1e3
+    w = kumtank_pn.effective_gains([5e9, 5e9], np.array([[r, 0.0], [r, r]]))
+    assert abs(w[0]) < 1e-6 and abs(w[1] - 5e6) < 1e-3
+    assert abs(kumtank_pn.effective_gains([2e9], np.array([[4e3]]))[0] - 5e5) < 1e-6
+    with pytest.raises(isf.PnError):
+        kumtank_pn.effective_gains([1.0, 1.0], np.array([[1.0, 1.0], [1.0, 1.0]]))
 
 
 def test_open_impedance_refuses_a_node_that_does_not_move(tmp_path):

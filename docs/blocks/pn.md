@@ -84,25 +84,34 @@ only).
    `L_fm = S_fm / (2 df^2)` (= K^2 S_v / (2 df^2) for one node). At the DC
    point the amplitude loop is at full drive and does not answer, so S_v of
    a node inside the loop holds the loop's own output noise without the
-   loop's suppression. **Closed-loop nodes.** A node stepped by a current I
-   holds z_closed = step / I with the loop running, while at the DC point
-   the same current moves it by z_open I (two operating points, without
-   and with the step's current into every node of its group: the deck
-   `zopen`). The currents that reach the node give S_v = S_i z_open^2 at
-   the DC point and the frequency moves by df/dI = K z_closed per ampere,
-   so its FM is (K z_closed / z_open)^2 S_v: the VCVS chain uses the
-   effective K = K z_closed / z_open. Outside the loop z_closed = z_open and
-   nothing changes (the varactor gates read 1190 / 1201 ohm at tt); the
-   core's bias gates read 1939 / 11570 ohm (the loop answers a third of
-   what reaches them), the detector's hold vpk a z_closed near zero (the
-   integrator returns it to the reference). A node counts as holding an
-   `.ic` step only if it keeps half of it to the end of the run; the
-   loop's integrator vre kept 1.1 of 5 mV, and is stepped by a current.
-   The printout gives K, z_closed / z_open and the effective K of each
-   current-stepped group. What stays approximate: z_open is a DC
-   impedance at the DC point (the loop's nodes have their poles above 20
-   MHz, so it holds at 1 MHz), and the loop's OTA, off at the DC point,
-   adds no noise there.
+   loop's suppression. **Closed-loop nodes.** For the groups stepped by a
+   current, K_I = df / I is what a current put into each node of the group
+   does in oscillation (the step run: the loop and every other node free;
+   K_I = K n step / I). At the DC point the same currents, one group at a
+   time, give the groups' DC impedance matrix Z (the deck `zopen`: Z[g][h]
+   the mean move of group g's nodes per ampere into each node of group h).
+   The currents that reach the nodes, i, give the voltages that .noise
+   reads there, v = Z i, and the frequency moves by K_I . i = K_I . Z^-1 v:
+   the VCVS chain uses the effective gains w = Z^-T K_I (w / n on each of a
+   group's n nodes). On one node alone this is K z_closed / z_open
+   (z_closed = step / I): a node inside the loop holds less than at the DC
+   point, since the loop answers it (the core's bias gates read z_closed
+   1939 ohm against z_open 11570 at tt; the varactor gates, outside the
+   loop, 1190 against 1201). Off the diagonal it counts once the noise
+   that one node passes on to another: the threshold vgbh reaches the
+   reference vr through its follower and vr the integrator vre through rx,
+   and K of each, stepped with the others free, already holds the path to
+   the next; summed node by node, the threshold's noise was counted on
+   all three (about +9 dB at ss). A node counts as holding an `.ic` step
+   only if it keeps half of it to the end of the run (the loop's
+   integrator vre kept 1.1 of 5 mV and is stepped by a current). The log
+   prints Z, and for each current-stepped group K, z_closed / z_open and
+   the effective gain. What stays approximate: Z is a DC impedance at the
+   DC point (the loop's nodes have their poles above 20 MHz, so it holds
+   at 1 MHz, and at 100 kHz better), the noise currents are taken equal on
+   a group's nodes, and the loop's OTA, off at the DC point, adds no
+   noise there. Tests: a resistor network's Z, and a follower chain whose
+   upstream node's noise is counted once (tests/test_pn.py).
    **Orientation.** An extracted netlist names either diffusion the drain:
    Magic wrote half of the core's fingers with the tank node as source,
    and until the fingers were merged this estimate took only the fingers
