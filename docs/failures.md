@@ -178,10 +178,25 @@ of the cells as they stood then (the run is named with each figure).
   devices' large-signal capacitance). pn counts the nodes one by one from
   .noise at the DC point, where the loop is at full drive, so the figure is
   pessimistic, but the mechanism is real.
-- Still open: the fix is a quiet threshold (long, large-area mirror devices
-  for Ig and its reference, and an RC filter on the threshold that does not
-  slow the start-up drive), then the same for the detector's sinks. The
-  phase_noise row stands in signoff/pending with its figure.
+- Fix, in three parts. (1) The cell (docs/blocks/alc.md): every device
+  that sets the set point large and long (the Ig copy 20 units of the
+  diode's 8/0.5, pfet mirror units 16/1 with 4 kohm each, sinks 8/2, vgb
+  from a diode's Vgs rather than Ig times a resistor, the output mirror
+  8/0.5 with 4 kohm); no RC filter, since alc_step's ibias step and the
+  diode's flicker are the same signal at the ibias node. (2) The loop made
+  stable (F17): its hold caps and steering pair shrank, which took the
+  detector's own noise down too. (3) The estimate (pn, docs/blocks/pn.md):
+  a node inside the loop counted through the groups' DC impedance matrix
+  (the loop's answer, and each node's noise counted once where it passes
+  to the next: the threshold had been counted on vgbh, vr and vre), and
+  every core finger counted (F18). pn on the cells of commit 16e3300 with
+  the estimate of commit c8b5cf9: -114.9 / -110.3 / -121.1 dBc/Hz at 1
+  MHz (tt/ss/ff, ESTIMATE; the row asks at most -108). The same cells
+  with the estimate before the matrix (diagonal only) gave -111.5 / -106.4
+  / -121.1, and with the stability pass alone -112.3 / -107.0 / -119.6.
+  What is left at 1 MHz is the ibias reference diode's flicker (xbuf.xmd,
+  8/0.5) through vr, and at ss the core's bias gates; -122 is reached at
+  ff only.
 
 ## F16. A band switch's gate to source passes 1.95 V at ff (band array, R4, R11)
 - Seen: tune ff with the amplitude loop: 1.956 V, a band switch (code 1,

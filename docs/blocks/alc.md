@@ -547,3 +547,39 @@ electrically the same), by a scratch script in /tmp/alc/tools, and put
 back afterwards. Judging from the orientations in the unmerged netlist
 (build/extracted/), pn before the merge read only the fingers that Magic
 happened to write with their drain on tp/tn, about half of each pair.
+
+## The cell as merged (commit 16e3300)
+
+The noise pass's cell with the stability pass's five device lines
+(xma/xmb 6/0.15, xcpk/xcr 6 um, xcx 8 um); nothing else changed. Its
+sinks carry about 45 uA in oscillation (the noise pass's 8/2), so the hold
+caps drain at about 0.6 V/ns, above the 0.35 V/ns the stability pass asks.
+Runs: `signoff sim ... --samples 0 --out /tmp/kt/v1/...` (main with `--at
+temp=-40,85 --at vdd=1.71,1.89` at each corner; main at ss with res/cap
+low and at ff with res/cap high from a configuration with those two
+corners; alc_step, startup, core_ss, tune ff), pn with the estimate of
+commit c8b5cf9 (`/tmp/kt/v2`), and `make crossings` on commit 16e3300
+(docs/review.md).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| main swing_vpk / env_ripple_pct | 1.398 / 0.02 | 1.388 / 0.29 | 1.399 / 0.03 |
+| main env_ripple_pct at -40/85 C x 1.71/1.89 V, largest | 0.81 | 0.99 | 0.46 |
+| main swing_vpk over those four | 1.331-1.459 | 1.388-1.519 | 1.232-1.399 |
+| alc_step overshoot_pct / settle_ns / start_settle_ns | 0.28 / 24.1 / 19.3 | 0.12 / 45.6 / 17.1 | 0.55 / 15.7 / 16.4 |
+| startup t90_ns | 31.4 | 36.9 | 27.5 |
+| core_ss loop_gain at ss, code 7, vtune 1.6 | | 2.29 (crossing ss/-40 C/1.71 V, the ss corner) | |
+| tune ff: swing min-max / vstress_v / var_vstress_v | | | 1.337-1.487 / 1.902 / 1.806 |
+| pn pn_1mhz_dbc (ESTIMATE) | -114.89 | -110.32 | -121.10 |
+
+At ss with passives low the envelope spread reads 0.18% at 1.71 V, and
+4.996% at -40 C/1.89 V (not a corner or crossing of the specification:
+1.89 V with ss transistors and passives low): a damped ring that has died
+away by 60 ns (a 150 ns run: 1.15-1.33 V at 10-35 ns, 1.248-1.250 V from
+70 ns on), where the stability pass's cell read 0.09%; the noise pass's
+slower output mirror (8/0.5 units with 4 kohm, a pole of 2-3 ns) takes
+some of the margin back. With ff transistors and passives high the swing
+is 1.585 V at mid-band and up to 1.672 V at the top of the band (tune),
+where a varactor's gate to well reaches 2.044 V (signoff/pending): the set
+point is a fixed ibias copy times a poly Rset, and it follows the poly's
+corner.

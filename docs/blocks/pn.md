@@ -146,6 +146,47 @@ noise reaching the slow nodes is taken at DC-point bias.
   missing netlist, garbled SIGNOFF_VDD, garbled wrdata/rawfile, an ngspice
   error, a dead oscillator (loop gain 0.5), a missing fixture.
 
+## Runs at every corner (drawn core, varactor and band; the amplitude loop as merged)
+
+`signoff sim signoff/kumtank.toml pn --corner C --out /tmp/...` on the
+cells of commit 16e3300 with the estimate of commit c8b5cf9 (the impedance
+matrix of the closed-loop groups); about 9 minutes a corner, three side by
+side. ESTIMATES, dBc/Hz.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pn_100khz_dbc | -86.64 | -82.33 | -91.39 |
+| pn_1mhz_dbc (row: at most -108) | -114.89 | -110.32 | -121.10 |
+| pn_10mhz_dbc | -139.23 | -136.83 | -141.31 |
+| fom_dbc | -176.97 | -171.95 | -183.56 |
+| isf_pm_agree_pct (at most 10) | 1.48 | 1.16 | 0.71 |
+| tail_gain_db (stretch: at least 6) | 10.52 | 4.02 | 17.74 |
+
+Breakdown, 100 kHz / 1 MHz (each term alone; the FM total keeps the
+correlation, so the groups do not add up to it):
+
+| term | tt | ss | ff |
+|---|---|---|---|
+| FM, all slow nodes | -86.7 / -115.4 | -82.4 / -110.4 | -91.7 / -125.4 |
+| core and tank together (4 core devices, tank R, source-inductor R) | -104.8 / -124.8 | -106.1 / -126.3 | -103.1 / -123.1 |
+| varactor gates and well together | -91.2 / -130.1 | -93.0 / -132.7 | -91.7 / -130.5 |
+| amplitude loop vr (reference) | -94.2 / -122.0 | -88.3 / -116.2 | -124.9 / -152.4 |
+| amplitude loop vre (integrator) | -97.7 / -124.7 | -94.4 / -121.6 | -127.4 / -154.3 |
+| amplitude loop vpk (detector) | -103.1 / -130.2 | -99.5 / -126.6 | -122.6 / -149.8 |
+| core bias gates | -98.8 / -126.4 | -92.1 / -119.9 | -115.2 / -142.6 |
+| vtune (behind 1 kohm) | -107.0 / -127.0 | -109.9 / -129.9 | -107.1 / -127.1 |
+
+(The "together" rows are the power sums of the printed terms, by hand.)
+At 1 MHz the varactor's FM groups sit 5.3 dB under the core and tank at
+tt, 6.4 at ss and 7.4 at ff: the 6 dB aimed at is met at ss and ff, not
+at tt (its gate resistors against tank loss, docs/blocks/var.md). The
+varactor well's term is large at 100 kHz (its 3 Mohm filter's flicker
+and thermal noise below the filter's 16 kHz pole spread) and far down at
+1 MHz. What sets the total at 1 MHz is the amplitude loop's reference vr
+(the ibias reference diode's flicker, in kumtank_buf, and the loop's
+copies of it: docs/blocks/alc.md "Noise") and at ss the core's bias
+gates. The -122 dBc/Hz aimed at is reached at none but ff.
+
 ## Run at tt (schematic)
 
 `signoff sim signoff/kumtank.toml pn --corner tt` on the cells of commit
