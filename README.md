@@ -44,42 +44,54 @@ cells/kumtank_tail.sp, kumtank_tail_core.sp, kumtank_tail_body.inc).
 
 ## Results
 
-Every row of the specification at the three corners, from
-build/signoff/kumtank/spec/values.csv and the benches' logs of the CI run
-(`.ci/run` on a clean clone with an empty HOME) of commit 12af6a6. The core,
-varactor and band array are simulated extracted (C only), the other blocks
-from their schematics; signoff labels every figure "schematic" while any
-block of a bench is. Phase-noise figures are ESTIMATES (impulse sensitivity
-function from charge kicks and .noise densities along the cycle:
+Every row of the specification and of the project at the three corners,
+from build/signoff/kumtank/spec/values.csv and the benches' logs of the CI
+run (`.ci/run` on a clean clone with an empty HOME) of commit ca5e7d7:
+`make test` took 1359 s on 8 cores, `signoff run signoff/kumtank.toml`
+ended SIGNOFF OPEN (26 of 27 spec items met; model_agreement open: the
+model is not built) and signoff/kumtank_drawn.toml SIGNOFF PASS. The core,
+varactor and band array are simulated extracted (C only, Magic's netlist
+with each MOS's fingers merged, `make extract`), the other blocks from
+their schematics; signoff labels every figure "schematic" while any block
+of a bench is. Phase-noise figures are ESTIMATES (impulse sensitivity
+function from charge kicks and .noise densities along the cycle, the
+amplitude loop's nodes through their DC impedance matrix:
 docs/blocks/pn.md).
 
 | row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function | main.buf_vpk | 0.527 V | 0.481 | 0.550 | at least 0.4 V | met |
-| coverage_low | tune.f_lo_ghz | 2.173 GHz | 2.055 | 2.305 | at most 2.36 | met (55 MHz to spare at ff) |
-| coverage_high | tune.f_hi_ghz | 2.669 GHz | 2.555 | 2.795 | at least 2.52 | met (35 MHz to spare at ss) |
-| band_overlap | tune.overlap_min_pct | 39.9% | 38.9 | 39.3 | at least 20% | met |
-| phase_noise | pn.pn_1mhz_dbc | no figure (the ISF's +q/-q check read 5.8%, then bound at 5%) | -100.5 | -91.4 | at most -108 | missed, pending (F15) |
-| swing | tune.swing_min_vpk | 1.359 V | 1.311 | 1.381 | at least 0.8 V | met |
-| swing_mismatch | main.swing_vpk | 1.312 V least of 20 samples | | | at least 0.8 V | met |
-| symmetry_mismatch | main.sym_pct | 1.74% worst of 20 samples | | | at most 10% | met |
-| startup | startup.t90_ns | 23.5 ns | 30.9 | 18.1 | at most 100 ns | met |
-| source_resonance_n | srcres.ratio_n | 1.013 | 1.018 | 1.011 | 0.85 to 1.15 | met |
-| source_resonance_p | srcres.ratio_p | 0.997 | 1.001 | 0.985 | 0.85 to 1.15 | met |
-| current | main.i_total_ma | 3.511 mA | | | at most 5 mA (tt) | met |
+| function_tt, function | main.buf_vpk | 0.528 V | 0.493 | 0.542 | at least 0.4 V | met |
+| coverage_low | tune.f_lo_ghz | 2.174 GHz | 2.055 | 2.305 | at most 2.36 | met (55 MHz to spare at ff) |
+| coverage_high | tune.f_hi_ghz | 2.668 GHz | 2.550 | 2.795 | at least 2.52 | met (30 MHz to spare at ss) |
+| band_overlap | tune.overlap_min_pct | 39.7% | 38.7 | 38.9 | at least 20% | met |
+| phase_noise | pn.pn_1mhz_dbc | -114.89 dBc/Hz (ESTIMATE) | -110.32 | -121.10 | at most -108 | met |
+| swing | tune.swing_min_vpk | 1.353 V (largest 1.461) | 1.333 (1.463) | 1.337 (1.487) | at least 0.8 V | met |
+| swing_mismatch | main.swing_vpk | 1.286 V least of 20 samples | | | at least 0.8 V | met |
+| symmetry_mismatch | main.sym_pct | 1.92% worst of 20 samples | | | at most 10% | met |
+| startup | startup.t90_ns | 31.4 ns | 36.9 | 27.5 | at most 100 ns | met |
+| source_resonance_n | srcres.ratio_n | 1.013 | 1.016 | 1.012 | 0.85 to 1.15 | met |
+| source_resonance_p | srcres.ratio_p | 1.002 | 1.004 | 0.990 | 0.85 to 1.15 | met |
+| current | main.i_total_ma | 3.639 mA | | | at most 5 mA (tt) | met |
 | model_agreement | model.freq_err_pct | not measured: the model is not built | | | at most 1.5% | pending |
-| tail_advantage (stretch) | pn.tail_gain_db | no figure | -5.97 dB | -11.94 | at least 6 dB | missed (the loop's noise, F15) |
-| pushing (stretch) | push.pushing_mhz_v | 12.1 MHz/V | 16.5 | 9.8 | at most 50 | met |
-| stress_main (project) | main.vstress_v | 1.844 V | 1.737 | 1.945 | at most 1.95 V | met |
-| stress_tune (project) | tune.vstress_v | 1.856 V | 1.830 | 1.955 | at most 1.95 V | missed at ff (a band switch), pending (F16) |
-| stress_varactor (project) | tune.var_vstress_v | 1.819 V | 1.830 | 1.807 | at most 1.95 V | met |
-| openpin_low / _swing / _function (project, R16) | openpin | 0.047 / 1.407 / 0.531 V | 0.068 / 1.354 / 0.485 | 0.027 / 1.440 / 0.556 | 0.3 / 0.8 / 0.4 V | met |
-| alc_overshoot / alc_settle / alc_start_settle (project, R13) | alc_step | 5.7% / 29 / 21 ns | 4.0 / 37 / 28 | 18.0 / 25 / 26 | 30% / 80 / 30 ns | met |
+| tail_advantage (stretch) | pn.tail_gain_db | 10.52 dB | 4.02 | 17.74 | at least 6 dB | missed at ss (stretch: gates nothing) |
+| pushing (stretch) | push.pushing_mhz_v | 13.5 MHz/V | 15.7 | 9.2 | at most 50 | met |
+| stress_main (project) | main.vstress_v | 1.806 V | 1.758 | 1.902 | at most 1.95 V | met |
+| stress_tune (project) | tune.vstress_v | 1.821 V | 1.850 | 1.902 | at most 1.95 V | met |
+| stress_varactor (project) | tune.var_vstress_v | 1.821 V | 1.850 | 1.806 | at most 1.95 V | met |
+| openpin_low / _swing / _function (project, R16) | openpin | 0.050 / 1.415 / 0.534 V | 0.073 / 1.410 / 0.499 | 0.029 / 1.419 / 0.548 | 0.3 / 0.8 / 0.4 V | met |
+| alc_overshoot / alc_settle / alc_start_settle (project, R13) | alc_step | 0.28% / 24.1 / 19.3 ns | 0.12 / 45.6 / 17.1 | 0.55 / 15.7 / 16.4 | 30% / 80 / 30 ns | met |
+| amplitude_steady (project, R13) | main.env_ripple_pct at -40/85 C x 1.71/1.89 V | 0.81% largest of four | 0.99 | 0.46 | at most 5% | met |
+| swing_ / function_ / stress_crossings (project) | main at -40/85 C x 1.71/1.89 V | 1.331 V / 0.495 / 1.902 worst | 1.388 / 0.478 / 1.895 | 1.232 / 0.491 / 1.907 | 0.8 / 0.4 / 1.95 V | met |
 
 The drawn blocks' own configuration (signoff/kumtank_drawn.toml) ended
 SIGNOFF PASS in the same run: DRC (KLayout and Magic) and LVS of the core,
-varactor and band array, their rows (band Q and step, varactor delta-C,
-core Gm) and the planted layout fault, caught by LVS.
+varactor and band array, their rows on the layout (band_q_on 52.7 / 48.2
+/ 58.1, band_step 45.1 / 52.1 / 38.8 fF, var_delta_c 73.9 / 84.2 / 62.7
+fF, core_gm 6.55 / 7.04 / 6.11 mS at tt/ss/ff) and the planted layout
+fault, caught by LVS. The crossings, mismatch at ss and ff and start-up at
+codes 0 and 7 (outside CI) are in docs/review.md; one crossing (ff
+transistors with passives high) misses stress_tune and stress_varactor
+(2.044 V) and is listed in signoff/pending.
 
 ## Install and run
 
@@ -98,6 +110,7 @@ system's packages where they are missing), then calls `make test`.
     make main      # the main bench (mid-band: code 4, vtune 0.9 V) at tt
     make test      # everything CI runs
     make layout    # the drawn blocks' GDS into build/layout/
+    make extract   # their C-only extraction, fingers merged (build/merged/), which the benches simulate
     make pngs      # docs/layout_*.png from the GDS
     make crossings # outside CI: main, tune, startup and the blocks' benches at the crossings
     make mismatch  # outside CI: 20 mismatch samples of main at ss and ff
@@ -106,9 +119,14 @@ system's packages where they are missing), then calls `make test`.
 `make test` runs, in order: the check that generated files are up to date
 (benches/stress_saves.inc and the two patches in tests/faults/ that
 make_patches.sh writes, each written by the script it names), the unit
-tests (tests/test_pn.py, tests/test_oscmeas.py), the dead-core case
+tests (tests/test_pn.py, tests/test_oscmeas.py, tests/test_merge_fingers.py), the dead-core case
 (tests/dead_core.sh: the pfet pair wired as diodes, on the schematics;
-main, startup and tune must print no passing figure), `make layout`, then
+main, startup and tune must print no passing figure), `make extract` (the
+layouts, `signoff extract` of each drawn block, and
+tools/merge_fingers.py, which writes each extracted MOS's fingers as one
+device with the same nets, junction areas and wiring capacitors: the
+netlists build/merged/*.spice that signoff/kumtank.toml names, a third of
+the simulation time of Magic's finger-by-finger netlist), then
 `signoff run signoff/kumtank.toml` with the planted fault (Ls_n sized for
 f0) and each bench run's wall time, and `signoff run
 signoff/kumtank_drawn.toml` (DRC, LVS, extraction and one row on each drawn
@@ -138,7 +156,8 @@ while designing; in signoff/kumtank.toml no row uses them).
 - tests/: unit tests, tests/cases/ (test inputs written here),
   tests/faults/ (the deliberate test bugs and their generators).
 - tools/figure_table.py: tables of `signoff sim` figures for the outside-CI
-  targets.
+  targets; tools/merge_fingers.py: the drawn blocks' netlists with each
+  MOS's fingers merged (make extract).
 - docs/: review.md (each design-review finding and the test or run that
   covers it, the crossings, bench times), failures.md (each design failure,
   cause and fix), blocks/ (the varactor, band array, amplitude loop and

@@ -3,7 +3,7 @@
 The plan's design review (findings R1-R11) and what covers each, as the
 first cut stood: "CI run" in this first table is `.ci/run` on a clean clone
 with an empty HOME, of commit 86cef68; its log's figures are quoted. The
-first cut's own review (R12-R20) follows, with the CI run of commit 12af6a6
+first cut's own review (R12-R20) follows, with the CI run of commit ca5e7d7
 (the drawn core, varactor and band array, extracted; the amplitude loop). Block benches that no
 row uses were run with `signoff sim signoff/kumtank.toml BENCH --corner C`
 on the cells as they stand (the blocks' cells are unchanged since commit
@@ -26,60 +26,106 @@ on the cells as they stand (the blocks' cells are unchanged since commit
 ## The first cut's review (R12-R20)
 
 "CI run" here is `.ci/run` on a clean clone with an empty HOME of commit
-12af6a6 (figures from its build/signoff/kumtank/spec/values.csv and the
-benches' logs; make test took 2083 s, while the crossings below ran beside
-it at a lower priority). Every bench there simulates the core, varactor and
-band array from their C-only extractions.
+ca5e7d7 (figures from its build/signoff/kumtank/spec/values.csv and the
+benches' logs; make test took 1359 s on 8 cores, nothing else running).
+Every bench there simulates the core, varactor and band array from their
+C-only extractions, each MOS's fingers merged into one device (make
+extract, tools/merge_fingers.py).
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R12 phase noise set by the varactor's gate bias | pn at every corner with its breakdown (docs/blocks/pn.md); varactor gates on vss through 1.2 kohm, well from ibias (docs/failures.md F13) | before the amplitude loop (pn tt on the drawn band and varactor, commit 1086b34 cells): total -118.3 dBc/Hz, varactor gates -130.8, well -135.7, core and tank about -125.8: the varactor 3.8 dB under, not the 6 dB aimed at. With the loop (CI run): -100.5 ss, -91.4 ff, set by the loop's FM groups (F15) | open: the varactor's part is done as far as its tank loss allows; the phase_noise row is pending (F15) |
-| R13 unregulated swing | kumtank_alc (docs/blocks/alc.md); alc_step rows at every corner; stress rows; tune swing_min/max (CI run) | alc_step overshoot 5.7 / 4.0 / 18.0 %, settle 29 / 37 / 25 ns, start settle 21 / 28 / 26 ns (tt/ss/ff); tune swing 1.36 / 1.31 / 1.38 V least; stress_main 1.844 / 1.737 / 1.945 V; stress_varactor 1.819 / 1.830 / 1.807 V; stress_tune 1.856 / 1.830 / 1.955 V | in part: the core and varactor stress met; a band switch at ff 1.955 V (pending, F16); the window 1.3-1.5 V held at mid-band, up to 1.506 V in tune ff; loop gain and phase not measured (the step response stands in) |
-| R14 tune reads a state the macro never holds | tune runs each point from its own DC point with a 50 mV kick (benches/tune.sp); the varactor gates settle in about 2 ns | tune tt 2.173-2.669 GHz, overlap 39.9% (CI run); against the first cut's stepped tune the overlap grew from 29.2 to 41.9% at tt on the same cells (tune tt, commit 1086b34) | met; "side by side": signoff runs the corners side by side; the 24 points of a corner run in one deck, since its figures need all of them |
-| R15 start-up passes a wrong mode | startup prints t90 only from a final frequency in 2.0-2.9 GHz; tests/test_oscmeas.py feeds a 3.7 GHz start (test_startup_in_another_mode_prints_no_t90) | the test passes (CI run, 30 passed). The 3.74 GHz record could not be reproduced: cold starts (uic, every node 0 V, with and without the .ic kick) of the cells of commit 2735bb3 at tt, of the first commit's cells and of a DC-coupled pfet pair all settled at 2.41-2.46 GHz, and an .ac of the differential and common-mode impedance at the DC point (0.5-12.5 GHz) shows one resonance near 2.4 GHz and a damped common-mode one at 0.81 GHz | test met; the mode not found, so not damped; startup at codes 0 and 7 at every corner (make startup-codes) not run yet |
-| R16 an open band pin | each pin pulled down through about 0.93 Mohm; openpin bench (b2 towards 0.9 V through 10 Mohm, b1 = b0 = vdd, vtune 1.6 V) with three project rows (CI run) | pin 0.047 / 0.068 / 0.027 V; swing 1.407 / 1.354 / 1.440 V; buffer 0.531 / 0.485 / 0.556 V (tt/ss/ff) | met |
-| R17 pushing from fractions of vdd | varactor biases from ibias (docs/blocks/var.md); push at every corner (CI run) | 12.1 / 16.5 / 9.8 MHz/V (stretch row at most 50) | met |
-| R18 ISF transients of 8 ns | 20 ns runs, breakpoint-free Gaussian kicks, +q/-q traced along the run (docs/failures.md F14) | isf_pm_agree_pct 3.7 ss, 0.36 ff; tt read 5.8% and failed the 5% bound then set (now 10%, as the first cut held) | met in method; tt's figure under 10% to be confirmed by the next CI run |
-| R19 drawn blocks would not reach pn | pn's cell lists every block; pn reads none from cells/ and prints the subcircuits it used | the log names kumtank_alc, kumtank_band, kumtank_buf, kumtank_core, kumtank_lsrc, kumtank_ltank, kumtank_var, kumtank_wires, all from $SIGNOFF_NETLIST (extracted core, varactor, band) | met |
-| R20 lesser points | startup ramps ibias with the supply; pn/pn.py (entry) imports pn/isf.py (method) and pn/kumtank_pn.py, which imports isf only; the fits of tune and model name their runs (tune prints each point; the model is not built) | startup t90 23.5 / 30.9 / 18.1 ns (CI run) | met, but for the model (not built) |
+| R12 phase noise set by the varactor's gate bias | pn at every corner with its breakdown at 100 kHz and 1 MHz (docs/blocks/pn.md); varactor gates on vss through 1.2 kohm, well from ibias (docs/failures.md F13) | CI run: -114.89 / -110.32 / -121.10 dBc/Hz at 1 MHz (tt/ss/ff, ESTIMATE; row -108). Varactor gates and well together 5.3 / 6.4 / 7.4 dB under the core and tank at 1 MHz (pn runs of the same cells and estimate, docs/blocks/pn.md); -122 reached at ff only: what sets the rest is the amplitude loop's reference (the ibias diode's flicker) and at ss the core's bias gates | phase_noise met; the varactor's 6 dB met at ss and ff, 5.3 dB at tt (its gate resistors against tank loss); -122 aimed at, not reached at tt and ss |
+| R13 unregulated swing | kumtank_alc (docs/blocks/alc.md; F15, F17); alc_step rows; amplitude_steady and the crossing rows (main at -40/85 C and 1.71/1.89 V at every corner); tune swing_min/max (CI run); make crossings | alc_step overshoot 0.28 / 0.12 / 0.55 %, settle 24.1 / 45.6 / 15.7 ns, start settle 19.3 / 17.1 / 16.4 ns; env_ripple at most 0.99% over the twelve crossings of temperature and supply (it read 36% at ff/-40 C/1.89 V before F17's fix); tune swing 1.353-1.461 / 1.333-1.463 / 1.337-1.487 V; stress_main 1.806 / 1.758 / 1.902 V, stress_tune 1.821 / 1.850 / 1.902, stress_varactor 1.821 / 1.850 / 1.806. Crossings: 1.187-1.672 V over all six | met at every corner and at five of six crossings; with ff transistors and passives high the swing reaches 1.672 V and a varactor's gate to well 2.044 V (pending); loop gain and phase not measured (the step response and the envelope's spread stand in, docs/blocks/alc.md) |
+| R14 tune reads a state the macro never holds | tune runs each point from its own DC point with a 50 mV kick (benches/tune.sp); the varactor gates settle in about 2 ns | tune tt 2.174-2.668 GHz, overlap 39.7% (CI run); against the first cut's stepped tune the overlap grew from 29.2 to 41.9% at tt on the same cells (tune tt, commit 1086b34) | met; "side by side": signoff runs the corners side by side; the 24 points of a corner run in one deck, since its figures need all of them |
+| R15 start-up passes a wrong mode | startup prints t90 only from a final frequency in 2.0-2.9 GHz; tests/test_oscmeas.py feeds a 3.7 GHz start (test_startup_in_another_mode_prints_no_t90); make startup-codes | the test passes (CI run). Startup at codes 0 and 7 at every corner (below): 25.8-39.4 ns, every start in the band plan. The 3.74 GHz record could not be reproduced: cold starts (uic, every node 0 V, with and without the .ic kick) of the cells of commit 2735bb3 at tt, of the first commit's cells and of a DC-coupled pfet pair all settled at 2.41-2.46 GHz, and an .ac of the differential and common-mode impedance at the DC point (0.5-12.5 GHz) shows one resonance near 2.4 GHz and a damped common-mode one at 0.81 GHz | test met; codes 0 and 7 met; the mode not found, so not damped |
+| R16 an open band pin | each pin pulled down through about 0.93 Mohm; openpin bench (b2 towards 0.9 V through 10 Mohm, b1 = b0 = vdd, vtune 1.6 V) with three project rows (CI run; make crossings) | pin 0.050 / 0.073 / 0.029 V; swing 1.415 / 1.410 / 1.419 V; buffer 0.534 / 0.499 / 0.548 V (tt/ss/ff); at the six crossings pin at most 0.085 V, swing at least 1.243 V | met |
+| R17 pushing from fractions of vdd | varactor biases from ibias (docs/blocks/var.md); push at every corner (CI run) | 13.5 / 15.7 / 9.2 MHz/V (stretch row at most 50) | met |
+| R18 ISF transients of 8 ns | 20 ns runs, breakpoint-free Gaussian kicks, +q/-q traced along the run (docs/failures.md F14) | isf_pm_agree_pct 1.48 / 1.16 / 0.71 % (CI run; bound 10%) | met |
+| R19 drawn blocks would not reach pn | pn's cell lists every block; pn reads none from cells/ and prints the subcircuits it used; drawn devices oriented as in a schematic (F18) | the log names kumtank_alc, kumtank_band, kumtank_buf, kumtank_core, kumtank_lsrc, kumtank_ltank, kumtank_var, kumtank_wires, all from $SIGNOFF_NETLIST (merged extractions of the core, varactor, band); until F18 the estimate took half the drawn core's fingers | met |
+| R20 lesser points | startup ramps ibias with the supply; pn/pn.py (entry) imports pn/isf.py (method) and pn/kumtank_pn.py, which imports isf only; the fits of tune and model name their runs (tune prints each point; the model is not built) | startup t90 31.4 / 36.9 / 27.5 ns (CI run) | met, but for the model (not built) |
 
 ## Crossings (make crossings, outside CI)
 
-`sh benches/crossings.sh` (make crossings) on the cells of commit e4527a1,
-started beside the CI run above. Only main had finished when this page was
-written; tune, startup, openpin, core_ss, alc_step, var_cv and band_stress
-at the crossings were still running and are not recorded here.
+`make crossings` (benches/crossings.sh) on the cells of commit 16e3300:
+main, tune, startup, openpin, alc_step, core_ss, var_cv and band_stress
+once at each crossing, `--samples 0`, six crossings side by side (12
+minutes, beside three pn runs); its table is build/crossings/table.md. Swing in V pk
+differential, stress in V. Bold: a row missed.
 
-| crossing | swing_vpk | buf_vpk | f0_ghz | i_total_ma | sym_pct | vstress_v | sn_min_v |
+| crossing | main swing / buf / vstress / env_ripple % / sym % | tune swing min-max / f_lo-f_hi GHz / vstress / var_vstress | startup t90 ns | openpin pin / swing / buf | alc_step overshoot % / settle / start_settle ns | core_ss loop gain |
+|---|---|---|---|---|---|---|
+| ss/-40 C/1.71 V, passives high (the ss corner) | 1.388 / 0.493 / 1.758 / 0.29 / 2.12 | 1.333-1.463 / 2.055-2.550 / 1.850 / 1.850 | 36.9 | 0.073 / 1.410 / 0.499 | 0.12 / 45.6 / 17.1 | 2.29 |
+| ss/85 C/1.71 V | 1.402 / 0.478 / 1.716 / 0.53 / 1.80 | 1.297-1.515 / 2.055-2.537 / 1.880 / 1.880 | 37.8 | 0.085 / 1.430 / 0.485 | 0.61 / 54.3 / 21.3 | 2.02 |
+| ff/85 C/1.71 V | 1.328 / 0.494 / 1.716 / 0.05 / 1.38 | 1.266-1.405 / 2.304-2.794 / 1.795 / 1.795 | 29.2 | 0.045 / 1.347 / 0.499 | 0.17 / 22.7 / 20.8 | 2.15 |
+| ff/-40 C/1.89 V | 1.290 / 0.529 / 1.907 / 0.46 / 2.32 | 1.257-1.368 / 2.307-2.806 / 1.907 / 1.787 | 26.3 | 0.017 / 1.312 / 0.538 | 2.92 / 13.8 / 22.2 | 2.54 |
+| ss, passives low (-40 C, 1.71 V) | 1.223 / 0.439 / 1.717 / 0.18 / 2.39 | 1.187-1.294 / 2.299-2.792 / 1.778 / 1.778 | 31.5 | 0.043 / 1.243 / 0.446 | 0.04 / 18.1 / 15.0 | 2.59 |
+| ff, passives high (85 C, 1.89 V) | 1.585 / 0.605 / 1.887 / 1.29 / 0.80 | 1.507-**1.672** / 2.060-2.553 / **2.044** / **2.044** | 32.8 | 0.064 / 1.606 / 0.610 | 0.14 / 44.9 / **31.1** | 2.01 |
+
+Read: every row of the specification and of the project is met at five
+of the six crossings; the amplitude loop settles at all six (its limit
+cycle at ff/-40 C/1.89 V, 110% sym_pct in the first crossings run, was
+mended: docs/failures.md F17, and main at -40/85 C and 1.71/1.89 V at
+every corner is now kept in CI by the rows amplitude_steady,
+swing_crossings, function_crossings and stress_crossings). With fast
+transistors and passives high the swing is 1.585 V at mid-band and 1.672
+V at the top of the band, where a varactor's gate to well reaches 2.044 V
+(stress_tune and stress_varactor, at most 1.95), and the loop's start
+settles in 31.1 ns (alc_start_settle, at most 30): listed in
+signoff/pending (crossing-ff-passives-high). Its cause: the loop's set
+point is a fixed ibias copy times a poly Rset, and the varactor's well a
+fixed ibias copy into a poly resistor, so both rise with the poly's corner,
+and ff transistors raise the swing further. Not a crossing of the
+specification but run beside it: ss with passives low at -40 C and 1.89
+V reads env_ripple 5.0% in main's window, a damped ring gone by 60 ns
+(docs/blocks/alc.md, "The cell as merged").
+
+## Mismatch at ss and ff (make mismatch, outside CI)
+
+`make mismatch` on the cells of commit 16e3300: 20 fixed-seed samples of
+main at ss and at ff (CI keeps its 20 at tt).
+
+| corner | swing_vpk | buf_vpk | f0_ghz | i_total_ma | sym_pct | env_ripple_pct | rows |
 |---|---|---|---|---|---|---|---|
-| ss/-40 C/1.71 V (the ss corner) | 1.342 | 0.481 | 2.262 | 3.50 | 1.87 | 1.737 | -0.087 |
-| ss/85 C/1.71 V | 1.412 | 0.482 | 2.232 | 3.83 | 1.68 | 1.727 | -0.049 |
-| ff/85 C/1.71 V | 1.344 | 0.499 | 2.475 | 3.41 | 1.24 | 1.746 | -0.036 |
-| ff/-40 C/1.89 V | 1.465 | 0.596 | 2.509 | 3.10 | **109.8** | 1.947 | -0.097 |
-| ss transistors, passives low | 1.332 | 0.475 | 2.501 | 2.90 | 2.67 | 1.737 | -0.113 |
-| ff transistors, passives high | **1.641** | 0.621 | 2.240 | 4.26 | 0.65 | 1.933 | -0.058 |
+| ss | 1.285-1.430 (sigma 0.034) | 0.460-0.506 | 2.2602-2.2642 | 3.499-3.817 | 2.08-2.22 | 0.19-0.42 | swing_mismatch and symmetry_mismatch met |
+| ff | 1.312-1.452 (sigma 0.032) | 0.508-0.560 | 2.4756-2.4789 | 3.413-3.646 | 0.92-1.38 | 0.03-0.13 | met |
 
-Read: swing and buffer output meet their rows (0.8 V, 0.4 V) at every
-crossing, and stress_main (1.95 V) holds, at 1.947 V at ff/-40 C/1.89 V.
-Two cases are open and listed here: at ff/-40 C/1.89 V sym_pct reads 110%,
-a waveform whose 20-80% edges the measurement did not time as a sine's
-(not yet looked into); with fast transistors and passives high the swing is
-1.641 V, above the loop's 1.3-1.5 V window. Mismatch at ss and ff (make
-mismatch) and start-up at codes 0 and 7 at every corner (make
-startup-codes) were not run.
+## Start-up at band codes 0 and 7 (make startup-codes, outside CI)
+
+`make startup-codes` on the cells of commit 16e3300 (design review R15):
+startup at every corner with band code 0 and 7.
+
+| corner, code | t90_ns | final_vpk | f_final_ghz |
+|---|---|---|---|
+| tt, 0 | 28.9 | 1.461 | 2.572 |
+| tt, 7 | 33.4 | 1.359 | 2.187 |
+| ss, 0 | 34.4 | 1.451 | 2.469 |
+| ss, 7 | 39.4 | 1.334 | 2.078 |
+| ff, 0 | 25.8 | 1.485 | 2.699 |
+| ff, 7 | 28.9 | 1.351 | 2.318 |
+
+Every start lands in the band plan (2.0-2.9 GHz) and meets the startup
+row (at most 100 ns).
 
 ## Bench times (R9), from the CI run's log
 
-Commit 12af6a6, `.ci/run` on a clean clone: make test 2083 s on 8 cores
-(with the crossings running beside it at a lower priority), over the 30
-minutes aimed at. Wall time of each run: main 39 / 44 / 44 s (tt/ss/ff),
-main's 20 mismatch samples 879 s in all (50 s the longest), tune 921 / 924 /
-952 s, startup 178 / 175 / 193 s, srcres 538 / 538 / 534 s, push 94 / 89 /
-95 s, openpin 48 / 53 / 42 s, alc_step 74 / 76 / 69 s, pn 422 (tt, stopped
-at its check) / 947 / 1019 s. The extracted varactor and band array made
-every transient about three times slower (main 10 s on the schematics, 35 s
-extracted, at tt); pn at 17 minutes is over the 12 minutes that
-architecture.md gives it.
+Commit ca5e7d7, `.ci/run` on a clean clone: make test 1359 s on 8 cores
+(the generated-file check, 40 unit tests, the dead-core case, make
+extract, `signoff run` of kumtank with its fault, 679 s for the spec
+group and 272 s for the fault, and of kumtank_drawn), under the 30
+minutes aimed at. Wall time of each run: main 25 / 23 / 25 s (tt/ss/ff),
+the twelve crossing runs of main 17-21 s each, main's 20 mismatch samples
+416 s in all (26 s the longest), tune 433 / 444 / 438 s, startup 74 / 77 /
+75 s, srcres 252 / 250 / 243 s, push 33 / 37 / 40 s, openpin 26 / 17 / 21
+s, alc_step 35 / 35 / 36 s, pn 433 / 445 / 421 s. With Magic's netlists
+finger by finger (commit 12af6a6's CI run) the same benches took about
+2.5 times as long (tune 921-952 s, pn up to 1019 s) and make test 2083 s;
+merging the fingers (the same nets, junction areas and wiring
+capacitors) gave main tt 2.3628 against 2.3627 GHz, 1.3935 against 1.392
+V and 3.511 against 3.524 mA, and tune ff the same coverage and stress
+(commit 299d58e). Main's mismatch spread at tt read wider with merged
+fingers in swing and current (sigma 0.045 against 0.038 V, 0.086 against
+0.071 mA; one random draw a device instead of one a finger, the
+pessimistic side) and a little narrower in sym_pct (0.116 against 0.125).
 
 ## Bench times of the first cut (R9), from the CI run of 86cef68
 
