@@ -257,3 +257,26 @@ of the cells as they stood then (the run is named with each figure).
   under 0.4%. The project's rows amplitude_steady, swing_crossings,
   function_crossings and stress_crossings now run main at those crossings
   at every corner in CI.
+
+## F19. With ff transistors and passives high, a varactor's oxide passes 1.95 V (varactor, amplitude loop; open)
+- Seen: make crossings on the cells of commit 16e3300, ff transistors with
+  res and cap high, 1.89 V, 85 C: tune's stress_tune and stress_varactor
+  2.044 V, at the top of the band where the swing reaches 1.672 V pk
+  differential; var_cv there reads its oxide at vtune 0.2 at 2.102 V. The
+  loop's start settles in 31.1 ns (alc_start_settle, at most 30). Every
+  other crossing meets every row.
+- Cause: two fixed ibias copies into poly resistors. The varactor's well
+  (10 uA into 135 kohm) rises with the poly's corner, and the gate, held
+  at vss, swings down by its share of the tank swing, so gate to well at
+  vtune 0.2 is nw plus that share; and the loop's set point (an ibias copy
+  times Rset) rises with the poly too, while ff transistors raise the
+  swing further (the detector's offset).
+- Not taken: a lower well (rref 121 -> about 109 um, nw 10% down) would
+  bring the oxide under 1.95 V here, but at ff with passives low, 85 C,
+  the p+ source and drain on vtune 1.6 V would be forward biased by about
+  0.61 V instead of 0.50 (var_cv there already reads 92 nA from vtune),
+  some 30 times the current: the well sits between the oxide at vtune 0.2
+  and the junctions at vtune 1.6, and its poly tracking eats the margin
+  of both. Next: a well bias and a loop set point that do not follow the
+  poly's corner (from a V/R current, or a threshold with a Vgs term that
+  falls at ff). The crossing stands in signoff/pending.
