@@ -53,7 +53,12 @@ The block draws about 20 uA from vdd (ivdd_ua). Every MOS has ad/as/pd/ps
 3. **p+ S/D to well forward bias** at vtune 1.6: 1.6 - nw = 0.37 V tt,
    0.26 V ss (-40 C), 0.50 V ff (85 C). The vtune current stays below 6 nA
    at every corner (ivtune_v16_ua); the well is fed through 3 Mohm and moves
-   by less than 1 mV.
+   by less than 1 mV. At the crossings (make crossings, cells of commit
+   16e3300) var_cv's ivtm at vtune 1.6 reads up to 92 nA out of vtune
+   (ff, 85 C, 1.71 V, passives low) and 41 nA at ff/-40 C/1.89 V: more
+   than the corners' figure above, which was not rerun on these cells.
+   With ff transistors and passives high the oxide at vtune 0.2 reads
+   2.102 V (docs/failures.md F19).
 4. **Power-up.** The well settles with about 10 us. Until it has charged,
    vtune's S/D junctions hold it near vtune - 0.6 V (forward-biased, current
    limited by the vtune source); benches that start from the DC point do not
