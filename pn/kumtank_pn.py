@@ -417,7 +417,8 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
 
     # FM from slow nodes
     gains, fm_rep = fm_group_gains(osc, groups)
-    # nodes inside the amplitude loop: K scaled by z_closed / z_open (open_impedance)
+    # current-stepped groups: effective gains through their DC impedance
+    # matrix at the DC point, w = Z^-T K_I (open_impedance)
     z_labels, z = open_impedance(osc, groups, fm_rep)
     by_label = {label: (nodes, step, k, amp) for (label, nodes, _, _), (_, _, step, k, amp)
                 in zip(groups, fm_rep)}

@@ -31,7 +31,7 @@ def parse_params(tokens):
 
 
 def merge(lines):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         tok = line.split()
         if len(tok) >= 6 and tok[0][0] in "Xx" and MOS.fullmatch(tok[5]):
@@ -53,7 +53,6 @@ def merge(lines):
             if key not in groups:
                 groups[key] = {"name": name, "w": 0.0, "nf": 0, "ad": 0.0,
                                "as": 0.0, "pd": 0.0, "ps": 0.0, "wf": set()}
-                order.append(key)
                 out.append(key)
             grp = groups[key]
             grp["w"] += p["w"]
@@ -75,7 +74,7 @@ def merge(lines):
                         f"ps={grp['ps']:.6g} w={grp['w']:.6g} l={l:.6g} nf={grp['nf']}")
         else:
             text.append(item)
-    return text, len(order)
+    return text, len(groups)
 
 
 def main(argv):
