@@ -4,15 +4,15 @@ PYTHON_EXE ?= python3
 PYTHON ?= python3
 CONFIG := signoff/kumtank.toml
 
-.PHONY: main test unit generated dead-core layout extract pngs signoff regenerate \
-	crossings mismatch startup-codes
+.PHONY: main test unit generated dead-core layout extract osdi pngs signoff regenerate \
+	crossings mismatch startup-codes records
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := kumtank_band kumtank_var kumtank_core
 
-main: extract
+main: extract osdi
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
 
-test: generated unit dead-core extract signoff
+test: generated unit dead-core extract osdi signoff
 
 # unit tests of the measurement scripts and the phase-noise estimate
 unit:
@@ -27,6 +27,7 @@ generated:
 	cmp $$d/stress_saves.inc benches/stress_saves.inc || status=1; \
 	cmp $$d/ls_n_f0.patch tests/faults/ls_n_f0.patch || status=1; \
 	cmp $$d/dead_core.patch tests/faults/dead_core.patch || status=1; \
+	cmp $$d/band_swap.patch tests/faults/band_swap.patch || status=1; \
 	rm -rf $$d; \
 	if [ $$status -ne 0 ]; then echo "generated files are stale: run make regenerate"; exit 1; fi; \
 	echo "generated files are up to date"
@@ -54,6 +55,14 @@ extract: layout
 	for b in $(DRAWN); do $(PYTHON) tools/merge_fingers.py build/extracted/$$b.spice \
 	  build/merged/$$b.spice || exit 1; done
 
+# the Verilog-A model, compiled by OpenVAF ([spice] osdi in signoff/kumtank.toml
+# loads it into every simulation)
+osdi: build/model/kumtank.osdi
+
+build/model/kumtank.osdi: model/kumtank.va
+	mkdir -p build/model
+	openvaf model/kumtank.va -o build/model/kumtank.osdi
+
 # the small PNG of each drawn block in docs/ (committed; from the GDS)
 pngs: layout
 	for b in $(DRAWN); do w=480; [ $$b = kumtank_core ] && w=640; \
@@ -61,17 +70,28 @@ pngs: layout
 
 # outside CI: main, tune, startup and each block's shortest bench at the
 # crossings of the specification's ranges (benches/crossings.sh)
-crossings: extract
+crossings: extract osdi
 	sh benches/crossings.sh
 
 # outside CI: 20 fixed-seed mismatch samples of main at ss and at ff
-mismatch: extract
+mismatch: extract osdi
 	mkdir -p build/mismatch
 	for c in ss ff; do $(SIGNOFF) sim $(CONFIG) main --corner $$c --samples 20 \
 	  > build/mismatch/main.$$c.log 2>&1 || exit 1; grep -E "^main $$c|^row" build/mismatch/main.$$c.log; done
 
+# outside CI: the model's long records (model/records.py): the model bench at
+# tt, ss and ff (its fits, build/records/model/), then the model alone at
+# every code over vtune in 50 mV steps, and at mid-band over supply and
+# temperature (build/records/*.csv, which the datasheet's plots read)
+records: extract osdi
+	mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff -j 3 --out build/records/model \
+	  > build/records/model.log 2>&1 || { tail -5 build/records/model.log; exit 1; }
+	grep -E "^model " build/records/model.log
+	$(PYTHON) model/records.py build/records/model/spec/model build/records
+
 # outside CI: start-up at band codes 0 and 7 at every corner (design review R15)
-startup-codes: extract
+startup-codes: extract osdi
 	mkdir -p build/startup_codes
 	for c in tt ss ff; do for k in 0 7; do \
 	  $(SIGNOFF) sim $(CONFIG) startup --corner $$c --samples 0 --at code=$$k \
@@ -80,7 +100,7 @@ startup-codes: extract
 
 # the whole sign-off (exits 1 on SIGNOFF FAIL, 2 on SIGNOFF ERROR), then the
 # wall time of each bench run for the log (design review R9)
-signoff:
+signoff: osdi
 	@status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(PYTHON) tests/bench_times.py build/signoff/kumtank || status=1; \
