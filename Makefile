@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/kumtank.toml
 
 .PHONY: main test unit generated dead-core layout extract pngs signoff regenerate \
-	crossings mismatch startup-codes
+	crossings mismatch startup-codes records-transistor plots plot-pn plot-startup plot-tune
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := kumtank_band kumtank_var kumtank_core
 
@@ -85,4 +85,36 @@ signoff:
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(PYTHON) tests/bench_times.py build/signoff/kumtank || status=1; \
 	$(SIGNOFF) run signoff/kumtank_drawn.toml || status=1; \
+	exit $$status
+
+# outside CI: the datasheet's figures (docs/plots/), drawn from the records in
+# build/records/ (records-transistor writes pn's and startup's; the tune CSVs
+# come from the Verilog-A model). RUN names the run in each caption.
+RUN ?= see docs/datasheet.md
+RECORDS := build/records
+
+plots: plot-pn plot-startup plot-tune
+
+plot-pn:
+	$(PYTHON) docs/plots/plot_pn.py $(RECORDS)/pn.tt.log docs/plot_pn.png --run "$(RUN)"
+
+plot-startup:
+	$(PYTHON) docs/plots/plot_startup.py $(RECORDS)/startup.tt.raw docs/plot_startup.png \
+	  --post $(RECORDS)/startup.tt.post.log --run "$(RUN)"
+
+plot-tune:
+	$(PYTHON) docs/plots/plot_tune.py $(RECORDS)/tune_tt.csv $(RECORDS)/tune_ss.csv \
+	  $(RECORDS)/tune_ff.csv docs/plot_tune.png --run "$(RUN)"
+
+# outside CI: pn (about 8 minutes) and startup at tt on the transistor-level
+# cells, each run's log and raw copied to the names that plots reads; the
+# copies are made even when a row fails, and the target then exits 1
+records-transistor: extract
+	mkdir -p $(RECORDS)
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) pn --corner tt --out $(RECORDS)/pn_tt || status=1; \
+	cp $(RECORDS)/pn_tt/spec/pn/tt/command.log $(RECORDS)/pn.tt.log || status=1; \
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt --out $(RECORDS)/startup_tt || status=1; \
+	cp $(RECORDS)/startup_tt/spec/startup/tt/startup.raw $(RECORDS)/startup.tt.raw || status=1; \
+	cp $(RECORDS)/startup_tt/spec/startup/tt/post.log $(RECORDS)/startup.tt.post.log || status=1; \
 	exit $$status
