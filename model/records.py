@@ -107,7 +107,7 @@ def main(argv):
     if not os.path.isfile(OSDI):
         raise RecordError(f"{OSDI}: no compiled model (make osdi)")
     os.makedirs(a.out, exist_ok=True)
-    work = os.path.join(a.out, "runs")
+    work = os.path.abspath(os.path.join(a.out, "runs"))
     os.makedirs(work, exist_ok=True)
     for corner in a.corners.split(","):
         lib = os.path.join(a.fits, corner, "kumtank_fit.lib")

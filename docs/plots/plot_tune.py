@@ -5,8 +5,8 @@
 
 Each CSV holds one corner and is named tune_CORNER.csv; lines starting with
 '#' are comments, the first other line is the header
-    corner,code,vtune_v,f_ghz,amp_vpk,i_ma
-and every row's corner is the file's. Each band code 0-7 must be there, with
+    corner,code,vtune_v,vdd_v,temp_c,f_ghz,amp_vpk,i_ma
+(as model/records.py writes it) and every row's corner is the file's. Each band code 0-7 must be there, with
 vtune covering 0.2-1.6 V (the specification's range). One panel per corner
 (tt, ss, ff in that order, any other after them), the specification's band
 2.36-2.52 GHz (signoff/kumtank.limits.toml, coverage_low/coverage_high)
@@ -26,7 +26,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Patch  # noqa: E402
 
-HEADER = ["corner", "code", "vtune_v", "f_ghz", "amp_vpk", "i_ma"]
+HEADER = ["corner", "code", "vtune_v", "vdd_v", "temp_c", "f_ghz", "amp_vpk", "i_ma"]
 CODES = range(8)
 VTUNE = (0.2, 1.6)        # V, the specification's tuning range
 VTOL = 1e-3               # V, how near each end a code's sweep must reach
@@ -66,7 +66,7 @@ def read_csv(path):
             raise BadInput(f"{path}: line {n}: {err}")
         if not all(math.isfinite(v) for v in vals):
             raise BadInput(f"{path}: line {n} holds nan or inf")
-        vt, f = vals[0], vals[1]
+        vt, f = vals[0], vals[3]
         if code not in CODES:
             raise BadInput(f"{path}: line {n}: band code {code} outside 0-7")
         if not VTUNE[0] - VTOL <= vt <= VTUNE[1] + VTOL:
