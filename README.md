@@ -13,10 +13,12 @@ varactor and the band array are drawn (Magic Tcl scripts in layout/ from the
 kit's device generators), DRC clean, LVS matched and extracted with
 capacitance only; every bench simulates their extractions
 (signoff/kumtank_drawn.toml holds their DRC, LVS, one row each and the
-planted layout fault). An amplitude loop (kumtank_alc) holds the swing. The
-Verilog-A model and the datasheet come later; signoff/pending lists what is
-not built or not met, with figures: the phase-noise estimate is now set by
-the amplitude loop's reference and misses its row (docs/failures.md F15).
+planted layout fault). An amplitude loop (kumtank_alc) holds the swing. A
+Verilog-A model (model/kumtank.va) of frequency, amplitude and current
+against tune voltage, band code, supply and temperature is fitted at each
+corner from transistor runs of the macro and compared with them at tune
+points held out of the fit. The datasheet is **docs/datasheet.md**.
+signoff/pending lists what is not met, with figures.
 
 ## Block diagram
 
@@ -102,7 +104,9 @@ The project needs:
   list (signoff/pending), which is the state of this design.
 - ngspice 45, Magic (the layouts and their extraction) and the kit sky130A
   under `$PDK_ROOT`; KLayout's Python module for `make pngs`.
-- python3 with numpy; pytest for the tests; make and patch.
+- OpenVAF on PATH, which compiles the Verilog-A model (`make osdi`).
+- python3 with numpy; pytest for the tests; make and patch; matplotlib
+  for `make plots` only (outside CI).
 
 `.ci/run` installs the Python packages (and make, patch and git from the
 system's packages where they are missing), then calls `make test`.
@@ -115,27 +119,34 @@ system's packages where they are missing), then calls `make test`.
     make crossings # outside CI: main, tune, startup and the blocks' benches at the crossings
     make mismatch  # outside CI: 20 mismatch samples of main at ss and ff
     make startup-codes  # outside CI: startup at band codes 0 and 7 at every corner
+    make osdi      # the Verilog-A model, compiled by OpenVAF (build/model/kumtank.osdi)
+    make records   # outside CI: the model bench at tt/ss/ff, then the model over vtune, supply, temperature
+    make records-transistor  # outside CI: pn and startup at tt, kept for the plots
+    make plots     # outside CI: docs/plot_*.png from build/records/ (needs matplotlib)
 
 `make test` runs, in order: the check that generated files are up to date
-(benches/stress_saves.inc and the two patches in tests/faults/ that
+(benches/stress_saves.inc and the three patches in tests/faults/ that
 make_patches.sh writes, each written by the script it names), the unit
-tests (tests/test_pn.py, tests/test_oscmeas.py, tests/test_merge_fingers.py), the dead-core case
+tests (tests/test_pn.py, tests/test_oscmeas.py, tests/test_merge_fingers.py,
+tests/test_model_fit.py), the dead-core case
 (tests/dead_core.sh: the pfet pair wired as diodes, on the schematics;
-main, startup and tune must print no passing figure), `make extract` (the
+main, startup and tune must print no passing figure), `make osdi`, `make extract` (the
 layouts, `signoff extract` of each drawn block, and
 tools/merge_fingers.py, which writes each extracted MOS's fingers as one
 device with the same nets, junction areas and wiring capacitors: the
 netlists build/merged/*.spice that signoff/kumtank.toml names, a third of
 the simulation time of Magic's finger-by-finger netlist), then
-`signoff run signoff/kumtank.toml` with the planted fault (Ls_n sized for
-f0) and each bench run's wall time, and `signoff run
+`signoff run signoff/kumtank.toml` with its two planted faults (Ls_n sized
+for f0, caught by srcres; band bits 1 and 2 wired to swapped weights in the
+band array's schematic and drawing, caught by the model bench) and each
+bench run's wall time, and `signoff run
 signoff/kumtank_drawn.toml` (DRC, LVS, extraction and one row on each drawn
 block, with the planted layout fault: a cross-coupling strap of the core
 drawn to the wrong tank node). One bench while designing:
 
     signoff sim signoff/kumtank.toml BENCH --corner tt
 
-with BENCH one of main, tune, startup, srcres, push, openpin, alc_step, pn,
+with BENCH one of main, tune, startup, srcres, push, openpin, alc_step, pn, model,
 and the blocks' own benches var_cv, band_stress, core_gm and core_ss (run
 while designing; in signoff/kumtank.toml no row uses them).
 
@@ -147,6 +158,9 @@ while designing; in signoff/kumtank.toml no row uses them).
 - benches/: ngspice decks; oscmeas.py and alcmeas.py, which read their
   output and print a figure only from an oscillation they have checked;
   gen_saves.py (writes stress_saves.inc); crossings.sh.
+- model/: the Verilog-A model kumtank.va; fit.py (its fit and the
+  comparison), bench.py (the model bench, a command bench: transistor runs,
+  fit, held-out comparison), records.py (the long records, `make records`).
 - pn/: the phase-noise estimate (a command bench): isf.py the method,
   kumtank_pn.py the macro's sources, pn.py the entry point.
 - signoff/: kumtank.toml (cells, layout keys, benches, the project's own
@@ -158,7 +172,8 @@ while designing; in signoff/kumtank.toml no row uses them).
 - tools/figure_table.py: tables of `signoff sim` figures for the outside-CI
   targets; tools/merge_fingers.py: the drawn blocks' netlists with each
   MOS's fingers merged (make extract).
-- docs/: review.md (each design-review finding and the test or run that
+- docs/: datasheet.md (pins, conditions, parameters, plots); plots/ (the
+  scripts that draw plot_*.png); review.md (each design-review finding and the test or run that
   covers it, the crossings, bench times), failures.md (each design failure,
   cause and fix), blocks/ (the varactor, band array, amplitude loop and
   phase-noise estimate), layout_*.png (the drawn blocks, from their GDS by

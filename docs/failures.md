@@ -280,3 +280,34 @@ of the cells as they stood then (the run is named with each figure).
   of both. Next: a well bias and a loop set point that do not follow the
   poly's corner (from a V/R current, or a threshold with a Vgs term that
   falls at ff). The crossing stands in signoff/pending.
+
+## F20. The model's amplitude and current missed by up to 4% (model)
+- Seen: the first model bench at tt (commit 7b362c4's fit, amplitude and
+  current as functions of the tank's C alone, x = C / Cref - 1): frequency
+  within 0.063% at the held-out points, but the buffer output within 1.6%
+  and the supply current within 4.2%, the current too low at vtune 0.2 and
+  too high at 1.6 on every code.
+- Cause: the tank's C does not tell the band from the varactor. The
+  varactor is lossy at low vtune (Q about 6 at 0.2 V, 48 at 1.6 V, var_cv)
+  and the amplitude loop answers a lossier tank with more current, while a
+  band unit adds C with little loss; one x for both cannot follow both.
+- Fix: A and I in terms of the band's share xb = cu (code - 3.5) / Cref
+  and the varactor's state xv = tanh(...) apart, each to second order
+  (model/kumtank.va). Refitted on the same runs' figures first: 0.25% and
+  0.09%; the model bench then read amp_err_pct 0.58 / 0.95 / 0.66% and
+  current_err_pct 0.18 / 0.51 / 0.24% (tt/ss/ff, make records on commit
+  549093c).
+
+## F21. The model's fit let a saturated C-V absorb a bad point (model fit)
+- Seen: tests/test_model_fit.py, one fit point's frequency at twice its
+  value: the fit returned c0 = -4.4 pF, and the supply term then gave a
+  negative C (a crash, not a figure).
+- Cause: the C-V's centre and width were searched over a range where the
+  tanh is flat over all the tune points but one; such a tanh is a constant
+  plus a step at that one point, so it took up the bad point, and c0 and
+  cv traded against each other without bound.
+- Fix: a (centre, width) is tried only where the tanh moves by at least 0.3
+  over the tune points, and the centre is searched over the tune range and
+  0.7 V beyond (model/fit.py). The bad point now shows as the fit's own
+  residual (fit_err_pct, the project's row model_fit, at most 1.5%), and a
+  C at or below 0 reads as an infinite residual rather than a crash.

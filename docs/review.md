@@ -42,7 +42,7 @@ extract, tools/merge_fingers.py).
 | R17 pushing from fractions of vdd | varactor biases from ibias (docs/blocks/var.md); push at every corner (CI run) | 13.5 / 15.7 / 9.2 MHz/V (stretch row at most 50) | met |
 | R18 ISF transients of 8 ns | 20 ns runs, breakpoint-free Gaussian kicks, +q/-q traced along the run (docs/failures.md F14) | isf_pm_agree_pct 1.48 / 1.16 / 0.71 % (CI run; bound 10%) | met |
 | R19 drawn blocks would not reach pn | pn's cell lists every block; pn reads none from cells/ and prints the subcircuits it used; drawn devices oriented as in a schematic (F18) | the log names kumtank_alc, kumtank_band, kumtank_buf, kumtank_core, kumtank_lsrc, kumtank_ltank, kumtank_var, kumtank_wires, all from $SIGNOFF_NETLIST (merged extractions of the core, varactor, band); until F18 the estimate took half the drawn core's fingers | met |
-| R20 lesser points | startup ramps ibias with the supply; pn/pn.py (entry) imports pn/isf.py (method) and pn/kumtank_pn.py, which imports isf only; the fits of tune and model name their runs (tune prints each point; the model is not built) | startup t90 31.4 / 36.9 / 27.5 ns (CI run) | met, but for the model (not built) |
+| R20 lesser points | startup ramps ibias with the supply; pn/pn.py (entry) imports pn/isf.py (method) and pn/kumtank_pn.py, which imports isf only; the fits of tune and model name their runs: tune prints each point, and the model bench (model/bench.py) prints each fit and held-out point with the raw file it came from and the fitted parameters, and writes them as a .model card (kumtank_fit.lib) in its run folder | startup t90 31.4 / 36.9 / 27.5 ns (CI run); the model bench's log names fit_nom_0.raw ... held_nom_15.raw at every corner | met |
 
 ## Crossings (make crossings, outside CI)
 
