@@ -72,7 +72,8 @@ def held_plan(vnom, tnom):
 
 
 # ------------------------------------------------------------------ decks
-BENCH_CIRCUIT = """\
+# the main bench's sources (supply dv above the header's vdd), without loads
+SOURCES = """\
 .param dv=0 vtv=0.9 b2v=0 b1v=0 b0v=0
 vsup vext 0 {{vdd+dv}}
 rsp vext vdd1 1
@@ -90,6 +91,9 @@ rb1 b1s b1 1k
 rb0 b0s b0 1k
 ibias vext ibias {ibias}
 rbias vext ibias 1meg
+"""
+# the divider's input, 100 fF a side, as the kit's MIM
+LOADS = """\
 xcop outp vssm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcon outn vssm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 """
@@ -103,7 +107,7 @@ def deck(kind, header, netlist, body, card, vnom, temp, tnom, points, prefix):
              f".include {header}"]
     if temp != tnom:
         lines.append(f".temp {temp}")
-    lines.append(BENCH_CIRCUIT.format(ibias=IBIAS))
+    lines.append(SOURCES.format(ibias=IBIAS) + LOADS)
     if kind == "transistors":
         lines += [f".include {netlist}",
                   "xdut vddm vssm vtune b2 b1 b0 ibias outp outn kumtank",

@@ -28,6 +28,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import bench  # noqa: E402
 import fit as mfit  # noqa: E402
 import oscmeas  # noqa: E402
 
@@ -37,26 +38,9 @@ SUPPLY = [1.71, 1.74, 1.77, 1.80, 1.83, 1.86, 1.89]
 TEMPS = [-40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85]
 MID_BAND = (4, 0.9)
 
-# the model bench's circuit with ideal loads: the model's outputs are ideal
+# the model bench's sources, with ideal loads: the model's outputs are ideal
 # sources, so the kit's MIMs there and 100 fF here give the same figures
-CIRCUIT = """\
-.param vdd={vdd} vtv=0.9 b2v=0 b1v=0 b0v=0
-vsup vext 0 {{vdd}}
-rsp vext vdd1 1
-lsp vdd1 vdd2 1n
-vidd vdd2 vddm 0
-rsn vssm vss1 1
-lsn vss1 0 1n
-vtun vt 0 {{vtv}}
-rtun vt vtune 1k
-eb2 b2s vssm vext vssm {{b2v}}
-eb1 b1s vssm vext vssm {{b1v}}
-eb0 b0s vssm vext vssm {{b0v}}
-rb2 b2s b2 1k
-rb1 b1s b1 1k
-rb0 b0s b0 1k
-ibias vext ibias 100u
-rbias vext ibias 1meg
+LOADS = """\
 cop outp vssm 100f
 con outn vssm 100f
 nvco vddm vssm vtune b2 b1 b0 ibias outp outn kumtank_fit
@@ -67,12 +51,12 @@ class RecordError(Exception):
     pass
 
 
-def run_points(work, tag, card, temp, points):
+def run_points(work, tag, card, vnom, temp, points):
     """points: [(code, vtune, vdd)] at one temperature; [(f, amp, i)]."""
-    lines = [f"* Kumtank model records: {tag}", f".temp {temp}",
-             CIRCUIT.format(vdd=points[0][2]), card, ".control", f"pre_osdi {OSDI}"]
+    lines = [f"* Kumtank model records: {tag}", f".temp {temp}", f".param vdd={vnom}",
+             bench.SOURCES.format(ibias=bench.IBIAS) + LOADS, card, ".control", f"pre_osdi {OSDI}"]
     for k, (code, vt, vdd) in enumerate(points):
-        lines += [f"alterparam vdd = {vdd}", f"alterparam vtv = {vt}",
+        lines += [f"alterparam dv = {vdd - vnom:.6g}", f"alterparam vtv = {vt}",
                   f"alterparam b2v = {code >> 2 & 1}", f"alterparam b1v = {code >> 1 & 1}",
                   f"alterparam b0v = {code & 1}", "reset", "tran 2p 8n 2n 2p",
                   f"write {tag}_{k}.raw"]
@@ -125,17 +109,17 @@ def main(argv):
                     for (c, vt, vdd), (f, amp, i) in zip(pts, res)]
 
         pts = [(c, vt, vnom) for c in range(8) for vt in VTUNE]
-        body = rows(pts, run_points(work, f"tune_{corner}", card, tnom, pts), tnom)
+        body = rows(pts, run_points(work, f"tune_{corner}", card, vnom, tnom, pts), tnom)
         with open(os.path.join(a.out, f"tune_{corner}.csv"), "w") as fh:
             fh.write("\n".join(head + body) + "\n")
         pts = [(MID_BAND[0], MID_BAND[1], v) for v in SUPPLY]
-        body = rows(pts, run_points(work, f"supply_{corner}", card, tnom, pts), tnom)
+        body = rows(pts, run_points(work, f"supply_{corner}", card, vnom, tnom, pts), tnom)
         with open(os.path.join(a.out, f"supply_{corner}.csv"), "w") as fh:
             fh.write("\n".join(head + body) + "\n")
         body = []
         for k, temp in enumerate(TEMPS):
             pts = [(MID_BAND[0], MID_BAND[1], vnom)]
-            body += rows(pts, run_points(work, f"temp_{corner}_{k}", card, temp, pts), temp)
+            body += rows(pts, run_points(work, f"temp_{corner}_{k}", card, vnom, temp, pts), temp)
         with open(os.path.join(a.out, f"temp_{corner}.csv"), "w") as fh:
             fh.write("\n".join(head + body) + "\n")
         print(f"records: {corner}: tune_{corner}.csv, supply_{corner}.csv, temp_{corner}.csv in {a.out}")
