@@ -6,7 +6,7 @@ CONFIG := signoff/kumtank.toml
 
 .PHONY: main test unit generated dead-core layout extract osdi pngs signoff regenerate \
 	crossings mismatch startup-codes records records-transistor plots plot-pn plot-startup \
-	plot-tune
+	plot-tune plot-drift
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := kumtank_band kumtank_var kumtank_core
 
@@ -114,7 +114,7 @@ signoff: osdi
 RUN ?= see docs/datasheet.md
 RECORDS := build/records
 
-plots: plot-pn plot-startup plot-tune
+plots: plot-pn plot-startup plot-tune plot-drift
 
 plot-pn:
 	$(PYTHON) docs/plots/plot_pn.py $(RECORDS)/pn.tt.log docs/plot_pn.png --run "$(RUN)"
@@ -122,6 +122,9 @@ plot-pn:
 plot-startup:
 	$(PYTHON) docs/plots/plot_startup.py $(RECORDS)/startup.tt.raw docs/plot_startup.png \
 	  --post $(RECORDS)/startup.tt.post.log --run "$(RUN)"
+
+plot-drift:
+	$(PYTHON) docs/plots/plot_drift.py $(RECORDS) docs/plot_drift.png --run "$(RUN)"
 
 plot-tune:
 	$(PYTHON) docs/plots/plot_tune.py $(RECORDS)/tune_tt.csv $(RECORDS)/tune_ss.csv \

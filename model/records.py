@@ -11,7 +11,7 @@ For each corner it simulates the compiled model (build/model/kumtank.osdi)
 in ngspice and writes, in OUT_DIR:
     tune_CORNER.csv    every band code, vtune 0.2-1.6 V in 50 mV steps
     supply_CORNER.csv  mid-band (code 4, vtune 0.9 V), supply 1.71-1.89 V
-    temp_CORNER.csv    mid-band, -40 to 85 C
+    temp_CORNER.csv    mid-band, -40 to 85 C (and the corner's own temperature)
 with columns corner,code,vtune_v,vdd_v,temp_c,f_ghz,amp_vpk,i_ma (f from
 the outputs' zero crossings, amp the outputs' peak differential, i the
 current into vdd; ibias's 100 uA is not in it). Each file's first lines
@@ -117,7 +117,7 @@ def main(argv):
         with open(os.path.join(a.out, f"supply_{corner}.csv"), "w") as fh:
             fh.write("\n".join(head + body) + "\n")
         body = []
-        for k, temp in enumerate(TEMPS):
+        for k, temp in enumerate(sorted(set(TEMPS) | {tnom})):
             pts = [(MID_BAND[0], MID_BAND[1], vnom)]
             body += rows(pts, run_points(work, f"temp_{corner}_{k}", card, vnom, temp, pts), temp)
         with open(os.path.join(a.out, f"temp_{corner}.csv"), "w") as fh:
