@@ -31,8 +31,10 @@ build/signoff/kumtank/spec/values.csv and the benches' logs); **crossings**
 is `make crossings` on the cells of commit 16e3300 (the cells and layouts
 have not changed since; docs/review.md); **mismatch** is CI's 20 fixed-seed
 samples at tt and `make mismatch` at ss and ff (16e3300); **records** is
-`make records` on commit ed1b8b8 (the model bench at tt, ss and ff, then the
-model alone over vtune, supply and temperature; build/records/).
+the model bench of `make records` on commit ed1b8b8 (its fits at tt, ss
+and ff), then model/records.py of commit aa5c741 on those fits: the model
+alone over vtune at every code, and at mid-band over supply and
+temperature (build/records/*.csv).
 
 Corners (signoff/kumtank.limits.toml): **tt** typical, 1.8 V, 27 C; **ss**
 slow transistors with resistors and MIM high, 1.71 V, -40 C; **ff** fast
@@ -118,6 +120,15 @@ points held out of its fit):
 
 ![tuning curves](plot_tune.png)
 
+Frequency against supply and temperature at mid-band, from the model
+(records): the change from each corner's own frequency. Its supply and
+temperature terms are linear fits from -+ 30 mV and -+ 20 C about each
+corner's own supply and temperature, so the far ends are extrapolations;
+the crossings' transistor runs read f_lo-f_hi at -40 and 85 C in
+docs/review.md.
+
+![frequency against supply and temperature](plot_drift.png)
+
 Phase noise against offset with its breakdown at tt (ESTIMATE; `make
 records-transistor`, pn at tt on commit 5b461b8, whose cells are today's):
 
@@ -136,8 +147,8 @@ and the band array.
 ![band array](layout_kumtank_band.png)
 
 Each plot is drawn by a committed script (docs/plots/plot_tune.py,
-plot_pn.py, plot_startup.py; layout/gds_png.py) from the files the runs
-named above wrote; `make plots` redraws the first three.
+plot_drift.py, plot_pn.py, plot_startup.py; layout/gds_png.py) from the
+files the runs named above wrote; `make plots` redraws the first four.
 
 ## The Verilog-A model
 
