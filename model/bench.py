@@ -47,7 +47,9 @@ BODY = os.path.join(ROOT, "cells", "kumtank_body.inc")
 FIT_MID = (0.6, 0.9, 1.2, 0.6, 0.9, 1.2, 0.6, 0.9)   # each code's middle fit point, V
 MID_BAND = (4, 0.9)                                   # code, vtune of the supply and temperature points
 HELD_OUT = {0: (0.4, 1.4), 1: (0.75, 1.05)}           # by code parity
-T_RUN, T_WIN = 32e-9, 6e-9       # transistor run and its measuring window (its last 6 ns)
+T_RUN, T_WIN = 28e-9, 6e-9       # transistor run and its measuring window (its last 6 ns):
+# main at tt has f within 0.004% and the swing within 0.5% of their 40 ns
+# values by 22 ns, and the loop settles from the kick in 16-19 ns (alc_step)
 TMAX_T = "5p"                    # transistor runs' largest step (f reads 0.04% low against 2 ps)
 T_MODEL, T_MODEL_FROM = 8e-9, 2e-9
 IBIAS = 100e-6
