@@ -31,8 +31,8 @@ build/signoff/kumtank/spec/values.csv and the benches' logs); **crossings**
 is `make crossings` on the cells of commit 16e3300 (the cells and layouts
 have not changed since; docs/review.md); **mismatch** is CI's 20 fixed-seed
 samples at tt and `make mismatch` at ss and ff (16e3300); **records** is
-the model bench of `make records` on commit ed1b8b8 (its fits at tt, ss
-and ff), then model/records.py of commit aa5c741 on those fits: the model
+`make records` on commit 777a042: the model bench at tt, ss and ff (its
+fits), then model/records.py on those fits: the model
 alone over vtune at every code, and at mid-band over supply and
 temperature (build/records/*.csv).
 
@@ -76,16 +76,16 @@ that has one.
 | lowest frequency (code 7, vtune 1.6 V) | | 2.055 GHz (ss) | 2.174 | 2.307 (ff, -40 C, 1.89 V) | at most 2.36 (coverage_low) | extracted; CI, crossings |
 | highest frequency (code 0, vtune 0.2 V) | | 2.537 GHz (ss, 85 C) | 2.668 | 2.806 (ff, -40 C, 1.89 V) | at least 2.52 (coverage_high) | extracted; CI, crossings |
 | overlap of adjacent bands, least | | 38.7% (ss) | 39.7 | 39.7 | at least 20% (band_overlap) | extracted; CI |
-| tuning span of one band (0.2-1.6 V) | code 7 to code 0 | 71 MHz (ss, code 7) | 73-120 | 120 (code 0) | | model; records |
-| tuning gain, steepest (about vtune 0.8 V) | code 7 to code 0 | -122 MHz/V (ff, code 7) | -135 to -221 | -236 (ss, code 0) | | model; records |
+| tuning span of one band (0.2-1.6 V) | code 7 to code 0 | 71 MHz (ss, code 7) | 73-119 | 119 (tt and ss, code 0) | | model; records |
+| tuning gain, steepest (about vtune 0.8 V) | code 7 to code 0 | -122 MHz/V (ff, code 7) | -134 to -221 | -235 (ss, code 0) | | model; records |
 | band step, one unit of the code | band array alone | 38.8 fF (ff) | 45.1 | 52.1 (ss) | | extracted; CI (kumtank_drawn, band_step) |
 | phase noise at 1 MHz offset, mid-band | ESTIMATE | -121.10 dBc/Hz (ff) | -114.89 | -110.32 (ss) | at most -108 (phase_noise) | extracted; CI |
 | phase noise at 100 kHz / 10 MHz | ESTIMATE, tt | | -86.64 / -139.23 dBc/Hz | | | extracted; records-transistor (pn at tt, 5b461b8) |
 | tail advantage: the same core with an nfet tail, less Kumtank, at 1 MHz | ESTIMATE | 4.02 dB (ss) | 10.52 | 17.74 (ff) | at least 6 (stretch; gates nothing) | extracted; CI |
 | tank swing, peak differential | every code, vtune 0.2-1.6 V | 1.187 V (ss, passives low) | 1.353-1.461 | 1.672 (ff, passives high) | at least 0.8 (swing) | extracted; CI (tune), crossings |
 | buffer output, peak differential | mid-band, 100 fF a side | 0.439 V (ss, passives low) | 0.528 | 0.605 (ff, passives high) | at least 0.4 (function) | extracted; CI (main, function_crossings), crossings |
-| buffer output, peak differential | every code and vtune | 0.481 V (ss) | 0.517-0.532 | 0.557 (ff) | | model; records |
-| outputs' mean level | mid-band | 0.33 V (ss) | 0.44 | 0.56 (ff) | | model fit; records |
+| buffer output, peak differential | every code and vtune | 0.481 V (ss) | 0.520-0.534 | 0.557 (ff) | | model; records |
+| outputs' mean level | mid-band | 0.33 V (ss) | 0.43 | 0.56 (ff) | | model fit; records |
 | supply current, buffer and ibias included | mid-band | ISS | 3.639 mA | IFF | at most 5 at tt (current) | extracted; CI (main) |
 | current into vdd (ibias's 100 uA not included) | every code and vtune | 3.14 mA (tt, code 0) | 3.14-3.84 | 3.91 (ss, code 7) | | model; records |
 | start-up, supply ramp to 90% of the swing | mid-band | 26.3 ns (ff, -40 C, 1.89 V) | 31.4 | 37.8 (ss, 85 C) | at most 100 (startup) | extracted; CI, crossings |
@@ -93,8 +93,8 @@ that has one.
 | source-node resonance over 2 f0, nfet side | mid-band | 1.012 (ff) | 1.013 | 1.016 (ss) | 0.85-1.15 (source_resonance_n) | extracted; CI |
 | source-node resonance over 2 f0, pfet side | mid-band | 0.990 (ff) | 1.002 | 1.004 (ss) | 0.85-1.15 (source_resonance_p) | extracted; CI |
 | frequency pushing, mid-band | vdd +30 mV | 9.2 MHz/V (ff) | 13.5 | 15.7 (ss) | at most 50 (stretch) | extracted; CI (push) |
-| frequency pushing, mid-band | 1.71-1.89 V | 8.5 MHz/V (ff) | 13.7 | 13.7 (tt) | | model; records |
-| frequency against temperature, mid-band | linear fit from -+ 20 C | -0.250 MHz/K (tt) | -0.250 | -0.197 (ff) | | model; records |
+| frequency pushing, mid-band | 1.71-1.89 V | 8.7 MHz/V (ff) | 14.6 | 14.6 (tt) | | model; records |
+| frequency against temperature, mid-band | linear fit from -+ 20 C | -0.252 MHz/K (tt) | -0.252 | -0.198 (ff) | | model; records |
 | swing with mismatch, least of 20 samples | mid-band | 1.285 V (ss) | 1.286 | 1.312 (ff) | at least 0.8 (swing_mismatch, at tt) | extracted; mismatch |
 | waveform asymmetry with mismatch, worst of 20 | mid-band | 1.38% (ff) | 1.92 | 2.22 (ss) | at most 10 (symmetry_mismatch, at tt) | extracted; mismatch |
 | largest voltage across two terminals of any MOS | every code and vtune | 1.821 V (tt) | 1.821 | 2.044 (ff, passives high: unmet, pending) | at most 1.95 (the project's stress rows) | extracted; CI (tune), crossings |
@@ -102,8 +102,8 @@ that has one.
 | amplitude loop: settling after the step, 2% | mid-band | 13.8 ns | 24.1 | 54.3 (ss, 85 C) | at most 80 (the project's) | extracted; CI, crossings |
 | amplitude loop: start, kick to 2% of the swing | mid-band | 15.0 ns | 19.3 | 31.1 (ff, passives high: unmet, pending) | at most 30 (the project's) | extracted; CI, crossings |
 | open band pin (towards 0.9 V through 10 Mohm) | | 0.017 V | 0.050 | 0.085 | at most 0.3 (the project's) | extracted; CI (openpin), crossings |
-| model against transistors, frequency, worst held-out point | every code | 0.063% (tt) | 0.063 | 0.095 (ff) | at most 1.5 (model_agreement) | model and extracted; CI (model) |
-| model against transistors, buffer output / current, worst | every code | | 0.58 / 0.18% | 0.95 / 0.51 (ss) | | model and extracted; CI (model) |
+| model against transistors, frequency, worst held-out point | every code | 0.061% (tt) | 0.061 | 0.094 (ff) | at most 1.5 (model_agreement) | model and extracted; CI (model) |
+| model against transistors, buffer output / current, worst | every code | | 0.47 / 0.17% | 0.98 / 0.52 (ss) | | model and extracted; CI (model) |
 
 Phase noise is an ESTIMATE: ngspice has no periodic noise analysis and its
 devices are silent in transient, so pn (pn/) combines an impulse
@@ -115,7 +115,7 @@ is known (tests/test_pn.py).
 ## Plots
 
 Tuning curves of every band code at tt, ss and ff, from the model
-(records; the model agrees with the transistors within 0.095% at tune
+(records; the model agrees with the transistors within 0.094% at tune
 points held out of its fit):
 
 ![tuning curves](plot_tune.png)
@@ -172,9 +172,9 @@ model at every point:
 
 | corner | frequency, worst at the fit points | frequency, worst held out (model_agreement) | buffer output, worst held out | current, worst held out |
 |---|---|---|---|---|
-| tt | 0.083% | 0.063% | 0.58% | 0.18% |
-| ss | 0.063% | 0.090% | 0.95% | 0.51% |
-| ff | 0.063% | 0.095% | 0.66% | 0.24% |
+| tt | 0.082% | 0.061% | 0.47% | 0.17% |
+| ss | 0.066% | 0.093% | 0.98% | 0.52% |
+| ff | 0.063% | 0.094% | 0.69% | 0.22% |
 
 (CI, the model bench at each corner; the same figures in records.) The
 transistor runs of the model bench use a 5 ps largest step, which reads

@@ -146,6 +146,36 @@ Wall time of each run; signoff runs them side by side on 8 cores, and
 The spec check took 242 s and the faults check (srcres at three corners on
 the patched copy) 119 s.
 
+## The model and the release bars (third stage)
+
+- The model bench (model/bench.py; signoff bench `model`, in CI at every
+  corner) fits model/kumtank.va's parameters from 28 transistor runs of the
+  macro at that corner (three vtune points on every code, the supply -+ 30
+  mV and the temperature -+ 20 C at mid-band, each from its own DC point),
+  then runs 16 held-out tune points on the transistors and every point on
+  the model. CI run: MODELCI. The fit's code has its own tests
+  (tests/test_model_fit.py: a synthetic C-V with known parameters
+  recovered; swapped band weights, a swapped pair of points and a factor-2
+  error caught; missing and garbled inputs fail; the compiled model equal
+  to the fit's copy of its equations within 0.02% in f).
+- The planted fault band_swap (tests/faults/band_swap.patch: band bits 1
+  and 2 wired to swapped weights in the band array's schematic and
+  drawing, LVS still matching) fails model_agreement: FAULTCI.
+- `signoff run signoff/kumtank.toml --release`, tried once, on a clean
+  clone of commit 9c4671c (after `make extract osdi`, beside a helper's
+  two runs): SIGNOFF PASS, spec 28 of 28 items (every row of the
+  specification and the project's own at tt, ss and ff, the mismatch
+  samples and the crossings of temperature and supply), faults 2 of 2
+  caught (srcres's Ls_n at f0, the model's band_swap); lock N/A there ("no
+  ../shared/lock" beside a clone in /tmp; `signoff lock` in the project's
+  own folder reads LOCK PASS), and logic, liberty, arcs, reference,
+  rebuilt and goals N/A (no Liberty: the rows judge the transistors and
+  the model). The release bars do not see the project's own pending items
+  (keys without a colon): the crossing ff transistors with passives high
+  (F19) stands in signoff/pending, outside CI, and is not met; the stretch
+  row tail_advantage reads 4.02 dB at ss (at least 6; it gates nothing).
+  spec took 1111 s and faults 377 s there.
+
 ## Other checks noted here
 
 - gm_n against gm_p at tt (core_ss tt): 6.21 mS against 5.01 mS at the DC
