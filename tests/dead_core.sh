@@ -12,6 +12,8 @@ rm -rf build/dead_core
 mkdir -p "$copy"
 git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy" || { echo "dead_core: copying the project failed"; exit 1; }
 (cd "$copy" && patch -s -p1 < tests/faults/dead_core.patch) || { echo "dead_core: the patch did not apply"; exit 1; }
+# the compiled Verilog-A model, which [spice] osdi loads into every run
+(cd "$copy" && make -s osdi > /dev/null) || { echo "dead_core: make osdi failed in the copy"; exit 1; }
 status=0
 for bench in main startup tune; do
   log="build/dead_core/$bench.log"
