@@ -255,11 +255,14 @@ xmlb vre vma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 * puts it near 50 MHz; with the narrower pair the start-up leaves less
 * windup, so ss start_settle stays near 21.5 ns (7 um rang more at code 0)
 xcx vre vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* rx about 150 kohm (l 140) from vr: holds vre at vr when the OTA is off
-* (DC point) and bounds the integrator's DC gain near 6; with cx it
+* rx about 125 kohm (l 115) from vr: holds vre at vr when the OTA is off
+* (DC point) and bounds the integrator's DC gain near 5; with cx it
 * returns vre within a few ns when the start-up has wound it up while the
 * pair sits at full drive (the OTA is off then). More rx is more gain and
 * a slower return: 300 kohm (gain 10-20) took 20 ns for it at ss, 200
-* kohm left ss start_settle_ns at 30.8; 100 kohm let ff sit 0.04 V higher
-xrx vr vre vss sky130_fd_pr__res_high_po_0p35 l=140
+* kohm left ss start_settle_ns at 30.8; 100 kohm let ff sit 0.04 V higher.
+* rx follows the poly's corner (about +22% with res high at 85 C): 150
+* kohm (l 140) read start_settle_ns 30.7 with ff transistors and passives
+* high, 1.89 V, 85 C; l 115 reads 28.0 there (docs/failures.md F19)
+xrx vr vre vss sky130_fd_pr__res_high_po_0p35 l=115
 .ends kumtank_alc

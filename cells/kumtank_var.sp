@@ -25,16 +25,27 @@
 *    a differential parallel R of 4.7, 7.3 and 20 kohm against the tank's
 *    690 ohm. vss itself rather than a bias node: the gates' bias is common to
 *    both sides, so noise on such a node would add coherently.
-*  - n-well nw about 1.23 V at tt, referenced to ibias, not vdd (R17): eight
-*    8/0.5 nfet units in series with their gates on ibias (xmd's unit; about
-*    10 uA), a pfet 1:1 mirror (8/2, overdrive about 0.3 V, saturated down
-*    to 1.71 V) back from vdd into rref (res_high_po_0p35 l=121, 135 kohm) to
-*    vss. It moves with the poly corner: 1.34 V ss, 1.10 V ff. With the gate
-*    at vss, nw sets the gate-to-well stress at vtune 0.2 (gate down to
-*    -0.7 Vside): 1.93 V at ss (0.75 V a side), 1.76 V at ff (0.9 V a side).
+*  - n-well nw about 1.19 V at tt, referenced to ibias, not vdd (R17), and
+*    not to the poly (F19): eight 8/0.5 nfet units in series with their
+*    gates on ibias (xmd's unit; about 10 uA), a pfet 1:1 mirror (8/2,
+*    overdrive about 0.3 V, saturated down to 1.71 V) back from vdd into
+*    xmw, a diode-connected nfet W/L 1/4 to vss: nwr is its Vgs at 10 uA.
+*    At that density (overdrive about 0.6 V) it sits just above the zero-TC
+*    point, so the threshold's fall at ff and the mobility's at 85 C nearly
+*    cancel: nwr 1.192 V tt, 1.189 ss (-40 C), 1.184 ff (85 C), 1.184 with
+*    ff transistors and passives high (var_cv, drawn); about 1.11 at
+*    ff/-40 C and 1.26 at ss/85 C (a 10 uA diode at each corner). The first
+*    cut's rref (res_high_po, 135 kohm: 10 uA x R) followed the poly corner,
+*    1.34 V ss, 1.11 ff, 1.46 with ff transistors and passives high, where
+*    the oxide at vtune 0.2 reached 2.10 V (var_cv) and 2.04 in the macro.
+*    With the gate at vss, nw sets the gate-to-well stress at vtune 0.2
+*    (gate down to -0.7 Vside): var_cv's vox_v02_v 1.72 tt, 1.73 ss (0.75 V
+*    a side), 1.77 ff and 1.81 with passives high (0.9 V a side).
 *    The C-V centre moves only about 0.15 V per volt of nw (body effect).
-*    p+ S/D to well at vtune 1.6: 0.37 V forward at tt, 0.27 ss, 0.50 ff;
-*    vtune current below 6 nA at every corner.
+*    p+ S/D to well at vtune 1.6: 0.41 V forward at tt, 0.41 ss, 0.42 ff
+*    (0.49 with rref at ff); var_cv's vtune current at vtune 1.6 15, 17 and
+*    66 nA (89 with rref at ff), which lifts nw through the filter (vnw_v
+*    1.34 V at ff).
 *  - nw filter: 3 Mohm of res_high_po and 3.1 pF of MIM to vss (pole about
 *    16 kHz): at 1 MHz the well's noise is that of the filter resistor,
 *    4kT / (R w^2 C^2), and the mirror's is some 36 dB down. Settling tau
@@ -74,8 +85,9 @@ xmb8 nb7 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd
 * pfet 1:1 mirror from vdd, 8/2 in 2 fingers of 4 um
 xpd pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 xpo nwr pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-* reference: nwr = 10 uA x 135 kohm, about 1.23 V at tt
-xrref nwr vss vss sky130_fd_pr__res_high_po_0p35 l=121
+* reference: nwr = Vgs of a long nfet diode at 10 uA (no poly in it), about
+* 1.19 V at tt, 1.19 ss, 1.18 ff (W/L 1/4 near its zero-TC point, F19)
+xmw nwr nwr vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * nw filter: 10 x res_high_po_0p35 l=270 (301 kohm each), 3.0 Mohm
 xrf1 nwr nf1 vss sky130_fd_pr__res_high_po_0p35 l=270
 xrf2 nf1 nf2 vss sky130_fd_pr__res_high_po_0p35 l=270

@@ -25,11 +25,13 @@
 #     are joined by the tp trunk on met5. gn: the mirror image on the right.
 #   - vtune: met3 from the vtune bar at the centre up to the top edge.
 #   - below: an nw line (met2) and a vss line (met2) across the block;
-#     the filter row: rref then ten snakes in series (res_high_po_0p35),
-#     left to right, terminals at the bottom, with the two 28x28 MIMs to vss
+#     the filter row: ten snakes in series (res_high_po_0p35), left to
+#     right, terminals at the bottom (the first slot, once rref's, left
+#     empty: the reference is now a diode), with the two 28x28 MIMs to vss
 #     over them (bottom plates on vss, top plates on nw joined by met5);
 #     the mirror row at the bottom: pfets (xpo, xpd, own n-well on vdd), then
-#     the eight-nfet stack on ibias, p-tap and the vss line.
+#     the eight-nfet stack on ibias, the reference diode xmw (nfet 1/4,
+#     drain and gate on nwr) at its right end, p-tap and the vss line.
 # Ports (labels on metal, top cell): tp tn (met5), vtune (met3), ibias (met1),
 # vdd vss (met2). Inner labels gp gn nw nwr pm: the schematic's names, so
 # that benches probe the same nets on the extracted netlist.
@@ -45,8 +47,10 @@ set nb_wf    4      ;# well-bias nfet finger: 8/0.5 in 2 fingers (xmd's unit)
 set nb_l     0.5
 set pb_wf    4      ;# mirror pfet finger: 8/2 in 2 fingers
 set pb_l     2
-set rref_l   121    ;# rref res_high_po_0p35 (135 kohm)
-set rref_nx  6      ;# ... a snake of this many segments (even)
+set rref_l   121    ;# the old rref's slot in the filter row (kept empty,
+set rref_nx  6      ;# ... so that the row keeps its place)
+set mw_w     1.0    ;# reference diode xmw, nfet W (one finger)
+set mw_l     4      ;# ... and L: Vgs at 10 uA about 1.19 V, no poly in it
 set rf_l     270    ;# filter resistors, ten in series (3.0 Mohm)
 set rf_nx    10
 set cw_s     28     ;# nw decoupling MIM side (2 x, 3.1 pF)
@@ -161,7 +165,7 @@ set c_cw  [mk sky130_fd_pr__cap_mim_m3_1 w $cw_s l $cw_s]
 set rf_seg [r5 [expr {($rf_l + $snake_corr) / $rf_nx}]]
 set rr_seg [r5 [expr {($rref_l + $snake_corr) / $rref_nx}]]
 set c_rf  [mk sky130_fd_pr__res_high_po_0p35 l $rf_seg nx $rf_nx snake 1 guard 0]
-set c_rr  [mk sky130_fd_pr__res_high_po_0p35 l $rr_seg nx $rref_nx snake 1 guard 0]
+set c_mw  [mk sky130_fd_pr__nfet_01v8 w $mw_w l $mw_l nf 1 guard 0 topc 1 botc 0]
 
 # drawn hierarchically in kumtank_var_h, then flattened into kumtank_var
 load kumtank_var_h
@@ -346,7 +350,7 @@ foreach s {-1 1} {
 }
 ilbl vss m2 $xvs [expr {$L1-0.8}] [expr {$xvs+1.0}] $L1
 
-# ---- filter row: rref, rf1 .. rf10, left to right, terminals at the bottom ----
+# ---- filter row: (empty slot), rf1 .. rf10, left to right, terminals at the bottom ----
 set rf_w  [expr {0.83 * $rf_nx - 0.48}]     ;# poly width of a filter snake
 set rr_w  [expr {0.83 * $rref_nx - 0.48}]
 set gap   2.0                               ;# poly to poly between snakes
@@ -356,7 +360,6 @@ set yt    [expr {$Ysn - $rf_seg/2.0}]       ;# poly bottom edge (terminal end)
 set ty    [expr {$yt + 0.6}]                ;# contact on a terminal
 # terminals: list of {left right} x per resistor, in chain order
 set cxr [expr {$x0 + $rr_w/2.0}]
-put $c_rr 0 $cxr [expr {$yt + $rr_seg/2.0}]
 set term(rref) [list [expr {$cxr-$rr_w/2.0+0.175}] [expr {$cxr+$rr_w/2.0-0.175}]]
 set x [expr {$x0 + $rr_w + $gap}]
 for {set k 1} {$k <= 10} {incr k} {
@@ -372,16 +375,13 @@ for {set k 1} {$k <= 10} {incr k} {
     rect li [expr {$prev-0.175}] $yt [expr {$nx+0.175}] [expr {$yt+0.3}]
     set prev [lindex $term($k) 1]
 }
-# rref's left terminal: vss, out to the vss riser
-set xr [lindex $term(rref) 0]
-stack_li $xr $ty 2
-rect m2 $xvs [expr {$ty-0.3}] [expr {$xr+0.2}] [expr {$ty+0.3}]
 # rf10's right terminal: nw, out to the nw riser
 set xn [lindex $term(10) 1]
 stack_li $xn $ty 2
 rect m2 [expr {$xn-0.2}] [expr {$ty-0.3}] [expr {$xnw+0.6}] [expr {$ty+0.3}]
-# nwr: rref / rf1 junction, down to xpo's drain on met3
+# nwr: rf1's left terminal (li hop from the empty slot's edge), down to xpo's drain on met3
 set xj [lindex $term(rref) 1]
+rect li [expr {$xj-0.175}] $yt [expr {$xj+0.175}] [expr {$ty+0.3}]
 stack_li $xj $ty 3
 ilbl nwr m2 [expr {$xj-0.2}] [expr {$ty-0.3}] [expr {$xj+0.2}] [expr {$ty+0.3}]
 # risers
@@ -459,7 +459,7 @@ v12 $xpd $yl
 v12 $xk(1) $yl
 rect m2 [expr {$xpd-0.2}] [expr {$yl-0.2}] [expr {$xk(1)+0.2}] [expr {$yl+0.2}]
 ilbl pm m2 [expr {$xpd+1.0}] [expr {$yl-0.2}] [expr {$xpd+1.4}] [expr {$yl+0.2}]
-# nwr: xpo's drain, via2 to met3, up to the rref / rf1 junction
+# nwr: xpo's drain, via2 to met3, up to rf1's left terminal
 v12 $xpo $yl
 v23 $xpo $yl
 rect m3 [expr {min($xpo,$xj)-0.3}] [expr {$yl-0.3}] [expr {min($xpo,$xj)+0.3}] [expr {$ty}]
@@ -485,8 +485,24 @@ for {set k 1} {$k <= 8} {incr k} {
         }
     }
 }
+# reference diode xmw right of mb8 (generator: gate x +-mw_l/2, S/D strips
+# met1 at x +-(mw_l/2 + 0.145), y -0.655..0.345 for W 1; gate pad met1
+# y 0.505..0.735): left strip (source) down to the p-tap, right strip
+# (drain) up to the gate pad, and on met3 (y = yl) back to xpo's nwr riser
+set xw  [expr {$xk(8) + 1.71 + $mw_l/2.0 + 0.29}]
+put $c_mw 0 $xw $Ym
+set xws [expr {$xw - $mw_l/2.0 - 0.145}]
+set xwd [expr {$xw + $mw_l/2.0 + 0.145}]
+rect m1 [expr {$xws-0.115}] $ytap [expr {$xws+0.115}] [expr {$Ym-0.5}]
+rect m1 [expr {$xwd-0.115}] [expr {$Ym+0.2}] [expr {$xwd+0.115}] [expr {$Ym+0.735}]
+rect m1 [expr {$xwd-0.5}] [expr {$Ym+0.505}] [expr {$xwd+0.115}] [expr {$Ym+0.735}]
+set ywv [expr {$Ym - 0.2}]
+v12 $xwd $ywv
+v23 $xwd $ywv
+rect m3 [expr {$xwd-0.3}] [expr {$yl-0.3}] [expr {$xwd+0.3}] [expr {$ywv+0.3}]
+rect m3 [expr {$xpo-0.3}] [expr {$yl-0.3}] [expr {$xwd+0.3}] [expr {$yl+0.3}]
 set nt0 [expr {$xk(1) - 1.5}]
-set nt1 [expr {$xk(8) + 1.5}]
+set nt1 [expr {$xw + $mw_l/2.0 + 0.29 + 0.6}]
 tap p $nt0 [expr {$ytap-0.3}] $nt1 [expr {$ytap+0.3}] 1
 # vss line (met2) under the mirror row, from the vss riser to the p-tap
 rect m2 $xvs [expr {$ybot}] [expr {$nt1}] [expr {$ybot+0.8}]
@@ -504,7 +520,7 @@ units microns
 select top cell
 set bb [box values]
 puts "KV size [format %.2f [expr {[lindex $bb 2]-[lindex $bb 0]}]] x [format %.2f [expr {[lindex $bb 3]-[lindex $bb 1]}]] um"
-puts "KV snakes: rf $rf_nx x $rf_seg um, rref $rref_nx x $rr_seg um"
+puts "KV snakes: rf $rf_nx x $rf_seg um; reference diode $mw_w/$mw_l"
 file mkdir build/layout
 gds write build/layout/kumtank_var.gds
 puts "KV wrote build/layout/kumtank_var.gds"

@@ -258,7 +258,7 @@ of the cells as they stood then (the run is named with each figure).
   function_crossings and stress_crossings now run main at those crossings
   at every corner in CI.
 
-## F19. With ff transistors and passives high, a varactor's oxide passes 1.95 V (varactor, amplitude loop; open)
+## F19. With ff transistors and passives high, a varactor's oxide passes 1.95 V (varactor, amplitude loop; mended at the crossing's runs below, make crossings not rerun)
 - Seen: make crossings on the cells of commit 16e3300, ff transistors with
   res and cap high, 1.89 V, 85 C: tune's stress_tune and stress_varactor
   2.044 V, at the top of the band where the swing reaches 1.672 V pk
@@ -280,3 +280,85 @@ of the cells as they stood then (the run is named with each figure).
   of both. Next: a well bias and a loop set point that do not follow the
   poly's corner (from a V/R current, or a threshold with a Vgs term that
   falls at ff). The crossing stands in signoff/pending.
+- Runs of the attempts: the crossings configuration written as
+  benches/crossings.sh writes it (build/crossings/kumtank_crossings.toml),
+  `--samples 0`, on the drawn varactor (make extract, LVS matched) unless
+  said. crossings.sh has no corner ff_plow: ff with passives low, 85 C is
+  the ff corner itself (1.89 V) and ff_hot_lowv (1.71 V). Before the
+  attempts (same runs, cells of 5b461b8): var_cv vnwr_v 1.233 tt, 1.335
+  ss, 1.113 ff, 1.455 ff_phigh; vox_max_v at ff_phigh 2.102; ivtune_v16_ua
+  0.089 ff, 0.092 ff_hot_lowv; main swing at ff_phigh 1.585.
+- Attempt 1 (kept): the well's reference is a diode, not 10 uA into rref.
+  xmw, a diode-connected nfet W/L 1/4 (drain and gate on nwr, one finger
+  1 x 4 um), takes the mirror's 10 uA in place of rref (res_high_po l=121);
+  nwr is its Vgs, with no poly in it. At about 0.6 V of overdrive it sits
+  just above its zero-TC point, so the threshold's fall at ff and the
+  mobility's fall at 85 C nearly cancel: a lone 10 uA diode read 1.186 tt,
+  1.176 ss/-40 C, 1.185 ff/85 C, 1.109 ff/-40 C, 1.264 ss/85 C (a V/R
+  current into the same poly would have carried a Vgs that spreads
+  0.61-0.72 V over the same corners at this current density). Drawn at the
+  right end of the bias stack (layout/kumtank_var.tcl; rref's slot in the
+  filter row left empty, so nothing else moves); Magic DRC 0, LVS
+  "Circuits match uniquely". var_cv (drawn) after: vnwr_v 1.192 tt, 1.189
+  ss, 1.184 ff, 1.184 ff_phigh; vox_max_v 1.838 / 1.857 / 1.862 / 1.909
+  (vox_v02_v at ff_phigh 2.102 -> 1.815; its vox_max is now gate to S/D at
+  vtune 1.6, 1.909, which the well does not set); ivtune_v16_ua 0.015 /
+  0.017 / 0.066 / 0.064 (0.089 at ff before; the schematic
+  reads 0.9 nA at ff_hot_lowv, 92 drawn before); delta_c_ff 73.2 / 82.3 / 63.3 / 82.8 (73.7 / 84.1 / 62.4 /
+  85.9 before); vcentre_v 0.902 / 1.006 / 0.814 / 0.822. tune (`signoff
+  sim build/crossings/kumtank_crossings.toml tune --corner
+  ff,ff_phigh,ff_hot_lowv --samples 0 -j 2`): ff_phigh vstress_v 1.911,
+  var_vstress_v 1.877 (both 2.044 before), swing 1.506-1.673, 2.060-2.548
+  GHz, overlap 36.5%; ff 1.902 / 1.806, 2.305-2.797 GHz, overlap 39.7%;
+  ff_hot_lowv 1.795 / 1.795. alc_step at ff_phigh: start_settle_ns 30.7
+  (31.1 before): the well does not set it. main, alc_step, push, openpin
+  and var_cv at tt/ss/ff (signoff/kumtank.toml) met every row.
+- Attempt 2 (not kept; a scratch netlist, cells unchanged): half the loop's
+  threshold current from a V/R cell. xmpg halved to 12.5 uA, plus 12.5 uA
+  made as the Vgs of an 8/2 nfet (0.70 V tt, 0.75 ss/-40 C, 0.66 ff/85 C)
+  forced by a follower across 56 kohm of the same poly as Rset and copied
+  by a pfet pair into vgbh: half the threshold a ratio of poly times a Vgs
+  that falls at ff and hot, half still an ibias copy (alc_step needs the
+  set point to follow an ibias step: a set point with no ibias in it moves
+  by less than the envelope's ripple, and alcmeas prints no loop figure).
+  At ff_phigh (plain ngspice on signoff's deck with the cell swapped):
+  main swing 1.585 -> 1.502 V, but alc_step start_settle_ns 31.2 (30.7
+  with attempt 1 alone): the late start is not the set point's height. It
+  adds nine devices on the loop's set point, whose flicker pn would count
+  (pn at ss has 2.3 dB of margin), so with no gain on the row it was not
+  kept, and not run at the other corners.
+- Attempt 3 (kept): rx, the integrator's DC-gain resistor (vr to vre),
+  150 -> 125 kohm (l 140 -> 115). It is poly too, about 180 kohm at
+  ff_phigh, near the 200 kohm that alc.md records as a slow start at ss;
+  the start there is vre's return after the start-up's windup (rx cx).
+  alc_step start_settle_ns (`signoff sim build/crossings/
+  kumtank_crossings.toml main alc_step --corner tt,ss,ff,ff_phigh,ss_plow,
+  ff_cold_highv,ss_hot_lowv,ff_hot_lowv --samples 0 -j 2`): ff_phigh 28.0
+  (30.7), tt 18.0 (19.3), ss 15.8 (17.1), ff 15.6 (16.4), the other four
+  crossings 15.0-21.8; overshoot at most 3.3% (ff_cold_highv), settle at
+  most 49.5 ns (ss_hot_lowv). main swing 1.402 tt, 1.385 ss, 1.407 ff
+  (1.398 / 1.388 / 1.398 before: the lower DC gain lets ff sit 9 mV
+  higher), 1.575 ff_phigh, 1.227-1.394 at the other crossings;
+  amplitude_steady at most 4.76% (ss with passives low, -40 C, 1.89 V, not
+  a crossing of the specification; 4.996 before), every main row met at all
+  32 runs. push 11.3 / 11.0 / 7.95 MHz/V, openpin pin 0.050 / 0.073 /
+  0.030 V (tt/ss/ff). pn at tt (`signoff sim signoff/kumtank.toml pn
+  --corner tt -j 1`, both attempts in): -115.06 dBc/Hz (-114.9 before).
+  tune with both attempts (`signoff sim build/crossings/
+  kumtank_crossings.toml tune --corner ff,ff_phigh --samples 0 -j 2`):
+  ff_phigh vstress_v 1.910, var_vstress_v 1.876, swing 1.495-1.668,
+  2.060-2.548 GHz, overlap 36.5%; ff 1.902 / 1.807, swing 1.341-1.497,
+  2.305-2.796 GHz, overlap 39.6%. So the crossing's three missed rows
+  (stress_tune, stress_varactor, alc_start_settle) are met in these runs,
+  and every row run at tt/ss/ff is met.
+- Also with both attempts: tune tt / ss (`signoff sim signoff/kumtank.toml
+  tune --corner tt,ss --samples 0 -j 2`) 2.174-2.667 / 2.055-2.547 GHz,
+  overlap 39.2 / 37.2%, swing 1.350 / 1.327 V least, vstress_v 1.822 /
+  1.841; pn at ss (`signoff sim signoff/kumtank.toml pn --corner ss -j 1`)
+  -110.71 dBc/Hz (-110.32 before), tail_gain_db 4.35 (the stretch row,
+  missed at ss before too, 4.02 in README).
+- Not run: make crossings as a whole (startup, openpin, core_ss,
+  band_stress at the crossings; var_cv at the crossings other than ff_phigh
+  and ff_hot_lowv), pn at ff, tune at the crossings other than ff_phigh
+  and ff_hot_lowv, core_ss, startup, srcres, mismatch, KLayout DRC. The pending entry crossing-ff-passives-high stays
+  until a make crossings run shows the crossing met.

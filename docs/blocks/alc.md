@@ -64,7 +64,7 @@ A proportional-integral loop around the core:
 | OTA | tail xmit 1.6/0.5 (0.4 of xmt1's copy of the va side, about 10 uA at balance); pfets 2/0.5; sources 2 x res_high_po l 18.3 (20 kohm); load nfet 2/1 | gm about 40 uS, linear over about +-0.2 V |
 | cx | MIM 8 um (about 0.13 pF; 5 um until the third pass) | integral rate; see "Third pass" and the trials below |
 | hold caps xcpk, xcr | MIM 6 um (72 fF; 11 um, 0.24 pF, until the third pass) | the detector follows a falling envelope at 25 uA / C = 0.35 V/ns |
-| rx | res_high_po l 140 (about 150 kohm) from vr to vre | DC gain about 6, and vre returns within a few ns after the start-up winds it up |
+| rx | res_high_po l 115 (about 125 kohm; l 140, 150 kohm, until F19) from vr to vre | DC gain about 5, and vre returns within a few ns after the start-up winds it up; rx follows the poly's corner, and at 150 kohm the start with ff transistors and passives high settled in 30.7 ns (limit 30), 28.0 at l 115 (docs/failures.md F19) |
 | proportional path | steering pair 6/0.15 (96/0.15 until the third pass); tail, mirror as the first pass | see "Third pass" |
 
 The added current is about 35 uA at balance (the va-copy branch, about 25
@@ -520,7 +520,7 @@ in /tmp/alc/single; neither is pn's figure):
 
 ## Slow nodes for the phase-noise bench (FM groups)
 
-- vre: the integrator. rx is about 150 kohm, its 4kTR filtered by cx with
+- vre: the integrator. rx is about 125 kohm (150 until F19), its 4kTR filtered by cx with
   the loop around it.
 - vgbh and vgb: the threshold, res_high_po with 40 fF each. Their
   resistors' noise is now filtered above about 100 MHz rather than 30 MHz.
@@ -549,6 +549,11 @@ back afterwards. Judging from the orientations in the unmerged netlist
 happened to write with their drain on tp/tn, about half of each pair.
 
 ## The cell as merged (commit 16e3300)
+
+Since (F19): rx 150 -> 125 kohm (l 115). alc_step start_settle_ns 18.0 /
+15.8 / 15.6 ns at tt/ss/ff, 28.0 with ff transistors and passives high
+(30.7 with 150 kohm); main swing 1.402 / 1.385 / 1.407 V; pn at tt
+-115.06 dBc/Hz. The table below is of 150 kohm (docs/failures.md F19).
 
 The noise pass's cell with the stability pass's five device lines
 (xma/xmb 6/0.15, xcpk/xcr 6 um, xcx 8 um); nothing else changed. Its

@@ -3,7 +3,31 @@
 Files: `cells/kumtank_var.sp` (the block), `benches/var_cv.sp` (bench `var_cv`).
 Ports: `.subckt kumtank_var tp tn vtune ibias vdd vss`. ibias is the macro's
 
-**Since these figures:** the varactor is drawn (layout/kumtank_var.tcl) and
+**Since these figures (F19):** the well's reference is no longer 10 uA
+into rref (a poly resistor, which followed the poly's corner: nwr 1.46 V
+with ff transistors and passives high, where the oxide at vtune 0.2 read
+2.10 V in var_cv and 2.04 V in tune) but the Vgs of xmw, a diode-connected
+nfet W/L 1/4 (drawn at the right end of the bias stack; the filter row keeps
+rref's empty slot). Drawn, `signoff sim build/crossings/kumtank_crossings.toml
+var_cv --corner tt,ss,ff,ff_phigh --samples 0` (the crossings configuration
+that benches/crossings.sh writes), before -> after:
+
+| figure | tt | ss | ff | ff transistors, passives high, 1.89 V, 85 C |
+|---|---|---|---|---|
+| vnwr_v | 1.233 -> 1.192 | 1.335 -> 1.189 | 1.113 -> 1.184 | 1.455 -> 1.184 |
+| vox_max_v | 1.838 -> 1.838 | 1.883 -> 1.857 | 1.862 -> 1.862 | 2.102 -> 1.909 |
+| vox_v02_v | 1.758 -> 1.715 | 1.883 -> 1.731 | 1.689 -> 1.772 | 2.102 -> 1.815 |
+| ivtune_v16_ua | 0.009 -> 0.015 | 0.007 -> 0.017 | 0.089 -> 0.066 | 0.017 -> 0.064 |
+| delta_c_ff | 73.7 -> 73.2 | 84.1 -> 82.3 | 62.4 -> 63.3 | 85.9 -> 82.8 |
+| vcentre_v | 0.908 -> 0.902 | 1.031 -> 1.006 | 0.800 -> 0.814 | 0.867 -> 0.822 |
+
+In the macro, tune (`signoff sim build/crossings/kumtank_crossings.toml
+tune --corner ff,ff_phigh,ff_hot_lowv --samples 0 -j 2`): var_vstress_v
+1.806 at ff (unchanged), 1.877 with passives high (was 2.044), 1.795 at
+ff/85 C/1.71 V. docs/failures.md F19 has the attempts. The choices, tables and
+stress pairs below describe rref and were not rerun.
+
+**Since those figures:** the varactor is drawn (layout/kumtank_var.tcl) and
 its units are 6 fingers of 5 um (was 12 of 2.5 um), the same W and L: the
 drawn delta-C is 73.9 fF at tt (`signoff sim signoff/kumtank_drawn.toml
 var_cv --corner tt`, centre 0.908 V), as with 12 fingers, with half the
@@ -25,7 +49,7 @@ res_high_po, filtered by 3 Mohm and 3.1 pF to vss.
 | coupling MIM | 2 x cap_mim_m3_1 10x10 a side, 412 fF | with the pfet size it sets the gate's share of the swing (stress) |
 | varactor | 4 x pfet_01v8 W 30 (nf 12) L 1 a side, W 120 | gate share about 0.7 at vtune 0.2, 0.3 at 1.6; L 1 at the same W L as the first cut's 240/0.5 gives less overlap C: more delta-C, less fixed C |
 | gate bias | res_high_po_1p41 l=4 (about 1.2 kohm) from each gate to vss | R12: far below 1/(2 pi 1 MHz Cgate) (about 120 kohm), pole near 100 MHz, so 4kTR is white at 1 MHz; R14: settles in about 2 ns; vss: no shared bias node whose noise would add coherently on both gates |
-| well reference | 8 x nfet 8/0.5 in series (gates on ibias, about 10 uA), pfet mirror 8/2 1:1 from vdd, rref res_high_po_0p35 l=121 (135 kohm) to vss | R17: nw = I rref, about 1.23 V at tt, no vdd in it; the stack is xmd's unit, so it mirrors without a new reference |
+| well reference | 8 x nfet 8/0.5 in series (gates on ibias, about 10 uA), pfet mirror 8/2 1:1 from vdd, into xmw, a diode-connected nfet 1/4 to vss (rref, res_high_po_0p35 l=121, until F19) | R17: no vdd in it; F19: nwr is xmw's Vgs at 10 uA, no poly in it, about 1.19 V at tt, ss and ff alike (near the zero-TC point); the stack is xmd's unit, so it mirrors without a new reference |
 | well filter | 10 x res_high_po_0p35 l=270 (3.0 Mohm), 2 x MIM 28x28 (3.1 pF) to vss | pole about 16 kHz: at 1 MHz the well carries the filter resistor's 4kT/(R w^2 C^2), the mirror's noise some 36 dB down; decoupled to vss, not vdd (R17) |
 
 The block draws about 20 uA from vdd (ivdd_ua). Every MOS has ad/as/pd/ps
