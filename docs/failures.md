@@ -258,7 +258,7 @@ of the cells as they stood then (the run is named with each figure).
   function_crossings and stress_crossings now run main at those crossings
   at every corner in CI.
 
-## F19. With ff transistors and passives high, a varactor's oxide passes 1.95 V (varactor, amplitude loop; mended at the crossing's runs below, make crossings not rerun)
+## F19. With ff transistors and passives high, a varactor's oxide passes 1.95 V (varactor, amplitude loop; mended by attempts 1 and 3)
 - Seen: make crossings on the cells of commit 16e3300, ff transistors with
   res and cap high, 1.89 V, 85 C: tune's stress_tune and stress_varactor
   2.044 V, at the top of the band where the swing reaches 1.672 V pk
@@ -357,8 +357,14 @@ of the cells as they stood then (the run is named with each figure).
   1.841; pn at ss (`signoff sim signoff/kumtank.toml pn --corner ss -j 1`)
   -110.71 dBc/Hz (-110.32 before), tail_gain_db 4.35 (the stretch row,
   missed at ss before too, 4.02 in README).
-- Not run: make crossings as a whole (startup, openpin, core_ss,
-  band_stress at the crossings; var_cv at the crossings other than ff_phigh
-  and ff_hot_lowv), pn at ff, tune at the crossings other than ff_phigh
-  and ff_hot_lowv, core_ss, startup, srcres, mismatch, KLayout DRC. The pending entry crossing-ff-passives-high stays
-  until a make crossings run shows the crossing met.
+- make crossings (`sh benches/crossings.sh`, all eight benches at the six
+  crossings, table in build/crossings/table.md) on these cells: every row
+  met at every crossing, none missed. ff_phigh: tune vstress_v 1.910,
+  var_vstress_v 1.876, 2.060-2.548 GHz; alc_step start_settle_ns 28.0;
+  startup t90 32.9 ns; openpin swing 1.597 V; core_ss loop gain 2.01;
+  var_cv ivtm 64 nA. The least margins: coverage_high 2.536 GHz at
+  ss/85 C/1.71 V, amplitude_steady 4.76% at ss with passives low, -40 C,
+  1.89 V. signoff/pending's crossing-ff-passives-high now has nothing
+  under it (not removed here: signoff/pending is not this block's file).
+- Not run: pn at ff, core_ss, startup and srcres at the corners,
+  mismatch, KLayout DRC (Magic's full DRC reads 0).
