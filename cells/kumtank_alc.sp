@@ -93,10 +93,11 @@ xmnr5a pd ibias nr5a vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 
 xmnr5b nr5a ibias nr5b vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
 xmnr5c nr5b ibias nr5c vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
 xmnr5d nr5c ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
-* pfet mirror: units 16/2 (32 um2 against the first pass's 2-8 um2), each
-* with its own 8 kohm res_high_po source resistor (l 7.3, 0.2 V at 25 uA:
-* gm R about 1.2, the units' flicker down by a further 6-7 dB, and the
-* ratios set by matched resistors). pd diode: four units, 100 uA.
+* pfet mirror: units 16/1 (16 um2 against the first pass's 2-8 um2), each
+* with its own 4 kohm res_high_po source resistor (l 3.7, 0.1 V at 25 uA:
+* a further few dB off the units' flicker, and the ratios set by matched
+* resistors; 16/2 units with 8 kohm left pd at 0.29 V and the copy in
+* triode, docs/blocks/alc.md). pd diode: four units, 100 uA.
 xmpd1 pd pd spd1 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.74
 xmpd2 pd pd spd2 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.74
 xmpd3 pd pd spd3 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.74
@@ -255,11 +256,14 @@ xmlb vre vma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 * puts it near 50 MHz; with the narrower pair the start-up leaves less
 * windup, so ss start_settle stays near 21.5 ns (7 um rang more at code 0)
 xcx vre vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* rx about 150 kohm (l 140) from vr: holds vre at vr when the OTA is off
-* (DC point) and bounds the integrator's DC gain near 6; with cx it
+* rx about 125 kohm (l 115) from vr: holds vre at vr when the OTA is off
+* (DC point) and bounds the integrator's DC gain near 5; with cx it
 * returns vre within a few ns when the start-up has wound it up while the
 * pair sits at full drive (the OTA is off then). More rx is more gain and
 * a slower return: 300 kohm (gain 10-20) took 20 ns for it at ss, 200
-* kohm left ss start_settle_ns at 30.8; 100 kohm let ff sit 0.04 V higher
-xrx vr vre vss sky130_fd_pr__res_high_po_0p35 l=140
+* kohm left ss start_settle_ns at 30.8; 100 kohm let ff sit 0.04 V higher.
+* rx follows the poly's corner (about +22% with res high at 85 C): 150
+* kohm (l 140) read start_settle_ns 30.7 with ff transistors and passives
+* high, 1.89 V, 85 C; l 115 reads 28.0 there (docs/failures.md F19)
+xrx vr vre vss sky130_fd_pr__res_high_po_0p35 l=115
 .ends kumtank_alc
