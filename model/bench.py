@@ -23,9 +23,10 @@ and ngspice's .spiceinit (SPICE_USERINIT_DIR) loading the compiled model
 
 Prints each point and the run it came from, then freq_err_pct, amp_err_pct
 and current_err_pct (the worst |model / transistors - 1| over the held-out
-points: frequency, buffer amplitude, supply current) and fit_err_pct (the
-worst frequency error at the fit points). Exits non-zero, printing no
-figure, when a simulation fails or an input is missing or garbled.
+points: frequency, buffer amplitude, current into the vdd pin) and
+fit_err_pct (the worst frequency error at the fit points). Exits non-zero,
+printing no figure, when a simulation fails or an input is missing or
+garbled.
 """
 
 import os
