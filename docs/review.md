@@ -46,62 +46,64 @@ extract, tools/merge_fingers.py).
 
 ## Crossings (make crossings, outside CI)
 
-`make crossings` (benches/crossings.sh) on the cells of commit 16e3300:
-main, tune, startup, openpin, alc_step, core_ss, var_cv and band_stress
-once at each crossing, `--samples 0`, six crossings side by side (12
-minutes, beside three pn runs); its table is build/crossings/table.md. Swing in V pk
-differential, stress in V. Bold: a row missed.
+`make crossings` (benches/crossings.sh) on commit 2b7ccb6 (the cells of
+the F19 fix: the varactor's well from a diode's Vgs, the loop's rx 125
+kohm): main, tune, startup, openpin, alc_step, core_ss, var_cv and
+band_stress once at each crossing, `--samples 0`, six crossings side by
+side (about 15 minutes, beside one pn run); its table is
+build/crossings/table.md. At each crossing main also runs at -40/85 C and
+1.71/1.89 V for the rows amplitude_steady, swing_crossings,
+function_crossings and stress_crossings. Swing in V pk differential,
+stress in V.
 
 | crossing | main swing / buf / vstress / env_ripple % / sym % | tune swing min-max / f_lo-f_hi GHz / vstress / var_vstress | startup t90 ns | openpin pin / swing / buf | alc_step overshoot % / settle / start_settle ns | core_ss loop gain |
 |---|---|---|---|---|---|---|
-| ss/-40 C/1.71 V, passives high (the ss corner) | 1.388 / 0.493 / 1.758 / 0.29 / 2.12 | 1.333-1.463 / 2.055-2.550 / 1.850 / 1.850 | 36.9 | 0.073 / 1.410 / 0.499 | 0.12 / 45.6 / 17.1 | 2.29 |
-| ss/85 C/1.71 V | 1.402 / 0.478 / 1.716 / 0.53 / 1.80 | 1.297-1.515 / 2.055-2.537 / 1.880 / 1.880 | 37.8 | 0.085 / 1.430 / 0.485 | 0.61 / 54.3 / 21.3 | 2.02 |
-| ff/85 C/1.71 V | 1.328 / 0.494 / 1.716 / 0.05 / 1.38 | 1.266-1.405 / 2.304-2.794 / 1.795 / 1.795 | 29.2 | 0.045 / 1.347 / 0.499 | 0.17 / 22.7 / 20.8 | 2.15 |
-| ff/-40 C/1.89 V | 1.290 / 0.529 / 1.907 / 0.46 / 2.32 | 1.257-1.368 / 2.307-2.806 / 1.907 / 1.787 | 26.3 | 0.017 / 1.312 / 0.538 | 2.92 / 13.8 / 22.2 | 2.54 |
-| ss, passives low (-40 C, 1.71 V) | 1.223 / 0.439 / 1.717 / 0.18 / 2.39 | 1.187-1.294 / 2.299-2.792 / 1.778 / 1.778 | 31.5 | 0.043 / 1.243 / 0.446 | 0.04 / 18.1 / 15.0 | 2.59 |
-| ff, passives high (85 C, 1.89 V) | 1.585 / 0.605 / 1.887 / 1.29 / 0.80 | 1.507-**1.672** / 2.060-2.553 / **2.044** / **2.044** | 32.8 | 0.064 / 1.606 / 0.610 | 0.14 / 44.9 / **31.1** | 2.01 |
+| ss/-40 C/1.71 V, passives high (the ss corner) | 1.385 / 0.493 / 1.711 / 0.22 / 2.10 | 1.327-1.465 / 2.055-2.547 / 1.841 / 1.841 | 36.9 | 0.073 / 1.408 / 0.499 | 0.12 / 41.9 / 15.8 | 2.29 |
+| ss/85 C/1.71 V | 1.394 / 0.476 / 1.707 / 0.47 / 1.74 | 1.290-1.507 / 2.055-2.536 / 1.850 / 1.850 | 37.8 | 0.085 / 1.422 / 0.483 | 0.40 / 49.5 / 20.0 | 2.02 |
+| ff/85 C/1.71 V | 1.332 / 0.495 / 1.716 / 0.03 / 1.41 | 1.263-1.413 / 2.304-2.795 / 1.796 / 1.796 | 29.2 | 0.046 / 1.352 / 0.501 | 0.18 / 21.3 / 19.2 | 2.14 |
+| ff/-40 C/1.89 V | 1.299 / 0.533 / 1.907 / 0.43 / 2.30 | 1.263-1.379 / 2.307-2.806 / 1.907 / 1.789 | 26.4 | 0.017 / 1.323 / 0.542 | 3.29 / 14.2 / 21.8 | 2.54 |
+| ss, passives low (-40 C, 1.71 V) | 1.227 / 0.440 / 1.717 / 0.20 / 2.42 | 1.189-1.302 / 2.299-2.796 / 1.779 / 1.779 | 31.6 | 0.044 / 1.251 / 0.448 | 0.27 / 16.7 / 15.0 | 2.58 |
+| ff, passives high (85 C, 1.89 V) | 1.575 / 0.603 / 1.887 / 0.98 / 0.65 | 1.495-1.668 / 2.060-2.548 / 1.910 / 1.876 | 32.9 | 0.064 / 1.597 / 0.608 | 0.79 / 42.6 / 28.0 | 2.01 |
 
-Read: every row of the specification and of the project is met at five
-of the six crossings; the amplitude loop settles at all six (its limit
-cycle at ff/-40 C/1.89 V, 110% sym_pct in the first crossings run, was
-mended: docs/failures.md F17, and main at -40/85 C and 1.71/1.89 V at
-every corner is now kept in CI by the rows amplitude_steady,
-swing_crossings, function_crossings and stress_crossings). With fast
-transistors and passives high the swing is 1.585 V at mid-band and 1.672
-V at the top of the band, where a varactor's gate to well reaches 2.044 V
-(stress_tune and stress_varactor, at most 1.95), and the loop's start
-settles in 31.1 ns (alc_start_settle, at most 30): listed in
-signoff/pending (crossing-ff-passives-high). Its cause: the loop's set
-point is a fixed ibias copy times a poly Rset, and the varactor's well a
-fixed ibias copy into a poly resistor, so both rise with the poly's corner,
-and ff transistors raise the swing further. Not a crossing of the
-specification but run beside it: ss with passives low at -40 C and 1.89
-V reads env_ripple 5.0% in main's window, a damped ring gone by 60 ns
-(docs/blocks/alc.md, "The cell as merged").
+Read: every row of the specification and of the project is met at all six
+crossings (the script's row lines, build/crossings/table.md). The
+tightest: coverage_high 2.536 GHz at ss/85 C (at least 2.52),
+stress_tune 1.910 V with ff transistors and passives high (at most 1.95),
+alc_start_settle 28.0 ns there (at most 30), and amplitude_steady 4.76%
+with ss transistors and passives low at -40 C and 1.89 V (at most 5; a
+damped ring in main's window, docs/blocks/alc.md, "The cell as merged").
+The amplitude loop settles at all six (its limit cycle at ff/-40 C/1.89 V,
+110% sym_pct in the first crossings run, was mended: docs/failures.md
+F17). Before F19's fix the crossing with ff transistors and passives high
+read a varactor's gate to well of 2.044 V and a start settling in 31.1 ns
+(make crossings on commit 16e3300): the loop's set point and the
+varactor's well were ibias copies into poly resistors, so both rose with
+the poly's corner; the well now sits a diode's Vgs above vss and rx is
+125 kohm (docs/failures.md F19).
 
 ## Mismatch at ss and ff (make mismatch, outside CI)
 
-`make mismatch` on the cells of commit 16e3300: 20 fixed-seed samples of
-main at ss and at ff (CI keeps its 20 at tt).
+`make mismatch` on commit 2b7ccb6 (the cells of the F19 fix): 20
+fixed-seed samples of main at ss and at ff (CI keeps its 20 at tt).
 
 | corner | swing_vpk | buf_vpk | f0_ghz | i_total_ma | sym_pct | env_ripple_pct | rows |
 |---|---|---|---|---|---|---|---|
-| ss | 1.285-1.430 (sigma 0.034) | 0.460-0.506 | 2.2602-2.2642 | 3.499-3.817 | 2.08-2.22 | 0.19-0.42 | swing_mismatch and symmetry_mismatch met |
-| ff | 1.312-1.452 (sigma 0.032) | 0.508-0.560 | 2.4756-2.4789 | 3.413-3.646 | 0.92-1.38 | 0.03-0.13 | met |
+| ss | 1.311-1.419 (sigma 0.026) | 0.468-0.501 | 2.2550-2.2580 | 3.518-3.777 | 2.06-2.20 | 0.12-0.35 | swing_mismatch and symmetry_mismatch met |
+| ff | 1.344-1.451 (sigma 0.026) | 0.519-0.559 | 2.4793-2.4802 | 3.429-3.632 | 0.95-1.30 | 0.04-0.12 | met |
 
 ## Start-up at band codes 0 and 7 (make startup-codes, outside CI)
 
-`make startup-codes` on the cells of commit 16e3300 (design review R15):
-startup at every corner with band code 0 and 7.
+`make startup-codes` on commit 2b7ccb6 (design review R15): startup at
+every corner with band code 0 and 7.
 
 | corner, code | t90_ns | final_vpk | f_final_ghz |
 |---|---|---|---|
-| tt, 0 | 28.9 | 1.461 | 2.572 |
-| tt, 7 | 33.4 | 1.359 | 2.187 |
-| ss, 0 | 34.4 | 1.451 | 2.469 |
-| ss, 7 | 39.4 | 1.334 | 2.078 |
-| ff, 0 | 25.8 | 1.485 | 2.699 |
-| ff, 7 | 28.9 | 1.351 | 2.318 |
+| tt, 0 | 28.6 | 1.470 | 2.576 |
+| tt, 7 | 33.4 | 1.358 | 2.190 |
+| ss, 0 | 34.4 | 1.456 | 2.476 |
+| ss, 7 | 38.9 | 1.328 | 2.082 |
+| ff, 0 | 25.8 | 1.495 | 2.701 |
+| ff, 7 | 29.0 | 1.356 | 2.319 |
 
 Every start lands in the band plan (2.0-2.9 GHz) and meets the startup
 row (at most 100 ns).
