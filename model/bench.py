@@ -75,7 +75,12 @@ def held_plan(vnom, tnom):
 
 
 # ------------------------------------------------------------------ decks
-# the main bench's sources (supply dv above the header's vdd), without loads
+# the main bench's sources (supply dv above the header's vdd), without loads,
+# except the band pins: driven from sources on ground, at 0 or vdd+dv, not
+# from E sources on the macro's vss (vssm, which floats on lsn): with those,
+# the model's runs stopped in their first femtoseconds ("timestep too small",
+# "singular matrix" at b0s) at 9 of 16 fitted cards drawn at random about
+# the band-weight fault's (docs/failures.md F22)
 SOURCES = """\
 .param dv=0 vtv=0.9 b2v=0 b1v=0 b0v=0
 vsup vext 0 {{vdd+dv}}
@@ -86,9 +91,9 @@ rsn vssm vss1 1
 lsn vss1 0 1n
 vtun vt 0 {{vtv}}
 rtun vt vtune 1k
-eb2 b2s vssm vext vssm {{b2v}}
-eb1 b1s vssm vext vssm {{b1v}}
-eb0 b0s vssm vext vssm {{b0v}}
+vb2 b2s 0 {{b2v*(vdd+dv)}}
+vb1 b1s 0 {{b1v*(vdd+dv)}}
+vb0 b0s 0 {{b0v*(vdd+dv)}}
 rb2 b2s b2 1k
 rb1 b1s b1 1k
 rb0 b0s b0 1k

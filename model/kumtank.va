@@ -8,6 +8,7 @@
 //   A  = a0 (1 + a1 xb + a2 xb^2 + a3 xv + a4 xv^2 + av (vdd - vnom) + at (T - tnom))
 //   I  = i0 (1 + i1 xb + i2 xb^2 + i3 xv + i4 xv^2 + iv (vdd - vnom) + it (T - tnom))
 //   outp - vss = vcm + (A/2) sin(2 pi idt(f)),  outn - vss = vcm - (A/2) sin(...)
+//   I(vdd) = I + cdec dV(vdd)/dt
 //
 // code = 4 b2 + 2 b1 + b0: the band array is binary (one weight cu, never a
 // weight per bit). C is the tank's differential capacitance as seen by the
@@ -17,9 +18,14 @@
 // into vdd, buffer included and ibias's own 100 uA not (it comes in at the
 // ibias pin). A and I follow the band and the varactor apart: the
 // varactor's loss falls as vtune rises (Q about 6 at 0.2 V, 48 at 1.6 V),
-// and the amplitude loop answers a lossier tank with more current. Every parameter comes from the model bench (model/bench.py),
-// which fits it at one corner from transistor runs of the macro at that
-// corner: the defaults below are round placeholders, not a corner.
+// and the amplitude loop answers a lossier tank with more current. cdec is
+// the macro's supply decoupling: without it the vdd pin would be a bare
+// current sink, whose node an inductive supply leaves undefined wherever
+// dI/dvdd nears zero or turns negative (docs/failures.md F22). Every
+// parameter but l, cdec, rpd and vbit (the netlist's own) comes from the
+// model bench (model/bench.py), which fits it at one corner from transistor
+// runs of the macro at that corner: the defaults below are round
+// placeholders, not a corner.
 //
 // What it leaves out: start-up (the output is at full amplitude from t = 0;
 // the transistors take 27-37 ns, startup bench), phase noise, harmonics,
@@ -62,6 +68,7 @@ module kumtank(vdd, vss, vtune, b2, b1, b0, ibias, outp, outn);
     parameter real vcm   = 0.7;                    // V, the outputs' mean above vss
     // pins
     parameter real rib   = 6.5e3   from (0:inf);   // ohm, ibias pin to vss (the mirror's diode)
+    parameter real cdec  = 20e-12  from [0:inf);   // F, vdd to vss: five 45 x 45 um MIMs (cells/kumtank_body.inc)
     parameter real rpd   = 0.93e6  from (0:inf);   // ohm, each band pin's pull-down
     parameter real vbit  = 0.02    from (0:inf);   // V, width of a band pin's threshold
 
@@ -90,7 +97,7 @@ module kumtank(vdd, vss, vtune, b2, b1, b0, ibias, outp, outn);
 
         V(outp, vss) <+ vcm + 0.5 * amp * sin(phase);
         V(outn, vss) <+ vcm - 0.5 * amp * sin(phase);
-        I(vdd, vss)  <+ isup;
+        I(vdd, vss)  <+ isup + cdec * ddt(V(vdd, vss));
         I(ibias, vss) <+ V(ibias, vss) / rib;
         I(b2, vss)   <+ V(b2, vss) / rpd;
         I(b1, vss)   <+ V(b1, vss) / rpd;

@@ -26,15 +26,18 @@ Each figure below names its source and its run.
 - **model**: the Verilog-A model, with the parameters that the model bench
   fitted at that corner.
 
-Runs: **CI** is `.ci/run` on a clean clone, commit CIREV (its
-build/signoff/kumtank/spec/values.csv and the benches' logs); **crossings**
-is `make crossings` on the cells of commit 16e3300 (the cells and layouts
-have not changed since; docs/review.md); **mismatch** is CI's 20 fixed-seed
-samples at tt and `make mismatch` at ss and ff (16e3300); **records** is
-`make records` on commit 777a042: the model bench at tt, ss and ff (its
-fits), then model/records.py on those fits: the model
-alone over vtune at every code, and at mid-band over supply and
-temperature (build/records/*.csv).
+Runs: **CI** is `.ci/run` on a clean clone with an empty HOME, commit
+CIREV (its build/signoff/kumtank/spec/values.csv and the benches' logs);
+**crossings** is `make crossings` on commit 2b7ccb6 (docs/review.md,
+"Crossings"); **mismatch** is CI's 20 fixed-seed samples at tt and `make
+mismatch` at ss and ff on 2b7ccb6; **startup-codes** is `make
+startup-codes` on 2b7ccb6; **records** is `make records` on 2b7ccb6: the
+model bench at tt, ss and ff (its fits), then model/records.py on those
+fits, the model alone over vtune at every code and at mid-band over supply
+and temperature (build/records/*.csv); **records-transistor** is `make
+records-transistor` on 2b7ccb6 (pn and startup at tt). The cells, layouts
+and model of 2b7ccb6 are those of CIREV; the commits between them change
+documents only.
 
 Corners (signoff/kumtank.limits.toml): **tt** typical, 1.8 V, 27 C; **ss**
 slow transistors with resistors and MIM high, 1.71 V, -40 C; **ff** fast
@@ -51,7 +54,7 @@ passives high (docs/review.md, "Crossings").
 | vtune | analog input | 0.2-1.6 V | tune voltage: the varactors' sources and drains (a capacitive load, about 9 nA at 1.6 V, tt, var_cv); f falls as vtune rises | not simulated open: the varactor's sources and drains float, and f is undefined; drive it |
 | b2 b1 b0 | digital inputs, static | 0 or vdd | band code = 4 b2 + 2 b1 + b0; a 1 adds about 46 fF (tt) per unit of weight; each pin pulled to vss through about 0.93 Mohm, about 2 uA when driven high | reads 0: an open pin pulled towards 0.9 V through 10 Mohm sits at 0.05 V (tt; at most 0.085 V at the crossings) and the macro keeps its swing and output (openpin bench, CI and crossings) |
 | ibias | current input | 100 uA into the pin | reference of the buffer's mirror, the amplitude loop's threshold and the varactor's well bias; the pin sits near 0.85 V (an nfet diode to vss) | not simulated missing: without it the buffer has no current and the loop no threshold; supply it |
-| outp outn | analog outputs | about 0.33-0.56 V mean (ss-ff, model fit), 0.44-0.61 V peak differential | buffer outputs (nfet source followers), for 100 fF a side | - |
+| outp outn | analog outputs | about 0.33-0.56 V mean (ss-ff, model fit), 0.44-0.62 V peak differential | buffer outputs (nfet source followers), for 100 fF a side | - |
 
 ## Operating conditions
 
@@ -115,7 +118,7 @@ is known (tests/test_pn.py).
 ## Plots
 
 Tuning curves of every band code at tt, ss and ff, from the model
-(records; the model agrees with the transistors within 0.094% at tune
+(records; the model agrees with the transistors within MODELWORST at tune
 points held out of its fit):
 
 ![tuning curves](plot_tune.png)
@@ -129,13 +132,13 @@ docs/review.md.
 
 ![frequency against supply and temperature](plot_drift.png)
 
-Phase noise against offset with its breakdown at tt (ESTIMATE; `make
-records-transistor`, pn at tt on commit 5b461b8, whose cells are today's):
+Phase noise against offset with its breakdown at tt (ESTIMATE;
+records-transistor, pn at tt on commit 2b7ccb6):
 
 ![phase noise](plot_pn.png)
 
-Start-up from device noise at tt (`make records-transistor`, startup at tt
-on commit 5b461b8): the supply ramps in 10 ns and the swing reaches 90% at
+Start-up from device noise at tt (records-transistor, startup at tt on
+commit 2b7ccb6): the supply ramps in 10 ns and the swing reaches 90% at
 31.4 ns.
 
 ![start-up](plot_startup.png)
@@ -159,9 +162,13 @@ model/kumtank.va has the macro's pins and reads like its equations:
     A  = a0 (1 + a1 xb + a2 xb^2 + a3 xv + a4 xv^2 + av (vdd - vnom) + at (T - tnom))
     I  = i0 (1 + i1 xb + i2 xb^2 + i3 xv + i4 xv^2 + iv (vdd - vnom) + it (T - tnom))
     outp, outn = vcm +- (A/2) sin(2 pi idt(f))
+    I(vdd) = I + cdec dV(vdd)/dt,  cdec = 20 pF
 
 with xb = cu (code - 3.5) / (c0 + 3.5 cu) and xv the tanh. The band is
-binary (one weight cu); the C-V is a tanh. The model bench (model/bench.py,
+binary (one weight cu); the C-V is a tanh. cdec is the macro's supply
+decoupling (five 45 x 45 um MIMs), not fitted: without it the vdd pin is a
+bare current sink, which an inductive supply cannot feed (docs/failures.md
+F22). The model bench (model/bench.py,
 in CI at every corner) fits these parameters from transistor runs of the
 macro at that corner: three vtune points on every code (0.2 and 1.6 V and a
 middle point that moves over 0.6, 0.9 and 1.2 V with the code), and at

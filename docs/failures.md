@@ -399,3 +399,32 @@ of the cells as they stood then (the run is named with each figure).
   0.7 V beyond (model/fit.py). The bad point now shows as the fit's own
   residual (fit_err_pct, the project's row model_fit, at most 1.5%), and a
   C at or below 0 reads as an infinite residual rather than a crash.
+
+## F22. The band-weight fault gave no figure at tt: the model's runs stopped (model, model bench)
+- Seen: CI run (`.ci/run` on a clean clone) of commit 061a0c0, the fault
+  band_swap: the model bench exited 2 at tt, "timestep too small ...
+  trouble with node vdd2" in two of the model's 42 runs, so signoff read
+  "1 of 3 runs gave no value" and the fault counted as not caught (ss and
+  ff printed freq_err_pct 6.4 and 5.1, missed as they should be). The card
+  fitted to the faulted band has a steep C-V (vs at its bound 0.1 V) and a
+  supply shift a = 0.30, so the model's current falls as vdd rises at
+  some tune points (dI/dvdd about -0.3 mS).
+- Cause, in two parts, each shown on that card and on cards drawn at random
+  about it (vs 0.1-0.5, a 0-0.4, i4 and a4 of either sign): (1) the
+  model's vdd pin was a bare current sink between the bench's two 1 nH
+  supply inductors, so nothing set that node's voltage once dI/dvdd neared
+  zero or turned negative (a run stopped mid-way with no decoupling: 5 of
+  42 points of one card); the macro itself has 20 pF on vdd
+  (cells/kumtank_body.inc). (2) The band pins were driven by E sources
+  referenced to the macro's vss, which floats on lsn: with them the runs
+  stopped in their first femtoseconds at 9 of 16 random cards ("singular
+  matrix" at b0s), whatever the decoupling (0, 5, 20, 100 pF and 1 nF all
+  failed at some cards). Why the E sources upset ngspice's first steps was
+  not found; changing the integration (gear, smaller steps) moved the
+  failures about without removing them.
+- Fix: the model has cdec, 20 pF from vdd to vss (the macro's five 45 x 45
+  um MIMs; not fitted), and the model bench drives the band pins from
+  sources on ground at 0 or vdd+dv through the same 1 kohm (model/bench.py,
+  SOURCES; tune and main keep their E sources). With both, 24 random cards
+  (decoupling 5, 20 or 100 pF) and the faulted and good cards of all three
+  corners ran every point.
