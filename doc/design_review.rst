@@ -21,8 +21,9 @@ varactor: its coupling MIM is sized from stress, so the gate sees about 30%
 of the swing at vtune 1.6 V (gate to channel 1.74 V at ff in var_cv). Once
 measured in the oscillator, though, the stress misses at ff at the other end
 of the range: code 0, vtune 0.2 V, 2.017 V gate to n-well (and 2.043 V
-drain to source on a core pfet). Both rows are pending with those figures
-(signoff/pending; docs/failures.md F7).
+drain to source on a core pfet). Both rows were pending with those figures
+(signoff/pending; docs/failures.md F7); both are met at every corner and
+crossing since the amplitude loop and F19 (docs/review.md, R11 and R13).
 
 2. Injecting benches simulated a second netlist, not the macro
 --------------------------------------------------------------

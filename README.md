@@ -18,7 +18,7 @@ Verilog-A model (model/kumtank.va) of frequency, amplitude and current
 against tune voltage, band code, supply and temperature is fitted at each
 corner from transistor runs of the macro and compared with them at tune
 points held out of the fit. The datasheet is **docs/datasheet.md**.
-signoff/pending lists what is not met, with figures.
+signoff/pending lists what is not met, with figures; it is empty.
 
 ## Block diagram
 
@@ -46,54 +46,62 @@ cells/kumtank_tail.sp, kumtank_tail_core.sp, kumtank_tail_body.inc).
 
 ## Results
 
-Every row of the specification and of the project at the three corners,
-from build/signoff/kumtank/spec/values.csv and the benches' logs of the CI
-run (`.ci/run` on a clean clone with an empty HOME) of commit ca5e7d7:
-`make test` took 1359 s on 8 cores, `signoff run signoff/kumtank.toml`
-ended SIGNOFF OPEN (26 of 27 spec items met; model_agreement open: the
-model is not built) and signoff/kumtank_drawn.toml SIGNOFF PASS. The core,
-varactor and band array are simulated extracted (C only, Magic's netlist
-with each MOS's fingers merged, `make extract`), the other blocks from
-their schematics; signoff labels every figure "schematic" while any block
-of a bench is. Phase-noise figures are ESTIMATES (impulse sensitivity
-function from charge kicks and .noise densities along the cycle, the
-amplitude loop's nodes through their DC impedance matrix:
+The datasheet, **docs/datasheet.md**, gives every figure with its min,
+typical and max over the corners and crossings, each marked extracted,
+schematic or model and naming its run, with the plots. Below: every row of
+the specification and of the project at the three corners, from
+build/signoff/kumtank/spec/values.csv and the benches' logs of the CI run
+(`.ci/run` on a clean clone with an empty HOME) of commit b71b143: `make
+test` took 899 s on 8 cores, `signoff run signoff/kumtank.toml` ended
+SIGNOFF PASS (spec 28 of 28 items met, faults 2 of 2 caught) and
+signoff/kumtank_drawn.toml SIGNOFF PASS; signoff/pending is empty. The
+core, varactor and band array are simulated extracted (C only, Magic's
+netlist with each MOS's fingers merged, `make extract`), the other blocks
+from their schematics; signoff labels every figure "schematic" while any
+block of a bench is. Phase-noise figures are ESTIMATES (impulse
+sensitivity function from charge kicks and .noise densities along the
+cycle, the amplitude loop's nodes through their DC impedance matrix:
 docs/blocks/pn.md).
 
 | row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function | main.buf_vpk | 0.528 V | 0.493 | 0.542 | at least 0.4 V | met |
+| function_tt, function | main.buf_vpk | 0.530 V | 0.493 | 0.544 | at least 0.4 V | met |
 | coverage_low | tune.f_lo_ghz | 2.174 GHz | 2.055 | 2.305 | at most 2.36 | met (55 MHz to spare at ff) |
-| coverage_high | tune.f_hi_ghz | 2.668 GHz | 2.550 | 2.795 | at least 2.52 | met (30 MHz to spare at ss) |
-| band_overlap | tune.overlap_min_pct | 39.7% | 38.7 | 38.9 | at least 20% | met |
-| phase_noise | pn.pn_1mhz_dbc | -114.89 dBc/Hz (ESTIMATE) | -110.32 | -121.10 | at most -108 | met |
-| swing | tune.swing_min_vpk | 1.353 V (largest 1.461) | 1.333 (1.463) | 1.337 (1.487) | at least 0.8 V | met |
-| swing_mismatch | main.swing_vpk | 1.286 V least of 20 samples | | | at least 0.8 V | met |
-| symmetry_mismatch | main.sym_pct | 1.92% worst of 20 samples | | | at most 10% | met |
-| startup | startup.t90_ns | 31.4 ns | 36.9 | 27.5 | at most 100 ns | met |
-| source_resonance_n | srcres.ratio_n | 1.013 | 1.016 | 1.012 | 0.85 to 1.15 | met |
-| source_resonance_p | srcres.ratio_p | 1.002 | 1.004 | 0.990 | 0.85 to 1.15 | met |
-| current | main.i_total_ma | 3.639 mA | | | at most 5 mA (tt) | met |
-| model_agreement | model.freq_err_pct | not measured: the model is not built | | | at most 1.5% | pending |
-| tail_advantage (stretch) | pn.tail_gain_db | 10.52 dB | 4.02 | 17.74 | at least 6 dB | missed at ss (stretch: gates nothing) |
-| pushing (stretch) | push.pushing_mhz_v | 13.5 MHz/V | 15.7 | 9.2 | at most 50 | met |
-| stress_main (project) | main.vstress_v | 1.806 V | 1.758 | 1.902 | at most 1.95 V | met |
-| stress_tune (project) | tune.vstress_v | 1.821 V | 1.850 | 1.902 | at most 1.95 V | met |
-| stress_varactor (project) | tune.var_vstress_v | 1.821 V | 1.850 | 1.806 | at most 1.95 V | met |
-| openpin_low / _swing / _function (project, R16) | openpin | 0.050 / 1.415 / 0.534 V | 0.073 / 1.410 / 0.499 | 0.029 / 1.419 / 0.548 | 0.3 / 0.8 / 0.4 V | met |
-| alc_overshoot / alc_settle / alc_start_settle (project, R13) | alc_step | 0.28% / 24.1 / 19.3 ns | 0.12 / 45.6 / 17.1 | 0.55 / 15.7 / 16.4 | 30% / 80 / 30 ns | met |
-| amplitude_steady (project, R13) | main.env_ripple_pct at -40/85 C x 1.71/1.89 V | 0.81% largest of four | 0.99 | 0.46 | at most 5% | met |
-| swing_ / function_ / stress_crossings (project) | main at -40/85 C x 1.71/1.89 V | 1.331 V / 0.495 / 1.902 worst | 1.388 / 0.478 / 1.895 | 1.232 / 0.491 / 1.907 | 0.8 / 0.4 / 1.95 V | met |
+| coverage_high | tune.f_hi_ghz | 2.667 GHz | 2.547 | 2.796 | at least 2.52 | met (27 MHz to spare at ss) |
+| band_overlap | tune.overlap_min_pct | 39.2% | 37.2 | 39.6 | at least 20% | met |
+| phase_noise | pn.pn_1mhz_dbc | -115.06 dBc/Hz (ESTIMATE) | -110.71 | -120.96 | at most -108 | met |
+| swing | tune.swing_min_vpk | 1.350 V (largest 1.470) | 1.327 (1.465) | 1.341 (1.497) | at least 0.8 V | met |
+| swing_mismatch | main.swing_vpk | 1.327 V least of 20 samples | | | at least 0.8 V | met |
+| symmetry_mismatch | main.sym_pct | 1.78% worst of 20 samples | | | at most 10% | met |
+| startup | startup.t90_ns | 31.4 ns | 36.9 | 27.6 | at most 100 ns | met |
+| source_resonance_n | srcres.ratio_n | 1.013 | 1.018 | 1.011 | 0.85 to 1.15 | met |
+| source_resonance_p | srcres.ratio_p | 1.003 | 1.007 | 0.989 | 0.85 to 1.15 | met |
+| current | main.i_total_ma | 3.644 mA | (3.726) | (3.584) | at most 5 mA (tt) | met |
+| model_agreement | model.freq_err_pct | 0.073% | 0.079 | 0.099 | at most 1.5% | met |
+| tail_advantage (stretch) | pn.tail_gain_db | 10.69 dB | 4.35 | 17.63 | at least 6 dB | missed at ss (stretch: gates nothing) |
+| pushing (stretch) | push.pushing_mhz_v | 11.3 MHz/V | 11.0 | 7.95 | at most 50 | met |
+| model_fit (project) | model.fit_err_pct | 0.084% | 0.070 | 0.066 | at most 1.5% | met |
+| stress_main (project) | main.vstress_v | 1.806 V | 1.711 | 1.902 | at most 1.95 V | met |
+| stress_tune (project) | tune.vstress_v | 1.822 V | 1.841 | 1.902 | at most 1.95 V | met |
+| stress_varactor (project) | tune.var_vstress_v | 1.822 V | 1.841 | 1.807 | at most 1.95 V | met |
+| openpin_low / _swing / _function (project, R16) | openpin | 0.050 / 1.421 / 0.535 V | 0.073 / 1.408 / 0.499 | 0.030 / 1.429 / 0.551 | 0.3 / 0.8 / 0.4 V | met |
+| alc_overshoot / alc_settle / alc_start_settle (project, R13) | alc_step | 0.34% / 23.8 / 18.0 ns | 0.12 / 41.9 / 15.8 | 0.61 / 15.6 / 15.6 | 30% / 80 / 30 ns | met |
+| amplitude_steady (project, R13) | main.env_ripple_pct at -40/85 C x 1.71/1.89 V | 0.55% largest of four | 0.71 | 0.43 | at most 5% | met |
+| swing_ / function_ / stress_crossings (project) | main at -40/85 C x 1.71/1.89 V | 1.334 V / 0.493 / 1.902 worst | 1.385 / 0.476 / 1.895 | 1.239 / 0.493 / 1.907 | 0.8 / 0.4 / 1.95 V | met |
 
-The drawn blocks' own configuration (signoff/kumtank_drawn.toml) ended
-SIGNOFF PASS in the same run: DRC (KLayout and Magic) and LVS of the core,
+The planted faults, run by signoff on patched copies in the same run: the
+nfet source inductor at f0 in place of 2 f0 (tests/faults/ls_n_f0.patch)
+reads ratio_n 0.80 at every corner and fails source_resonance_n; band bits
+1 and 2 at swapped weights (tests/faults/band_swap.patch) read
+freq_err_pct 5.95 / 6.38 / 5.16 (tt/ss/ff) and fail model_agreement. The
+drawn blocks' own configuration (signoff/kumtank_drawn.toml) ended SIGNOFF
+PASS in the same run: DRC (KLayout and Magic) and LVS of the core,
 varactor and band array, their rows on the layout (band_q_on 52.7 / 48.2
-/ 58.1, band_step 45.1 / 52.1 / 38.8 fF, var_delta_c 73.9 / 84.2 / 62.7
+/ 58.1, band_step 45.1 / 52.1 / 38.8 fF, var_delta_c 73.4 / 82.3 / 63.6
 fF, core_gm 6.55 / 7.04 / 6.11 mS at tt/ss/ff) and the planted layout
 fault, caught by LVS. The crossings, mismatch at ss and ff and start-up at
-codes 0 and 7 (outside CI) are in docs/review.md; one crossing (ff
-transistors with passives high) misses stress_tune and stress_varactor
-(2.044 V) and is listed in signoff/pending.
+codes 0 and 7 (outside CI) are in docs/review.md: every row is met at all
+six crossings.
 
 ## Install and run
 
@@ -101,7 +109,7 @@ The project needs:
 - `signoff`, the sign-off command, on PATH: it runs every bench at every
   corner and judges each row. Only a last line of `SIGNOFF PASS` is signed
   off; `SIGNOFF OPEN` means that everything that failed is on the pending
-  list (signoff/pending), which is the state of this design.
+  list (signoff/pending). This design ends SIGNOFF PASS.
 - ngspice 45, Magic (the layouts and their extraction) and the kit sky130A
   under `$PDK_ROOT`; KLayout's Python module for `make pngs`.
 - OpenVAF on PATH, which compiles the Verilog-A model (`make osdi`).

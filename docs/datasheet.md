@@ -3,10 +3,10 @@
 Kumtank is a 2.4 GHz complementary LC VCO hard macro on SKY130 (kit
 sky130A), the local oscillator of an ISM-band sensor radio. Its core has no
 tail source: an inductor at each source node resonates with that node's
-capacitance at twice the oscillation frequency. It tunes over 2.06-2.81 GHz
-across corners in eight binary bands and a varactor, draws about 3.6 mA
-from 1.8 V, and its phase noise is estimated at -114.9 dBc/Hz at 1 MHz
-offset (typical corner; an ESTIMATE, see below). An amplitude loop holds the
+capacitance at twice the oscillation frequency. It tunes over 2.05-2.81 GHz
+across corners and crossings in eight binary bands and a varactor, draws
+about 3.6 mA from 1.8 V, and its phase noise is estimated at -115.1 dBc/Hz
+at 1 MHz offset (typical corner; an ESTIMATE, see below). An amplitude loop holds the
 tank swing; a differential source-follower buffer drives the divider.
 
 Views: the transistor netlist (cells/kumtank.sp and the blocks it
@@ -27,17 +27,17 @@ Each figure below names its source and its run.
   fitted at that corner.
 
 Runs: **CI** is `.ci/run` on a clean clone with an empty HOME, commit
-CIREV (its build/signoff/kumtank/spec/values.csv and the benches' logs);
-**crossings** is `make crossings` on commit 2b7ccb6 (docs/review.md,
-"Crossings"); **mismatch** is CI's 20 fixed-seed samples at tt and `make
-mismatch` at ss and ff on 2b7ccb6; **startup-codes** is `make
-startup-codes` on 2b7ccb6; **records** is `make records` on 2b7ccb6: the
-model bench at tt, ss and ff (its fits), then model/records.py on those
-fits, the model alone over vtune at every code and at mid-band over supply
-and temperature (build/records/*.csv); **records-transistor** is `make
-records-transistor` on 2b7ccb6 (pn and startup at tt). The cells, layouts
-and model of 2b7ccb6 are those of CIREV; the commits between them change
-documents only.
+b71b143 (its build/signoff/kumtank/spec/values.csv, the benches' logs and
+build/signoff/kumtank_drawn); **records** is `make records` on commit
+8121629: the model bench at tt, ss and ff (its fits; the same figures as
+CI's), then model/records.py on those fits, the model alone over vtune at
+every code and at mid-band over supply and temperature
+(build/records/*.csv). **crossings** is `make crossings`, **mismatch** is
+CI's 20 fixed-seed samples at tt and `make mismatch` at ss and ff,
+**startup-codes** is `make startup-codes` and **records-transistor** is
+`make records-transistor` (pn and startup at tt), each on commit 2b7ccb6,
+whose cells and layouts are those of b71b143 (the commits between change
+the model, its bench and documents).
 
 Corners (signoff/kumtank.limits.toml): **tt** typical, 1.8 V, 27 C; **ss**
 slow transistors with resistors and MIM high, 1.71 V, -40 C; **ff** fast
@@ -51,8 +51,8 @@ passives high (docs/review.md, "Crossings").
 |---|---|---|---|---|
 | vdd | supply | 1.71-1.89 V | supply of every block | - |
 | vss | ground | 0 V | ground, substrate | - |
-| vtune | analog input | 0.2-1.6 V | tune voltage: the varactors' sources and drains (a capacitive load, about 9 nA at 1.6 V, tt, var_cv); f falls as vtune rises | not simulated open: the varactor's sources and drains float, and f is undefined; drive it |
-| b2 b1 b0 | digital inputs, static | 0 or vdd | band code = 4 b2 + 2 b1 + b0; a 1 adds about 46 fF (tt) per unit of weight; each pin pulled to vss through about 0.93 Mohm, about 2 uA when driven high | reads 0: an open pin pulled towards 0.9 V through 10 Mohm sits at 0.05 V (tt; at most 0.085 V at the crossings) and the macro keeps its swing and output (openpin bench, CI and crossings) |
+| vtune | analog input | 0.2-1.6 V | tune voltage: the varactors' sources and drains (a capacitive load; at most 67 nA at 1.6 V over the crossings, var_cv in crossings); f falls as vtune rises | not simulated open: the varactor's sources and drains float, and f is undefined; drive it |
+| b2 b1 b0 | digital inputs, static | 0 or vdd | band code = 4 b2 + 2 b1 + b0; a 1 adds about 46 fF (tt, the model fit's cu) per unit of weight; each pin pulled to vss through about 0.93 Mohm, about 2 uA when driven high | reads 0: an open pin pulled towards 0.9 V through 10 Mohm sits at 0.05 V (tt; at most 0.085 V at the crossings) and the macro keeps its swing and output (openpin bench, CI and crossings) |
 | ibias | current input | 100 uA into the pin | reference of the buffer's mirror, the amplitude loop's threshold and the varactor's well bias; the pin sits near 0.85 V (an nfet diode to vss) | not simulated missing: without it the buffer has no current and the loop no threshold; supply it |
 | outp outn | analog outputs | about 0.33-0.56 V mean (ss-ff, model fit), 0.44-0.62 V peak differential | buffer outputs (nfet source followers), for 100 fF a side | - |
 
@@ -76,37 +76,37 @@ that has one.
 
 | parameter | conditions | min | typ | max | limit | source, run |
 |---|---|---|---|---|---|---|
-| lowest frequency (code 7, vtune 1.6 V) | | 2.055 GHz (ss) | 2.174 | 2.307 (ff, -40 C, 1.89 V) | at most 2.36 (coverage_low) | extracted; CI, crossings |
-| highest frequency (code 0, vtune 0.2 V) | | 2.537 GHz (ss, 85 C) | 2.668 | 2.806 (ff, -40 C, 1.89 V) | at least 2.52 (coverage_high) | extracted; CI, crossings |
-| overlap of adjacent bands, least | | 38.7% (ss) | 39.7 | 39.7 | at least 20% (band_overlap) | extracted; CI |
-| tuning span of one band (0.2-1.6 V) | code 7 to code 0 | 71 MHz (ss, code 7) | 73-119 | 119 (tt and ss, code 0) | | model; records |
-| tuning gain, steepest (about vtune 0.8 V) | code 7 to code 0 | -122 MHz/V (ff, code 7) | -134 to -221 | -235 (ss, code 0) | | model; records |
+| lowest frequency (code 7, vtune 1.6 V) | | 2.055 GHz (ss, -40 and 85 C) | 2.174 | 2.307 (ff, -40 C, 1.89 V) | at most 2.36 (coverage_low) | extracted; CI, crossings |
+| highest frequency (code 0, vtune 0.2 V) | | 2.536 GHz (ss, 85 C) | 2.667 | 2.806 (ff, -40 C, 1.89 V) | at least 2.52 (coverage_high) | extracted; CI, crossings |
+| overlap of adjacent bands, least | | 36.5% (ff, passives high) | 39.2 | 40.2 (ss, passives low) | at least 20% (band_overlap) | extracted; CI, crossings |
+| tuning span of one band (0.2-1.6 V) | code 7 to code 0 | 69 MHz (ss, code 7) | 72-119 | 119 (tt, code 0) | | model; records |
+| tuning gain, steepest (about vtune 0.8 V) | code 7 to code 0 | -123 MHz/V (ff, code 7) | -133 to -218 | -237 (ss, code 0) | | model; records |
 | band step, one unit of the code | band array alone | 38.8 fF (ff) | 45.1 | 52.1 (ss) | | extracted; CI (kumtank_drawn, band_step) |
-| phase noise at 1 MHz offset, mid-band | ESTIMATE | -121.10 dBc/Hz (ff) | -114.89 | -110.32 (ss) | at most -108 (phase_noise) | extracted; CI |
-| phase noise at 100 kHz / 10 MHz | ESTIMATE, tt | | -86.64 / -139.23 dBc/Hz | | | extracted; records-transistor (pn at tt, 5b461b8) |
-| tail advantage: the same core with an nfet tail, less Kumtank, at 1 MHz | ESTIMATE | 4.02 dB (ss) | 10.52 | 17.74 (ff) | at least 6 (stretch; gates nothing) | extracted; CI |
-| tank swing, peak differential | every code, vtune 0.2-1.6 V | 1.187 V (ss, passives low) | 1.353-1.461 | 1.672 (ff, passives high) | at least 0.8 (swing) | extracted; CI (tune), crossings |
-| buffer output, peak differential | mid-band, 100 fF a side | 0.439 V (ss, passives low) | 0.528 | 0.605 (ff, passives high) | at least 0.4 (function) | extracted; CI (main, function_crossings), crossings |
-| buffer output, peak differential | every code and vtune | 0.481 V (ss) | 0.520-0.534 | 0.557 (ff) | | model; records |
-| outputs' mean level | mid-band | 0.33 V (ss) | 0.43 | 0.56 (ff) | | model fit; records |
-| supply current, buffer and ibias included | mid-band | ISS | 3.639 mA | IFF | at most 5 at tt (current) | extracted; CI (main) |
-| current into vdd (ibias's 100 uA not included) | every code and vtune | 3.14 mA (tt, code 0) | 3.14-3.84 | 3.91 (ss, code 7) | | model; records |
-| start-up, supply ramp to 90% of the swing | mid-band | 26.3 ns (ff, -40 C, 1.89 V) | 31.4 | 37.8 (ss, 85 C) | at most 100 (startup) | extracted; CI, crossings |
-| start-up at codes 0 and 7 | | 25.8 ns (ff, code 0) | 28.9 / 33.4 | 39.4 (ss, code 7) | at most 100 | extracted; make startup-codes (16e3300) |
-| source-node resonance over 2 f0, nfet side | mid-band | 1.012 (ff) | 1.013 | 1.016 (ss) | 0.85-1.15 (source_resonance_n) | extracted; CI |
-| source-node resonance over 2 f0, pfet side | mid-band | 0.990 (ff) | 1.002 | 1.004 (ss) | 0.85-1.15 (source_resonance_p) | extracted; CI |
-| frequency pushing, mid-band | vdd +30 mV | 9.2 MHz/V (ff) | 13.5 | 15.7 (ss) | at most 50 (stretch) | extracted; CI (push) |
-| frequency pushing, mid-band | 1.71-1.89 V | 8.7 MHz/V (ff) | 14.6 | 14.6 (tt) | | model; records |
-| frequency against temperature, mid-band | linear fit from -+ 20 C | -0.252 MHz/K (tt) | -0.252 | -0.198 (ff) | | model; records |
-| swing with mismatch, least of 20 samples | mid-band | 1.285 V (ss) | 1.286 | 1.312 (ff) | at least 0.8 (swing_mismatch, at tt) | extracted; mismatch |
-| waveform asymmetry with mismatch, worst of 20 | mid-band | 1.38% (ff) | 1.92 | 2.22 (ss) | at most 10 (symmetry_mismatch, at tt) | extracted; mismatch |
-| largest voltage across two terminals of any MOS | every code and vtune | 1.821 V (tt) | 1.821 | 2.044 (ff, passives high: unmet, pending) | at most 1.95 (the project's stress rows) | extracted; CI (tune), crossings |
-| amplitude loop: overshoot after a +5% ibias step | mid-band | 0.04% | 0.28 | 2.92 (ff, -40 C, 1.89 V) | at most 30 (the project's) | extracted; CI (alc_step), crossings |
-| amplitude loop: settling after the step, 2% | mid-band | 13.8 ns | 24.1 | 54.3 (ss, 85 C) | at most 80 (the project's) | extracted; CI, crossings |
-| amplitude loop: start, kick to 2% of the swing | mid-band | 15.0 ns | 19.3 | 31.1 (ff, passives high: unmet, pending) | at most 30 (the project's) | extracted; CI, crossings |
-| open band pin (towards 0.9 V through 10 Mohm) | | 0.017 V | 0.050 | 0.085 | at most 0.3 (the project's) | extracted; CI (openpin), crossings |
-| model against transistors, frequency, worst held-out point | every code | 0.061% (tt) | 0.061 | 0.094 (ff) | at most 1.5 (model_agreement) | model and extracted; CI (model) |
-| model against transistors, buffer output / current, worst | every code | | 0.47 / 0.17% | 0.98 / 0.52 (ss) | | model and extracted; CI (model) |
+| phase noise at 1 MHz offset, mid-band | ESTIMATE | -120.96 dBc/Hz (ff) | -115.06 | -110.71 (ss) | at most -108 (phase_noise) | extracted; CI |
+| phase noise at 100 kHz / 10 MHz, mid-band | ESTIMATE | -95.95 / -141.20 dBc/Hz (ff) | -87.84 / -139.27 | -82.89 / -137.01 (ss) | | extracted; CI (pn) |
+| tail advantage: the same core with an nfet tail, less Kumtank, at 1 MHz | ESTIMATE | 4.35 dB (ss) | 10.69 | 17.63 (ff) | at least 6 (stretch; gates nothing) | extracted; CI |
+| tank swing, peak differential | every code, vtune 0.2-1.6 V | 1.189 V (ss, passives low) | 1.350-1.470 | 1.668 (ff, passives high) | at least 0.8 (swing) | extracted; CI (tune), crossings |
+| buffer output, peak differential | mid-band, 100 fF a side | 0.440 V (ss, passives low) | 0.530 | 0.615 (ff, passives high, -40 C, 1.89 V) | at least 0.4 (function) | extracted; CI (main, function_crossings), crossings |
+| buffer output, peak differential | every code and vtune | 0.479 V (ss, code 7, 0.2 V) | 0.518-0.534 | 0.560 (ff, code 0, 1.6 V) | | model; records |
+| outputs' mean level | mid-band | 0.33 V (ss) | 0.44 | 0.56 (ff) | | model fit; records |
+| supply current, buffer and ibias included | mid-band | 3.173 mA (ss, passives low) | 3.644 | 4.235 (ff, passives high) | at most 5 at tt (current) | extracted; CI (main: 3.726 ss, 3.584 ff), crossings |
+| current into vdd (ibias's 100 uA not included) | every code and vtune | 3.15 mA (tt, code 0) | 3.15-3.84 | 3.90 (ss, code 7) | | model; records |
+| start-up, supply ramp to 90% of the swing | mid-band | 26.4 ns (ff, -40 C, 1.89 V) | 31.4 | 37.8 (ss, 85 C) | at most 100 (startup) | extracted; CI, crossings |
+| start-up at codes 0 and 7 | | 25.8 ns (ff, code 0) | 28.6 / 33.4 | 38.9 (ss, code 7) | at most 100 | extracted; startup-codes |
+| source-node resonance over 2 f0, nfet side | mid-band | 1.011 (ff) | 1.013 | 1.018 (ss) | 0.85-1.15 (source_resonance_n) | extracted; CI |
+| source-node resonance over 2 f0, pfet side | mid-band | 0.989 (ff) | 1.003 | 1.007 (ss) | 0.85-1.15 (source_resonance_p) | extracted; CI |
+| frequency pushing, mid-band | vdd +30 mV | 7.95 MHz/V (ff) | 11.3 | 11.3 (tt) | at most 50 (stretch) | extracted; CI (push) |
+| frequency pushing, mid-band | 1.71-1.89 V | 6.8 MHz/V (ss) | 11.8 | 11.8 (tt) | | model; records |
+| frequency against temperature, mid-band | linear fit from -+ 20 C | -0.233 MHz/K (tt) | -0.233 | -0.201 (ff) | | model; records |
+| swing with mismatch, least of 20 samples | mid-band | 1.311 V (ss) | 1.327 | 1.344 (ff) | at least 0.8 (swing_mismatch, at tt) | extracted; mismatch |
+| waveform asymmetry with mismatch, worst of 20 | mid-band | 1.30% (ff) | 1.78 | 2.20 (ss) | at most 10 (symmetry_mismatch, at tt) | extracted; mismatch |
+| largest voltage across two terminals of any MOS | every code and vtune | 1.779 V (ss, passives low) | 1.822 | 1.910 (ff, passives high) | at most 1.95 (the project's stress rows) | extracted; CI (tune), crossings |
+| amplitude loop: overshoot after a +5% ibias step | mid-band | 0.12% (ss) | 0.34 | 3.29 (ff, -40 C, 1.89 V) | at most 30 (the project's) | extracted; CI (alc_step), crossings |
+| amplitude loop: settling after the step, 2% | mid-band | 14.2 ns (ff, -40 C, 1.89 V) | 23.8 | 49.5 (ss, 85 C) | at most 80 (the project's) | extracted; CI, crossings |
+| amplitude loop: start, kick to 2% of the swing | mid-band | 15.0 ns (ss, passives low) | 18.0 | 28.0 (ff, passives high) | at most 30 (the project's) | extracted; CI, crossings |
+| open band pin (towards 0.9 V through 10 Mohm) | | 0.017 V (ff, -40 C, 1.89 V) | 0.050 | 0.085 (ss, 85 C) | at most 0.3 (the project's) | extracted; CI (openpin), crossings |
+| model against transistors, frequency, worst held-out point | every code | 0.073% (tt) | 0.073 | 0.099 (ff) | at most 1.5 (model_agreement) | model and extracted; CI (model) |
+| model against transistors, buffer output / current, worst held-out point | every code | 0.52 / 0.18% (tt) | 0.52 / 0.18 | 0.98 / 0.51 (ss) | | model and extracted; CI (model) |
 
 Phase noise is an ESTIMATE: ngspice has no periodic noise analysis and its
 devices are silent in transient, so pn (pn/) combines an impulse
@@ -118,7 +118,7 @@ is known (tests/test_pn.py).
 ## Plots
 
 Tuning curves of every band code at tt, ss and ff, from the model
-(records; the model agrees with the transistors within MODELWORST at tune
+(records; the model agrees with the transistors within 0.099% at tune
 points held out of its fit):
 
 ![tuning curves](plot_tune.png)
@@ -143,8 +143,9 @@ commit 2b7ccb6): the supply ramps in 10 ns and the swing reaches 90% at
 
 ![start-up](plot_startup.png)
 
-The drawn blocks (from their GDS, `make pngs`): the core, the varactor
-and the band array.
+The drawn blocks (from their GDS, `make pngs`, which on the layouts of
+b71b143 redraws these files unchanged): the core, the varactor and the
+band array.
 
 ![core](layout_kumtank_core.png) ![varactor](layout_kumtank_var.png)
 ![band array](layout_kumtank_band.png)
@@ -179,9 +180,9 @@ model at every point:
 
 | corner | frequency, worst at the fit points | frequency, worst held out (model_agreement) | buffer output, worst held out | current, worst held out |
 |---|---|---|---|---|
-| tt | 0.082% | 0.061% | 0.47% | 0.17% |
-| ss | 0.066% | 0.093% | 0.98% | 0.52% |
-| ff | 0.063% | 0.094% | 0.69% | 0.22% |
+| tt | 0.084% | 0.073% | 0.52% | 0.18% |
+| ss | 0.070% | 0.079% | 0.98% | 0.51% |
+| ff | 0.066% | 0.099% | 0.66% | 0.23% |
 
 (CI, the model bench at each corner; the same figures in records.) The
 transistor runs of the model bench use a 5 ps largest step, which reads

@@ -365,7 +365,8 @@ of the cells as they stood then (the run is named with each figure).
   var_cv ivtm 64 nA. The least margins: coverage_high 2.536 GHz at
   ss/85 C/1.71 V, amplitude_steady 4.76% at ss with passives low, -40 C,
   1.89 V. signoff/pending's crossing-ff-passives-high now has nothing
-  under it (not removed here: signoff/pending is not this block's file).
+  under it (not removed here: signoff/pending is not this block's file;
+  it was taken off the list in commit e6ef355).
 - Not run: pn at ff, core_ss, startup and srcres at the corners,
   mismatch, KLayout DRC (Magic's full DRC reads 0).
 

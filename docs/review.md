@@ -3,46 +3,49 @@
 The plan's design review (findings R1-R11) and what covers each, as the
 first cut stood: "CI run" in this first table is `.ci/run` on a clean clone
 with an empty HOME, of commit 86cef68; its log's figures are quoted. The
-first cut's own review (R12-R20) follows, with the CI run of commit ca5e7d7
-(the drawn core, varactor and band array, extracted; the amplitude loop). Block benches that no
-row uses were run with `signoff sim signoff/kumtank.toml BENCH --corner C`
-on the cells as they stand (the blocks' cells are unchanged since commit
-5d2e42d; the rival's changed in 86cef68). The second review's cases are in doc/design_review.rst.
+first cut's own review (R12-R20) follows, with the CI run of commit b71b143
+(the drawn core, varactor and band array, extracted; the amplitude loop;
+the model). Block benches that no row uses were run then with `signoff
+sim signoff/kumtank.toml BENCH --corner C` on the blocks' cells of commit
+5d2e42d (the rival's of 86cef68). Where this first table's state reads
+pending, later work closed it: the stress rows are met at every corner
+and crossing since the amplitude loop (R13) and F19. The second review's
+cases are in doc/design_review.rst.
 
 | finding | test or run | result | state |
 |---|---|---|---|
 | R1 core current set by the supply | core_ss at ss/-40 C/1.71 V, code 7, vtune 1.6 (loop gain, start-up); main at tt (cycle-average current); the DC-coupled first cut and the fallback recorded in docs/failures.md (F1) | DC-coupled: loop gain 0.65 at ss, no start (F1). Fallback (pfet gates AC-coupled, biased from a replica off ibias): loop gain 1.73 at ss, start-up to 1.23 V pk in 60 ns from a 50 mV kick (core_ss ss); 1.87 at tt. main tt: 3.351 mA in all, core 1.994 mA cycle average (pn tt) | open in part: loop gain 1.73 is under the budget of 2 (F7 attempt 3 traded it for stress); the start-up row is met at every corner (48.3 ns at ss) |
-| R2 varactor C-V in the tune window | var_cv at tt, ss/-40 C/1.71 V, ff/85 C/1.89 V with common mode vdd/2 and 0.7 V a side (docs/blocks/var.md) | centre 1.00 / 1.09 / 0.91 V; delta-C 77 / 86 / 68 fF; monotonic; oxide 1.77 / 1.75 / 1.91 V in that bench | C-V closed; the oxide inside the oscillator at ff is 2.017 V (stress_varactor, pending) |
+| R2 varactor C-V in the tune window | var_cv at tt, ss/-40 C/1.71 V, ff/85 C/1.89 V with common mode vdd/2 and 0.7 V a side (docs/blocks/var.md) | centre 1.00 / 1.09 / 0.91 V; delta-C 77 / 86 / 68 fF; monotonic; oxide 1.77 / 1.75 / 1.91 V in that bench | C-V closed; the oxide inside the oscillator at ff is 2.017 V (stress_varactor, pending then; 1.807 V in the CI run of b71b143, 1.876 V at most over the crossings) |
 | R3 overlap at ss | tune at every corner (CI run); var_cv delta-C at ss | overlap_min_pct 29.2 tt, 25.6 ss, 30.0 ff; delta-C 86 fF at ss | met |
 | R4 off band cells' stress | band_stress at tt/ss/ff, code 0, 0.9 V a side (docs/blocks/band.md); main vstress_v at every corner | band alone: 1.81 / 1.72 / 1.90 V (on switch Vgs = vdd); off cells at most 1.69 V; x stays 0.11-1.69 V. main: 1.833 / 1.737 / 1.940 V | met |
 | R5 source-node resonance | srcres at every corner, tones in steady oscillation (CI run); tests/test_oscmeas.py tone extraction on a known RLC node (within 2% of the analytic Z at 0.83-1.17 of resonance) | ratio_n 1.018 / 1.031 / 1.013, ratio_p 1.012 / 1.018 / 1.002 (tt/ss/ff); the .ac at the DC point beside it reads ratio_n 1.110 at tt; the planted fault (Ls_n 8 nH) fails source_resonance_n (faults check, CI run) | met |
-| R6 budgets at the band's low end | tune swing_min_vpk at every corner (CI run); core_ss at ss code 7 vtune 1.6; tune ff for the code 0, vtune 0.2 point | swing_min 1.397 tt, 1.226 ss, 1.586 ff; loop gain 1.73 at ss (budget 2); at ff code 0 vtune 0.2 the stress is 2.043 V | open in part: loop gain under 2, stress at ff (stress_tune, pending). core_ss runs only the ss point; the ff point is read from tune |
+| R6 budgets at the band's low end | tune swing_min_vpk at every corner (CI run); core_ss at ss code 7 vtune 1.6; tune ff for the code 0, vtune 0.2 point | swing_min 1.397 tt, 1.226 ss, 1.586 ff; loop gain 1.73 at ss (budget 2); at ff code 0 vtune 0.2 the stress is 2.043 V | open in part then: loop gain under 2, stress at ff (stress_tune, pending). core_ss runs only the ss point; the ff point is read from tune. Since: core_ss loop gain 2.02-2.58 over the six crossings and stress_tune met everywhere (R13) |
 | R7 tail rival's headroom | pn at every corner prints both swings, both currents and the tail's least Vds (CI run) | tt: Kumtank 1.612 V, 1.994 mA; rival 1.498 V, 1.988 mA; least tail Vds 0.333 V; tail_gain_db 12.15 (12.42 ss, 13.03 ff). At ss/-40 C/1.71 V the rival's tail Vds falls to 0.177 V (pn ss) | met at tt, where R7 sizes the rival (docs/failures.md F10, F11); at ss the tail leaves saturation, which a tail design cannot help at 1.71 V |
 | R8 figures from dead runs | tests/dead_core.sh (pfet pair as diodes; main, startup, tune at tt on a patched copy; CI run); tests/test_oscmeas.py (dead and short waveforms are not oscillations; missing or garbled input fails) | CI run: main prints swing 1e-7 V and buf 7e-6 V (missed), no current or stress; startup prints final 0.17 mV and no t90; tune prints swing_min 1e-10 V and no frequency, overlap or stress; no row met | met |
 | R9 CI time | bench times printed by tests/bench_times.py in the CI log (below) | make test 466 s on 8 cores | met (under 30 minutes) |
 | R10 slow nodes as FM | pn's FM groups (vtune, varactor gates and well, band x, core bias gates; the rival's tail gate); tests/test_pn.py (a known K and S_v give their FM line) | tt: FM -115.8 dBc/Hz at 1 MHz in all, varactor gates -117.2, vtune -131.2, core bias gates -133.4 | met (the estimate's own limits in docs/blocks/pn.md) |
-| R11 device stress | main vstress_v, sn_min_v, sp_over_vdd_v at every corner with the row stress_main; tune over all points with stress_tune and stress_varactor (CI run) | main: 1.833 / 1.737 / 1.940 V; sn_min -0.052 V at tt; tune: 1.935 / 1.833 / 2.043 V; varactor 1.935 / 1.833 / 2.017 V | stress_main met; stress_tune and stress_varactor missed at ff and pending, after three recorded attempts (F7) |
+| R11 device stress | main vstress_v, sn_min_v, sp_over_vdd_v at every corner with the row stress_main; tune over all points with stress_tune and stress_varactor (CI run) | main: 1.833 / 1.737 / 1.940 V; sn_min -0.052 V at tt; tune: 1.935 / 1.833 / 2.043 V; varactor 1.935 / 1.833 / 2.017 V | stress_main met; stress_tune and stress_varactor missed at ff and pending then, after three recorded attempts (F7); met at every corner and crossing since (R13, F19) |
 
 ## The first cut's review (R12-R20)
 
 "CI run" here is `.ci/run` on a clean clone with an empty HOME of commit
-ca5e7d7 (figures from its build/signoff/kumtank/spec/values.csv and the
-benches' logs; make test took 1359 s on 8 cores, nothing else running).
+b71b143 (figures from its build/signoff/kumtank/spec/values.csv and the
+benches' logs; make test took 899 s on 8 cores, nothing else running).
 Every bench there simulates the core, varactor and band array from their
 C-only extractions, each MOS's fingers merged into one device (make
 extract, tools/merge_fingers.py).
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R12 phase noise set by the varactor's gate bias | pn at every corner with its breakdown at 100 kHz and 1 MHz (docs/blocks/pn.md); varactor gates on vss through 1.2 kohm, well from ibias (docs/failures.md F13) | CI run: -114.89 / -110.32 / -121.10 dBc/Hz at 1 MHz (tt/ss/ff, ESTIMATE; row -108). Varactor gates and well together 5.3 / 6.4 / 7.4 dB under the core and tank at 1 MHz (pn runs of the same cells and estimate, docs/blocks/pn.md); -122 reached at ff only: what sets the rest is the amplitude loop's reference (the ibias diode's flicker) and at ss the core's bias gates | phase_noise met; the varactor's 6 dB met at ss and ff, 5.3 dB at tt (its gate resistors against tank loss); -122 aimed at, not reached at tt and ss |
-| R13 unregulated swing | kumtank_alc (docs/blocks/alc.md; F15, F17); alc_step rows; amplitude_steady and the crossing rows (main at -40/85 C and 1.71/1.89 V at every corner); tune swing_min/max (CI run); make crossings | alc_step overshoot 0.28 / 0.12 / 0.55 %, settle 24.1 / 45.6 / 15.7 ns, start settle 19.3 / 17.1 / 16.4 ns; env_ripple at most 0.99% over the twelve crossings of temperature and supply (it read 36% at ff/-40 C/1.89 V before F17's fix); tune swing 1.353-1.461 / 1.333-1.463 / 1.337-1.487 V; stress_main 1.806 / 1.758 / 1.902 V, stress_tune 1.821 / 1.850 / 1.902, stress_varactor 1.821 / 1.850 / 1.806. Crossings: 1.187-1.672 V over all six | met at every corner and at five of six crossings; with ff transistors and passives high the swing reaches 1.672 V and a varactor's gate to well 2.044 V (pending); loop gain and phase not measured (the step response and the envelope's spread stand in, docs/blocks/alc.md) |
-| R14 tune reads a state the macro never holds | tune runs each point from its own DC point with a 50 mV kick (benches/tune.sp); the varactor gates settle in about 2 ns | tune tt 2.174-2.668 GHz, overlap 39.7% (CI run); against the first cut's stepped tune the overlap grew from 29.2 to 41.9% at tt on the same cells (tune tt, commit 1086b34) | met; "side by side": signoff runs the corners side by side; the 24 points of a corner run in one deck, since its figures need all of them |
-| R15 start-up passes a wrong mode | startup prints t90 only from a final frequency in 2.0-2.9 GHz; tests/test_oscmeas.py feeds a 3.7 GHz start (test_startup_in_another_mode_prints_no_t90); make startup-codes | the test passes (CI run). Startup at codes 0 and 7 at every corner (below): 25.8-39.4 ns, every start in the band plan. The 3.74 GHz record could not be reproduced: cold starts (uic, every node 0 V, with and without the .ic kick) of the cells of commit 2735bb3 at tt, of the first commit's cells and of a DC-coupled pfet pair all settled at 2.41-2.46 GHz, and an .ac of the differential and common-mode impedance at the DC point (0.5-12.5 GHz) shows one resonance near 2.4 GHz and a damped common-mode one at 0.81 GHz | test met; codes 0 and 7 met; the mode not found, so not damped |
-| R16 an open band pin | each pin pulled down through about 0.93 Mohm; openpin bench (b2 towards 0.9 V through 10 Mohm, b1 = b0 = vdd, vtune 1.6 V) with three project rows (CI run; make crossings) | pin 0.050 / 0.073 / 0.029 V; swing 1.415 / 1.410 / 1.419 V; buffer 0.534 / 0.499 / 0.548 V (tt/ss/ff); at the six crossings pin at most 0.085 V, swing at least 1.243 V | met |
-| R17 pushing from fractions of vdd | varactor biases from ibias (docs/blocks/var.md); push at every corner (CI run) | 13.5 / 15.7 / 9.2 MHz/V (stretch row at most 50) | met |
-| R18 ISF transients of 8 ns | 20 ns runs, breakpoint-free Gaussian kicks, +q/-q traced along the run (docs/failures.md F14) | isf_pm_agree_pct 1.48 / 1.16 / 0.71 % (CI run; bound 10%) | met |
+| R12 phase noise set by the varactor's gate bias | pn at every corner with its breakdown at 100 kHz and 1 MHz (docs/blocks/pn.md); varactor gates on vss through 1.2 kohm, well from ibias (docs/failures.md F13) | CI run: -115.06 / -110.71 / -120.96 dBc/Hz at 1 MHz (tt/ss/ff, ESTIMATE; row -108). Varactor gates and well together 5.5 / 6.3 / 7.4 dB under the core and tank at 1 MHz (the contributions that pn prints in the CI run); -122 reached at ff only: what sets the rest is the amplitude loop's reference (the ibias diode's flicker) and at ss the core's bias gates | phase_noise met; the varactor's 6 dB met at ss and ff, 5.5 dB at tt (its gate resistors against tank loss); -122 aimed at, not reached at tt and ss |
+| R13 unregulated swing | kumtank_alc (docs/blocks/alc.md; F15, F17); alc_step rows; amplitude_steady and the crossing rows (main at -40/85 C and 1.71/1.89 V at every corner); tune swing_min/max (CI run); make crossings | alc_step overshoot 0.34 / 0.12 / 0.61 %, settle 23.8 / 41.9 / 15.6 ns, start settle 18.0 / 15.8 / 15.6 ns; env_ripple at most 0.71% over the twelve crossings of temperature and supply (it read 36% at ff/-40 C/1.89 V before F17's fix); tune swing 1.350-1.470 / 1.327-1.465 / 1.341-1.497 V; stress_main 1.806 / 1.711 / 1.902 V, stress_tune 1.822 / 1.841 / 1.902, stress_varactor 1.822 / 1.841 / 1.807. Crossings (make crossings, 2b7ccb6): swing 1.189-1.668 V over all six, stress at most 1.910 V, start settle at most 28.0 ns | met at every corner and at all six crossings (with ff transistors and passives high the varactor read 2.044 V before F19's fix); loop gain and phase not measured (the step response and the envelope's spread stand in, docs/blocks/alc.md) |
+| R14 tune reads a state the macro never holds | tune runs each point from its own DC point with a 50 mV kick (benches/tune.sp); the varactor gates settle in about 2 ns | tune tt 2.174-2.667 GHz, overlap 39.2% (CI run); against the first cut's stepped tune the overlap grew from 29.2 to 41.9% at tt on the same cells (tune tt, commit 1086b34) | met; "side by side": signoff runs the corners side by side; the 24 points of a corner run in one deck, since its figures need all of them |
+| R15 start-up passes a wrong mode | startup prints t90 only from a final frequency in 2.0-2.9 GHz; tests/test_oscmeas.py feeds a 3.7 GHz start (test_startup_in_another_mode_prints_no_t90); make startup-codes | the test passes (CI run). Startup at codes 0 and 7 at every corner (below): 25.8-38.9 ns, every start in the band plan. The 3.74 GHz record could not be reproduced: cold starts (uic, every node 0 V, with and without the .ic kick) of the cells of commit 2735bb3 at tt, of the first commit's cells and of a DC-coupled pfet pair all settled at 2.41-2.46 GHz, and an .ac of the differential and common-mode impedance at the DC point (0.5-12.5 GHz) shows one resonance near 2.4 GHz and a damped common-mode one at 0.81 GHz | test met; codes 0 and 7 met; the mode not found, so not damped |
+| R16 an open band pin | each pin pulled down through about 0.93 Mohm; openpin bench (b2 towards 0.9 V through 10 Mohm, b1 = b0 = vdd, vtune 1.6 V) with three project rows (CI run; make crossings) | pin 0.050 / 0.073 / 0.030 V; swing 1.421 / 1.408 / 1.429 V; buffer 0.535 / 0.499 / 0.551 V (tt/ss/ff); at the six crossings pin at most 0.085 V, swing at least 1.251 V | met |
+| R17 pushing from fractions of vdd | varactor biases from ibias (docs/blocks/var.md); push at every corner (CI run) | 11.3 / 11.0 / 7.95 MHz/V (stretch row at most 50) | met |
+| R18 ISF transients of 8 ns | 20 ns runs, breakpoint-free Gaussian kicks, +q/-q traced along the run (docs/failures.md F14) | isf_pm_agree_pct 1.63 / 2.71 / 1.09 % (CI run; bound 10%) | met |
 | R19 drawn blocks would not reach pn | pn's cell lists every block; pn reads none from cells/ and prints the subcircuits it used; drawn devices oriented as in a schematic (F18) | the log names kumtank_alc, kumtank_band, kumtank_buf, kumtank_core, kumtank_lsrc, kumtank_ltank, kumtank_var, kumtank_wires, all from $SIGNOFF_NETLIST (merged extractions of the core, varactor, band); until F18 the estimate took half the drawn core's fingers | met |
-| R20 lesser points | startup ramps ibias with the supply; pn/pn.py (entry) imports pn/isf.py (method) and pn/kumtank_pn.py, which imports isf only; the fits of tune and model name their runs: tune prints each point, and the model bench (model/bench.py) prints each fit and held-out point with the raw file it came from and the fitted parameters, and writes them as a .model card (kumtank_fit.lib) in its run folder | startup t90 31.4 / 36.9 / 27.5 ns (CI run); the model bench's log names fit_nom_0.raw ... held_nom_15.raw at every corner | met |
+| R20 lesser points | startup ramps ibias with the supply; pn/pn.py (entry) imports pn/isf.py (method) and pn/kumtank_pn.py, which imports isf only; the fits of tune and model name their runs: tune prints each point, and the model bench (model/bench.py) prints each fit and held-out point with the raw file it came from and the fitted parameters, and writes them as a .model card (kumtank_fit.lib) in its run folder | startup t90 31.4 / 36.9 / 27.6 ns (CI run); the model bench's log names fit_nom_0.raw ... held_nom_15.raw at every corner | met |
 
 ## Crossings (make crossings, outside CI)
 
@@ -110,15 +113,19 @@ row (at most 100 ns).
 
 ## Bench times (R9), from the CI run's log
 
-Commit ca5e7d7, `.ci/run` on a clean clone: make test 1359 s on 8 cores
-(the generated-file check, 40 unit tests, the dead-core case, make
-extract, `signoff run` of kumtank with its fault, 679 s for the spec
-group and 272 s for the fault, and of kumtank_drawn), under the 30
-minutes aimed at. Wall time of each run: main 25 / 23 / 25 s (tt/ss/ff),
-the twelve crossing runs of main 17-21 s each, main's 20 mismatch samples
-416 s in all (26 s the longest), tune 433 / 444 / 438 s, startup 74 / 77 /
-75 s, srcres 252 / 250 / 243 s, push 33 / 37 / 40 s, openpin 26 / 17 / 21
-s, alc_step 35 / 35 / 36 s, pn 433 / 445 / 421 s. With Magic's netlists
+Commit b71b143, `.ci/run` on a clean clone, nothing else running: make
+test 899 s on 8 cores (the generated-file check, 49 unit tests, the
+dead-core case, make extract and osdi, `signoff run` of kumtank with its
+two faults, 479 s for the spec group and 160 s for the faults, and of
+kumtank_drawn), under the 30 minutes aimed at. Wall time of each run:
+main 15 / 16 / 16 s (tt/ss/ff), the twelve crossing runs of main 10-18 s
+each, main's 20 mismatch samples 308 s in all (22 s the longest), tune
+313 / 310 / 304 s, startup 46 / 43 / 47 s, srcres 168 / 168 / 157 s, push
+23 / 22 / 26 s, openpin 12 / 11 / 10 s, alc_step 20 / 20 / 27 s, pn 310 /
+313 / 314 s, model 164 / 155 / 164 s. The CI run of commit ca5e7d7 (before
+the model) took 1359 s with 679 s for spec and 272 s for the fault, on the
+same benches less model (the difference in speed was not looked into).
+With Magic's netlists
 finger by finger (commit 12af6a6's CI run) the same benches took about
 2.5 times as long (tune 921-952 s, pn up to 1019 s) and make test 2083 s;
 merging the fingers (the same nets, junction areas and wiring
@@ -155,14 +162,22 @@ the patched copy) 119 s.
   macro at that corner (three vtune points on every code, the supply -+ 30
   mV and the temperature -+ 20 C at mid-band, each from its own DC point),
   then runs 16 held-out tune points on the transistors and every point on
-  the model. CI run: MODELCI. The fit's code has its own tests
+  the model. CI run (b71b143): freq_err_pct 0.073 / 0.079 / 0.099% at
+  the held-out points (tt/ss/ff; model_agreement, at most 1.5), fit_err_pct
+  0.084 / 0.070 / 0.066% at the fit points (model_fit), amp_err_pct 0.52 /
+  0.98 / 0.66%, current_err_pct 0.18 / 0.51 / 0.23%. The fit's code has its own tests
   (tests/test_model_fit.py: a synthetic C-V with known parameters
   recovered; swapped band weights, a swapped pair of points and a factor-2
   error caught; missing and garbled inputs fail; the compiled model equal
   to the fit's copy of its equations within 0.02% in f).
 - The planted fault band_swap (tests/faults/band_swap.patch: band bits 1
   and 2 wired to swapped weights in the band array's schematic and
-  drawing, LVS still matching) fails model_agreement: FAULTCI.
+  drawing, LVS still matching) fails model_agreement: CI run (b71b143)
+  freq_err_pct 5.95 / 6.38 / 5.16% (tt/ss/ff), fit_err_pct about 5% too.
+  In the CI run of 061a0c0 it was not caught: the model's runs at tt
+  stopped ("timestep too small"), so that corner gave no value; the model's
+  supply decoupling and the bench's band-pin sources mended it
+  (docs/failures.md F22).
 - `signoff run signoff/kumtank.toml --release`, tried once, on a clean
   clone of commit 9c4671c (after `make extract osdi`, beside a helper's
   two runs): SIGNOFF PASS, spec 28 of 28 items (every row of the
@@ -173,15 +188,19 @@ the patched copy) 119 s.
   own folder reads LOCK PASS), and logic, liberty, arcs, reference,
   rebuilt and goals N/A (no Liberty: the rows judge the transistors and
   the model). The release bars do not see the project's own pending items
-  (keys without a colon): the crossing ff transistors with passives high
-  (F19) stands in signoff/pending, outside CI, and is not met; the stretch
-  row tail_advantage reads 4.02 dB at ss (at least 6; it gates nothing).
-  spec took 1111 s and faults 377 s there.
+  (keys without a colon): at 9c4671c the crossing ff transistors with
+  passives high (F19) stood in signoff/pending, outside CI, not met; F19's
+  fix has met it since (make crossings on 2b7ccb6), and signoff/pending is
+  empty. The stretch row tail_advantage read 4.02 dB at ss (at least 6; it
+  gates nothing); 4.35 dB in the CI run of b71b143. spec took 1111 s and
+  faults 377 s there. The release run was not repeated after F19 and F22;
+  the CI run of b71b143 (`signoff run` without --release) ended SIGNOFF
+  PASS with spec 28 of 28 and faults 2 of 2.
 
 ## Other checks noted here
 
 - gm_n against gm_p at tt (core_ss tt): 6.21 mS against 5.01 mS at the DC
   point, at code 7, vtune 1.6; the pfet's gate sees 0.56 of the swing there.
-  The waveform is symmetric to 0.54% at worst over 20 mismatch samples.
-- Not run: the cross corners (fs, sf); the crossings are in the section above,
-  main only so far; mismatch at ss and ff.
+  The waveform is symmetric to 1.78% at worst over CI's 20 mismatch
+  samples at tt (b71b143).
+- Not run: the cross corners (fs, sf).

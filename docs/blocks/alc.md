@@ -266,7 +266,8 @@ with the source node at -0.072 V. Neither is this block.
 
 At ff, tune's stress now reads 1.9476 V, inside 1.95 V. That is the row
 kumtank:spec:stress_tune in signoff/pending. Its owner should judge whether
-the row still belongs there; it was not edited here.
+the row still belongs there; it was not edited here. (It left the list
+once CI met it at every corner.)
 
 **Codes and vtune** (outside the signoff runs). These are replays of the
 main deck for 80 ns at band codes 0 and 7 and vtune 0.2 and 1.6. They ran
@@ -585,6 +586,9 @@ away by 60 ns (a 150 ns run: 1.15-1.33 V at 10-35 ns, 1.248-1.250 V from
 slower output mirror (8/0.5 units with 4 kohm, a pole of 2-3 ns) takes
 some of the margin back. With ff transistors and passives high the swing
 is 1.585 V at mid-band and up to 1.672 V at the top of the band (tune),
-where a varactor's gate to well reaches 2.044 V (signoff/pending): the set
+where a varactor's gate to well reached 2.044 V (signoff/pending then): the set
 point is a fixed ibias copy times a poly Rset, and it follows the poly's
-corner.
+corner. Mended by F19 (docs/failures.md): the varactor's well from a
+diode's Vgs and rx 125 kohm; make crossings on 2b7ccb6 reads 1.910 V at
+most there and a start settling in 28.0 ns, and the row left
+signoff/pending.
