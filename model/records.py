@@ -19,7 +19,6 @@ name the fit it used. Exits non-zero on a missing fit or a failed run.
 """
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -36,7 +35,6 @@ OSDI = os.path.join(ROOT, "build", "model", "kumtank.osdi")
 VTUNE = [round(0.2 + 0.05 * k, 3) for k in range(29)]
 SUPPLY = [1.71, 1.74, 1.77, 1.80, 1.83, 1.86, 1.89]
 TEMPS = [-40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85]
-MID_BAND = (4, 0.9)
 
 # the model bench's sources, with ideal loads: the model's outputs are ideal
 # sources, so the kit's MIMs there and 100 fF here give the same figures
@@ -64,12 +62,7 @@ def run_points(work, tag, card, vnom, temp, points):
     deck = os.path.join(work, tag + ".sp")
     with open(deck, "w") as fh:
         fh.write("\n".join(lines))
-    log = deck[:-3] + ".log"
-    r = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=work,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    text = open(log, errors="replace").read() if os.path.exists(log) else ""
-    if r.returncode != 0 or "rror" in text:
-        raise RecordError(f"ngspice failed on {deck}; see {log}")
+    bench.run_ngspice(deck, work)
     out = []
     for k in range(len(points)):
         raw = oscmeas.read_raw(os.path.join(work, f"{tag}_{k}.raw"))
@@ -112,13 +105,13 @@ def main(argv):
         body = rows(pts, run_points(work, f"tune_{corner}", card, vnom, tnom, pts), tnom)
         with open(os.path.join(a.out, f"tune_{corner}.csv"), "w") as fh:
             fh.write("\n".join(head + body) + "\n")
-        pts = [(MID_BAND[0], MID_BAND[1], v) for v in SUPPLY]
+        pts = [(bench.MID_BAND[0], bench.MID_BAND[1], v) for v in SUPPLY]
         body = rows(pts, run_points(work, f"supply_{corner}", card, vnom, tnom, pts), tnom)
         with open(os.path.join(a.out, f"supply_{corner}.csv"), "w") as fh:
             fh.write("\n".join(head + body) + "\n")
         body = []
         for k, temp in enumerate(sorted(set(TEMPS) | {tnom})):
-            pts = [(MID_BAND[0], MID_BAND[1], vnom)]
+            pts = [(bench.MID_BAND[0], bench.MID_BAND[1], vnom)]
             body += rows(pts, run_points(work, f"temp_{corner}_{k}", card, vnom, temp, pts), temp)
         with open(os.path.join(a.out, f"temp_{corner}.csv"), "w") as fh:
             fh.write("\n".join(head + body) + "\n")
@@ -129,6 +122,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (RecordError, mfit.FitError, oscmeas.BadInput) as exc:
+    except (RecordError, bench.BenchError, mfit.FitError, oscmeas.BadInput) as exc:
         print(f"records: ERROR: {exc}", file=sys.stderr)
         sys.exit(2)
