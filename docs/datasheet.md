@@ -186,9 +186,10 @@ model at every point:
 
 (CI, the model bench at each corner; the same figures in records.) The
 transistor runs of the model bench use a 5 ps largest step, which reads
-f about 0.04% low against the 2 ps of tune and main (main's circuit at tt
-run for 40 ns with each step: 2.36198 against 2.36292 GHz over its last
-10 ns); the fit and the held-out comparison share it.
+f about 0.04% low against the 2 ps of tune and main (main at tt on the
+cells of d3e10a7, 40 ns measured over its last 10 ns: 2.3603 GHz with a
+5 ps step in a copy of benches/main.sp, against 2.3612 with its own 2 ps
+in the CI run of b71b143); the fit and the held-out comparison share it.
 
 Compile it with OpenVAF (`make osdi`, build/model/kumtank.osdi) and load
 it in ngspice with `pre_osdi`; the fitted parameters of a corner are the
