@@ -625,13 +625,27 @@ class Osc:
             log(f'{self.tag}: FM node {node}: step {dvn * 1e3:.2f} mV, K = {out[node] / 1e6:.2f} MHz/V')
         return out
 
-    def fm_noise(self, gains, src, extra=''):
+    def fm_noise(self, gains, src, extra='', subsets=None):
         """One-sided S of sum_i K_i v(node_i) (Hz^2/Hz) at OFFSETS, from .noise at
-        the DC point (a VCVS chain in this measurement deck only)."""
+        the DC point (a VCVS chain in this measurement deck only).  subsets
+        ({name: nodes}) adds one chain per subset, the same sum over those
+        nodes alone, so that a part's nodes add coherently; their S is left
+        in self.fm_subset_sv[name]."""
+        subsets = subsets or {}
         lines, prev = [], '0'
         for i, (n, k) in enumerate(sorted(gains.items())):
             lines.append(f'efm{i} fm{i} {prev} {n} 0 {k:.9g}')
             prev = f'fm{i}'
+        outs = [prev]
+        for j, (name, nodes) in enumerate(sorted(subsets.items())):
+            missing = [n for n in nodes if n not in gains]
+            if not nodes or missing:
+                raise PnError(f'FM subset {name}: nodes {missing or "none"} have no gain')
+            sp = '0'
+            for i, n in enumerate(sorted(nodes)):
+                lines.append(f'efs{j}_{i} fs{j}_{i} {sp} {n} 0 {gains[n]:.9g}')
+                sp = f'fs{j}_{i}'
+            outs.append(sp)
         # per node as well (a breakdown that ignores correlation): S_v of each
         per = sorted(gains)
         for i, n in enumerate(per):
@@ -639,19 +653,21 @@ class Osc:
         # a dedicated, unconnected input source: .noise needs one with an AC value
         lines.append('vfmin fmin 0 dc 0 ac 1')
         lines.append('rfmin fmin 0 1k')
-        ctl = (f'noise v({prev}) vfmin dec 1 {OFFSETS[0]:g} {OFFSETS[-1]:g}\n'
-               f'setplot previous\nwrdata {self.tag}_fmnoise.dat onoise_spectrum\ndestroy all\n')
-        for i, n in enumerate(per):
-            ctl += (f'noise v(fmn{i}) vfmin dec 1 {OFFSETS[0]:g} {OFFSETS[-1]:g}\n'
-                    f'setplot previous\nwrdata {self.tag}_fmnode{i}.dat onoise_spectrum\ndestroy all\n')
+        outs += [f'fmn{i}' for i in range(len(per))]
+        files = [f'{self.tag}_fmout{i}.dat' for i in range(len(outs))]
+        ctl = ''.join(f'noise v({o}) vfmin dec 1 {OFFSETS[0]:g} {OFFSETS[-1]:g}\n'
+                      f'setplot previous\nwrdata {f} onoise_spectrum\ndestroy all\n'
+                      for o, f in zip(outs, files))
         p = self.deck('fmnoise', '\n'.join(lines) + '\n' + extra, ctl)
         run_ngspice(p, self.work)
-        d = read_wrdata(os.path.join(self.work, f'{self.tag}_fmnoise.dat'), len(OFFSETS))
-        self.fm_node_sv = {}
-        for i, n in enumerate(per):
-            dn = read_wrdata(os.path.join(self.work, f'{self.tag}_fmnode{i}.dat'), len(OFFSETS))
-            self.fm_node_sv[n] = np.interp(OFFSETS, dn['frequency'], dn['onoise_spectrum'] ** 2)
-        return np.interp(OFFSETS, d['frequency'], d['onoise_spectrum'] ** 2)
+
+        def s_of(f):
+            d = read_wrdata(os.path.join(self.work, f), len(OFFSETS))
+            return np.interp(OFFSETS, d['frequency'], d['onoise_spectrum'] ** 2)
+        names = sorted(subsets)
+        self.fm_subset_sv = {name: s_of(files[1 + j]) for j, name in enumerate(names)}
+        self.fm_node_sv = {n: s_of(files[1 + len(names) + i]) for i, n in enumerate(per)}
+        return s_of(files[0])
 
 
 def mos_noise(work, tag, head, devices, phases_v):

@@ -220,26 +220,64 @@ def fm_groups(els, tail=False):
         groups.append(('band x (on)', sorted(x_on), '.ic', DV_FM))
     if x_off:
         groups.append(('band x (off)', sorted(x_off), '.ic', DV_FM))
-    # the amplitude loop's decoupled nodes (its threshold, detector and
-    # reference holds: nets of kumtank_alc with a MIM to a supply), each its
-    # own group: noise there moves the set point, so the swing, so (through
-    # the varactor and the devices' capacitance) the frequency; K is measured
+    # the amplitude loop's decoupled nodes (its threshold, its filter,
+    # detector and reference holds: every plate of a kumtank_alc MIM that is
+    # not a supply, the MIM not a coupling cap on tp/tn), each its own group:
+    # noise there moves the set point, so the swing, so (through the
+    # varactor and the devices' capacitance) the frequency; K is measured
     # with the loop running
     alc = set()
     for e in els:
         if (e['kind'] == 'x' and e['model'] == 'sky130_fd_pr__cap_mim_m3_1'
                 and e['cells'] and e['cells'][0] == 'kumtank_alc'):
-            a, b = e['nets'][:2]
-            if b in SUPPLY_NETS and a not in SUPPLY_NETS:
-                alc.add(a)
-            elif a in SUPPLY_NETS and b not in SUPPLY_NETS:
-                alc.add(b)
+            plates = e['nets'][:2]
+            if any(n in ('tp', 'tn') for n in plates):
+                continue
+            alc.update(n for n in plates if n not in SUPPLY_NETS)
     for n in sorted(alc):
         groups.append((f'amplitude loop {n}', [n], '.ic', DV_FM))
     return groups
 
 
 I_FM = 2e-6      # DC current step into a node that does not hold an .ic step
+
+# The FM budget (design review R29): every FM group but the bench's vtune
+# driver, together, at least BUDGET_DB under the core and tank at each of
+# BUDGET_OFFSETS; the five parts that carry those groups share that budget
+# equally, each a fifth of it (7 dB under the budget). A group that belongs to
+# no part is an error, so a new bias node cannot go unbudgeted.
+BUDGET_DB = 6.0
+BUDGET_OFFSETS = (1e5, 1e6)
+DRIVER_GROUP = 'vtune'
+BUDGET_PARTS = ('amplitude loop', 'core bias gates', 'varactor gates', 'varactor well', 'band x')
+REST = 'all but the vtune driver'
+
+
+def budget_part(label):
+    """The budget part of an FM group of Kumtank (None for the bench's vtune driver)."""
+    if label == DRIVER_GROUP:
+        return None
+    for part in BUDGET_PARTS:
+        if label == part or label.startswith(part + ' '):
+            return part
+    raise PnError(f'FM group {label!r} belongs to no part of the FM budget')
+
+
+def fm_budget(core_tank, parts, rest):
+    """core_tank, rest and each parts[part]: {offset: L} (linear, dBc/Hz as a
+    ratio). Returns (budget, share, rows): budget = core and tank less
+    BUDGET_DB, share = budget / len(BUDGET_PARTS), and rows (name, L, over)
+    with over[offset] True where a part is above its share, and a last row,
+    REST, against the whole budget."""
+    missing = [p for p in BUDGET_PARTS if p not in parts]
+    if missing:
+        raise PnError(f'FM budget: no figure for part(s) {", ".join(missing)}')
+    budget = {df: core_tank[df] * 10 ** (-BUDGET_DB / 10) for df in BUDGET_OFFSETS}
+    share = {df: budget[df] / len(BUDGET_PARTS) for df in BUDGET_OFFSETS}
+    rows = [(p, parts[p], {df: parts[p][df] > share[df] for df in BUDGET_OFFSETS})
+            for p in BUDGET_PARTS]
+    rows.append((REST, rest, {df: rest[df] > budget[df] for df in BUDGET_OFFSETS}))
+    return budget, share, rows
 
 
 def fm_group_gains(osc, groups):
@@ -286,8 +324,13 @@ def fm_group_gains(osc, groups):
                     step = held(d, nodes)
                 want, via = 0.2 * DV_FM, 'a DC current step'
         else:
-            d = osc.restored(f'fm{i}', [(f'fm_{i}', [how.format(v=val)])], save)[f'fm_{i}']
-            want, step, via = 1e-4, held(d, nodes), 'the bench source'
+            # a bench source (vtune): the source and its node stepped together,
+            # the node through .ic, so the step is held at the varactors'
+            # node from the start, not delayed by the pole of the driver and
+            # the node's filter MIM (design review R29)
+            d = osc.restored(f'fm{i}', [(f'fm_{i}', [how.format(v=val)])], save,
+                             offset={n: DV_FM for n in nodes})[f'fm_{i}']
+            want, step, via = 1e-4, held(d, nodes), 'the bench source and .ic on its node'
         if abs(step) < 0.2 * want:
             raise PnError(f'{osc.tag}: FM group {label} did not hold its step ({1e3 * step:.3f} mV)')
         dfq = freq_shift(d['time'], d['v(tp)'] - d['v(tn)'], ref['time'], vdr, osc.f0, tfrom)
@@ -440,8 +483,25 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
         log(f'{osc.tag}: FM groups\' DC impedance matrix (ohm; row = moved, column = fed), '
             f'{", ".join(z_labels)}:\n' + '\n'.join(' '.join(f'{x:11.4g}' for x in row) for row in z))
     zrep = [zrep.get(label) for label, _, _, _ in groups]
-    fm_s = osc.fm_noise(gains, 'vtun')
+    # the FM budget's parts, each summed coherently (its own VCVS chain), and
+    # every group but the bench's vtune driver together (Kumtank only)
+    subsets = {}
+    if not tail:
+        for label, nodes_g, _, _ in groups:
+            part = budget_part(label)
+            if part is not None:
+                subsets.setdefault(part, []).extend(nodes_g)
+                subsets.setdefault(REST, []).extend(nodes_g)
+    fm_s = osc.fm_noise(gains, 'vtun', subsets=subsets)
     tot, per = total(sources, fm_s, f0)
+    budget = None
+    if not tail:
+        def as_l(sv):
+            return {df: sv[j] / (2 * df * df) for j, df in enumerate(OFFSETS)}
+        core_tank = {df: sum(v[df] for k, v in per.items() if k != 'FM (slow bias nodes)')
+                     for df in OFFSETS}
+        parts = {p: as_l(osc.fm_subset_sv[p]) for p in BUDGET_PARTS if p in osc.fm_subset_sv}
+        budget = (core_tank,) + fm_budget(core_tank, parts, as_l(osc.fm_subset_sv[REST]))
     # FM breakdown by group, K^2 S_v per node summed (correlation ignored;
     # the total above keeps it)
     fm_break = {}
@@ -468,7 +528,7 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
             'i_supply': i_supply,
             'vdd': vdd, 'fm': fm_rep, 'fm_z': zrep, 'fm_break': fm_break, 'spread': osc.isf_spread, 'h': osc.h,
             'vds_min': vds_min, 'state_v': len(osc.state_v), 'state_l': len(osc.state_l),
-            'pm': osc.pm_worst}
+            'pm': osc.pm_worst, 'budget': budget}
 
 
 def signoff_run():
@@ -515,6 +575,13 @@ def signoff_run():
     tags = ('100khz', '1mhz', '10mhz')
     for df, t in zip(OFFSETS, tags):
         print(f'pn_{t}_dbc = {db(r["tot"][df]):.2f}')
+    # the FM budget's two totals (design review R29): the core and tank, and
+    # every FM group but the bench's vtune driver together
+    core_tank, _, _, rows = r['budget']
+    for df, t in zip(OFFSETS, tags):
+        if df in BUDGET_OFFSETS:
+            print(f'core_tank_{t}_dbc = {db(core_tank[df]):.2f}')
+            print(f'fm_rest_{t}_dbc = {db(rows[-1][1][df]):.2f}')
     p_core = r['i_core'] * vdd
     fom = db(r['tot'][1e6]) - 20 * math.log10(r['f0'] / 1e6) + 10 * math.log10(p_core / 1e-3)
     print(f'fom_dbc = {fom:.2f}')
@@ -556,3 +623,27 @@ def report(r, name):
         print(f'*   {name} FM group {label}: {n} node(s), K {k / 1e6:.3f} MHz/V per node '
               f'(step {1e3 * step:.2f} mV{zs}); K^2 Sv/(2 df^2) ESTIMATE ' +
               ', '.join(f'{db(x) if x > 0 else -999:.1f}' for x in b) + ' dBc/Hz at 100k/1M/10M')
+    if r.get('budget'):
+        print_budget(r['budget'], name)
+
+
+def offset_name(df):
+    return f'{df / 1e6:g} MHz' if df >= 1e6 else f'{df / 1e3:g} kHz'
+
+
+def print_budget(budget, name):
+    """The FM budget's table (design review R29): each part against its share
+    and the rest against the budget, at 100 kHz and 1 MHz, OVER where above."""
+    core_tank, whole, share, rows = budget
+    offs = ' / '.join(offset_name(df) for df in BUDGET_OFFSETS)
+
+    def figs(x):
+        return ' / '.join(f'{db(x[df]):.1f}' for df in BUDGET_OFFSETS)
+    print(f'*   {name} FM budget ESTIMATE at {offs} (dBc/Hz): core and tank {figs(core_tank)}; '
+          f'every FM group but the bench\'s vtune driver together at most {figs(whole)} '
+          f'({BUDGET_DB:g} dB under); each of the {len(BUDGET_PARTS)} parts at most {figs(share)}')
+    for label, l, over in rows:
+        against = whole if label == REST else share
+        marks = ', '.join(f'{"OVER" if over[df] else "under"} at {offset_name(df)} '
+                          f'({db(l[df]) - db(against[df]):+.1f} dB)' for df in BUDGET_OFFSETS)
+        print(f'*   {name} FM budget {label}: {figs(l)} dBc/Hz; {marks}')

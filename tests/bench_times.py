@@ -4,19 +4,25 @@
 build/signoff/NAME/spec/BENCH/CORNER[_sample_N]. Runs go side by side on all
 cores, so these are wall times of each run, not of the whole. Exits non-zero
 where there is no run folder to read.
+Each line also gives the size of the raw files that the run wrote (design
+review R25: each deck saves the nets that its measurement reads).
 Usage: python3 tests/bench_times.py build/signoff/kumtank"""
 import os
 import sys
 
 
 def walk_times(folder):
-    times = []
+    """(modification times of the run's files, bytes of its .raw files)"""
+    times, raw = [], 0
     for dirpath, dirs, files in os.walk(folder):
         # pn's copy of cells/ keeps the cells' own times
         dirs[:] = [d for d in dirs if d != "cells_snapshot"]
         for f in files:
-            times.append(os.path.getmtime(os.path.join(dirpath, f)))
-    return times
+            p = os.path.join(dirpath, f)
+            times.append(os.path.getmtime(p))
+            if f.endswith(".raw"):
+                raw += os.path.getsize(p)
+    return times, raw
 
 
 def main(argv):
@@ -34,18 +40,19 @@ def main(argv):
             continue
         runs = []
         for run in sorted(os.listdir(bdir)):
-            t = walk_times(os.path.join(bdir, run))
+            t, raw = walk_times(os.path.join(bdir, run))
             if t:
-                runs.append((run, max(t) - min(t)))
+                runs.append((run, max(t) - min(t), raw))
         if not runs:
             continue
         plain = [r for r in runs if "_sample_" not in r[0]]
         samples = [r for r in runs if "_sample_" in r[0]]
-        for run, sec in plain:
-            rows.append(f"bench time: {bench} {run}: {sec:.0f} s")
+        for run, sec, raw in plain:
+            rows.append(f"bench time: {bench} {run}: {sec:.0f} s, raw files {raw / 1e6:.2f} MB")
         if samples:
             rows.append(f"bench time: {bench} mismatch: {len(samples)} runs, "
-                        f"{sum(s for _, s in samples):.0f} s in all, longest {max(s for _, s in samples):.0f} s")
+                        f"{sum(s for _, s, _ in samples):.0f} s in all, longest {max(s for _, s, _ in samples):.0f} s, "
+                        f"raw files {max(r for _, _, r in samples) / 1e6:.2f} MB a run at most")
     if not rows:
         print(f"bench_times: no run folders under {spec}", file=sys.stderr)
         return 1

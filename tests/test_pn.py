@@ -224,6 +224,48 @@ def test_fm_noise_path(tmp_path):
     assert osc.fm_node_sv['n1'] == pytest.approx(np.full(3, kt4 * 1e3), rel=1e-3)
 
 
+def test_fm_noise_subsets_sum_their_own_nodes(tmp_path):
+    # a subset's chain sums only its nodes: K1^2 4kT R1 for {n1}; both for {n1, n2}
+    osc = isf.Osc(str(tmp_path), 'fms', 'r1 n1 0 1k\nr2 n2 0 2k\n.temp 27\n')
+    s = osc.fm_noise({'n1': 50e6, 'n2': -20e6}, None, subsets={'a': ['n1'], 'b': ['n2', 'n1']})
+    kt4 = 4 * isf.KB * 300.15
+    assert np.allclose(osc.fm_subset_sv['a'], 50e6 ** 2 * kt4 * 1e3, rtol=1e-3)
+    assert np.allclose(osc.fm_subset_sv['b'], s, rtol=1e-6)
+    with pytest.raises(isf.PnError):
+        osc.fm_noise({'n1': 50e6}, None, subsets={'c': ['n9']})
+
+
+def test_budget_parts_of_the_groups():
+    import kumtank_pn as kp
+    assert kp.budget_part('vtune') is None
+    assert kp.budget_part('amplitude loop vgbf') == 'amplitude loop'
+    assert kp.budget_part('band x (off)') == 'band x'
+    assert kp.budget_part('varactor well') == 'varactor well'
+    for bad in ('tail gate', 'varactor wells', 'amplitude loopx'):
+        with pytest.raises(isf.PnError):
+            kp.budget_part(bad)
+
+
+def test_fm_budget_marks_the_parts_over_their_share():
+    # core and tank 1e-10 at both offsets: budget 6 dB under (2.512e-11),
+    # a fifth of it each part (5.024e-12); unequal parts in both orders
+    import kumtank_pn as kp
+    f1, f2 = kp.BUDGET_OFFSETS
+    ct = {f1: 1e-10, f2: 1e-10}
+    for hi, lo in ((f1, f2), (f2, f1)):
+        parts = {p: {f1: 1e-12, f2: 1e-12} for p in kp.BUDGET_PARTS}
+        parts['core bias gates'] = {hi: 6e-12, lo: 4e-12}
+        budget, share, rows = kp.fm_budget(ct, parts, {hi: 3e-11, lo: 2e-11})
+        assert budget[f1] == pytest.approx(1e-10 * 10 ** -0.6)
+        assert share[f2] == pytest.approx(1e-10 * 10 ** -0.6 / 5)
+        over = {name: o for name, _, o in rows}
+        assert over['core bias gates'] == {hi: True, lo: False}
+        assert over['varactor well'] == {f1: False, f2: False}
+        assert rows[-1][0] == kp.REST and over[kp.REST] == {hi: True, lo: False}
+    with pytest.raises(isf.PnError):
+        kp.fm_budget(ct, {'band x': {f1: 0, f2: 0}}, {f1: 0, f2: 0})
+
+
 def test_open_impedance_of_a_known_network(tmp_path):
     """kumtank_pn.open_impedance: a current into each stepped group at the
     DC point, on a resistor network of known impedance (1k from a to
