@@ -119,7 +119,30 @@ only).
    now oriented as a schematic would name it (the tank or tail side the
    drain, a supply the source; `oriented`) before the sources are read
    (docs/failures.md F18).
-8. **FOM** = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with P =
+8. **FM budget (design review R29).** Every FM group but the bench's
+   1 kohm vtune driver, together, should sit at least 6 dB under the core
+   and tank (the ISF sources: the core's devices, the tank's and the source
+   inductors' series R) at 100 kHz and at 1 MHz, at every corner. That
+   budget is shared equally by the five parts that carry those groups: the
+   amplitude loop (each of its nodes), the core's bias gates, the
+   varactor's gates, the varactor's n-well, and the band x nodes (on and
+   off), each a fifth of the budget, 7 dB under it. A group that belongs to
+   no part stops the estimate (a new bias node cannot go unbudgeted). Each
+   part and the rest together are summed coherently: the `.noise` of the FM
+   deck carries one VCVS chain a part and one for the rest, besides the
+   chain of every group. The printout gives, for Kumtank, a line per part
+   against its share and one for the rest against the budget, each marked
+   OVER or under with its margin in dB, and the figures core_tank_100khz_dbc,
+   core_tank_1mhz_dbc, fm_rest_100khz_dbc and fm_rest_1mhz_dbc. The
+   per-group lines above them sum each group's nodes without their
+   correlation; the part lines keep it. The budget and the shares are the
+   project's own (they gate nothing).
+   **vtune.** The vtune group is stepped at the varactors' node itself: the
+   bench's source and `.ic` on the node move together, so the node holds
+   its step from the run's start and K is not read from a step still
+   settling behind the driver's pole and the node's MIM (R29). The node's
+   noise at the DC point is the driver's, through that pole.
+9. **FOM** = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with P =
    vdd x the cycle-average core current (through the pfet source inductor).
 
 Left out of this first cut (named in the printout): buffer, varactor and
