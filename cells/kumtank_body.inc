@@ -15,17 +15,9 @@ xltank tp tn kumtank_ltank
 * 2 f0 (srcres centres it at 1.00 in oscillation at tt)
 xlsp vdd sp kumtank_lsrc L=2n fq=4.88g
 xlsn sn vss kumtank_lsrc L=2n fq=4.88g
-* fixed tank capacitance: the devices load the tank with less than the plan's
-* 0.3-0.45 pF, so fixed MIMs set the band's span. With the core, varactor and
-* band array drawn and extracted, 22.0 um a side puts the top of the band
-* (code 0, vtune 0.2 V) at 2.552 GHz at ss and the bottom (code 7, vtune
-* 1.6 V) at 2.305 GHz at ff, 20 MHz and more outside 2.36-2.52 GHz at both
-* ends (single-point runs of the tune bench's circuit; 23.0 um put the ss top
-* at 2.478 GHz once the blocks were extracted). They go from each tank node to
-* vss rather than across tp-tn: the same differential C (about 0.5 pF), and
-* a common-mode capacitance of about 1 pF a node that shorts the pairs'
-* second-harmonic imbalance current, which otherwise rides on both tank nodes
-* and makes the rise and fall of each unequal.
+* fixed tank MIMs, 22 um from each tank node to vss: they set the band's
+* span (top at ss 2.552 GHz, bottom at ff 2.305 GHz, tune's circuit); to vss
+* rather than across, so about 1 pF a node shorts the 2 f0 common mode
 xcfixp tp vss sky130_fd_pr__cap_mim_m3_1 w=22.0 l=22.0
 xcfixn tn vss sky130_fd_pr__cap_mim_m3_1 w=22.0 l=22.0
 * varactor, band array, buffer
