@@ -21,6 +21,9 @@ xcop outp vssm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcon outn vssm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xdut vddm vssm vtune b2 b1 b0 ibias outp outn kumtank
 .include ../cells/kumtank.sp
+* the nets that oscmeas.py reads: every MOS terminal (the stress walk), the
+* tank, source and output nodes, the pins and the supply current (R25)
+.include stress_saves.inc
 .ic v(xdut.tp)={vdd/2+0.025} v(xdut.tn)={vdd/2-0.025}
 .control
 set num_threads=1
