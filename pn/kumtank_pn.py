@@ -239,6 +239,7 @@ def fm_groups(els, tail=False):
     return groups
 
 
+TAIL_VDS_MIN = 0.3   # V: the rival's tail kept in saturation over the cycle (R7)
 I_FM = 2e-6      # DC current step into a node that does not hold an .ic step
 
 # The FM budget (design review R29): every FM group but the bench's vtune
@@ -595,6 +596,11 @@ def signoff_run():
         print(f'tail_swing_vpk = {rt["vpk"]:.4f}')
         print(f'tail_i_core_ma = {1e3 * rt["i_core"]:.4f}')
         print(f'tail_vds_min_v = {rt["vds_min"]:.4f}')
+        if rt['vds_min'] < TAIL_VDS_MIN:
+            print(f'* tail rival: its tail\'s Vds falls to {rt["vds_min"]:.3f} V over the cycle, under '
+                  f'the {TAIL_VDS_MIN} V that design review R7 asks: the tail leaves saturation here, '
+                  f'and tail_gain_db compares with a rival whose tail is not a current source over '
+                  f'the whole cycle')
     else:
         print('* tail rival: cells/kumtank_tail_body.inc not found; tail_gain_db, '
               'tail_swing_vpk, tail_i_core_ma, tail_vds_min_v not printed')
