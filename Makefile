@@ -8,7 +8,7 @@ CONFIG := signoff/kumtank.toml
 	crossings mismatch startup-codes records records-transistor plots plot-pn plot-startup \
 	plot-tune plot-drift
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := kumtank_band kumtank_var kumtank_core
+DRAWN := kumtank_band kumtank_var kumtank_core kumtank_buf
 
 main: extract osdi
 	$(SIGNOFF) sim $(CONFIG) main --corner tt
@@ -66,7 +66,7 @@ build/model/kumtank.osdi: model/kumtank.va
 
 # the small PNG of each drawn block in docs/ (committed; from the GDS)
 pngs: layout
-	for b in $(DRAWN); do w=480; [ $$b = kumtank_core ] && w=640; \
+	for b in $(DRAWN); do w=480; [ $$b = kumtank_core ] && w=640; [ $$b = kumtank_buf ] && w=400; \
 	  $(PYTHON_EXE) layout/gds_png.py $$b $$w || exit 1; done
 
 # outside CI: main, tune, startup and each block's shortest bench at the

@@ -9,6 +9,11 @@
 *             are in their extractions                                       6 fF
 *   sp, sn  : 150 um from the core to its source inductor                      6 fF
 *   outp/n  : 200 um to the divider's input                                     8 fF
+* The buffer is drawn (layout/kumtank_buf.tcl) and none of these is its share:
+* its own wiring, from the tp/tn pads on its coupling MIMs to the outp/outn
+* risers on its edge, is in its extraction; the tank wiring reaches those
+* pads from outside it (tp, tn) and the 8 fF on outp/outn is the route from
+* its edge to the divider, so both stay here.
 .subckt kumtank_wires tp tn sp sn outp outn vss
 cwtp tp vss 6f
 cwtn tn vss 6f
