@@ -2,7 +2,7 @@
 """Render a drawn block's GDS to a small PNG (KLayout in batch).
 
 Generates docs/layout_CELL.png from build/layout/CELL.gds (`make pngs` runs
-it for every drawn block: kumtank_band, kumtank_var, kumtank_core):
+it for every drawn block, the Makefile's DRAWN list):
     $PYTHON_EXE layout/gds_png.py CELL [WIDTH]
 Layers drawn (SKY130 GDS numbers), lowest first: n-well (outline),
 diffusion, poly, li, met1 to met5 and the MIM's capm, each in its own colour.
