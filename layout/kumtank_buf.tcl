@@ -12,9 +12,10 @@
 # signal is mirror-symmetric about x = 0: the p side (tp, gp, outp) on the
 # left, the n side (tn, gn, outn) on the right, drawn by one procedure with
 # x -> s x (s = -1, +1) and each generator cell flipped on the left.
-#   - MIM column at x = +-mim_x: the coupling MIM xcc (tp -> g) at the top,
-#     its top plate (tp/tn) via4 onto a met5 pad that reaches the top edge
-#     (the port); the divider MIM xcg (g -> vss) below it. The gate node is
+#   - MIM column at x = +-mim_x: the coupling MIM xcc (tp -> g) at the top
+#     (cc_dx further out when it is much wider than xcg), its top plate
+#     (tp/tn) via4 onto a met5 pad that reaches the top edge (the port); the
+#     divider MIM xcg (g -> vss) below it. The gate node is
 #     xcc's bottom plate (met3) and xcg's top plate (met4): a met4 neck from
 #     xcg's top plate joins xcc's bottom-plate strip (met4), so g is short.
 #   - g line (met2) beside the MIM column on the axis side, from a tab of
@@ -31,7 +32,7 @@
 #     (vb -> vss), snakes of short segments with their terminals at the top.
 #   - followers xmf (nfet 20/0.15 in 4 fingers of 5 um) just under xcg, so
 #     that the g line is short (its wiring to vss loads the gate, against
-#     xcg's 33 fF): gate ring (met1) to the g line; drains on a met2 bar, down
+#     xcg's 22 fF): gate ring (met1) to the g line; drains on a met2 bar, down
 #     past the vss line to the vdd line (met3); sources on a met2 bar out to
 #     the output riser (met2) on the block's edge; a substrate tap beside each.
 #   - mirror row at the bottom, one unit a slot at a 3 um pitch (nfet 8/0.5
@@ -49,8 +50,8 @@
 # netlist. No .mag is saved: the script only writes the GDS.
 
 # ---- sizes from cells/kumtank_buf.sp (edit here to resize) ----
-set cc_s   4.6      ;# coupling MIM xccp/xccn side (45 fF)
-set cg_s   3.9      ;# divider MIM xcgp/xcgn side (33 fF)
+set cc_s   4.4      ;# coupling MIM xccp/xccn side (41.4 fF)
+set cg_s   3.15     ;# divider MIM xcgp/xcgn side (21.8 fF)
 set cb_s   15.8     ;# vb decoupling MIM xcb side (0.5 pF)
 set mf_wf  5.0      ;# follower finger width: W 20 = 4 x 5
 set mf_nf  4
@@ -71,8 +72,16 @@ array set snake_corr {rg 3.5 rt 3.5 rb 1.25}
 
 # ---- floorplan numbers (s = +1 side; the other is its mirror image) ----
 set mim_x  19.0     ;# MIM column and follower centre
-set cc_y   -3.0     ;# xcc centre (met3 -5.5 .. -0.5)
-set cg_y   -9.05    ;# xcg centre: met3 1.4 um below xcc's (capm.2b: 1.2)
+# MIM generator geometry from the side w (h = w/2), about the device's
+# centre, orient 0: met3 x +-(h+0.93), y +-(h+0.2); top plate (met4) x
+# -(h+0.535) .. h-0.925, y +-(h-0.195); bottom-plate strip (met4) x h+0.43 ..
+# h+0.91, y +-(h+0.14).
+set cc_y   [expr {-0.5 - ($cc_s/2.0 + 0.2)}]    ;# xcc centre: met3 top at -0.5
+set cg_y   [expr {$cc_y - $cc_s/2.0 - 1.8 - $cg_s/2.0}] ;# xcg centre: met3 1.4 um below xcc's (capm.2b: 1.2)
+# xcc's centre moves outwards by cc_dx when xcc is more than 0.72 um wider
+# than xcg, so that the neck on xcg's top plate stays 0.5 um clear of xcc's
+# top plate (met4; 0.51 at 4.6 over 3.9)
+set cc_dx  [expr {max(0.0, round((($cc_s - $cg_s)/2.0 - 0.36) * 200.0) / 200.0)}]
 set g_x    15.0     ;# g line (met2) centre
 set rg_x   12.0     ;# gate resistor centre
 set t_y    -15.9    ;# gate resistor terminals' contacts; vb stack and tab
@@ -208,17 +217,16 @@ box values 0 0 0 0
 
 # ---- one side: s = -1 the p side (left), +1 the n side (right) ----
 # Generator geometry (origin at the device's centre):
-#  MIM 4.6 (orient 0): met3 +-3.23 x +-2.5; top plate met4 x -2.835..1.375,
-#    y +-2.105; bottom-plate strip met4 x 2.73..3.21, y +-2.44; capm x
-#    -3.03..1.57. MIM 3.9: met3 +-2.88 x +-2.15; top plate x -2.485..1.025,
-#    y +-1.755; strip x 2.38..2.86.
+#  MIM: as given under the floorplan numbers (e.g. 4.6: met3 +-3.23 x
+#    +-2.5; top plate met4 x -2.835..1.375, y +-2.105; strip x 2.73..3.21,
+#    y +-2.44).
 #  follower (20/0.15, 4 fingers): S/D strips met1 at x -0.96 -0.48 0 0.48
 #    0.96 (0.23 wide), y +-2.5; gate pads met1 above (y 2.66..2.89) and below
 #    (y -2.89..-2.66), alternating; diffusion x +-1.105.
 #  snake (terminals at the bottom, orient 0): terminal contacts at
 #    x +-(w/2 - 0.175), y -seg/2 + 0.08 .. + 2.08.
 proc side {s} {
-    global c_cc c_cg c_mf cell seg wid cc_s cg_s mim_x cc_y cg_y g_x rg_x t_y \
+    global c_cc c_cg c_mf cell seg wid cc_s cg_s mim_x cc_y cg_y cc_dx g_x rg_x t_y \
         mf_y m_y out_x vs_x vdd_y vb_y
     set net [expr {$s < 0 ? "p" : "n"}]
     set fl0 [expr {$s > 0 ? "0" : "h"}]     ;# a cell as drawn on the right
@@ -227,20 +235,25 @@ proc side {s} {
     set ::S $s
     # -- MIMs: xcc with its bottom-plate strip towards the centre, xcg with
     #    its strip (vss) outwards
-    put $c_cc $flh $xm $cc_y
+    set xc [expr {$mim_x + $cc_dx}]         ;# xcc centre (right side)
+    set hc [expr {$cc_s / 2.0}]
+    set hg [expr {$cg_s / 2.0}]
+    put $c_cc $flh [X $xc] $cc_y
     put $c_cg $fl0 $xm $cg_y
-    # xcg's top plate (g) to xcc's bottom-plate strip: met4 neck and bar
-    rect m4 [X [expr {$mim_x-2.485}]] [expr {$cg_y+1.3}] [X [expr {$mim_x-1.885}]] [expr {$cc_y-2.3}]
-    rect m4 [X [expr {$mim_x-3.21}]] [expr {$cc_y-2.6}] [X [expr {$mim_x-1.885}]] [expr {$cc_y-2.3}]
+    # xcg's top plate (g) to xcc's bottom-plate strip: a met4 neck up from
+    # the top plate's edge on the axis side and a bar under xcc to its strip
+    set xn [expr {$mim_x - $hg - 0.535}]
+    rect m4 [X $xn] [expr {$cg_y+$hg-0.65}] [X [expr {$xn+0.6}]] [expr {$cc_y-$hc}]
+    rect m4 [X [expr {$xc-$hc-0.91}]] [expr {$cc_y-$hc-0.3}] [X [expr {$xn+0.6}]] [expr {$cc_y-$hc}]
     # xcc's top plate: via4 onto the met5 pad (the tp/tn port) up to the top edge
-    set xt [expr {$mim_x + 0.73}]
+    set xt [expr {$xc + 0.73}]
     rect via4 [X [expr {$xt-0.6}]] [expr {$cc_y-0.6}] [X [expr {$xt+0.6}]] [expr {$cc_y+0.6}]
     rect m5 [X [expr {$xt-1.2}]] [expr {$cc_y-1.2}] [X [expr {$xt+1.2}]] 0.5
     lbl t$net m5 [X [expr {$xt-1.2}]] -0.5 [X [expr {$xt+1.2}]] 0.5
     # -- g line: a tab of xcc's bottom plate (met3), via2, met2 down to the
     #    follower's gate
     set gy1 [expr {$mf_y - 2.0}]
-    rect m3 [X [expr {$g_x-0.4}]] [expr {$cc_y-0.3}] [X [expr {$mim_x-3.23}]] [expr {$cc_y+0.3}]
+    rect m3 [X [expr {$g_x-0.4}]] [expr {$cc_y-0.3}] [X [expr {$xc-$hc-0.93}]] [expr {$cc_y+0.3}]
     v23 [X $g_x] $cc_y
     rect m2 [X [expr {$g_x-0.3}]] [expr {$gy1-0.3}] [X [expr {$g_x+0.3}]] [expr {$cc_y+0.3}]
     ilbl g$net m2 [X [expr {$g_x-0.3}]] [expr {$cg_y-0.3}] [X [expr {$g_x+0.3}]] [expr {$cg_y+0.3}]
