@@ -429,3 +429,20 @@ of the cells as they stood then (the run is named with each figure).
   SOURCES; tune and main keep their E sources). With both, 24 random cards
   (decoupling 5, 20 or 100 pF) and the faulted and good cards of all three
   corners ran every point.
+
+## F23. The drawn buffer passed 0.46 of the swing to its gates, not 0.49 (buffer, drawn)
+- Seen: main with the first drawn kumtank_buf (724f7a6): buf_vpk 0.4859 /
+  0.4586 / 0.4941 V at tt / ss / ff against the schematic's 0.5296 /
+  0.4928 / 0.5443, and 0.4055 V at ss with passives low, 1% over the 0.4 V
+  of the function rows; the input load 26.5 fF a side at tt, over the
+  25 fF budget (docs/blocks/buf.md, with the commands of each run).
+- Cause: the drawn gate node's own capacitance, 7.0 fF to vss (the MIM
+  plates' edges and substrate C, the gate line, the follower's gate ring),
+  which the capacitive divider's sizes, set on the schematic, did not
+  allow for.
+- Fix (63fafd3): the divider resized for the drawn node, xcg 33 -> 22 fF
+  and xcc 45 -> 41 fF: the drawn share 0.498 / 0.506 / 0.486, buf_vpk in
+  main 0.5168 / 0.4854 / 0.5268 V and 0.4313 V with passives low, the
+  input load 22.8 fF a side at tt. The other slips met while drawing (a
+  resistor snake's length, a first floorplan with 8.1 fF on the gate,
+  Magic DRC errors of the first draw) are in docs/blocks/buf.md.
