@@ -29,6 +29,7 @@ generated:
 	cmp $$d/ls_n_f0.patch tests/faults/ls_n_f0.patch || status=1; \
 	cmp $$d/dead_core.patch tests/faults/dead_core.patch || status=1; \
 	cmp $$d/band_swap.patch tests/faults/band_swap.patch || status=1; \
+	cmp $$d/vtune_mim.patch tests/faults/vtune_mim.patch || status=1; \
 	rm -rf $$d; \
 	if [ $$status -ne 0 ]; then echo "generated files are stale: run make regenerate"; exit 1; fi; \
 	echo "generated files are up to date"

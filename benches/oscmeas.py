@@ -140,6 +140,15 @@ def envelope_ripple_pct(t, vd, ups):
     return (max(peaks) - min(peaks)) / np.mean(peaks) * 100
 
 
+def ripple_mv(x):
+    """Peak deviation of a waveform from its own mean over the window, in mV
+    (main's v(vtune) at the macro's pin: the tank's second harmonic that the
+    varactors' sources and drains put on the tune line, design review R22)."""
+    if len(x) < 2:
+        raise BadInput("fewer than 2 samples in the window")
+    return float(np.max(np.abs(x - np.mean(x)))) * 1e3
+
+
 def edge_times(t, x):
     """Mean 20-80% rise and fall times of a single-ended waveform."""
     lo, hi = np.min(x), np.max(x)
@@ -320,6 +329,9 @@ def bench_main(raw, folder):
     print(f"note: largest terminal-pair voltage at {w['stress_at']}")
     say("sn_min_v", float(np.min(node(raw, pre + "sn")[mask])))
     say("sp_over_vdd_v", float(np.max(node(raw, pre + "sp")[mask] - node(raw, "vddm")[mask])))
+    # the tune pin (the deck's net vtune, behind its driver), printed only from
+    # a checked oscillation: a dead core would read no ripple and pass
+    say("vtune_ripple_mv", ripple_mv(node(raw, "vtune")[mask]))
 
 
 def bench_push(folder):

@@ -9,7 +9,7 @@
 #
 # Floorplan (um; y up; the top part mirror-symmetric about x = 0, tp on the
 # left, tn on the right):
-#   - varactor array at the centre: eight pfet units (W 30 = 12 x 2.5, L 1)
+#   - varactor array at the centre: eight pfet units (W 30 = 6 x 5, L 1)
 #     in two rows of four, one n-well (nw) with an n-tap ring (li + met1)
 #     and a p-tap ring (vss) round it. Top row A B A B, bottom row B A B A
 #     (A on gp, B on gn): the centroids coincide at the centre, and the
@@ -18,17 +18,22 @@
 #     (met1) on the array's centre line. Gate tracks (met2) run above and
 #     below the array, one on gp and one on gn each, each trimmed to the
 #     units it serves (a track's fringe loads the gate: about 84 aF/um).
-#     Size about 109 x 63 um.
+#     The block is about 113 x 223 um (the two filters take most of it).
 #   - gp: tracks out to the left, a met2 spine, the gate resistor Rgp
 #     (res_high_po_1p41, vertical) to vss, and the bottom plates (met3) of the
 #     two coupling MIMs (10x10), one above the other; their top plates (met4)
 #     are joined by the tp trunk on met5. gn: the mirror image on the right.
-#   - vtune: met3 from the vtune bar at the centre up to the top edge.
+#   - vtune: met3 from the vtune bar at the centre up into the vtune filter
+#     above the array: six 30x30 MIMs (3 x 2) on one met3 sheet (their
+#     bottom plates, vtune), top plates joined by a met5 sheet on vss, which
+#     a met5 strap down the left edge takes to the vss line.
 #   - below: an nw line (met2) and a vss line (met2) across the block;
-#     the filter row: ten snakes in series (res_high_po_0p35), left to
-#     right, terminals at the bottom (the first slot, once rref's, left
-#     empty: the reference is now a diode), with the two 28x28 MIMs to vss
-#     over them (bottom plates on vss, top plates on nw joined by met5);
+#     the filter: four rows of ten snakes (res_high_po_0p35), terminals at
+#     the bottom, in series from nwr (bottom row, left) up to nw (top row,
+#     left), the rows joined at alternate ends (met1); over them twelve
+#     30x30 MIMs (3 x 4) on one met3 sheet (bottom plates, vss, via2 to the
+#     vss line), top plates on nw joined by met5, which an arm takes to the
+#     nw riser at the right;
 #     the mirror row at the bottom: pfets (xpo, xpd, own n-well on vdd), then
 #     the eight-nfet stack on ibias, the reference diode xmw (nfet 1/4,
 #     drain and gate on nwr) at its right end, p-tap and the vss line.
@@ -47,13 +52,15 @@ set nb_wf    4      ;# well-bias nfet finger: 8/0.5 in 2 fingers (xmd's unit)
 set nb_l     0.5
 set pb_wf    4      ;# mirror pfet finger: 8/2 in 2 fingers
 set pb_l     2
-set rref_l   121    ;# the old rref's slot in the filter row (kept empty,
-set rref_nx  6      ;# ... so that the row keeps its place)
 set mw_w     1.0    ;# reference diode xmw, nfet W (one finger)
 set mw_l     4      ;# ... and L: Vgs at 10 uA about 1.19 V, no poly in it
-set rf_l     270    ;# filter resistors, ten in series (3.0 Mohm)
-set rf_nx    10
-set cw_s     28     ;# nw decoupling MIM side (2 x, 3.1 pF)
+set rf_l     270    ;# filter resistors: rf_rows rows of ten snakes in series
+set rf_nx    10     ;# ... (40 x 301 kohm, 12.0 Mohm)
+set rf_rows  4
+set cw_s     30     ;# nw decoupling MIM side, cw_rows x 3 over the snakes
+set cw_rows  4      ;# ... (12 x 1.82 pF, 21.8 pF)
+set cv_s     30     ;# vtune filter MIM side, cv_rows x 3 above the array
+set cv_rows  2      ;# ... (6 x 1.82 pF, 10.9 pF)
 # A snake's extracted length falls short of nx x segment by about 3.5 um
 # (its end contacts sit inside the outer segments; as in the band's script):
 # each segment is lengthened by its share of that.
@@ -64,8 +71,10 @@ set Yrow  [expr {$var_wf / 2.0 + 0.75}]  ;# row origins at +-Yrow (bottom row fl
 set mim_x 46.6      ;# coupling MIM centres at +-mim_x, y +-mim_y
 set mim_y 5.8
 set rg_x  39.0      ;# gate resistor centres at +-rg_x
-set Ysn  -29.0      ;# filter snakes' centre
-set Ym   -47.5      ;# mirror row's device origin
+set Ysn  -29.0      ;# top filter row's centre (snakes and MIMs)
+set Py   32.0       ;# filter rows' pitch (MIM bottom plates 1.6 apart)
+set Px   34.0       ;# MIM columns' pitch, at -Px, 0, +Px
+set Ym   [expr {$Ysn - ($rf_rows - 1) * $Py - 18.5}]  ;# mirror row's device origin
 
 # ---- helpers ----
 proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -96,6 +105,13 @@ proc put {cell orient x y} {
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent [r5 $x] [r5 $y]
     select clear
+}
+# a MIM unit of side S (generator cell c, bottom-plate pickup to the right)
+# at x y, with a via4 field over its top plate (met4: x -S/2-0.535 ..
+# S/2-0.925, y +-(S/2-0.195), inset 0.45)
+proc put_mim {c S x y} {
+    put $c 0 $x $y
+    rect via4 [expr {$x-$S/2.0-0.085}] [expr {$y-$S/2.0+0.645}] [expr {$x+$S/2.0-1.375}] [expr {$y+$S/2.0-0.645}]
 }
 # li pad -> met1 (mcon), optionally on up to met2 (via1) and met3 (via2)
 proc stack_li {x y top} {
@@ -162,8 +178,8 @@ set c_rg  [mk sky130_fd_pr__res_high_po_1p41 l $rg_l guard 0]
 set c_nb  [mk sky130_fd_pr__nfet_01v8 w $nb_wf l $nb_l nf 2 guard 0 topc 1 botc 0]
 set c_pb  [mk sky130_fd_pr__pfet_01v8 w $pb_wf l $pb_l nf 2 guard 0 topc 1 botc 0]
 set c_cw  [mk sky130_fd_pr__cap_mim_m3_1 w $cw_s l $cw_s]
+set c_cv  [mk sky130_fd_pr__cap_mim_m3_1 w $cv_s l $cv_s]
 set rf_seg [r5 [expr {($rf_l + $snake_corr) / $rf_nx}]]
-set rr_seg [r5 [expr {($rref_l + $snake_corr) / $rref_nx}]]
 set c_rf  [mk sky130_fd_pr__res_high_po_0p35 l $rf_seg nx $rf_nx snake 1 guard 0]
 set c_mw  [mk sky130_fd_pr__nfet_01v8 w $mw_w l $mw_l nf 1 guard 0 topc 1 botc 0]
 
@@ -286,12 +302,30 @@ tap p [expr {-$po}] [expr {-$poy}] $po [expr {-$ring_py}]
 tap p [expr {-$po}] [expr {-$ring_py}] [expr {-$ring_p}] $ring_py
 tap p $ring_p [expr {-$ring_py}] $po $ring_py
 
-# ---- vtune: via stack at the centre, met3 up to the top edge ----
-set y_top [expr {$mim_y + $cc_s/2.0 + 0.9}]
+# ---- vtune: via stack at the centre, met3 up into the vtune filter ----
+# MIM unit (generator, origin at its centre, side S): met3 bottom plate
+# x +-(S/2+0.93), y +-(S/2+0.2); capm x -S/2-0.73 .. S/2-0.73, y +-S/2;
+# bottom-plate pickup (via3, met4) at x S/2+0.43 .. S/2+0.91.
+# First row 1.5 um above the coupling MIMs' met3 (y 11.0).
+set cv_y0 [expr {$mim_y + $cc_s/2.0 + 0.2 + 1.5 + $cv_s/2.0 + 0.2}]
+set cv_bot [expr {$cv_y0 - $cv_s/2.0 - 0.2}]
+set cv_top [expr {$cv_y0 + ($cv_rows-1)*$Py + $cv_s/2.0 + 0.2}]
+set g_x0 [expr {-$Px - $cv_s/2.0 - 0.93}]   ;# a grid's met3 sheet, x
+set g_x1 [expr {$Px + $cv_s/2.0 + 0.93}]
 v12 0 0
 v23 0 0
-rect m3 -0.4 -0.4 0.4 $y_top
-lbl vtune m3 -0.4 [expr {$y_top-1.0}] 0.4 $y_top
+rect m3 -0.4 -0.4 0.4 [expr {$cv_bot + 1.0}]
+for {set r 0} {$r < $cv_rows} {incr r} {
+    foreach cx [list [expr {-$Px}] 0 $Px] {
+        put_mim $c_cv $cv_s $cx [expr {$cv_y0 + $r*$Py}]
+    }
+}
+# bottom plates: one met3 sheet (vtune); top plates: one met5 sheet (vss)
+rect m3 $g_x0 $cv_bot $g_x1 $cv_top
+lbl vtune m3 -1.0 [expr {$cv_top-1.0}] 1.0 $cv_top
+set cv5_y0 [expr {$cv_y0 - $cv_s/2.0 + 0.645 - 0.31}]
+set cv5_y1 [expr {$cv_y0 + ($cv_rows-1)*$Py + $cv_s/2.0 - 0.645 + 0.31}]
+rect m5 [expr {-$Px-$cv_s/2.0-0.085-0.31}] $cv5_y0 [expr {$Px+$cv_s/2.0-1.375+0.31}] $cv5_y1
 
 # ---- gate resistors, coupling MIMs, tp/tn trunks (mirror pair) ----
 # lines below the top part
@@ -334,8 +368,23 @@ foreach s {-1 1} {
 # ---- nw and vss lines; drops from the rings ----
 set xnw [expr {$mim_x + 8.0}]                  ;# nw riser (met2) at the right
 set xvs [expr {-$mim_x - 6.5}]                 ;# vss riser (met2) at the left
-rect m2 -21.0 [expr {$L0-0.5}] [expr {$xnw+0.6}] $L0
+set x0 [expr {-(10*(0.83*$rf_nx - 0.48) + 9*2.0)/2.0}]  ;# the filter rows' left edge
+set xnL [expr {$x0 - 2.6}]                     ;# nw riser (met1) at the left
+rect m2 [expr {$xnL-0.3}] [expr {$L0-0.5}] [expr {$xnw+0.6}] $L0
 rect m2 [expr {$xvs}] [expr {$L1-0.8}] [expr {$rg_x+0.6}] $L1
+# vss to the vtune filter's top plates: a via stack on the vss line's left
+# end, and a met5 strap up the left edge (1.6 um and more from the tp trunk)
+# to the met5 sheet
+set xsv [expr {$xvs - 2.4}]
+set ysv [expr {$L1 - 0.4}]
+rect m2 [expr {$xsv-0.6}] [expr {$L1-0.8}] $xvs $L1
+rect via4 [expr {$xsv-0.8}] [expr {$ysv-0.8}] [expr {$xsv+0.8}] [expr {$ysv+0.8}]
+rect m4 [expr {$xsv-0.9}] [expr {$ysv-0.9}] [expr {$xsv+0.9}] [expr {$ysv+0.9}]
+rect via3 [expr {$xsv-0.3}] [expr {$ysv-0.3}] [expr {$xsv+0.3}] [expr {$ysv+0.3}]
+rect m3 [expr {$xsv-0.4}] [expr {$ysv-0.4}] [expr {$xsv+0.4}] [expr {$ysv+0.4}]
+v23 $xsv $ysv
+rect m5 [expr {$xsv-1.5}] [expr {$ysv-1.2}] [expr {$xsv+1.5}] [expr {$cv_y0+8.0}]
+rect m5 [expr {$xsv-1.5}] [expr {$cv_y0-8.0}] [expr {-$Px-$cv_s/2.0}] [expr {$cv_y0+8.0}]
 foreach s {-1 1} {
     # nw: met1 from the n-tap ring's bottom side down to the nw line
     set x [expr {$s*($xa-13.385)}]
@@ -350,58 +399,85 @@ foreach s {-1 1} {
 }
 ilbl vss m2 $xvs [expr {$L1-0.8}] [expr {$xvs+1.0}] $L1
 
-# ---- filter row: (empty slot), rf1 .. rf10, left to right, terminals at the bottom ----
+# ---- filter: rf_rows rows of ten snakes, rf1 .. rf40 from nwr to nw ----
+# every row alike: snakes left to right, terminals at the bottom, li hops
+# between neighbours; the bottom row runs from nwr at its left end, the
+# rows are joined at alternate ends (met1 just outside the row), and the top
+# row ends at its left end, on nw (rf_rows even)
 set rf_w  [expr {0.83 * $rf_nx - 0.48}]     ;# poly width of a filter snake
-set rr_w  [expr {0.83 * $rref_nx - 0.48}]
 set gap   2.0                               ;# poly to poly between snakes
-set tot   [expr {$rr_w + 10*$rf_w + 10*$gap}]
-set x0    [expr {-$tot/2.0}]
-set yt    [expr {$Ysn - $rf_seg/2.0}]       ;# poly bottom edge (terminal end)
-set ty    [expr {$yt + 0.6}]                ;# contact on a terminal
-# terminals: list of {left right} x per resistor, in chain order
-set cxr [expr {$x0 + $rr_w/2.0}]
-set term(rref) [list [expr {$cxr-$rr_w/2.0+0.175}] [expr {$cxr+$rr_w/2.0-0.175}]]
-set x [expr {$x0 + $rr_w + $gap}]
-for {set k 1} {$k <= 10} {incr k} {
-    set cx [expr {$x + $rf_w/2.0}]
-    put $c_rf 0 $cx $Ysn
-    set term($k) [list [expr {$cx-$rf_w/2.0+0.175}] [expr {$cx+$rf_w/2.0-0.175}]]
-    set x [expr {$x + $rf_w + $gap}]
+set tot   [expr {10*$rf_w + 9*$gap}]
+set xL    [expr {$x0 + 0.175}]              ;# a row's left end terminal
+set xR    [expr {$x0 + $tot - 0.175}]       ;# its right end terminal
+for {set r 0} {$r < $rf_rows} {incr r} {
+    set yc [expr {$Ysn - $r*$Py}]
+    set fyt($r) [expr {$yc - $rf_seg/2.0}]   ;# poly bottom edge (terminal end)
+    set fty($r) [expr {$fyt($r) + 0.6}]       ;# contact on a terminal
+    set x $x0
+    set prev ""
+    for {set k 1} {$k <= 10} {incr k} {
+        set cx [expr {$x + $rf_w/2.0}]
+        put $c_rf 0 $cx $yc
+        set lt [expr {$cx-$rf_w/2.0+0.175}]
+        if {$prev ne ""} {
+            rect li [expr {$prev-0.175}] $fyt($r) [expr {$lt+0.175}] [expr {$fyt($r)+0.3}]
+        }
+        set prev [expr {$cx+$rf_w/2.0-0.175}]
+        set x [expr {$x + $rf_w + $gap}]
+    }
 }
-# li hops between neighbours' terminals (nwr, nf1 .. nf9)
-set prev [lindex $term(rref) 1]
-for {set k 1} {$k <= 10} {incr k} {
-    set nx [lindex $term($k) 0]
-    rect li [expr {$prev-0.175}] $yt [expr {$nx+0.175}] [expr {$yt+0.3}]
-    set prev [lindex $term($k) 1]
+for {set r [expr {$rf_rows-1}]} {$r > 0} {incr r -1} {
+    set r2 [expr {$r - 1}]
+    if {($rf_rows - 1 - $r) % 2 == 0} {
+        set xt $xR; set xo [expr {$x0 + $tot + 1.0}]
+    } else {
+        set xt $xL; set xo [expr {$x0 - 1.0}]
+    }
+    foreach rr [list $r $r2] {
+        stack_li $xt $fty($rr) 1
+        rect m1 [expr {min($xt,$xo)-0.2}] [expr {$fty($rr)-0.2}] [expr {max($xt,$xo)+0.2}] [expr {$fty($rr)+0.2}]
+    }
+    rect m1 [expr {$xo-0.2}] [expr {$fty($r)-0.2}] [expr {$xo+0.2}] [expr {$fty($r2)+0.2}]
 }
-# rf10's right terminal: nw, out to the nw riser
-set xn [lindex $term(10) 1]
-stack_li $xn $ty 2
-rect m2 [expr {$xn-0.2}] [expr {$ty-0.3}] [expr {$xnw+0.6}] [expr {$ty+0.3}]
-# nwr: rf1's left terminal (li hop from the empty slot's edge), down to xpo's drain on met3
-set xj [lindex $term(rref) 1]
-rect li [expr {$xj-0.175}] $yt [expr {$xj+0.175}] [expr {$ty+0.3}]
-stack_li $xj $ty 3
-ilbl nwr m2 [expr {$xj-0.2}] [expr {$ty-0.3}] [expr {$xj+0.2}] [expr {$ty+0.3}]
+# nw: the top row's left end, up the left nw riser (met1, under the vss
+# line) to the nw line
+stack_li $xL $fty(0) 1
+rect m1 [expr {$xnL-0.2}] [expr {$fty(0)-0.2}] [expr {$xL+0.2}] [expr {$fty(0)+0.2}]
+rect m1 [expr {$xnL-0.2}] [expr {$fty(0)-0.2}] [expr {$xnL+0.2}] [expr {$L0-0.25}]
+v12 $xnL [expr {$L0-0.25}]
+# nwr: the bottom row's left end, down a met2 riser left of the mirror row's
+# pfets to the nwr line (met3) there
+set rb [expr {$rf_rows-1}]
+set xnr [expr {$x0 - 3.4}]
+stack_li $xL $fty($rb) 2
+rect m2 [expr {$xnr-0.3}] [expr {$fty($rb)-0.3}] [expr {$xL+0.2}] [expr {$fty($rb)+0.3}]
+ilbl nwr m2 [expr {$xL-0.7}] [expr {$fty($rb)-0.3}] [expr {$xL-0.3}] [expr {$fty($rb)+0.3}]
 # risers
 set ybot [expr {$Ym - 4.2}]
-rect m2 $xnw [expr {$ty-0.3}] [expr {$xnw+0.6}] $L0
+set yl [expr {$Ym - 1.3}]                   ;# the mirror row's lower via level
+rect m2 [expr {$xnr-0.3}] [expr {$yl-0.3}] [expr {$xnr+0.3}] [expr {$fty($rb)+0.3}]
+v23 $xnr $yl
 rect m2 $xvs $ybot [expr {$xvs+1.0}] $L1
 
-# ---- nw decoupling MIMs over the filter row ----
-set cw_cx [expr {$cw_s/2.0 + 0.93 + 1.0}]   ;# met3 2 um apart (capm.11)
-put $c_cw h [expr {-$cw_cx}] $Ysn
-put $c_cw 0 $cw_cx $Ysn
-# top plates (met4, x from 1.0 + 0.395 to the capm's outer edge) to met5
-set ti [expr {1.0 + 0.395 + 0.45}]
-set to [expr {$cw_cx + $cw_s/2.0 - 0.925 - 0.45}]
-set th [expr {$cw_s/2.0 - 0.195 - 0.45}]
-foreach s {-1 1} {
-    rect via4 [expr {min($s*$ti, $s*$to)}] [expr {$Ysn-$th}] [expr {max($s*$ti, $s*$to)}] [expr {$Ysn+$th}]
+# ---- nw decoupling MIMs over the filter rows ----
+for {set r 0} {$r < $cw_rows} {incr r} {
+    foreach cx [list [expr {-$Px}] 0 $Px] {
+        put_mim $c_cw $cw_s $cx [expr {$Ysn - $r*$Py}]
+    }
 }
-rect m5 [expr {-$to-0.3}] [expr {$Ysn-$th-0.3}] [expr {$to+0.3}] [expr {$Ysn+$th+0.3}]
-# met5 arm to the nw riser, via4/via3/via2 stack on it
+# bottom plates: one met3 sheet (vss) reaching over the vss line, via2 to it
+# between the columns' capm and right of them (no via2 under a capm, capm.8)
+set w_bot [expr {$Ysn - ($cw_rows-1)*$Py - $cw_s/2.0 - 0.2}]
+rect m3 $g_x0 $w_bot $g_x1 [expr {$Ysn + $cw_s/2.0 + 0.2}]
+rect m2 [expr {$rg_x+0.6}] [expr {$L1-0.8}] [expr {$g_x1-0.2}] $L1
+foreach x [list [expr {-$Px/2.0-0.73}] [expr {$Px/2.0-0.73}] [expr {$g_x1-0.6}]] {
+    v23 $x [expr {$L1-0.4}]
+}
+# top plates: one met5 sheet (nw), an arm to the nw riser at the right and a
+# via4/via3/via2 stack on it
+set th [expr {$cw_s/2.0 - 0.645}]
+set to [expr {$Px + $cw_s/2.0 - 1.375}]
+rect m5 [expr {-$Px-$cw_s/2.0-0.085-0.31}] [expr {$Ysn-($cw_rows-1)*$Py-$th-0.31}] [expr {$to+0.31}] [expr {$Ysn+$th+0.31}]
 set ya [expr {$Ysn + $th - 2.0}]
 rect m5 $to [expr {$ya-1.0}] [expr {$xnw+1.4}] [expr {$ya+1.0}]
 set xs [expr {$xnw + 0.3}]
@@ -410,13 +486,7 @@ rect m4 [expr {$xs-0.9}] [expr {$ya-0.9}] [expr {$xs+0.9}] [expr {$ya+0.9}]
 rect via3 [expr {$xs-0.3}] [expr {$ya-0.3}] [expr {$xs+0.3}] [expr {$ya+0.3}]
 rect m3 [expr {$xs-0.4}] [expr {$ya-0.4}] [expr {$xs+0.4}] [expr {$ya+0.4}]
 v23 $xs $ya
-# bottom plates (met3) up to the vss line: a met3 tab on each, via2
-foreach s {-1 1} {
-    set x [expr {$s * $cw_cx}]
-    rect m3 [expr {$x-1.0}] [expr {$Ysn+$cw_s/2.0}] [expr {$x+1.0}] [expr {$L1-0.1}]
-    v23 [expr {$x-0.5}] [expr {$L1-0.4}]
-    v23 [expr {$x+0.5}] [expr {$L1-0.4}]
-}
+rect m2 $xnw [expr {$ya-0.3}] [expr {$xnw+0.6}] $L0
 
 # ---- mirror row ----
 # generator geometry (origin at the device's centre, gate contacts up):
@@ -459,12 +529,10 @@ v12 $xpd $yl
 v12 $xk(1) $yl
 rect m2 [expr {$xpd-0.2}] [expr {$yl-0.2}] [expr {$xk(1)+0.2}] [expr {$yl+0.2}]
 ilbl pm m2 [expr {$xpd+1.0}] [expr {$yl-0.2}] [expr {$xpd+1.4}] [expr {$yl+0.2}]
-# nwr: xpo's drain, via2 to met3, up to rf1's left terminal
+# nwr: xpo's drain, via2 to the nwr line (met3), out to the filter's riser
 v12 $xpo $yl
 v23 $xpo $yl
-rect m3 [expr {min($xpo,$xj)-0.3}] [expr {$yl-0.3}] [expr {min($xpo,$xj)+0.3}] [expr {$ty}]
-rect m3 [expr {min($xpo,$xj)-0.3}] [expr {$ty-0.3}] [expr {max($xpo,$xj)+0.3}] [expr {$ty+0.3}]
-rect m3 [expr {$xpo-0.3}] [expr {$yl-0.3}] [expr {$xpo+0.3}] [expr {$ty+0.3}]
+rect m3 [expr {$xnr-0.3}] [expr {$yl-0.3}] [expr {$xpo+0.3}] [expr {$yl+0.3}]
 # nfet stack: gates on ibias (met1 bar); mb_k's sources (outer strips,
 # upper met2) to mb_k+1's drain (middle strip, lower met2); mb8's sources
 # down to the p-tap (vss)

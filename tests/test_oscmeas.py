@@ -127,6 +127,40 @@ def test_tone_extraction_on_a_known_rlc_node(tmp_path):
         assert abs(z - want) / abs(want) < 0.02, (ft, z, want)
 
 
+def test_ripple_of_a_known_second_harmonic():
+    # 5 mV pk of 2 f0 on 0.9 V, with a 2 mV pk 1 f0 part that peaks elsewhere
+    t = np.linspace(0, 10e-9, 20001)
+    x = 0.9 + 5e-3 * np.sin(4 * np.pi * F0 * t)
+    assert abs(om.ripple_mv(x) - 5.0) < 0.05
+    y = 0.9 + 5e-3 * np.sin(4 * np.pi * F0 * t) + 2e-3 * np.cos(2 * np.pi * F0 * t)
+    assert 6.0 < om.ripple_mv(y) < 7.0
+    # half or twice the ripple is caught
+    assert abs(om.ripple_mv(0.9 + 10e-3 * np.sin(4 * np.pi * F0 * t)) - 10.0) < 0.1
+    with pytest.raises(om.BadInput):
+        om.ripple_mv(np.array([0.9]))
+
+
+def test_main_needs_the_vtune_pin(tmp_path, capsys):
+    # a main run whose raw file lacks v(vtune) fails, and prints no ripple
+    t = np.linspace(0, 12e-9, 12001)
+    v = 0.7 * np.sin(2 * np.pi * F0 * t)
+    raw = {"time": t, "v(xdut.tp)": 0.9 + v / 2, "v(xdut.tn)": 0.9 - v / 2,
+           "v(outp)": 0.5 + v / 4, "v(outn)": 0.5 - v / 4, "i(vsup)": np.full_like(t, -3e-3),
+           "v(xdut.sn)": np.zeros_like(t), "v(xdut.sp)": np.full_like(t, 1.8),
+           "v(vddm)": np.full_like(t, 1.8)}
+    (tmp_path / "run.sp").write_text("xdut vddm 0 kumtank\n.end\n")
+    (tmp_path / "cells.spice").write_text(
+        ".subckt kumtank vdd vss\nxm1 tp tn sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    with pytest.raises(om.BadInput):
+        om.bench_main(raw, str(tmp_path))
+    assert "vtune_ripple_mv" not in capsys.readouterr().out
+    # with the pin it prints the ripple, from the last 10 ns
+    raw["v(vtune)"] = 0.9 + 4e-3 * np.sin(4 * np.pi * F0 * t) + np.where(t < 2e-9, 0.1, 0.0)
+    om.bench_main(raw, str(tmp_path))
+    got = figures(capsys.readouterr().out)
+    assert got["osc_ok"] == 1 and abs(got["vtune_ripple_mv"] - 4.0) < 0.05, got
+
+
 def test_stress_picks_the_worst_pair():
     t = np.linspace(0, 1e-9, 11)
     raw = {"time": t, "v(d)": np.full(11, 1.9), "v(g)": np.zeros(11), "v(s)": np.full(11, 0.1),
