@@ -1,7 +1,244 @@
-# kumtank_var: the tuning varactor and its biases
+# kumtank_var: the tuning varactor, its biases and the tune line's filter
 
-Files: `cells/kumtank_var.sp` (the block), `benches/var_cv.sp` (bench `var_cv`).
-Ports: `.subckt kumtank_var tp tn vtune ibias vdd vss`. ibias is the macro's
+Files: `cells/kumtank_var.sp` (the block), `layout/kumtank_var.tcl` (its
+drawing, `docs/layout_kumtank_var.png`), `benches/var_cv.sp` (bench
+`var_cv`), `benches/vtune_drv.sp` (bench `vtune_drv`), the figure
+`vtune_ripple_mv` of `benches/oscmeas.py main`, and the fault
+`tests/faults/vtune_mim.patch`. Ports: `.subckt kumtank_var tp tn vtune
+ibias vdd vss`. ibias is the macro's nfet mirror reference node (the gate of
+the buffer's diode-connected 8/0.5 nfet xmd, which sinks the 100 uA ibias
+input).
+
+## What it is
+
+Per side (tp and tn): a coupling MIM from the tank node to a gate node, four
+inversion-mode pfet_01v8 units (gate on that node, source and drain on vtune,
+n-well on the internal node nw), and about 1.2 kohm of res_high_po from the
+gate to vss. The varactors' common node vtune (the pin) is shunted to vss by
+six MIMs. The well bias nw is the Vgs of a long nfet diode fed from an ibias
+copy, filtered by 12 Mohm and 21.8 pF to vss.
+
+| item | size | reason |
+|---|---|---|
+| coupling MIM | 2 x cap_mim_m3_1 10x10 a side, 412 fF | with the pfet size it sets the gate's share of the swing (stress) |
+| varactor | 4 x pfet_01v8 W 30 (nf 6) L 1 a side, W 120 | gate share about 0.7 at vtune 0.2, 0.3 at 1.6; L 1 at the same W L as the first cut's 240/0.5 gives less overlap C: more delta-C, less fixed C |
+| gate bias | res_high_po_1p41 l=4 (about 1.2 kohm) from each gate to vss | R12: far below 1/(2 pi 1 MHz Cgate) (about 120 kohm), pole near 100 MHz, so 4kTR is white at 1 MHz; R14: settles in about 2 ns; vss: no shared bias node whose noise would add coherently on both gates |
+| vtune filter | 6 x cap_mim_m3_1 30x30 from vtune to vss, 10.9 pF (9.7 at cap low, 12.2 at cap high); bottom plates (met3) on vtune | R22, R29: holds the 2 f0 charge that the varactors' sources and drains pump into vtune inside the macro, so the pin carries 3-4 mV pk of it instead of 38-93 and f0 no longer depends on the driver's impedance at 2 f0; no series R (its 4kTR would be white up to the pole) |
+| well reference | 8 x nfet 8/0.5 in series (gates on ibias, about 10 uA), pfet mirror 8/2 1:1 from vdd, into xmw, a diode-connected nfet 1/4 to vss | R17: no vdd in it; F19: nwr is xmw's Vgs at 10 uA, no poly in it, about 1.19 V at tt, ss and ff alike (near the zero-TC point); the stack is xmd's unit, so it mirrors without a new reference |
+| well filter | 40 x res_high_po_0p35 l=270 (12.0 Mohm, four rows of ten snakes), 12 x cap_mim_m3_1 30x30 (21.8 pF) to vss over them | R29, the well's FM share: above the pole (0.6 kHz) the well carries the filter R's 4kT/(R w^2 C^2), so R C^2 sets the group; 165 times the first cut's 3 Mohm / 3.1 pF; decoupled to vss, not vdd (R17) |
+
+The block draws about 20 uA from vdd (ivdd_ua). Every MOS has ad/as/pd/ps
+(varactor: 5 um fingers, 0.29 um diffusions; mirror devices as xmd). Drawn,
+it is about 113 x 223 um: the vtune filter's six MIMs (3 x 2) above the
+array, the well filter's twelve MIMs (3 x 4) over its forty snakes below it,
+the mirror row at the bottom.
+
+## The tune line (vtune filter)
+
+**Ripple.** main prints `vtune_ripple_mv`, the peak deviation of v(vtune)
+at the macro's pin (the deck's net vtune, behind its 1 kohm) from its mean
+over main's 10 ns window, only from a checked oscillation (a dead core would
+read no ripple). Project row `vtune_ripple`: at most 10 mV.
+
+**Driver.** `vtune_drv` runs main's circuit twice, each from its own DC point
+with main's kick and 40 ns, vtune through 0 ohm (1 mohm: ngspice has no
+zero-ohm resistor) and through 10 kohm, and times f0 as main does (rising
+zero crossings of v(tp) - v(tn) over the last 10 ns, after the swing and
+crossing checks). It prints `f0_0ohm_ghz`, `f0_10k_ghz`, `df_mhz` (their
+difference, magnitude), `vtune_10k_v` (the pin's mean over the window
+through 10 kohm), and from an .ac at the DC point through 0 ohm the
+capacitance on the pin at 1 MHz, `vtune_c_pf`, and the pole through 1 kohm,
+`pole_1k_mhz`. Project row `vtune_driver`: df_mhz at most 1.
+
+**The tune path's pole per ohm of driver.** The node carries C_node =
+12.45 pF at tt (13.36 ss, 11.58 ff: the MIM, its met3 sheet and the
+varactors), so a driver of R ohm puts the pole at
+f_p = 1 / (2 pi R C_node) = 12.8 GHz ohm / R at tt (11.9 ss, 13.7 ff):
+12.8 MHz through 1 kohm, 1.28 MHz through 10 kohm, 128 MHz through 100
+ohm (vtune_drv's `pole_1k_mhz`, runs below). A PLL's loop filter sees this
+pole in series with its own.
+
+**What is left at 10 kohm.** Through 10 kohm the pin's mean over 30-40 ns
+sits 4.3-5.5 mV under 0.9 V (`vtune_10k_v`): when the oscillation grows
+from the DC point, the varactors' mean channel charge changes and takes
+some 60 fC from vtune, which the 12.4 pF node gives up and the driver
+returns with tau = 125 ns, longer than the run. That offset times K
+(about -150 MHz/V) is nearly all of df_mhz (0.61 MHz at tt); the 2 f0
+ripple itself moves f0 by under 0.05 MHz (0 ohm against 1 kohm, attempt
+V1 below). In a loop the offset is the loop's to remove; the row takes it
+as main's window shows it.
+
+**Figures** (`signoff sim signoff/kumtank.toml main --corner tt,ss,ff
+--samples 0 -j 2` and `signoff sim signoff/kumtank.toml vtune_drv --corner
+tt,ss,ff --samples 0 -j 2`, on the cells of branch var at 74277cb; "before":
+the same benches on the cells of 8591232, vtune_drv at tt only, and main's
+raw files re-read by this oscmeas for the ripple):
+
+| figure | tt | ss | ff | before tt / ss / ff |
+|---|---|---|---|---|
+| main vtune_ripple_mv (row: at most 10) | 4.11 | 4.38 | 2.84 | 63.9 / 93.3 / 37.6 |
+| main vtune_ripple_mv at the crossings (-40 / 85 C x 1.71 / 1.89 V) | 2.98-4.71 | 3.24-4.95 | 2.54-4.21 | not run |
+| main f0_ghz | 2.3584 | 2.2529 | 2.4780 | 2.3612 / 2.2564 / 2.4798 |
+| vtune_drv f0_0ohm_ghz | 2.3584 | 2.2529 | 2.4780 | 2.3578 / - / - |
+| vtune_drv f0_10k_ghz | 2.3590 | 2.2532 | 2.4786 | 2.3612 / - / - |
+| vtune_drv df_mhz (row: at most 1) | 0.607 | 0.338 | 0.607 | 3.426 / - / - |
+| vtune_drv vtune_10k_v | 0.89574 | 0.89719 | 0.89549 | 0.90052 / - / - |
+| vtune_drv vtune_c_pf | 12.45 | 13.36 | 11.58 | |
+| vtune_drv pole_1k_mhz | 12.78 | 11.91 | 13.74 | |
+
+f0 at mid-band falls by 2.8 MHz at tt (1.8-3.5 over the corners): through
+1 kohm the pin used to follow the 2 f0 charge, which lowered the
+varactors' mean C; held, they keep it.
+
+**Fault.** `tests/faults/vtune_mim.patch` comments the six MIMs out of the
+schematic and leaves them undrawn (the met3 and met5 sheets stay, so LVS
+still matches); signoff's [[fault]] builds it with `make extract` and
+expects `spec:vtune_ripple` to fail. Applied by hand to a copy of the tree
+at 74277cb (`patch -p1`, `make extract`: LVS matched), `signoff sim
+signoff/kumtank.toml main vtune_drv --corner tt,ss,ff --samples 0 -j 1`:
+vtune_ripple_mv 50.1 tt, 70.9 ss, 28.8 ff (missed at every corner), and
+vtune_driver missed too (df_mhz 3.50 / 3.96 / 2.15). The ripple is below
+the 64 / 93 / 38 mV before, since the met3 sheet (0.65 pF of wiring) stays.
+
+## The n-well (well filter)
+
+**The budget** (R29). Every FM group but the vtune driver together at
+least 6 dB under the core and tank; the well's share a fifth of that:
+-117.8 / -137.8 dBc/Hz at 100 kHz / 1 MHz at tt, -119.1 / -139.3 at ss,
+-116.1 / -136.1 at ff. The first cut read -98.7 / -140.7 at tt: 19 dB over
+at 100 kHz.
+
+**Where the noise came from** (attempt W2's .noise of nw at the DC point,
+tt, vtune 0.9, against pn's line: it read -98.5 / -140.6 dBc/Hz with pn's
+K, pn -98.7 / -140.7). At 100 kHz: 44.8 nV/rtHz on nw, of which the filter
+R's own thermal noise 30.2, the ibias node's (xmd's flicker, through the
+stack and mirror) 26.8, and the stack, mirror and diode xmw 19.4. All of
+it passes a first-order pole at 16 kHz. The R's part is 4kT/(R w^2 C^2),
+so only R C^2 lowers it; the reference's parts fall with the pole.
+
+**The part.** The filter R 3.0 -> 12.0 Mohm (forty of the same snakes, in
+four rows of ten) and its C 3.1 -> 21.8 pF (twelve 30x30 MIMs over the
+snakes): R C^2 165 times, the pole 16 kHz -> 0.6 kHz. The reference is
+left as it is (its noise now falls 27 times further).
+
+**Figures** (pn: `signoff sim signoff/kumtank.toml pn --corner tt` and
+`... pn --corner ss,ff -j 2`, on the cells of branch var at 74277cb;
+"before" on the cells of 8591232, tt; ESTIMATES, dBc/Hz at
+100 kHz / 1 MHz / 10 MHz):
+
+| pn line | tt | ss | ff | before (tt) |
+|---|---|---|---|---|
+| FM group varactor well | -121.2, -152.4, -179.7 (K 35.3 MHz/V) | -123.1, -153.1, -180.7 (K 34.0) | -120.6, -153.1, -180.3 (K 31.2) | -98.7, -140.7, -174.1 (K 36.7) |
+| the well's share | -117.8 / -137.8 | -119.1 / -139.3 | -116.1 / -136.1 | |
+| FM group varactor gates | -111.1, -131.8, -151.8 (K 57.1) | -112.9, -133.7, -153.7 (K 49.8) | -111.7, -132.3, -152.3 (K 52.6) | -110.4, -131.1, -151.2 (K 61.8) |
+| FM group vtune (bench 1 kohm) | -107.2, -127.3, -149.3 (K -151.0, step 2.79 mV) | -109.2, -129.2, -151.5 (K -136.3, step 2.65 mV) | -107.2, -127.2, -149.0 (K -139.2, step 2.94 mV) | -107.0, -127.0, -147.0 (K -155.1, step 4.97 mV) |
+| pn_1mhz_dbc (row: at most -108) | -114.15 | -110.29 | -120.31 | -115.06 |
+| pn_100khz_dbc | -86.91 | -82.44 | -97.30 | -87.84 |
+
+The well group now meets its share at 100 kHz and 1 MHz at every corner:
+3.4 / 14.6 dB to spare at tt, 4.0 / 13.8 at ss, 4.5 / 17.0 at ff. pn at ss
+and ff was not run on the cells of 8591232; older runs (docs/blocks/pn.md,
+F19, older cells) read -110.3 to -110.7 at ss and -121.1 at ff. The stretch row tail_advantage reads
+3.9 dB at ss (missed, as in F19's 4.35), 9.72 tt, 16.96 ff.
+
+**What the well keeps** (`signoff sim signoff/kumtank.toml tune push
+startup var_cv --corner tt,ss,ff --samples 0 -j 2` on the cells of branch
+var at 74277cb; before: the same on the cells of 8591232):
+
+| figure | tt | ss | ff | before tt / ss / ff |
+|---|---|---|---|---|
+| var_cv delta_c_ff | 73.09 | 82.12 | 63.11 | 73.24 / 82.29 / 63.28 |
+| var_cv vcentre_v | 0.900 | 1.004 | 0.813 | 0.902 / 1.006 / 0.814 |
+| var_cv mono | 1 | 1 | 1 | 1 / 1 / 1 |
+| var_cv vox_max_v (at most 1.95) | 1.838 | 1.857 | 1.862 | 1.838 / 1.857 / 1.862 |
+| var_cv vox_v02_v | 1.712 | 1.728 | 1.766 | 1.715 / 1.731 / 1.772 |
+| var_cv S/D to well at vtune 1.6 (run log, \|Vsd-Vwell\|, forward) | 0.347 | 0.357 | 0.210 | 0.374 / 0.380 / 0.257 |
+| var_cv ivtune_v16_ua | 0.0083 | 0.0105 | 0.0224 | 0.0153 / 0.0168 / 0.0660 |
+| var_cv vnw_v (the well at vtune 1.6) | 1.253 | 1.243 | 1.390 | 1.226 / 1.220 / 1.343 |
+| tune f_lo_ghz (at most 2.36) | 2.1734 | 2.0549 | 2.3051 | 2.1737 / 2.0552 / 2.3054 |
+| tune f_hi_ghz (at least 2.52) | 2.6662 | 2.5463 | 2.7954 | 2.6670 / 2.5470 / 2.7964 |
+| tune overlap_min_pct (at least 20) | 39.06 | 37.10 | 39.44 | 39.20 / 37.23 / 39.64 |
+| tune var_vstress_v (at most 1.95) | 1.822 | 1.841 | 1.807 | 1.822 / 1.841 / 1.807 |
+| tune vstress_v (at most 1.95) | 1.822 | 1.841 | 1.905 | 1.822 / 1.841 / 1.902 |
+| startup t90_ns (at most 100) | 31.1 | 37.1 | 27.3 | 31.4 / 36.9 / 27.6 |
+| startup f_final_ghz | 2.3341 | 2.2261 | 2.4634 | 2.3347 / 2.2282 / 2.4634 |
+| push pushing_mhz_v | 10.46 | 10.14 | 7.37 | 11.29 / 10.98 / 7.95 |
+
+At vtune 1.6 the S/D junctions' forward current lifts the well through
+the larger R (vnw_v up 27-47 mV), which lessens their forward bias and
+current; the C-V and the oxide stress do not move. The coverage at ss
+keeps 26.3 MHz (was 27.0).
+
+**Settling at power-up.** The well's tau is now about 12.0 Mohm x (21.8 pF
++ 1.2 pF of wiring) = 0.28 ms at tt (computed from the sizes, not run),
+against about 10 us before: 5 tau is about 1.4 ms. As before, the S/D
+junctions hold the well near vtune - 0.5 V until it charges, so a start-up
+from a supply ramp oscillates at once (startup above, whose 150 ns see
+the well uncharged in both cuts), but the C-V sits off its place for the
+first milliseconds: a band calibration right after power-up would read
+codes off by up to a band. That settling time belongs in the band
+selection's start condition (or a start path that charges the well, as
+the amplitude loop's, R28); it is not built here.
+
+**Drawn** (`signoff run signoff/kumtank_drawn.toml -j 1` on the tree at
+74277cb plus this page: SIGNOFF PASS; DRC (KLayout and Magic), LVS and pex
+pass for the three drawn blocks): var_delta_c on Magic's own netlist 73.27
+tt, 82.13 ss, 63.38 ff fF (window 50-125); kumtank_var.area_um2 25154
+(113 x 222.6 um; 109.1 x 63.7 = 6950 on the cells of 8591232, from its GDS), wiring 1997 fF.
+
+## Attempts
+
+Runs marked "scratch" were plain ngspice on a copy of a signoff run folder
+(run.sp with its kit includes, and the extracted cells.spice edited), not
+committed.
+
+- **V1 (vtune filter size, scratch).** main's circuit on the cells of
+  8591232 (extracted) with N MIMs 30x30 from vtune to vss added inside
+  kumtank_var, driven through 1 mohm, 1 kohm and 10 kohm, f0 and ripple over
+  30-40 ns. 5 units (9.1 pF): tt f0 2.359546 / 2.359504 / 2.360216 GHz
+  (0 / 1k / 10k), ripple 4.8 mV pk through 1 kohm, 10 kohm 0.67 MHz from
+  0 ohm; ss 0.39 MHz, ff 0.64 MHz. 6 units (10.9 pF): tt 0.62, ss 0.34, ff
+  0.62 MHz. Without: 2.361634 through 1 kohm, ripple +63 / -59 mV. The
+  10 kohm figure barely moves with C (the start-up offset of the node
+  scales as 1/C but decays with tau = R C); 6 units were kept: they fill a
+  3 x 2 grid as wide as the array's row, and keep 10 mV at cap low with
+  margin.
+- **W1 (well tied to vtune, scratch; not kept).** var_cv with the
+  varactors' bodies on vtune (no well node, so no well noise): delta_c_ff
+  48.7 tt / 49.7 ss / 43.7 ff, mono 0 at every corner, C at vtune 0.2 up
+  from 62 to 102 fF (tt). With the body at vtune 0.2 the gate swings above
+  it and the n-well accumulates; the fixed well's reverse body bias at low
+  vtune is what gives the I-MOS its monotonic, wide C-V. Rejected.
+- **W2 (the filter's R and C, scratch .noise).** .noise of v(nw) at the
+  DC point (vtune 0.9, tp = tn = vdd/2, ibias 100 uA into an 8/0.5 diode as
+  in var_cv), FM with K = 37.7 MHz/V, at 100 kHz (tt): first cut -98.5;
+  ibias node made noiseless -100.4; reference forced ideal (filter R
+  alone) -101.9. R x1 with C 9.5 / 19 / 28.5 pF: -106.5 / -112.1 / -115.5;
+  R x2: -110.9 / -116.5 / -119.9; R x4 (12 Mohm): -114.5 / -120.1 / -123.4;
+  R x4 with 9 or 12 MIMs of 30x30 (16.4 / 21.8 pF): -118.8 / -121.2; at ss
+  and ff (K 34.6 and 33.0, estimates) the 12 Mohm / 21.8 pF filter read
+  -124.1 and -120.3 (first cut -101.3, -97.7). Kept: 12 Mohm and 21.8 pF,
+  the balanced point for area (forty snakes, about 100 x 125 um, under
+  twelve MIMs of the same footprint); pn then read -121.2 at tt.
+- **W3 (not tried, dense capacitor).** A MOS capacitor (about 8 fF/um2
+  against the MIM's 2) under the MIMs would shrink the well filter, but pn
+  (pn/kumtank_pn.py, fm_groups) takes any MOS in kumtank_var with drain on
+  its source for a varactor and its gate for a varactor gate, so nw would
+  join the gates' group; it was left out.
+- **Kept, schematic and layout** at 74277cb: the cell as above; the layout
+  script draws the vtune grid on one met3 sheet (vtune) with a met5 sheet
+  (vss) taken by a strap down the left edge to the vss line, and the well
+  grid on one met3 sheet (vss) with a met5 sheet (nw); `signoff extract
+  signoff/kumtank_drawn.toml kumtank_var`: LVS matched; Magic full DRC 0
+  (KV_DRC=1). pn at tt on the fault's copy (the well filter kept, the vtune
+  MIM left out): well group -121.0, -152.1, -179.5, pn_1mhz_dbc -114.96.
+
+## Earlier cuts
+
+The sections below describe the cuts before the vtune filter and the
+12 Mohm well filter (the well filter was 10 x res_high_po_0p35 l=270,
+3.0 Mohm, and 2 x MIM 28x28, 3.1 pF, pole about 16 kHz); their figures
+were not rerun unless a table above gives them.
 
 **Since these figures (F19):** the well's reference is no longer 10 uA
 into rref (a poly resistor, which followed the poly's corner: nwr 1.46 V
@@ -33,27 +270,6 @@ drawn delta-C is 73.9 fF at tt (`signoff sim signoff/kumtank_drawn.toml
 var_cv --corner tt`, centre 0.908 V), as with 12 fingers, with half the
 devices to simulate. The schematic figures below are of the 12-finger unit
 and were not rerun.
-nfet mirror reference node (the gate of the buffer's diode-connected 8/0.5
-nfet xmd, which sinks the 100 uA ibias input).
-
-## What it is
-
-Per side (tp and tn): a coupling MIM from the tank node to a gate node, four
-inversion-mode pfet_01v8 units (gate on that node, source and drain on vtune,
-n-well on the internal node nw), and about 1.2 kohm of res_high_po from the
-gate to vss. The well bias nw is a current mirrored from ibias into a
-res_high_po, filtered by 3 Mohm and 3.1 pF to vss.
-
-| item | size | reason |
-|---|---|---|
-| coupling MIM | 2 x cap_mim_m3_1 10x10 a side, 412 fF | with the pfet size it sets the gate's share of the swing (stress) |
-| varactor | 4 x pfet_01v8 W 30 (nf 12) L 1 a side, W 120 | gate share about 0.7 at vtune 0.2, 0.3 at 1.6; L 1 at the same W L as the first cut's 240/0.5 gives less overlap C: more delta-C, less fixed C |
-| gate bias | res_high_po_1p41 l=4 (about 1.2 kohm) from each gate to vss | R12: far below 1/(2 pi 1 MHz Cgate) (about 120 kohm), pole near 100 MHz, so 4kTR is white at 1 MHz; R14: settles in about 2 ns; vss: no shared bias node whose noise would add coherently on both gates |
-| well reference | 8 x nfet 8/0.5 in series (gates on ibias, about 10 uA), pfet mirror 8/2 1:1 from vdd, into xmw, a diode-connected nfet 1/4 to vss (rref, res_high_po_0p35 l=121, until F19) | R17: no vdd in it; F19: nwr is xmw's Vgs at 10 uA, no poly in it, about 1.19 V at tt, ss and ff alike (near the zero-TC point); the stack is xmd's unit, so it mirrors without a new reference |
-| well filter | 10 x res_high_po_0p35 l=270 (3.0 Mohm), 2 x MIM 28x28 (3.1 pF) to vss | pole about 16 kHz: at 1 MHz the well carries the filter resistor's 4kT/(R w^2 C^2), the mirror's noise some 36 dB down; decoupled to vss, not vdd (R17) |
-
-The block draws about 20 uA from vdd (ivdd_ua). Every MOS has ad/as/pd/ps
-(varactor: 2.5 um fingers, 0.29 um diffusions; mirror devices as xmd).
 
 ## Choices and their costs
 
@@ -200,13 +416,45 @@ and ss (-118.1, where the core's bias gates are the largest term).
 
 ## Open
 
-- pn must take the varactor gates' K another way (above) before its row
-  reads this cell.
+- The well settles in about 1.4 ms (5 tau) after power-up; the band
+  selection's start must wait for it, or a start path must charge it.
+- The vtune filter raises the amplitude loop's FM gains (Failures met,
+  second item): pn_1mhz_dbc -114.96 -> -114.15 at tt.
+- pn reads the vtune group's K from a step of the bench source behind the
+  pole: with 12.4 pF on the node its step holds 2.79 of 5 mV in pn's window
+  (4.97 before). K is divided by the step held, so it reads -151 MHz/V
+  (-155 before); R29 asks for K at the varactor node.
 - Gate FM against loss (choice 1): 0.7 kohm a gate would put the gates near
   -133.6 at tt and cost about 5% more of the tank's Rp at mid-band.
-- The well at 100 kHz (-90 dBc/Hz at tt): the mirror's flicker, filtered
-  by a 16 kHz pole; more C or a lower-noise mirror if 100 kHz matters.
-- delta-C at ff is at its floor (68.1 against 68); the C-V centre spreads
-  0.77-1.00 V over corners with the pfet threshold.
-- Not run: mismatch samples, extra corners, layout; var_cv at other swings
-  than 0.7 V; tune and startup at ss/ff.
+- delta-C at ff is 63 fF drawn; the C-V centre spreads 0.81-1.00 V over
+  the corners with the pfet threshold.
+- Not run on these cells: mismatch samples, make crossings (main's
+  crossings ran at tt, ss and ff), openpin, srcres, alc_step, core_ss, the
+  model bench, the whole sign-off of signoff/kumtank.toml.
+
+## Failures met
+
+- **nw shorted to vss in the first drawn cut of the well filter.** The
+  filter's nw exit went up the left edge on met2 and crossed the vss line
+  (met2) below the varactor array; `signoff extract` found nw's devices on
+  vss (3 MIM classes for 4). Fix: that riser on met1, under the line.
+- **via2 under the MIMs (Magic DRC capm.8).** The well grid's met3 sheet
+  reached over the vss line, and its first via2s fell under the top row's
+  capm (48 errors). Fix: via2s only between the columns and right of them.
+- **The vtune filter raises the amplitude loop's FM gains.** pn at tt:
+  with the vtune MIM the loop groups' K rose 15-20% (xalc.vpk 87.1 ->
+  99.3 MHz/V, xalc.vr -12.2 -> -14.2, against the fault's copy with the same
+  well filter and no vtune MIM), and the FM total at 1 MHz from -115.4 to
+  -114.5 dBc/Hz (pn_1mhz_dbc -114.96 -> -114.15). Cause: with the
+  varactors' sources and drains held at 2 f0 their mean C follows the
+  swing more (AM to FM); before, the node followed the charge. Not fixed:
+  it is the loop's groups' to meet (their filter), and the phase_noise row
+  holds (-108).
+- **The driver bench's first run stopped on "ambiguous output redirect".**
+  ngspice reads `>` in a control line as a redirect; the deck's checks use
+  `gt` and `ge`.
+- **The 10 kohm figure is a start-up offset, not 2 f0 impedance.** Through
+  10 kohm the node's charge taken at the oscillation's start returns with
+  tau 125 ns, so over 30-40 ns vtune sits 4.3-5.5 mV low: 0.61 MHz at tt of
+  the row's 1 MHz. More C hardly helps (the offset falls as 1/C, its decay
+  slows as R C); the row is met with 0.39 MHz to spare at tt and ff.
