@@ -25,13 +25,17 @@ signoff/pending lists what is not met, with figures; it is empty.
 ```
   vdd ──[Ls_p 2 nH]── sp ──┬── Cs_p (MIM to vdd)
                            │   kumtank_core: pfet pair, gates AC-coupled from the
-                           │   opposite tank node, biased from a replica off ibias
-  tp ─┬────────┬───────────┴──────────┬───────────┬── tn      (tank nodes)
-      │ kumtank_ltank   4.5 nH differential, Q 10 at f0
-      │ fixed MIMs      tp and tn to vss
-      │ kumtank_var     pfet inversion varactors, AC-coupled ◄── vtune
-      │ kumtank_band    3-bit binary MIM array, nfet switches ◄── b2 b1 b0
-      │ kumtank_buf     source followers, nfet mirror ◄── ibias ──► outp outn
+                           │   opposite tank node, biased from a replica (vbp) ◄───────────┐
+  tp ─┬────────┬───────────┴──────────┬───────────┬── tn      (tank nodes)                 │
+      │ kumtank_ltank   4.5 nH differential, Q 10 at f0                                    │
+      │ fixed MIMs      tp and tn to vss                                                   │
+      │ kumtank_var     pfet inversion varactors, AC-coupled; their S/D node on about      │
+      │                 11 pF to vss ◄── vtune; n-well from ibias through a slow filter    │
+      │ kumtank_band    3-bit binary MIM array, nfet switches ◄── b2 b1 b0                 │
+      │ kumtank_buf     source followers, nfet mirror ◄── ibias ──► outp outn              │
+      │ kumtank_alc     amplitude loop: peak detector on tp/tn (vpk) against a reference   │
+      │                 (vr) set by ibias x Rset through a low-pass filter (a charger      │
+      │                 fills it at power-up); proportional + integral paths ─► replica ───┘
                            │   kumtank_core: nfet pair, cross-coupled, DC-coupled
   vss ──[Ls_n 2 nH]── sn ──┴── Cs_n (MIM to vss)
 ```
