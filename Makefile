@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/kumtank.toml
 
 .PHONY: main test unit generated dead-core layout extract osdi pngs signoff regenerate \
-	crossings mismatch startup-codes records records-transistor plots plot-pn plot-startup \
+	crossings mismatch startup-codes startup-long records records-transistor plots plot-pn plot-startup \
 	plot-tune plot-drift
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := kumtank_band kumtank_var kumtank_core
@@ -98,6 +98,19 @@ startup-codes: extract osdi
 	  $(SIGNOFF) sim $(CONFIG) startup --corner $$c --samples 0 --at code=$$k \
 	    > build/startup_codes/startup.$$c.code$$k.log 2>&1 || exit 1; done; done
 	$(PYTHON) tools/figure_table.py build/startup_codes/*.log
+
+# outside CI: the start-up run taken on to five time constants of the
+# amplitude loop's threshold filter (tau about 13.2 us at tt: 66 us; design
+# review R28): the swing over the last 10 ns and the filtered threshold at
+# the end, against main's steady swing and the threshold's DC value (bench
+# startup_long, the startup deck; saved over its last 30 ns only; tmax is
+# half the seeded noise's 9.7 ps sample). Some six hours on one core.
+startup-long: extract osdi
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) startup_long --corner tt --samples 0 --at tstop=66u \
+	  --at tsave=65.97u --at tmax=4.85p --out build/startup_long \
+	  > build/startup_long.tt.log 2>&1 || { tail -5 build/startup_long.tt.log; exit 1; }
+	grep -E "^startup_long " build/startup_long.tt.log
 
 # the whole sign-off (exits 1 on SIGNOFF FAIL, 2 on SIGNOFF ERROR), then the
 # wall time of each bench run for the log (design review R9)

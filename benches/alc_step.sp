@@ -1,24 +1,23 @@
-* alc_step: stability of the amplitude loop (kumtank_alc, design review R13).
+* alc_step: stability of the amplitude loop (kumtank_alc, design review R13, R21).
 * The whole macro at mid-band (band code 4, vtune 0.9 V), fed as in main:
 * supply {vdd} through 1 ohm + 1 nH per rail, ibias 100 uA with 1 Mohm
 * beside it, outputs on 100 fF MIMs. A 50 mV differential kick starts it
-* from the DC point; at 70 ns, in steady oscillation, the bench's ibias
-* steps by +5% (in 0.2 ns), which a real macro sees when its reference
-* moves: the loop's threshold (a copy of ibias through a poly resistor)
-* moves by 5%, and the loop must carry the swing to its new set point.
+* from the DC point; at 70 ns, in steady oscillation, a current of
+* {istep} starts to flow out of the detector's hold (xalc.vpk, in 0.2 ns):
+* the detector then reads low, and the loop must carry the swing up by
+* about 4% to its new balance.
+* Why a current into the hold and not a step of ibias (the first passes'
+* stimulus): the loop's threshold is now low-pass filtered at about 12 kHz
+* (vgbf, tau about 13 us), so by design the swing no longer follows an
+* ibias step within the run; a step inside the loop, after the filter,
+* shows the loop's own overshoot and settling.
 * benches/alcmeas.py (post script) checks the oscillation and prints the
 * amplitude before and after, overshoot_pct, settle_ns (to within 2% of the
-* change), and start_settle_ns (from the kick to within 2% of the
-* amplitude before the step), from the cycle-by-cycle envelope.
-* vmark marks the step's time for the post script (a bench-side flag,
-* driving nothing). The step also moves the threshold's own nodes (vgbh,
-* vgb: 40 fF each, about 2 ns since the second pass); with 0.2 pF they took
-* about 10 ns, and the loop, once it had integral gain, copied that
-* settling into the swing: the slow tail of the first pass's settle_ns.
-* The integrator's node vre is saved for reading the loop by hand; the
-* loop gain and phase near crossover are not measured here (see
-* docs/blocks/alc.md).
+* change) and start_settle_ns (from the kick to within 2% of the amplitude
+* before the step), from the cycle-by-cycle envelope. vmark marks the
+* step's time for the post script (a bench-side flag, driving nothing).
 .param tstep=70n
+.param istep=12u
 vsup vext 0 {vdd}
 rsp vext vdd1 1
 lsp vdd1 vddm 1n
@@ -29,8 +28,9 @@ rtun vt vtune 1k
 rb2 vext b2 1k
 rb1 b1 vssm 1k
 rb0 b0 vssm 1k
-ibias vext ibias dc 100u pwl(0 100u {tstep} 100u {tstep+0.2n} 105u)
+ibias vext ibias 100u
 rbias vext ibias 1meg
+istp xdut.xalc.vpk vssm dc 0 pwl(0 0 {tstep} 0 {tstep+0.2n} {istep})
 vmark mark 0 dc 0 pwl(0 0 {tstep} 0 {tstep+0.2n} 1)
 xcop outp vssm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcon outn vssm sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
@@ -39,7 +39,7 @@ xdut vddm vssm vtune b2 b1 b0 ibias outp outn kumtank
 .ic v(xdut.tp)={vdd/2+0.025} v(xdut.tn)={vdd/2-0.025}
 .control
 set num_threads=1
-save v(xdut.tp) v(xdut.tn) v(mark) v(xdut.vbp) v(xdut.xalc.vpk) v(xdut.xalc.vr) v(xdut.xalc.vre)
+save v(xdut.tp) v(xdut.tn) v(mark) v(xdut.vbp) v(xdut.xalc.vpk) v(xdut.xalc.vr) v(xdut.xalc.vre) v(xdut.xalc.vgbf)
 tran 4p 150n 0 4p
 write alc_step.raw
 .endc

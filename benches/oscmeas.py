@@ -12,7 +12,8 @@ frequency); `osc_ok = 0` says so.
 Usage (as a signoff post script, in the run's folder $SIGNOFF_DIR):
     python3 benches/oscmeas.py main    [raw]   the main and push benches
     python3 benches/oscmeas.py tune    [raw]   band codes x vtune, windows
-    python3 benches/oscmeas.py startup [raw]
+    python3 benches/oscmeas.py startup [main]    startup (main: against main's run), core_ss
+    python3 benches/oscmeas.py startup_long      make startup-long
     python3 benches/oscmeas.py srcres  [raw...]
 It exits non-zero on a missing or garbled input.
 """
@@ -408,10 +409,42 @@ def envelope(t, x, ups):
 BAND_PLAN_HZ = (2.0e9, 2.9e9)   # every code and vtune at every corner lies inside (R15)
 
 
-def bench_startup(raw, t_ramp=0.0):
+STEADY_WINDOW = 10e-9   # s: main's measuring window, the last 10 ns of its run
+FILT_NODE = "xalc.vgbf"  # the amplitude loop's filtered threshold (kumtank_alc)
+FILT_AT = 100e-9        # s: where startup reads it against its DC value (design review R28)
+
+
+def steady_swing(raw):
+    """(swing, why) of main's run in the startup deck: the mean per-cycle
+    peak of tp - tn over its last 10 ns, or (None, why) where that window
+    holds no oscillation."""
+    t = raw["time"]
+    vd = node(raw, "tp") - node(raw, "tn")
+    win = t >= t[-1] - STEADY_WINDOW
+    ok, why, _, _, ups = oscillation(t[win], vd[win])
+    if not ok:
+        return None, why
+    _, ea = envelope(t[win], vd[win], ups)
+    return float(np.mean(ea)), ""
+
+
+def filt_dc(path):
+    """The filtered threshold's DC value, from the deck's wrdata of the
+    full-supply operating point (its last number)."""
+    vals = read_numbers(path, 1)
+    if len(vals) > 2:
+        raise BadInput(f"{path}: {len(vals)} numbers where one operating point was expected")
+    return vals[-1]
+
+
+def bench_startup(raw, t_ramp=0.0, steady=None, dc=None):
     """t90 from the start of the supply ramp, from a settled final amplitude
     at a final frequency inside the band plan (design review R15: a start in
-    another mode, such as a 3.7 GHz one, prints no t90)."""
+    another mode, such as a 3.7 GHz one, prints no t90). With steady (main's
+    run on the same circuit, design review R28) t90 is taken against its
+    steady swing, not against the run's own end, and with dc (the filtered
+    threshold's DC value) the threshold at 100 ns is printed against it;
+    neither figure unless every check has passed."""
     t = raw["time"]
     vd = node(raw, "tp") - node(raw, "tn")
     last = t >= t[-1] - 20e-9
@@ -438,9 +471,62 @@ def bench_startup(raw, t_ramp=0.0):
         print(f"note: final frequency {f / 1e9:.3f} GHz lies outside the band plan "
               f"({BAND_PLAN_HZ[0] / 1e9:.1f}-{BAND_PLAN_HZ[1] / 1e9:.1f} GHz): another mode; t90 not printed")
         return
+    ref = final
+    if steady is not None:
+        ref, why = steady_swing(steady)
+        if ref is None:
+            say("osc_ok", 0, "{}")
+            print(f"note: main's run does not oscillate at its end ({why}): t90 not printed")
+            return
+        say("steady_vpk", ref)
+        say("final_vs_steady_pct", (final - ref) / ref * 100)
     say("osc_ok", 1, "{}")
-    above = np.nonzero(ea >= 0.9 * final)[0]
-    say("t90_ns", (et[above[0]] - t_ramp) * 1e9)
+    above = np.nonzero(ea >= 0.9 * ref)[0]
+    if len(above) == 0:
+        print(f"note: the swing never reaches 90% of {ref:.4g} V: t90 not printed")
+    else:
+        say("t90_ns", (et[above[0]] - t_ramp) * 1e9)
+    if dc is not None:
+        if t[0] > FILT_AT or t[-1] < FILT_AT:
+            raise BadInput(f"the run spans {t[0] * 1e9:.1f}-{t[-1] * 1e9:.1f} ns, "
+                           f"not {FILT_AT * 1e9:.0f} ns")
+        v = float(np.interp(FILT_AT, t, node(raw, FILT_NODE)))
+        say("filt_100ns_v", v)
+        say("filt_dc_v", dc)
+        say("filt_err_pct", abs(v - dc) / abs(dc) * 100)
+
+
+def bench_startup_long(raw, steady, dc):
+    """The start-up run taken on to several filter time constants (make
+    startup-long, saved over its last tens of ns): the swing over the last
+    10 ns and the filtered threshold at the end, against main's steady
+    swing and the threshold's DC value (signed, in %)."""
+    t = raw["time"]
+    vd = node(raw, "tp") - node(raw, "tn")
+    win = t >= t[-1] - STEADY_WINDOW
+    ok, why, f, swing, ups = oscillation(t[win], vd[win])
+    if not ok:
+        say("end_vpk", swing)
+        say("osc_ok", 0, "{}")
+        print(f"note: no oscillation at the end ({why}): nothing compared")
+        return
+    ref, why = steady_swing(steady)
+    if ref is None:
+        say("osc_ok", 0, "{}")
+        print(f"note: main's run does not oscillate at its end ({why}): nothing compared")
+        return
+    _, ea = envelope(t[win], vd[win], ups)
+    end = float(np.mean(ea))
+    v = float(node(raw, FILT_NODE)[-1])
+    say("osc_ok", 1, "{}")
+    say("t_end_us", t[-1] * 1e6)
+    say("end_vpk", end)
+    say("steady_vpk", ref)
+    say("swing_vs_steady_pct", (end - ref) / ref * 100)
+    say("f_end_ghz", f / 1e9)
+    say("filt_end_v", v)
+    say("filt_dc_v", dc)
+    say("filt_vs_dc_pct", (v - dc) / dc * 100)
 
 
 def read_numbers(path, least):
@@ -531,7 +617,7 @@ def bench_srcres(folder):
 
 def main(argv):
     if len(argv) < 2:
-        raise BadInput("usage: oscmeas.py main|push|tune|startup|srcres")
+        raise BadInput("usage: oscmeas.py main|push|tune|startup [main]|startup_long|srcres")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     kind = argv[1]
     if kind == "main":
@@ -551,7 +637,21 @@ def main(argv):
             wins.append((code, vt, raw))
         bench_tune(wins, folder)
     elif kind == "startup":
-        bench_startup(read_raw(os.path.join(folder, "startup.raw")))
+        # "startup main": the startup deck's own run of main's circuit and its
+        # DC point beside the start-up (design review R28); plain "startup"
+        # (core_ss) takes t90 against the run's own end
+        raw = read_raw(os.path.join(folder, "startup.raw"))
+        if argv[2:] == ["main"]:
+            bench_startup(raw, steady=read_raw(os.path.join(folder, "startup_main.raw")),
+                          dc=filt_dc(os.path.join(folder, "startup_op.txt")))
+        elif argv[2:]:
+            raise BadInput(f"startup: unknown argument {' '.join(argv[2:])}")
+        else:
+            bench_startup(raw)
+    elif kind == "startup_long":
+        bench_startup_long(read_raw(os.path.join(folder, "startup.raw")),
+                           read_raw(os.path.join(folder, "startup_main.raw")),
+                           filt_dc(os.path.join(folder, "startup_op.txt")))
     elif kind == "srcres":
         bench_srcres(folder)
     else:

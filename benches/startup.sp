@@ -1,28 +1,44 @@
-* startup: a 10 ns supply ramp from 0 to {vdd} at t = 0; start-up from
-* seeded device-level noise; 150 ns. ibias ramps with the supply (design
-* review R20). The macro's body is included at the top
-* level (cells/kumtank_body.inc), so the noise current can stand across the
-* tank nodes. benches/oscmeas.py (post script) prints t90_ns (from the ramp's
-* start to 90% of the final amplitude) and final_vpk, and prints t90 only
-* from a settled final amplitude of at least 0.4 V at a final frequency
-* inside the band plan, 2.0-2.9 GHz (design review R15).
-* The ramp is a raised cosine from 0 at t = 0 to {vdd} at 10 ns, from a
-* B-source: a PWL ramp stopped the ff run on 'timestep too small' at the
-* supply node at its breakpoints (10 ns; with eased corners, 0.5 ns), and a
-* B-source sets no breakpoint.
-*
-* Noise: a seeded trrandom Gaussian (unit sigma, 9.7 ps samples) scaled into
-* a current across tp-tn. Its size comes from .noise at the full-supply DC
-* point, run first: the input-referred noise current density across the
-* tank at 2.44 GHz, in (A/rtHz, the core's and the tank's devices together),
-* gives sigma = in / sqrt(2 dt) for white noise sampled every dt = 9.7 ps.
-* dt is not a divisor of the run's 150 ns: with 10 ps, a sample's breakpoint
-* fell within rounding of the run's end and ngspice stopped on 'timestep too
-* small' there (a dead core, tests/dead_core.sh).
-* Both are printed (noise_in_a_rthz, noise_sigma_ua).
-* ton shifts the ramp's time: 10 ns (the ramp done) for the .noise at the
-* full-supply DC point, then 0 for the start-up itself.
+* startup: start-up from a 10 ns supply ramp (0 to {vdd} from t = 0) with
+* seeded device-level noise, 150 ns; ibias ramps with the supply (design
+* review R20). The macro's body is included at the top level
+* (cells/kumtank_body.inc), so the noise current can stand across the tank.
+* Four analyses, in this order:
+* 1. op at full supply (ton = 10 ns: both ramps done): the DC value of the
+*    amplitude loop's filtered threshold xalc.vgbf (startup_op.txt);
+* 2. .noise there: the input-referred noise current density across the tank
+*    at 2.44 GHz (the core's and the tank's devices together) sizes the
+*    seeded noise: sigma = in / sqrt(2 dt) for white noise sampled every
+*    dt = 9.7 ps (noise_in_a_rthz, noise_sigma_ua). dt is not a divisor of
+*    the run: with 10 ps a sample's breakpoint fell within rounding of the
+*    run's end and ngspice stopped on 'timestep too small';
+* 3. main's run on this very circuit (design review R28): from the same DC
+*    point, main's 50 mV differential kick (.ic, kick = 1), main's 40 ns and
+*    step, the last 10 ns written (startup_main.raw): the steady swing that
+*    t90 is taken against, at this corner, with no result shared between
+*    benches;
+* 4. the start-up itself: ramp from 0 (ton = 0), no kick (kick = 0 makes the
+*    .ic line 0 V on tp and tn, where the unpowered circuit sits anyway),
+*    the noise on (startup.raw).
+* benches/oscmeas.py (post script, mode "startup main") prints t90_ns (from
+* the ramp's start to 90% of main's steady swing), the run's own final_vpk
+* and final frequency, and the filtered threshold at 100 ns against its DC
+* value (filt_err_pct); none of them unless both runs oscillate, the start
+* settles at 0.4 V or more and at a final frequency inside the band plan,
+* 2.0-2.9 GHz (design review R8, R15).
+* The ramp is a raised cosine from a B-source: a PWL ramp stopped the ff run
+* on 'timestep too small' at its breakpoints, and a B-source sets none.
+* tstop, tsave and tmax are the start-up's run length, start of saving and
+* largest step; make startup-long sets them for one run to five filter time
+* constants (oscmeas.py mode "startup_long").
 .param ton=10n
+.param kick=1
+.param nsigma=0
+.param tstop=150n
+.param tsave=0
+.param tmax=3p
+.csparam tstop={tstop}
+.csparam tsave={tsave}
+.csparam tmax={tmax}
 bsup vext 0 v={vdd}*0.5*(1-cos(3.14159265*min(time+ton,10n)/10n))
 rsp vext vdd1 1
 lsp vdd1 vdd 1n
@@ -49,13 +65,15 @@ xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 .include ../cells/kumtank_wires.sp
 .include ../cells/kumtank_body.inc
-.param nsigma=0
 vnz nz 0 dc 0 trrandom(2 9.7p 0 1 0)
 rnz nz 0 1meg
 bnoise tp tn i={nsigma}*v(nz)
 inref tp tn dc 0 ac 1
+.ic v(tp)={kick*(vdd/2+0.025)} v(tn)={kick*(vdd/2-0.025)}
 .control
 set num_threads=1
+op
+wrdata startup_op.txt v(xalc.vgbf)
 noise v(tp,tn) inref lin 1 2.44g 2.44g
 setplot noise1
 let in = inoise_spectrum
@@ -63,11 +81,16 @@ let sig = in / sqrt(2 * 9.7p)
 echo "noise_in_a_rthz = $&in"
 let sig_ua = sig * 1e6
 echo "noise_sigma_ua = $&sig_ua"
-alterparam nsigma = $&sig
+set sigv = $&sig
+save v(tp) v(tn)
+tran 2p 40n 30n 2p
+write startup_main.raw v(tp) v(tn)
+alterparam nsigma = $sigv
 alterparam ton = 0
+alterparam kick = 0
 reset
-save v(tp) v(tn) v(vext)
-tran 5p 150n 0 3p
-write startup.raw
+save v(tp) v(tn) v(vext) v(xalc.vgbf)
+tran 5p $&tstop $&tsave $&tmax
+write startup.raw v(tp) v(tn) v(vext) v(xalc.vgbf)
 .endc
 .end
