@@ -186,6 +186,127 @@ def test_startup_in_another_mode_prints_no_t90(capsys):
     assert "outside the band plan" in out
 
 
+def steady_raw(f=2.4e9, amp=0.75, t_end=40e-9, t_from=30e-9):
+    """main's run in the startup deck: a steady sine over its saved window."""
+    t = np.linspace(t_from, t_end, int((t_end - t_from) * f * 60))
+    v = amp * np.sin(2 * np.pi * f * t)
+    return {"time": t, "v(tp)": 0.9 + v / 2, "v(tn)": 0.9 - v / 2}
+
+
+def with_filt(raw, v_end=1.10, v_start=0.66, tau=5e-9, t_on=20e-9):
+    """Adds the filtered threshold: v_start until t_on, then an exponential
+    approach to v_end."""
+    t = raw["time"]
+    raw["v(xalc.vgbf)"] = np.where(t < t_on, v_start,
+                                   v_end + (v_start - v_end) * np.exp(-(t - t_on) / tau))
+    return raw
+
+
+def test_startup_t90_against_main_steady_swing(capsys):
+    # final 0.7 V, main's steady swing 0.75 V: 90% of 0.75 is 0.675 V,
+    # reached at 20 + 8 ln(0.7 / 0.025) ns; against its own end it would be
+    # at 20 + 8 ln(10) ns, about 8 ns earlier
+    om.bench_startup(with_filt(startup_raw(2.4e9)), steady=steady_raw(amp=0.75), dc=1.10)
+    got = figures(capsys.readouterr().out)
+    want = (20e-9 + 8e-9 * np.log(0.7 / 0.025)) * 1e9
+    assert got["osc_ok"] == 1
+    assert abs(got["steady_vpk"] - 0.75) < 0.01
+    assert abs(got["t90_ns"] - want) < 1.0, got
+    assert abs(got["final_vs_steady_pct"] - (0.7 / 0.75 - 1) * 100) < 1.0
+
+
+def test_startup_that_never_reaches_main_swing_prints_no_t90(capsys):
+    om.bench_startup(with_filt(startup_raw(2.4e9)), steady=steady_raw(amp=1.0), dc=1.10)
+    out = capsys.readouterr().out
+    assert "t90_ns" not in figures(out)
+    assert "never reaches 90%" in out
+
+
+def test_startup_with_dead_main_run_prints_nothing_that_passes(capsys):
+    om.bench_startup(with_filt(startup_raw(2.4e9)), steady=steady_raw(amp=0.05), dc=1.10)
+    got = figures(capsys.readouterr().out)
+    assert got["osc_ok"] == 0
+    assert "t90_ns" not in got and "filt_err_pct" not in got
+
+
+def test_startup_filtered_threshold_at_100ns(capsys):
+    # vgbf 0.66 V until 20 ns, then towards 1.10 V with tau 5 ns: at 100 ns
+    # 1.10 - 0.44 exp(-16) (about 1.10); against a DC value of 1.089 V, 1.0%
+    raw = with_filt(startup_raw(2.4e9))
+    om.bench_startup(raw, steady=steady_raw(amp=0.7), dc=1.089)
+    got = figures(capsys.readouterr().out)
+    v100 = 1.10 - 0.44 * np.exp(-16)
+    assert abs(got["filt_100ns_v"] - v100) < 1e-4
+    assert abs(got["filt_dc_v"] - 1.089) < 1e-6
+    assert abs(got["filt_err_pct"] - (v100 - 1.089) / 1.089 * 100) < 0.01
+    # a slow approach (tau 40 ns) leaves it 0.44 exp(-2) = 60 mV short: caught
+    om.bench_startup(with_filt(startup_raw(2.4e9), tau=40e-9), steady=steady_raw(amp=0.7), dc=1.10)
+    assert figures(capsys.readouterr().out)["filt_err_pct"] > 5
+    # an overshoot reads as a positive error too (a magnitude)
+    om.bench_startup(with_filt(startup_raw(2.4e9), v_end=1.12), steady=steady_raw(amp=0.7), dc=1.10)
+    assert abs(figures(capsys.readouterr().out)["filt_err_pct"] - 2 / 1.1) < 0.01
+
+
+def test_startup_without_the_filtered_node_fails():
+    with pytest.raises(om.BadInput):
+        om.bench_startup(startup_raw(2.4e9), steady=steady_raw(amp=0.7), dc=1.10)
+
+
+def test_startup_long_against_dc_values(capsys):
+    # the long run's last 30 ns: swing 1.386 V against main's 1.40 V, vgbf
+    # 1.098 V against 1.10 V
+    t = np.linspace(65.97e-6, 66e-6, 30000)
+    v = 1.386 * np.sin(2 * np.pi * 2.4e9 * t)
+    raw = {"time": t, "v(tp)": 0.9 + v / 2, "v(tn)": 0.9 - v / 2, "v(xalc.vgbf)": np.full_like(t, 1.098)}
+    om.bench_startup_long(raw, steady_raw(amp=1.40), 1.10)
+    got = figures(capsys.readouterr().out)
+    assert got["osc_ok"] == 1
+    assert abs(got["t_end_us"] - 66) < 1e-6
+    assert abs(got["swing_vs_steady_pct"] - (1.386 / 1.40 - 1) * 100) < 0.05
+    assert abs(got["filt_vs_dc_pct"] - (1.098 / 1.10 - 1) * 100) < 1e-3
+
+
+def test_filt_dc_reads_one_operating_point(tmp_path):
+    good = tmp_path / "op.txt"
+    good.write_text(" 1.8000000000e+00  1.1188792916e+00 \n")
+    assert abs(om.filt_dc(str(good)) - 1.1188792916) < 1e-12
+    with pytest.raises(om.BadInput):
+        om.filt_dc(str(tmp_path / "none.txt"))
+    bad = tmp_path / "bad.txt"
+    bad.write_text("1.8 x1.1\n")
+    with pytest.raises(om.BadInput):
+        om.filt_dc(str(bad))
+    many = tmp_path / "many.txt"
+    many.write_text("0 1.1\n1e-9 1.2\n")
+    with pytest.raises(om.BadInput):
+        om.filt_dc(str(many))
+
+
+def test_startup_main_needs_main_run_and_dc_point(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    script = os.path.join(ROOT, "benches", "oscmeas.py")
+    raw = startup_raw(2.4e9)
+    write_raw(tmp_path / "startup.raw", raw)
+    back = om.read_raw(str(tmp_path / "startup.raw"))       # the file itself reads
+    assert np.allclose(back["v(tp)"], raw["v(tp)"])
+    for args in (["startup", "main"], ["startup", "other"], ["startup_long"]):
+        res = subprocess.run([sys.executable, script] + args, env=env,
+                             capture_output=True, text=True, timeout=60)
+        assert res.returncode != 0
+        assert "oscmeas:" in res.stderr
+
+
+def write_raw(path, raw):
+    """A binary ngspice raw file of real vectors, time first."""
+    names = ["time"] + [k for k in raw if k != "time"]
+    n = len(raw["time"])
+    head = ["Title: test", "Date: x", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {n}", "Variables:"]
+    head += [f"\t{i}\t{name}\t{'time' if i == 0 else 'voltage'}" for i, name in enumerate(names)]
+    data = np.column_stack([raw[k] for k in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data)
+
+
 def test_missing_and_garbled_raw_files_fail(tmp_path):
     with pytest.raises(om.BadInput):
         om.read_raw(str(tmp_path / "none.raw"))

@@ -1,20 +1,305 @@
-# kumtank_alc: the amplitude loop (a quiet threshold, stable at the crossings)
+# kumtank_alc: the amplitude loop (a quiet, filtered set point with its start path)
 
-Files: `cells/kumtank_alc.sp` (the block), `benches/alc_step.sp` with
-`benches/alcmeas.py` (bench `alc_step`). Ports:
+Files: `cells/kumtank_alc.sp` (the block); `benches/alc_step.sp` with
+`benches/alcmeas.py` (bench `alc_step`); `benches/startup.sp` with the
+`startup` and `startup_long` modes of `benches/oscmeas.py` (benches
+`startup` and `startup_long`, `make startup-long`). Ports:
 `.subckt kumtank_alc tp tn ibias vbp vdd vss`. vbp is the gate and drain of
 the pfet replica in kumtank_core. The block sinks the replica current from
 vbp, and that current sets the core's pfet bias (design review R1, R13).
 
-History: a first pass (proportional only), a second (the integral path),
-then two passes made side by side on the second: the noise pass (commit
-5149eb8; its sections call it "third pass") and the stability pass (commit
-702df75; "third pass" in its own sections). The cell now is the noise
-pass's with the stability pass's five device lines (steering pair, hold
-caps, integrating cap): "The cell as merged", at the end, gives its
-figures.
+Passes: a first (proportional only), a second (the integral path), the
+noise and stability passes made side by side on the second (commits
+5149eb8 and 702df75, merged as 16e3300, then F19), and the quiet set point
+of this page's first sections (design review R21, R28; commit a7c3cee).
+"History" below keeps the earlier passes' figures, trials and attempts.
 
 ## Scheme
+
+    swing -> peak detector (vpk) ---------------+--> steering pair (vpk vs vre) -> 1:5 mirror -> vbp
+    Ig x Rset (vgbh) -> Rf/Cf filter (vgbf) -> reference (vr) --> OTA, integrating on cx (vre)
+                 \-> dead-zone charger (vgbh vs vgbf) -> vgbf   (start path; also full drive into vo)
+
+- Detector: nfet followers xmd1/xmd2, gates AC-coupled to tp/tn and biased
+  at vgb, onto the hold vpk. Reference: the twin followers xmr1/xmr2, now
+  on the filtered threshold vgbf, onto vr. vgb is the Vgs of four 8/2
+  diodes carrying Ig; vgbh = vgb + Ig Rset (Ig a 25 uA copy of ibias,
+  Rset about 18 kohm: about 0.44 V).
+- Proportional path (steering pair, 50 uA tail, 1:5 mirror into vbp: 0 to
+  250 uA) and integral path (OTA on vre, enabled by the pair's other side:
+  no windup at full drive) are as in the earlier passes.
+- The quiet set point (R21): vgbf = vgb + (Ig Rset low-pass filtered). The
+  loop holds vpk = vr, so the swing follows vgbf - vgb; its noise below the
+  loop's bandwidth is FM.
+- The start path (R28): a comparator between vgbh and vgbf with a dead zone
+  of about +-6 mV charges or discharges Cf at up to about 150 uA while they
+  differ by more, and adds drive into the output mirror's diode while vgbf
+  is low. Inside the dead zone every output of it is off.
+
+## Filter: which difference is filtered
+
+Rf (eight res_high_po_0p35, l 412 each, in series) runs from vgbh to vgbf;
+Cf (cap_mim_m3_1, 44.7 um square) from vgbf to vgb, not to vss. Only the
+difference Ig Rset is filtered: the flicker of the ibias diode (xbuf.xmd),
+of Ig's copies and of the threshold's resistors. vgb, the common bias of
+detector and reference, reaches vgbf through Cf at every frequency above
+the corner and through Rf below it, so its noise stays common to both
+sides. With Cf to vss, vgb's own noise (19 nV/rtHz at 1 MHz at vpk in the
+noise pass) would reach the detector and not the reference.
+
+| corner | Rf (Mohm) | Cf (pF) | tau (us) | corner (kHz) | C tau |
+|---|---|---|---|---|---|
+| tt | 3.29 | 4.02 | 13.2 | 12.0 | 5.3e-17 |
+| ss (-40 C, passives high) | 3.52 | 4.50 | 15.8 | 10.0 | 7.1e-17 |
+| ff (85 C, passives low) | 3.00 | 3.57 | 10.7 | 14.9 | 3.8e-17 |
+
+Rf and Cf from a scratch .op/.ac of one l 412 resistor (0.01 V across it)
+and the 44.7 um MIM alone, at each corner's temperature with signoff's
+model files (/tmp/alc/scr/rc2_C.sp). At ff, 85 C the charger's off-state
+conduction lowers the effective filter resistance near balance (below):
+about 1.3 Mohm, tau about 5 us.
+
+Rf's own thermal noise at vgbf is 4kT / (w^2 C tau) above the corner: 28
+nV/rtHz at 100 kHz, 2.8 at 1 MHz at tt; the scratch .noise below reads
+22.7 nV/rtHz at vr at 100 kHz from the eight segments. With the
+threshold's K of 11.5 MHz/V (architecture) that is about -113 dBc/Hz at
+100 kHz and -153 at 1 MHz. R28's bound C tau >= 3.3e-17 puts this term
+6 dB under the core and tank at 100 kHz (-104.8 - 6 = -110.8 dBc/Hz); the
+amplitude loop's fifth of the budget (-117.8 at tt) would need C tau near
+1.7e-16 for Rf alone (for instance 10 pF and 17 us).
+
+## Start path: the dead-zone charger
+
+- Pair xmca (gate vgbh) and xmcb (gate vgbf), nfet 32/0.5, tail from a
+  pq unit through an 8/1 nfet diode, copied 1.94 times (49 uA).
+- Each drain (qa, qb) has a fixed source of one pq unit (25.9 uA, about 6%
+  more than its half of the tail) and a pfet diode (xmdwa, xmdwb) that
+  carries only the excess of the pair's current over the fixed source.
+  Within the dead zone both sources hold their drains near vdd and both
+  diodes carry nothing; the edges are a ratio of like units (pq units
+  against a pq unit through the tail mirror), not of unlike devices.
+- Outside it, 0.36 of either excess goes back into the tail's diode (loop
+  gain about 0.7): the tail rises to about 100 uA, and the outputs stay
+  small (1:3 up, 1:1 then 1:4 down), so their gate nodes turn off within
+  a few ns.
+- Up (vgbf low): xmpu sources three times the excess into vgbf; xmcu2,
+  xmcn, xmcg sink 0.9 of that from vgb, so that the charge does not lift
+  the vgb diodes (180 uA lifted vgb by 0.2 V, and vgbh, behind Rset and the
+  pair's gates, lagged it by tens of mV); xmfs puts 0.25 of the excess
+  (up to about 15 uA) into vo, beside the steering pair's 25 uA at balance
+  and 50 uA at full drive.
+- Down (vgbf high): xmpz copies the excess into an nfet diode xmdz on vgb,
+  mirrored four times by xmnd from vgbf to vgb: the charge moves across Cf.
+- Bias pq: a private copy of ibias (xmnq, the ibias diode's own 8/0.5,
+  100 uA) into four pfet units. On pd, the drains' 1 V steps coupled
+  through the fixed sources' gate-drain capacitance and moved pd by 10-25
+  mV, Ig (so vgbh - vgb) by 4%, during the charge.
+- Output devices L 0.35 um: a 0.15 um pfet leaked 30 nA at Vgs = 0 at ff,
+  85 C (8 um wide); 0.35 and 0.5 um leak 3.4 pA there; 0.5 um output
+  devices turned on and off too slowly (below).
+
+Dead zone, from a DC sweep of a current into vgbf on main's circuit at
+the DC point (scratch deck /tmp/alc/scr/dz_C.sp, the cell of a7c3cee;
+vgbf - vgbh read where 2 and 20 nA are pushed in or pulled out):
+
+| corner | vgbf - vgbh at 0 | at -2 / -20 nA (charger sources) | at +2 / +20 nA (charger sinks) |
+|---|---|---|---|
+| tt | 0.00 mV | -5.8 / -7.8 mV | +6.0 / +8.1 mV |
+| ss | 0.00 mV | -7.0 / -9.6 mV | +7.0 / +9.9 mV |
+| ff | +1.00 mV | -1.8 / -6.0 mV | +3.6 / +6.6 mV |
+
+Inside the dead zone Rf alone (2 nA moves vgbf by 6.6 mV at tt) holds
+vgbf. At ff, 85 C the up output leaks 0.33 nA at the DC point (vgbf sits
+1.0 mV above vgbh) and its subthreshold current follows qa, so near
+balance the charger adds about 2.4 Mohm across Rf (incremental 1.34 Mohm
+between -2 and +2 nA, against 3.0 Mohm of Rf): the filter's corner there
+is about 33 kHz instead of 15. vgbh's own noise at the charger's input,
+estimated from the noise pass's 120 nV/rtHz at 1 MHz as about 0.5 mV rms
+(mostly flicker), stays some 10 sigma inside the edges.
+
+What is left in steady state: the charger's bias (pq 100 uA, the tail's
+input 25 uA, the tail 49 uA: main's i_total_ma at tt from 3.644 to 3.809
+mA); the outputs' leakage (pA at tt and ss; 0.33 nA and the conductance
+above at ff, 85 C); the pair's gate (xmcb) on vgbf and its 4 pF, so the
+comparator's inner nodes reach vgbf through the gate capacitance at under
+1%. None of its devices is in pn's groups; its noise reaches the loop
+only through vgbf.
+
+Full drive whatever Cf holds: at the DC point (op) Cf is open and vgbf =
+vgbh, so vr sits 0.32 V above vpk and the replica current is 250 uA
+(core_ss loop_gain at ss 2.29, as before). During the power-up Cf is
+empty (vgbf at vgb, vr at vpk's level); the up charger is then on, and its
+excess into vo brings the drive to full until vgbf is within the dead
+zone.
+
+## Benches
+
+- **startup** (deck) runs four analyses: the full-supply operating point
+  (vgbf's DC value, startup_op.txt); .noise there, sizing the seeded noise;
+  main's own run on the same circuit (kick 1: main's 50 mV .ic, 40 ns,
+  main's 2 ps step, last 10 ns written as startup_main.raw); then the
+  start-up from the ramp (kick 0 turns the .ic line into 0 V on tp and tn,
+  where the unpowered circuit sits). `oscmeas.py startup main` takes t90
+  against main's steady swing (the mean per-cycle peak over main's last 10
+  ns), not against the run's own end, and prints filt_100ns_v, filt_dc_v
+  and filt_err_pct (project row startup_filtered, at most 1%); none of
+  these unless both runs oscillate and the start settles in the band plan
+  (tests/dead_core.sh: PASS). core_ss keeps plain `oscmeas.py startup`.
+- **startup_long** (the same deck, `make startup-long`): tstop 66 us (five
+  tau at tt), saved over the last 30 ns, largest step 4.85 ps (half the
+  seeded noise's 9.7 ps sample; 10 ps stopped on 'timestep too small' at
+  107 ns); `oscmeas.py startup_long` prints the swing over the last 10 ns
+  and vgbf at the end against main's steady swing and vgbf's DC value.
+- **alc_step**: a 12 uA step out of the detector's hold (xalc.vpk) at 70
+  ns, where the first passes stepped ibias by 5%: with the threshold
+  filtered at 12 kHz the swing does not follow an ibias step within the
+  run by design. 12 uA moves the swing by about +3.5% at tt (4 uA: +1.2%),
+  the size of the old step's change.
+
+## Figures (cells of branch alc at a7c3cee)
+
+Each from `signoff sim signoff/kumtank.toml BENCH --corner tt,ss,ff
+--samples 0 -j 3 --out /tmp/alc/NAME` (main with its crossings, which
+signoff adds for the rows with `at`), pn with `--corner tt` and `--corner
+ss`. Band, varactor and core from their merged extractions (build/ of the
+worktree), the loop, buffer, tank and wires from their schematics.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| main swing_vpk / buf_vpk | 1.401 / 0.529 | 1.385 / 0.492 | 1.408 / 0.545 |
+| main i_total_ma (before: 3.644 at tt) | 3.809 | 3.882 | 3.756 |
+| main vstress_v / env_ripple_pct | 1.806 / 0.035 | 1.711 / 0.191 | 1.902 / 0.055 |
+| main crossings (-40/85 C x 1.71/1.89 V): swing min, buf min | 1.333, 0.493 | 1.385, 0.476 | 1.238, 0.493 |
+| main crossings: stress max, env_ripple_pct max, current max (mA) | 1.902, 0.51, 3.946 | 1.895, 0.67, 4.215 | 1.907, 0.60, 3.756 |
+| startup t90_ns | 32.8 | 40.1 | 28.3 |
+| startup steady_vpk / final_vs_steady_pct | 1.401 / +0.27 | 1.383 / -0.35 | 1.408 / -0.25 |
+| startup filt_100ns_v / filt_dc_v / filt_err_pct | 1.1200 / 1.1190 / 0.09 | 1.1988 / 1.2020 / 0.27 | 1.0272 / 1.0300 / 0.27 |
+| alc_step step_pct / overshoot_pct | 3.49 / 2.80 | 2.63 / 0.09 | 3.86 / 11.06 |
+| alc_step settle_ns / start_settle_ns | 17.8 / 17.6 | 25.0 / 15.3 | 16.9 / 15.2 |
+| tune swing min-max | 1.350-1.470 | 1.327-1.464 | 1.342-1.498 |
+| tune vstress_v / var_vstress_v | 1.822 / 1.822 | 1.841 / 1.841 | 1.902 / 1.807 |
+| tune f_lo-f_hi (GHz) / overlap_min_pct | 2.174-2.667 / 39.2 | 2.055-2.547 / 37.2 | 2.305-2.796 / 39.6 |
+| core_ss loop_gain (code 7, vtune 1.6) | 2.28 | 2.29 | 2.23 |
+
+Runs: main5, startup su4, alc_step as5, tune5, core_ss css5 (all under
+/tmp/alc). Every locked and project row these benches judge was met.
+tests/dead_core.sh: PASS (main, startup and tune printed no passing
+figure on a dead core). `python3 -m pytest tests -q`: 57 passed.
+
+The start at tt (scratch replay of the startup deck's start-up run,
+/tmp/alc/scr/sutr_C.sp): pd and Ig come up at 18-25 ns; the charger
+wakes once vgbh passes about 0.9 V (the pair's headroom), about 26 ns;
+vgbf - vgb rises at about 38 mV/ns (about 150 uA into 4 pF) and comes
+within the dead zone at 45-50 ns; vgbf - vgbh overshoots by up to 21.8 mV
+(tt, at 54 ns), 37.8 (ff, 50 ns) and 7.2 (ss, 63 ns) before the down side
+returns it, and reads +4.3, -0.7 and +1.5 mV at 100 ns. The swing rings
+between 1.19 and 1.45 V (tt; ff 1.33-1.55) from 35 to 60 ns while vgbf
+settles, then stays within 1.39-1.41 V (tt).
+
+### pn (ESTIMATE) and the loop's groups
+
+`signoff sim signoff/kumtank.toml pn --corner tt --out /tmp/alc/pn_tt`:
+pn_100khz_dbc -92.26, pn_1mhz_dbc -118.49, pn_10mhz_dbc -140.74,
+fom_dbc -180.56, tail_gain_db 14.11; FM (all slow nodes) -92.5 / -119.6 /
+-142.9 dBc/Hz at 100 kHz / 1 MHz / 10 MHz.
+
+| FM group (dBc/Hz at 100 kHz / 1 MHz) | tt now | tt before (R21) |
+|---|---|---|
+| amplitude loop xalc.vr | -103.4 / -132.1 | -94.2 / -122.0 |
+| amplitude loop xalc.vre | -100.6 / -127.0 | -97.7 / -124.7 |
+| amplitude loop xalc.vpk | -103.4 / -130.5 | -103.1 / -130.2 |
+| amplitude loop xalc.vgb | -112.2 / -139.2 | |
+| amplitude loop xalc.vdf | -124.2 / -151.8 | |
+| core bias gates | -99.5 / -127.0 | |
+| varactor well | -98.6 / -140.7 | |
+| vtune (bench driver) | -107.0 / -127.0 | |
+
+vgbh is no longer a group: its 40 fF MIM to vss (xcgh) is gone, and its
+noise now reaches the loop only through vgbf (counted at vr). vgbf itself
+has its MIM to vgb and is not a group in this pn (the filtered node, for
+pn's coming rule on inner MIM plates: xalc.vgbf, with xalc.vgb).
+
+What is left at vr (scratch .noise of v(vr) at main's DC point, tt,
+/tmp/alc/scr/nz_tt.sp): 89.7 nV/rtHz at 100 kHz, of which xmr1 and xmr2
+(the reference followers, 4/0.15) 56 nV each in flicker, xbuf.xmd 25.9
+(filtered; it was about 260), xms2 14.1, Rf's eight segments 22.7; at 1
+MHz 33.1, of which xmr1/xmr2 21.6 each, xbuf.xmd 3.0 (was 82 in the noise
+pass). The filter took the reference copy's noise off vr (-9 to -10 dB on
+the group); what the loop groups carry now is the unfiltered followers'
+flicker (vr, vpk) and the integrator's devices (vre), about 21 dB over
+the loop's share at 100 kHz and 13 dB at 1 MHz at tt (K^2 S summed over
+vr, vre, vpk, vgb and vdf: -97.4 and -124.4 against -117.8 and -137.8).
+
+PNSS
+
+## startup-long (five filter time constants)
+
+Result pending at the time of writing (the run takes about six hours on
+one core): `signoff sim signoff/kumtank.toml startup_long --corner tt
+--samples 0 --at tstop=66u --at tsave=65.97u --at tmax=4.85p --out
+/tmp/alc/long/startup_long` (the recipe of `make startup-long`).
+
+## Attempts of this pass (the start path)
+
+All replays in scratch decks (/tmp/alc/scr) of the startup deck's
+start-up run, tt and ff, with the dead zone swept as above.
+
+1. A charger with fixed sources of 0.55 of a pd unit against a 25 uA tail
+   from an nfet mirror: dead zone +-27 mV at tt and ss (the tail came out
+   5% low, so 15% instead of 10% of margin), and at ff the outputs (L 0.25,
+   fixed source's drop 0.2 V) leaked 0.64 nA: vgbf 1.9 mV high.
+2. The vgbf side's load a pfet diode and its copy (1.1 to 1.22 times) on
+   the vgbh side: the copy sat at half its diode's drain voltage, and with
+   L 0.25 it delivered 22% less, so the charger stayed on at balance
+   (vgbf 10 mV above vgbh at the DC point). L 0.5 helped; the edges came to
+   3-7 mV, but an empty qb (vdd, the vgbf side cut off during the charge)
+   took about 8 ns to come down, and the charger overshot by 0.2 V.
+3. A bleed of 3 uA to keep qb alive: edges 9-15 mV, and qb still came down
+   at a few mV/ns.
+4. Fixed sources of one unit each (the final comparator) with a 50 uA tail
+   and 1:4 to 1:8 outputs (130 um of output gate): vgbf overshot 15-60 mV;
+   the output gates, fully on during the charge, turned off in tens of ns.
+5. A coarse stage (edge about 50 mV, 180 uA) beside a fine one: still an
+   overshoot of 15-25 mV, and the charge current into the vgb diodes lifted
+   vgb by 0.2 V while vgbh lagged behind Rset and the pairs' gates (the
+   0.9 sink from vgb and the removal of xcgh came from here); the fixed
+   sources on pd moved Ig by 4% (the private pq came from here).
+6. Output mirrors at L 0.5 against L 0.35 diodes (a higher threshold at the
+   output, for less subthreshold tail): no overshoot, but too weak (about
+   100 uA at tt, vgbf 11 mV short at 100 ns); all the mirrors at L 0.5:
+   ff leaked less (0.36 mV), but ss charged late and sat 15 mV over at 100
+   ns.
+7. The final stage with a 1:3.5 up output: ss sat 9 mV over at 100 ns;
+   1:3 kept.
+
+## Open
+
+- At ff, 85 C the charger's subthreshold output current leaves about 2.4
+  Mohm across Rf near balance (tau about 5 us there) and 1 mV of offset;
+  deeper off-states (a larger margin in the fixed sources, at the cost of a
+  wider dead zone, or a series switch in the outputs) are the next step.
+- The charger delivers about 150 uA (0.45 V in 12 ns), short of C dV / 10
+  ns (178 uA for 4 pF): a stronger output overshot at ss.
+- The start rings (swing 1.2-1.45 V) for some 30 ns while vgbf settles.
+- The loop groups stay over their share (above): the reference and
+  detector followers (4/0.15) and the integrator's devices are not behind
+  the filter.
+- Not run: mismatch samples (the dead zone's edges against the pair's and
+  units' offsets), startup at codes 0 and 7 and at the crossings, openpin,
+  srcres, push, the model bench, pn at ff.
+
+## History: the earlier passes
+
+The sections below are the earlier passes' notes as they stood before the
+quiet set point (commit 8591232's page), kept for their figures, trials
+and attempts. Since then: the reference followers' gates moved from vgbh
+to vgbf; vgbh lost its 40 fF MIM (xcgh); vgbh and vgb no longer follow an
+ibias step within 2 ns at the reference (the filter); alc_step steps the
+detector's hold, not ibias. The cell's former header and device comments
+(the reasons and the history of each size) are summarised in "Sizes" and
+"Attempts that failed" below.
+
+### Scheme
 
 A proportional-integral loop around the core:
 
@@ -47,7 +332,7 @@ A proportional-integral loop around the core:
   has full drive: 250 uA of replica current, with no stable state at zero
   current. The integrator starts from its middle, not from a rail.
 
-## Sizes (the reasons are beside the devices in the cell)
+### Sizes (the reasons are beside the devices in the cell)
 
 | item | size | reason |
 |---|---|---|
@@ -71,7 +356,7 @@ The added current is about 35 uA at balance (the va-copy branch, about 25
 uA, and the OTA, about 10 uA); the Ig copy is 103 uA, the sinks about 45
 uA each. main's i_total_ma rose by about 0.1 mA (3.51 -> 3.61 at tt).
 
-## Figures of the second pass (schematic of the ALC; band and varactor from their extractions as the tree stood; `--samples 0`)
+### Figures of the second pass (schematic of the ALC; band and varactor from their extractions as the tree stood; `--samples 0`)
 
 These are the second pass's figures, kept for comparison.
 
@@ -105,7 +390,7 @@ ff/85 C/1.71 V), tune at tt, pn, mismatch samples, and a loop-gain/phase
 measurement. The third pass ran the crossings and found the loop squegging
 at several of them (below).
 
-## Figures, noise pass (commit 5149eb8; schematic of the ALC; band, varactor and core from their merged extractions, `make extract` at 299d58e)
+### Figures, noise pass (commit 5149eb8; schematic of the ALC; band, varactor and core from their merged extractions, `make extract` at 299d58e)
 
 Each figure was made by `signoff sim signoff/kumtank.toml BENCH --corner C
 --samples 0 --out /tmp/alc/NAME` (pn without --samples) on the cell as
@@ -144,7 +429,7 @@ the band switch (1.9555 before, also the band's); with the
 followers' drains on vdd it had been the detector follower's drain-gate at
 1.9549 V (tune_ff_v3, attempt 13 and vdf above).
 
-### pn's groups at 1 MHz (dBc/Hz, ESTIMATE)
+#### pn's groups at 1 MHz (dBc/Hz, ESTIMATE)
 
 | group | tt before | tt now | ss before | ss now | ff now |
 |---|---|---|---|---|---|
@@ -168,7 +453,7 @@ startup benches on the second pass's cell (their figures above it are the
 block doc's earlier ones).
 
 
-## Stability pass (commit 702df75): stable at the crossings of the specification's ranges
+### Stability pass (commit 702df75): stable at the crossings of the specification's ranges
 
 **What was wrong.** The loop squegged: the swing rang in a limit cycle of
 about 12 ns period instead of settling. main's env_ripple_pct (the spread
@@ -217,7 +502,7 @@ by about 1 + gm rx = 7, and pn was not measured (see below). The lower
 proportional gain widens the swing's spread over codes at ss: tune ss
 1.272-1.411 V, against 1.311-1.397 V in the second pass.
 
-### Figures (third pass)
+#### Figures (third pass)
 
 Each figure comes from `signoff sim CONFIG BENCH --corner C --samples 0
 -j 2`, run on the tree of commit 3ed5568 with this change (the cell as
@@ -279,7 +564,7 @@ ff_phigh/-40 C/1.71 V at code 0 still drifts down slowly: 2.9% over
 30-80 ns, one way, with no ring. Code 0 has the highest Rp, so its loop
 gain is highest.
 
-### Trials (scratch replays, one corner each; the first cut as committed otherwise)
+#### Trials (scratch replays, one corner each; the first cut as committed otherwise)
 
 Spread is the envelope's spread over 30-40 ns of a long replay of main.
 ffc is ff/-40 C/1.89 V and ssp is ss_plow/-40 C/1.71 V, both mid-band.
@@ -319,7 +604,7 @@ xmlb is then in triode, and vpk settles 68 mV above vr. That point is held
 by the proportional path alone. This is why a weaker integrator did not
 help there, and a lower proportional gain did.
 
-### For the port onto the noise pass (sinks, hold caps, threshold)
+#### For the port onto the noise pass (sinks, hold caps, threshold)
 
 These trials used the kept cell at "a" and "code 0":
 
@@ -349,7 +634,7 @@ These trials used the kept cell at "a" and "code 0":
   floor at code 0 (above). A threshold that sits higher at res low would
   give the OTA room.
 
-### Not run in this pass
+#### Not run in this pass
 
 - **pn.** `signoff sim signoff/kumtank.toml pn --corner ss` exited with
   "pn: ERROR: no core MOS found in the body" on this tree, where the core
@@ -361,7 +646,7 @@ These trials used the kept cell at "a" and "code 0":
 - startup at codes 0 and 7.
 - tune at the crossings.
 
-## Loop gain and phase
+### Loop gain and phase
 
 These were not measured. Breaking the loop at vbp needs a bias tee that
 ngspice can't build without disturbing the DC point. A small modulation of
@@ -381,7 +666,7 @@ and ff, and the same cell squegged at -40 C with res and cap low. Stability
 is now shown by main's env_ripple_pct at every crossing and by long
 replays at codes 0 and 7 ("Third pass"), not by a gain-phase measurement.
 
-## The slow drift (first pass, settle_ns 37-51 ns)
+### The slow drift (first pass, settle_ns 37-51 ns)
 
 It was the threshold. After the ibias step, vr moved by about 40 mV with a
 time constant of about 10 ns: vgbh and vgb each had 0.2 pF against tens of
@@ -391,7 +676,7 @@ about 2 ns. The remaining tail in settle_ns is the integral path. Other
 biases fed from ibias (the varactor's well) move the tank only slightly,
 and the loop now suppresses that.
 
-## Attempts that failed
+### Attempts that failed
 
 1. (First pass) A lag filter on vbp (25 ns) to get more static gain. The
    start-up overshoot then took more than 60 ns to decay: a second slow
@@ -464,7 +749,7 @@ Third pass (the quiet threshold):
     of pn.
 
 
-## Noise (docs/failures.md F15)
+### Noise (docs/failures.md F15)
 
 Mechanism: the loop holds the swing at Ig Rset / (dvpk/dA), so the swing's
 relative noise inside the loop's bandwidth is Ig's relative noise, plus the
@@ -498,7 +783,7 @@ in /tmp/alc/single; neither is pn's figure):
   (cells/kumtank_buf.sp unchanged). pn's FM sum: tt -109.9, ss -104.0 (from
   -104.8 and -97.3); single count: tt -114.5, ss -111.9.
 
-### What pn counts (not changed here; pn/ is not this block's)
+#### What pn counts (not changed here; pn/ is not this block's)
 
 - pn steps each MIM-decoupled node of the loop on its own, with the loop
   running, and sums K_i v_i at the DC point coherently. vgbh, vr and vre
@@ -519,7 +804,7 @@ in /tmp/alc/single; neither is pn's figure):
 - The loop's nodes' S_v is taken at the DC point, where the loop is at full
   drive (250 uA replica, detector at 0.04 V), as pn.md says.
 
-## Slow nodes for the phase-noise bench (FM groups)
+### Slow nodes for the phase-noise bench (FM groups)
 
 - vre: the integrator. rx is about 125 kohm (150 until F19), its 4kTR filtered by cx with
   the loop around it.
@@ -536,7 +821,7 @@ in /tmp/alc/single; neither is pn's figure):
 The loop's bandwidth (crossover some tens of MHz) passes its noise at
 1 MHz to the replica current.
 
-## pn on the merged core
+### pn on the merged core
 
 At 299d58e `make extract` merges the core's fingers; the merged pair
 devices carry Magic's first finger's order, drain on sp/sn, and pn's
@@ -549,7 +834,7 @@ back afterwards. Judging from the orientations in the unmerged netlist
 (build/extracted/), pn before the merge read only the fingers that Magic
 happened to write with their drain on tp/tn, about half of each pair.
 
-## The cell as merged (commit 16e3300)
+### The cell as merged (commit 16e3300)
 
 Since (F19): rx 150 -> 125 kohm (l 115). alc_step start_settle_ns 18.0 /
 15.8 / 15.6 ns at tt/ss/ff, 28.0 with ff transistors and passives high
@@ -592,3 +877,41 @@ corner. Mended by F19 (docs/failures.md): the varactor's well from a
 diode's Vgs and rx 125 kohm; make crossings on 2b7ccb6 reads 1.910 V at
 most there and a start settling in 28.0 ns, and the row left
 signoff/pending.
+
+## Failures met
+
+Short notes of this pass (quiet set point, start path), for
+docs/failures.md. Runs: scratch replays of the startup deck's start-up
+run and DC sweeps of a current into vgbf (/tmp/alc/scr), on the cell as
+it stood at each step.
+
+- **A charger whose dead zone is a ratio of unlike devices.** Seen: fixed
+  pfet sources of 0.55 of a pd unit against a 25 uA tail from an nfet
+  mirror: the dead zone was +-27 mV at tt and ss, not +-7. Cause: the nfet
+  tail came out 5% low at its lower drain voltage, so the margin was 15%,
+  not 10%. Fix: the sources one pq unit each, the tail a pq unit through
+  an nfet mirror; the edge is then a ratio of like units (+-6 mV at tt).
+- **A copy at half its diode's drain voltage keeps the charger on.** Seen:
+  the vgbf side's pfet diode copied 1.1-1.22 times onto the vgbh side (L
+  0.25): vgbf 10 mV above vgbh at the DC point, the up output on. Cause:
+  the copy's drain sat about 0.5 V under its diode's; at L 0.25 it gave 22%
+  less. Fix: no copy in the comparison (attempt 4 on).
+- **Late turn-off: the filter overshot 15-200 mV.** Seen: a diode node cut
+  off during the charge (qb at vdd) took 8 ns to come down, and 1:4 to 1:8
+  output mirrors (130 um of gate on qa) turned off in tens of ns: vgbf
+  0.2 V, then 15-60 mV, past vgbh. Cause: near the edge only the small
+  excess current moves a large gate node. Fix: small output mirrors (1:3)
+  and the tail raised by the excess itself (loop gain about 0.7), so that
+  the current is there while charging and gone with the excess: 7-38 mV at
+  50-63 ns, within 5 mV at 100 ns.
+- **The charge moved the threshold it charges to.** Seen: 180 uA into the
+  vgb diodes lifted vgb by 0.2 V, and vgbh (behind Rset and 0.4 pF of
+  gates) lagged it; the fixed sources' drains, stepping 1 V, moved pd by
+  10-25 mV through gate-drain capacitance, and Ig (vgbh - vgb) by 4% at
+  ff. Cause: the charger shared vgb's diode and pd with the threshold.
+  Fix: 0.9 of the up current sunk from vgb; xcgh (vgbh's 40 fF) removed;
+  the charger on its own ibias copy and pfet diode (pq).
+- **An output at L 0.15 leaks into the filter.** Seen: a pfet 8/0.15 at
+  Vgs = 0 leaks 30 nA at ff, 85 C (3 pA at L 0.35): through 3 Mohm that is
+  volts. Fix: L 0.35 outputs; what is left at ff, 85 C is 0.33 nA and a
+  2.4 Mohm conductance across Rf near balance (Open).
