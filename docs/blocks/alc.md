@@ -230,7 +230,30 @@ flicker (vr, vpk) and the integrator's devices (vre), about 21 dB over
 the loop's share at 100 kHz and 13 dB at 1 MHz at tt (K^2 S summed over
 vr, vre, vpk, vgb and vdf: -97.4 and -124.4 against -117.8 and -137.8).
 
-PNSS
+`signoff sim signoff/kumtank.toml pn --corner ss --out /tmp/alc/pn_ss`:
+pn_100khz_dbc -88.41, pn_1mhz_dbc -115.66 (-110.71 in R21's run),
+fom_dbc -177.28, tail_gain_db 9.30; FM -88.5 / -116.1 / -141.1.
+
+| FM group at ss (dBc/Hz at 100 kHz / 1 MHz) | ss now | ss before (R21) |
+|---|---|---|
+| amplitude loop xalc.vr | -98.4 / -127.0 | -88.3 / -116.2 |
+| amplitude loop xalc.vre | -99.6 / -125.3 | -94.4 / -121.6 |
+| amplitude loop xalc.vpk | -100.0 / -127.1 | -99.5 / -126.6 |
+| amplitude loop xalc.vgb | -104.8 / -132.1 | |
+| amplitude loop xalc.vdf | -117.2 / -145.1 | |
+| core bias gates | -92.8 / -120.5 | |
+| varactor well | -101.1 / -143.2 | |
+
+At ss the loop's groups sum to about -93.7 / -121.0 against a share of
+-119.1 / -139.3.
+
+Start-up at the band's ends (`signoff sim signoff/kumtank.toml startup
+--corner tt,ss,ff --samples 0 -j 1 --at code=K --out /tmp/alc/su_codeK`):
+
+| code | t90_ns tt / ss / ff | filt_err_pct tt / ss / ff |
+|---|---|---|
+| 0 | 29.9 / 35.9 / 25.2 | 0.06 / 0.33 / 0.37 |
+| 7 | 34.7 / 41.8 / 30.4 | 0.16 / 0.19 / 0.28 |
 
 ## startup-long (five filter time constants)
 
@@ -285,8 +308,8 @@ start-up run, tt and ff, with the dead zone swept as above.
   detector followers (4/0.15) and the integrator's devices are not behind
   the filter.
 - Not run: mismatch samples (the dead zone's edges against the pair's and
-  units' offsets), startup at codes 0 and 7 and at the crossings, openpin,
-  srcres, push, the model bench, pn at ff.
+  units' offsets), startup at the crossings, openpin, srcres, push, the
+  model bench, pn at ff.
 
 ## History: the earlier passes
 
