@@ -244,7 +244,7 @@ fom_dbc -177.28, tail_gain_db 9.30; FM -88.5 / -116.1 / -141.1.
 | core bias gates | -92.8 / -120.5 | |
 | varactor well | -101.1 / -143.2 | |
 
-At ss the loop's groups sum to about -93.7 / -121.0 against a share of
+At ss the loop's groups sum to about -94.1 / -121.2 against a share of
 -119.1 / -139.3.
 
 Start-up at the band's ends (`signoff sim signoff/kumtank.toml startup
@@ -308,8 +308,9 @@ start-up run, tt and ff, with the dead zone swept as above.
   detector followers (4/0.15) and the integrator's devices are not behind
   the filter.
 - Not run: mismatch samples (the dead zone's edges against the pair's and
-  units' offsets), startup at the crossings, openpin, srcres, push, the
-  model bench, pn at ff.
+  units' offsets), startup at the crossings, srcres, push, the model
+  bench, pn at ff. openpin (tt, ss, ff; /tmp/alc/openpin5) met its three
+  rows: swing 1.420 / 1.407 / 1.430 V, pin 0.051 / 0.073 / 0.030 V.
 
 ## History: the earlier passes
 
