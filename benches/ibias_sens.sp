@@ -1,7 +1,9 @@
 * ibias_sens: the ibias pin's sensitivity (design review R21, R23). main's
 * circuit (mid-band: code 4, vtune 0.9 V; supply through 1 ohm + 1 nH per
-* rail; 100 fF MIM a side on the outputs), with the pin's current 2 uA under
-* (ilo) and over (ihi) 100 uA, 60 ns runs from main's 50 mV kick, the
+* rail; 100 fF MIM a side on the outputs), with the pin's current 0.5 uA under
+* (ilo) and over (ihi) 100 uA (small enough that the threshold's move, about
+* 5 mV, stays inside the set-point charger's dead zone of about +-6 mV, so
+* that the charger stays off and the filtered set point holds), 60 ns runs from main's 50 mV kick, the
 * frequency over the last 20 ns of each. Two slow nodes follow the pin only
 * through their own low-pass filters: the amplitude loop's filtered set point
 * (xalc.vgbf, corner near 15 kHz) and the varactor's n-well (xvar.nw, its
@@ -18,9 +20,9 @@
 * 100 kHz and 1 MHz. benches/sensmeas.py (post script) checks the four
 * oscillations and prints the figures; the pin's FM gain at an offset is
 * bounded by |K_fast| + |K_setpoint| g_setpoint + |K_well| g_well.
-.param ilo=98u ihi=102u ib=98u hsp=0 hnw=0
-.csparam ilo=98u
-.csparam ihi=102u
+.param ilo=99.5u ihi=100.5u ib=99.5u hsp=0 hnw=0
+.csparam ilo=99.5u
+.csparam ihi=100.5u
 vsup vext 0 {vdd}
 rsp vext vdd1 1
 lsp vdd1 vddm 1n

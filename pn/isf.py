@@ -625,16 +625,18 @@ class Osc:
             log(f'{self.tag}: FM node {node}: step {dvn * 1e3:.2f} mV, K = {out[node] / 1e6:.2f} MHz/V')
         return out
 
-    def fm_noise(self, gains, src, extra='', subsets=None):
+    def fm_noise(self, gains, src, extra='', subsets=None, refs=None):
         """One-sided S of sum_i K_i v(node_i) (Hz^2/Hz) at OFFSETS, from .noise at
         the DC point (a VCVS chain in this measurement deck only).  subsets
         ({name: nodes}) adds one chain per subset, the same sum over those
         nodes alone, so that a part's nodes add coherently; their S is left
-        in self.fm_subset_sv[name]."""
+        in self.fm_subset_sv[name]. refs ({node: reference node}) reads a
+        node against another node rather than ground."""
         subsets = subsets or {}
+        refs = refs or {}
         lines, prev = [], '0'
         for i, (n, k) in enumerate(sorted(gains.items())):
-            lines.append(f'efm{i} fm{i} {prev} {n} 0 {k:.9g}')
+            lines.append(f'efm{i} fm{i} {prev} {n} {refs.get(n, 0)} {k:.9g}')
             prev = f'fm{i}'
         outs = [prev]
         for j, (name, nodes) in enumerate(sorted(subsets.items())):
@@ -643,13 +645,13 @@ class Osc:
                 raise PnError(f'FM subset {name}: nodes {missing or "none"} have no gain')
             sp = '0'
             for i, n in enumerate(sorted(nodes)):
-                lines.append(f'efs{j}_{i} fs{j}_{i} {sp} {n} 0 {gains[n]:.9g}')
+                lines.append(f'efs{j}_{i} fs{j}_{i} {sp} {n} {refs.get(n, 0)} {gains[n]:.9g}')
                 sp = f'fs{j}_{i}'
             outs.append(sp)
         # per node as well (a breakdown that ignores correlation): S_v of each
         per = sorted(gains)
         for i, n in enumerate(per):
-            lines.append(f'efmn{i} fmn{i} 0 {n} 0 1')
+            lines.append(f'efmn{i} fmn{i} 0 {n} {refs.get(n, 0)} 1')
         # a dedicated, unconnected input source: .noise needs one with an AC value
         lines.append('vfmin fmin 0 dc 0 ac 1')
         lines.append('rfmin fmin 0 1k')

@@ -226,17 +226,45 @@ def fm_groups(els, tail=False):
     # noise there moves the set point, so the swing, so (through the
     # varactor and the devices' capacitance) the frequency; K is measured
     # with the loop running
-    alc = set()
+    # A plate whose MIM goes to another inner node (a filter's C across a
+    # difference, as the set point's vgbf to vgb) is read against that node:
+    # its FM is that of the difference, and the common part is the other
+    # node's own group (refs: node -> reference node).
+    alc, pairs = set(), []
     for e in els:
         if (e['kind'] == 'x' and e['model'] == 'sky130_fd_pr__cap_mim_m3_1'
                 and e['cells'] and e['cells'][0] == 'kumtank_alc'):
             plates = e['nets'][:2]
             if any(n in ('tp', 'tn') for n in plates):
                 continue
-            alc.update(n for n in plates if n not in SUPPLY_NETS)
+            inner = [n for n in plates if n not in SUPPLY_NETS]
+            alc.update(inner)
+            if len(inner) == 2:
+                pairs.append(inner)
+    absolute = {n for e in els if e['kind'] == 'x' and e['model'] == 'sky130_fd_pr__cap_mim_m3_1'
+                and e['cells'] and e['cells'][0] == 'kumtank_alc'
+                for n in e['nets'][:2] if n not in SUPPLY_NETS
+                and any(m in SUPPLY_NETS for m in e['nets'][:2])}
+    refs = mim_refs(pairs, absolute)
     for n in sorted(alc):
         groups.append((f'amplitude loop {n}', [n], '.ic', DV_FM))
-    return groups
+    return groups, refs
+
+
+def mim_refs(pairs, absolute):
+    """For each MIM between two inner nodes (pairs), the plate with no MIM
+    to a supply is read against the plate that has one (absolute). Two
+    plates both without such a MIM leave no reference to read against."""
+    refs = {}
+    for a, b in pairs:
+        if a in absolute and b not in absolute:
+            refs[b] = a
+        elif b in absolute and a not in absolute:
+            refs[a] = b
+        elif a not in absolute and b not in absolute:
+            raise PnError(f'a MIM between {a} and {b}, neither of which has a MIM to a supply: '
+                          f'no node to read its FM against')
+    return refs
 
 
 TAIL_VDS_MIN = 0.3   # V: the rival's tail kept in saturation over the cycle (R7)
@@ -281,7 +309,7 @@ def fm_budget(core_tank, parts, rest):
     return budget, share, rows
 
 
-def fm_group_gains(osc, groups):
+def fm_group_gains(osc, groups, refs=None):
     """K per node (Hz/V) from one step run per group (all its nodes stepped
     together; each node's K = K_group / n, equal by symmetry).
 
@@ -291,22 +319,28 @@ def fm_group_gains(osc, groups):
     once so that the node moves about DV_FM), which shifts it by I R and
     holds. Either way K = df / (the node's held step), measured."""
     ref = osc.clean
+    refs = refs or {}
     vdr = ref['v(tp)'] - ref['v(tn)']
     tfrom = FM_FROM
 
+    def v(d, n):
+        # a node read against its reference (refs), else against ground
+        return d[f'v({n})'] - d[f'v({refs[n]})'] if n in refs else d[f'v({n})']
+
     def held(d, nodes):
         m = d['time'] >= tfrom
-        return float(np.mean([np.mean(d[f'v({n})'][m] - np.interp(d['time'][m], ref['time'], ref[f'v({n})']))
+        return float(np.mean([np.mean(v(d, n)[m] - np.interp(d['time'][m], ref['time'], v(ref, n)))
                               for n in nodes]))
 
     def current_step(i, nodes, amp):
         src = '\n'.join(f'ifm{i}_{j} 0 {n} dc 0' for j, n in enumerate(nodes))
         pre = [f'alter ifm{i}_{j} dc = {amp:.6g}' for j in range(len(nodes))]
-        return osc.restored(f'fmi{i}', [(f'fmi_{i}', pre)], ['tp', 'tn'] + nodes, extra=src)[f'fmi_{i}']
+        save = ['tp', 'tn'] + nodes + [refs[n] for n in nodes if n in refs]
+        return osc.restored(f'fmi{i}', [(f'fmi_{i}', pre)], save, extra=src)[f'fmi_{i}']
 
     gains, report = {}, []
     for i, (label, nodes, how, val) in enumerate(groups):
-        save = ['tp', 'tn'] + nodes
+        save = ['tp', 'tn'] + nodes + [refs[n] for n in nodes if n in refs]
         amp = None
         if how == '.ic':
             d = osc.restored(f'fm{i}', [(f'fm_{i}', [])], save,
@@ -344,7 +378,7 @@ def fm_group_gains(osc, groups):
     return gains, report
 
 
-def open_impedance(osc, groups, rep):
+def open_impedance(osc, groups, rep, refs=None):
     """The DC impedance matrix of the current-stepped FM groups at the DC
     point (no oscillation: the amplitude loop at full drive and not
     answering), from operating points without and with the step run's
@@ -368,7 +402,12 @@ def open_impedance(osc, groups, rep):
         return [], np.zeros((0, 0))
     src = [f'izo{i}_{j} 0 {n} dc 0' for i, (_, nodes, _) in enumerate(stepped)
            for j, n in enumerate(nodes)]
-    allnodes = sorted({n for _, nodes, _ in stepped for n in nodes})
+    refs = refs or {}
+    allnodes = sorted({n for _, nodes, _ in stepped for n in nodes}
+                      | {refs[n] for _, nodes, _ in stepped for n in nodes if n in refs})
+
+    def v(d, n):
+        return d[f'v({n})'][0] - (d[f'v({refs[n]})'][0] if n in refs else 0.0)
     vecs = ' '.join(f'v({n})' for n in allnodes)
     ctl = ['op', f'wrdata {osc.tag}_zo_base.dat {vecs}', 'destroy all']
     for i, (_, nodes, amp) in enumerate(stepped):
@@ -382,7 +421,7 @@ def open_impedance(osc, groups, rep):
     for h, (label_h, nodes_h, amp) in enumerate(stepped):
         d = read_wrdata(os.path.join(osc.work, f'{osc.tag}_zo_{h}.dat'), 1)
         for g, (_, nodes_g, _) in enumerate(stepped):
-            z[g, h] = float(np.mean([d[f'v({n})'][0] - base[f'v({n})'][0]
+            z[g, h] = float(np.mean([v(d, n) - v(base, n)
                                      for n in nodes_g])) / amp
         if not z[h, h] > 0:
             raise PnError(f'{osc.tag}: FM group {label_h}: a current into it at the DC point '
@@ -425,8 +464,8 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
     # the numerical floor (~0.03 mrad); their kick is ~30 mV on ~0.1 V swing
     for n in src_nets:
         q[n] = q['tp']
-    groups = fm_groups(els, tail)
-    fm_nodes = sorted({n for _, ns, _, _ in groups for n in ns})
+    groups, refs = fm_groups(els, tail)
+    fm_nodes = sorted({n for _, ns, _, _ in groups for n in ns} | set(refs.values()))
     mos_nets = sorted({n for e in mos for n in e['nets']} - {'0'})
     osc.isf(nodes, q, half=set(src_nets), save=sorted(set(mos_nets + fm_nodes)))
     partner = {'tn': ('tp', NPH // 2)}
@@ -460,10 +499,10 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
                         osc.h_of(a, partner) - osc.h_of(b, partner), np.full(NPH, s_s), {}))
 
     # FM from slow nodes
-    gains, fm_rep = fm_group_gains(osc, groups)
+    gains, fm_rep = fm_group_gains(osc, groups, refs)
     # current-stepped groups: effective gains through their DC impedance
     # matrix at the DC point, w = Z^-T K_I (open_impedance)
-    z_labels, z = open_impedance(osc, groups, fm_rep)
+    z_labels, z = open_impedance(osc, groups, fm_rep, refs)
     by_label = {label: (nodes, step, k, amp) for (label, nodes, _, _), (_, _, step, k, amp)
                 in zip(groups, fm_rep)}
     # K_I = df / I, I put into each node of the group: K (a node's share of
@@ -493,7 +532,7 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
             if part is not None:
                 subsets.setdefault(part, []).extend(nodes_g)
                 subsets.setdefault(REST, []).extend(nodes_g)
-    fm_s = osc.fm_noise(gains, 'vtun', subsets=subsets)
+    fm_s = osc.fm_noise(gains, 'vtun', subsets=subsets, refs=refs)
     tot, per = total(sources, fm_s, f0)
     budget = None
     if not tail:

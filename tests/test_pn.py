@@ -235,6 +235,27 @@ def test_fm_noise_subsets_sum_their_own_nodes(tmp_path):
         osc.fm_noise({'n1': 50e6}, None, subsets={'c': ['n9']})
 
 
+def test_fm_noise_reads_a_node_against_its_reference(tmp_path):
+    # n2 sits on n1 through 2k (n1 to ground through 1k): read against n1,
+    # v(n2) - v(n1) carries only the 2k's noise, not n1's
+    osc = isf.Osc(str(tmp_path), 'fmr', 'r1 n1 0 1k\nr2 n2 n1 2k\n.temp 27\n')
+    kt4 = 4 * isf.KB * 300.15
+    osc.fm_noise({'n1': 10e6, 'n2': 30e6}, None, refs={'n2': 'n1'})
+    assert osc.fm_node_sv['n2'] == pytest.approx(np.full(3, kt4 * 2e3), rel=1e-3)
+    osc.fm_noise({'n1': 10e6, 'n2': 30e6}, None)
+    assert osc.fm_node_sv['n2'] == pytest.approx(np.full(3, kt4 * 3e3), rel=1e-3)
+
+
+def test_mim_references():
+    import kumtank_pn as kp
+    # vgbf's only MIM goes to vgb, which has its own to vss: vgbf is read against vgb
+    assert kp.mim_refs([['vgbf', 'vgb']], {'vgb', 'vr'}) == {'vgbf': 'vgb'}
+    assert kp.mim_refs([['vgb', 'vgbf']], {'vgb'}) == {'vgbf': 'vgb'}
+    assert kp.mim_refs([['a', 'b']], {'a', 'b'}) == {}
+    with pytest.raises(isf.PnError):
+        kp.mim_refs([['a', 'b']], set())
+
+
 def test_budget_parts_of_the_groups():
     import kumtank_pn as kp
     assert kp.budget_part('vtune') is None
