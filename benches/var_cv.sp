@@ -34,7 +34,7 @@ xdut tp tn vtune ibias vdd 0 kumtank_var
 * differential current into the varactor times cos and sin of the drive
 bq q 0 v = 0.5*(i(vmp)-i(vmn))*cos(2*3.141592653589793*f0*time)
 bi ii 0 v = 0.5*(i(vmp)-i(vmn))*sin(2*3.141592653589793*f0*time)
-.save v(q) v(ii) v(amp) v(vtune) v(xdut.gp) v(xdut.gn) v(xdut.nw) v(xdut.nwr) v(xdut.pm) i(vt) v(stp) i(vsup)
+.save v(q) v(ii) v(amp) v(vtune) v(xdut.gp) v(xdut.gn) v(xdut.nw) v(xdut.nwr) v(xdut.pm) i(vt) v(stp) i(vsup) v(vdd) v(xdut.sx)
 .control
 set num_threads=1
 let pi = 3.141592653589793
@@ -68,6 +68,10 @@ let j = 0
 let sgt = 0
 let sgw = 0
 let stw = 0
+let dnw = 0
+let nwd_min = 1e3
+let nwd_max = -1e3
+let chg_max = 0
 while k < npt
   let vtk = 0.2 + 0.2*k
   alter vt dc = vtk
@@ -79,6 +83,10 @@ while k < npt
   let vamp0 = v(amp)[0]
   let vbb = v(xdut.gp)[0]
   let vnw = v(xdut.nw)[0]
+  let dnw = 1000*(v(xdut.nw)[0] - v(xdut.nwr)[0])
+  let nwd_min = min(nwd_min, dnw)
+  let nwd_max = max(nwd_max, dnw)
+  let chg_max = max(chg_max, v(vdd)[0] - v(xdut.sx)[0])
   let ic = 2*iq/(ncyc*tper)
   let is = 2*ip/(ncyc*tper)
   let cv[k] = ic/(2*vamp0*w)
@@ -175,5 +183,12 @@ let ibv = -i(vsup)[0]*1e6 - 100
 let vnwr = v(xdut.nwr)[0]
 echo "vnwr_v = $&vnwr"
 echo "ivdd_ua = $&ibv"
+* the well's start path at the DC point of each vtune point: nw less nwr
+* (mV; the start path holds nw at most about 5 mV under nwr, so a figure
+* above -3 mV says it is off) and the charger's gate drive vdd - sx (V;
+* far under |Vtp|, about 0.9 V, it is off)
+echo "nw_nwr_min_mv = $&nwd_min"
+echo "nw_nwr_max_mv = $&nwd_max"
+echo "chg_vsg_max_v = $&chg_max"
 .endc
 .end

@@ -118,4 +118,33 @@ xcw9 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcw10 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcw11 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcw12 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* start path (R28's pattern; docs/blocks/var.md): without it nw starts near
+* 0.2 V and settles with the filter's 0.26 ms. A comparator of nw against nwr
+* sources current into nw while nw sits more than about 5 mV under nwr, and
+* is off in steady state; charging only (nwr, a Vgs from ibias, does not move
+* with a supply step; the junctions lift nw at vtune 1.6, never pull it down)
+* tail: eight 8/0.5 nfets in series on ibias, as xmb: about 10 uA
+xst1 ct ibias ns1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xst2 ns1 ibias ns2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xst3 ns2 ibias ns3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xst4 ns3 ibias ns4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xst5 ns4 ibias ns5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xst6 ns5 ibias ns6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xst7 ns6 ibias ns7 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+xst8 ns7 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
+* pair, 6/4 fingers, 5 on nwr and 6 on nw: equal currents need nw about
+* nUt ln 1.2 under nwr (4.3 mV ss, 7.1 ff; mismatch sigma 1.0 mV), the offset
+* that holds the charger off at nw = nwr. 3 drain / 3 source strips, 6 x 0.29
+xsa sx nwr ct vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=5 ad=5.22 as=5.22 pd=7.74 ps=7.74
+* its twin on nw (3 inner drain strips, 4 source strips of which 2 outer)
+xsb sy nw ct vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32
+* pfet mirror 32/1 (4 fingers of 8), weak inversion: sy stays 0.11 V above
+* ct at ss (1.71 V, -40 C), so xsb stays saturated; 2 drain / 3 source strips
+xsy sy sy vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
+xsx sx sy vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
+* xsd takes xsa's excess over the mirror; its Vgs drives the charger
+xsd sx sx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* charger, 4 x xsd: 40 uA into nw far under nwr (22 pF in 0.5 us); more
+* carried nw past nwr before the comparator turned it off. Off: under 0.1 pA
+xsc nw sx vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 .ends kumtank_var

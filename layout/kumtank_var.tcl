@@ -61,6 +61,15 @@ set cw_s     30     ;# nw decoupling MIM side, cw_rows x 3 over the snakes
 set cw_rows  4      ;# ... (12 x 1.82 pF, 21.8 pF)
 set cv_s     30     ;# vtune filter MIM side, cv_rows x 3 above the array
 set cv_rows  2      ;# ... (6 x 1.82 pF, 10.9 pF)
+set sp_wf    6      ;# start path: pair fingers 6/4, xsa 5 (on nwr), xsb 6 (on nw)
+set sp_l     4
+set sa_nf    5
+set sb_nf    6
+set sm_wf    8      ;# ... its pfet mirror xsy/xsx: 4 fingers of 8/1
+set sm_l     1
+set sd_wf    4      ;# ... the diode xsd 4/1 and the charger xsc, sc_nf of them
+set sd_l     1
+set sc_nf    4
 # A snake's extracted length falls short of nx x segment by about 3.5 um
 # (its end contacts sit inside the outer segments; as in the band's script):
 # each segment is lengthened by its share of that.
@@ -579,6 +588,184 @@ foreach x [list [expr {$nt0+1.0}] [expr {($nt0+$nt1)/2.0}] [expr {$nt1-1.0}]] {
     v12 $x [expr {$ybot+0.4}]
 }
 lbl vss m2 [expr {$nt1-1.5}] $ybot $nt1 [expr {$ybot+0.8}]
+
+# ---- start path: a row under the mirror row ----
+# left to right: the pfets in one n-well on vdd (charger xsc, its diode xsd,
+# the mirror xsx and xsy), the pair (xsb on nw, drawn flipped so that its
+# gate faces the nw line below; xsa on nwr, gate up towards the nwr line),
+# then the tail stack xst1..xst8 (xmb's unit and pitch). Levels inside the
+# row (met2): A = Ym2 + 0.7, B = Ym2 - 1.3, as the mirror row's yu and yl.
+# sy on A from xsb's drains to xsy; ct on B from xsb and xsa to xst1; sx on
+# A over xsa, then on met3 along B over xsb to the pfets (B under xsx, xsd);
+# nw on met3 along the row's bottom, from a met4 riser down the right edge
+# (off the well filter's arm) to xsb's gate and xsc's drains; nwr on met3
+# from the mirror row's nwr line down to xsa's gate; ibias from the mirror
+# row's gate bar (met1, extended right) down on met3 to the stack's gate
+# bar; vdd on met4 from the mirror row's vdd bar down to the row's n-tap;
+# the row's p-tap on met1 up to the vss line, which runs on to the right.
+set c_sa  [mk sky130_fd_pr__nfet_01v8 w $sp_wf l $sp_l nf $sa_nf guard 0 topc 1 botc 0]
+set c_sb  [mk sky130_fd_pr__nfet_01v8 w $sp_wf l $sp_l nf $sb_nf guard 0 topc 1 botc 0]
+set c_sm  [mk sky130_fd_pr__pfet_01v8 w $sm_wf l $sm_l nf 4 guard 0 topc 1 botc 0]
+set c_sd  [mk sky130_fd_pr__pfet_01v8 w $sd_wf l $sd_l nf 1 guard 0 topc 1 botc 0]
+set c_sc  [mk sky130_fd_pr__pfet_01v8 w $sd_wf l $sd_l nf $sc_nf guard 0 topc 1 botc 0]
+set Ym2 [expr {$ybot - 8.0}]                  ;# the row's device origin
+set yA  [expr {$Ym2 + 0.7}]
+set yB  [expr {$Ym2 - 1.3}]
+set ynt [expr {$Ym2 - 5.2}]                   ;# n-tap (pfets) and p-tap (nfets)
+set ynw [expr {$Ym2 - 6.6}]                   ;# nw line (met3)
+# generator geometry (origin at the centre, gate contacts up):
+# pfet 4 x 8/1: strips x -2.58 + 1.29 j, y -4.18..3.82, pads y 4.025..4.255
+# pfet 4/1 (nf 1): strips x +-0.645, y -2.18..1.82, pad x +-0.48, y 2.025..2.255
+# pfet 4 x 4/1: strips as 4 x 8/1, y -2.18..1.82, pads y 2.025..2.255
+# nfet nf x 6/4: strips x (j - nf/2) 4.29, y -3.155..2.845, pads y 3.005..3.235
+set smp [expr {$sm_l + 0.29}]
+set spp [expr {$sp_l + 0.29}]
+set hsm [expr {2 * $smp + 0.145}]             ;# 4-finger pfet diffusion half width
+set hsa [expr {$sa_nf * $spp / 2.0 + 0.145}]
+set hsb [expr {$sb_nf * $spp / 2.0 + 0.145}]
+set x_sc -47.0
+set x_sd [expr {$x_sc + $hsm + 1.5 + 0.79}]
+set x_sx [expr {$x_sd + 0.79 + 1.5 + $hsm}]
+set x_sy [expr {$x_sx + 2 * $hsm + 1.5}]
+set nwR  [expr {$x_sy + $hsm + 0.58}]         ;# the pfets' n-well, right edge
+set x_sb [expr {$nwR + 2.5 + $hsb}]
+set x_sa [expr {$x_sb + $hsb + 1.5 + $hsa}]
+set x_t1 [expr {$x_sa + $hsa + 1.5 + 0.935}]
+put $c_sc 0 $x_sc $Ym2
+put $c_sd 0 $x_sd $Ym2
+put $c_sm 0 $x_sx $Ym2
+put $c_sm 0 $x_sy $Ym2
+put $c_sb v $x_sb $Ym2
+put $c_sa 0 $x_sa $Ym2
+for {set k 1} {$k <= 8} {incr k} {
+    set xs_t($k) [expr {$x_t1 + ($k-1)*$np}]
+    put $c_nb 0 $xs_t($k) $Ym2
+}
+# -- pfets: one n-well (vdd) with an n-tap under them; sources down to it
+set nwL [expr {$x_sc - $hsm - 0.58}]
+rect nwell $nwL [expr {$ynt-0.8}] $nwR [expr {$Ym2+4.5}]
+tap n [expr {$nwL+0.4}] [expr {$ynt-0.3}] [expr {$nwR-0.4}] [expr {$ynt+0.3}] 1
+proc pstrip {x ytop} { ;# a source strip from the diffusion down to the n-tap
+    global ynt
+    rect m1 [expr {$x-0.115}] $ynt [expr {$x+0.115}] $ytop
+}
+foreach j {0 2 4} {
+    pstrip [expr {$x_sc + ($j-2)*$smp}] [expr {$Ym2-2.0}]
+    pstrip [expr {$x_sx + ($j-2)*$smp}] [expr {$Ym2-4.0}]
+    pstrip [expr {$x_sy + ($j-2)*$smp}] [expr {$Ym2-4.0}]
+}
+pstrip [expr {$x_sd - 0.645}] [expr {$Ym2-2.0}]
+# gate bars: xsc + xsd (sx), xsx + xsy (sy)
+rect m1 [expr {$x_sc-2.415}] [expr {$Ym2+2.025}] [expr {$x_sd+0.76}] [expr {$Ym2+2.255}]
+rect m1 [expr {$x_sx-2.415}] [expr {$Ym2+4.025}] [expr {$x_sy+2.415}] [expr {$Ym2+4.255}]
+# xsd a diode: its right strip (sx) up into the bar
+rect m1 [expr {$x_sd+0.53}] [expr {$Ym2+1.7}] [expr {$x_sd+0.76}] [expr {$Ym2+2.255}]
+# xsy a diode: its drain strips (sy) up into the bar
+foreach j {1 3} {
+    set x [expr {$x_sy + ($j-2)*$smp}]
+    rect m1 [expr {$x-0.115}] [expr {$Ym2+3.7}] [expr {$x+0.115}] [expr {$Ym2+4.255}]
+}
+# xsc's drains (nw) on an A segment, via2 and a met3 drop to the nw line
+foreach j {1 3} { v12 [expr {$x_sc + ($j-2)*$smp}] $yA }
+rect m2 [expr {$x_sc-$smp-0.2}] [expr {$yA-0.2}] [expr {$x_sc+$smp+0.2}] [expr {$yA+0.2}]
+v23 [expr {$x_sc-$smp}] $yA
+rect m3 [expr {$x_sc-$smp-0.3}] [expr {$ynw-0.3}] [expr {$x_sc-$smp+0.3}] [expr {$yA+0.3}]
+# sx: xsx's drains and xsd's right strip on a B segment
+foreach j {1 3} { v12 [expr {$x_sx + ($j-2)*$smp}] $yB }
+v12 [expr {$x_sd+0.645}] $yB
+rect m2 [expr {$x_sd+0.445}] [expr {$yB-0.2}] [expr {$x_sx+$smp+0.2}] [expr {$yB+0.2}]
+# sy: xsy's drains on the A line, which runs on to xsb's drains
+foreach j {1 3} { v12 [expr {$x_sy + ($j-2)*$smp}] $yA }
+# -- pair
+# xsb (flipped: strips y -2.845..3.155, pads y -3.235..-3.005), on nw
+for {set j 0} {$j <= $sb_nf} {incr j} {
+    set x [expr {$x_sb + ($j - $sb_nf/2.0)*$spp}]
+    if {$j % 2} { v12 $x $yA } else { v12 $x $yB }
+}
+rect m2 [expr {$x_sy-$smp-0.2}] [expr {$yA-0.2}] [expr {$x_sb+($sb_nf/2.0-1)*$spp+0.2}] [expr {$yA+0.2}]
+ilbl sy m2 [expr {$x_sb-0.4}] [expr {$yA-0.2}] [expr {$x_sb+0.4}] [expr {$yA+0.2}]
+rect m1 [expr {$x_sb-$sb_nf*$spp/2.0+0.3}] [expr {$Ym2-3.235}] [expr {$x_sb+$sb_nf*$spp/2.0-0.3}] [expr {$Ym2-3.005}]
+set xgb [expr {$x_sb + $spp/2.0}]            ;# between two strips
+v12 $xgb [expr {$Ym2-3.12}]
+v23 $xgb [expr {$Ym2-3.12}]
+rect m3 [expr {$xgb-0.3}] [expr {$ynw-0.3}] [expr {$xgb+0.3}] [expr {$Ym2-2.82}]
+# xsa, on nwr: drains (odd strips) on A' (sx), sources on B (ct)
+for {set j 0} {$j <= $sa_nf} {incr j} {
+    set x [expr {$x_sa + ($j - $sa_nf/2.0)*$spp}]
+    if {$j % 2} { v12 $x $yA } else { v12 $x $yB }
+}
+set xa1 [expr {$x_sa + (1 - $sa_nf/2.0)*$spp}]
+set xa5 [expr {$x_sa + ($sa_nf/2.0)*$spp}]
+rect m2 [expr {$xa1-0.2}] [expr {$yA-0.2}] [expr {$xa5+0.2}] [expr {$yA+0.2}]
+ilbl sx m2 [expr {$xa1+1.0}] [expr {$yA-0.2}] [expr {$xa1+1.4}] [expr {$yA+0.2}]
+rect m1 [expr {$x_sa-$sa_nf*$spp/2.0+0.3}] [expr {$Ym2+3.005}] [expr {$x_sa+$sa_nf*$spp/2.0-0.3}] [expr {$Ym2+3.235}]
+# sx on met3: from A' at xsa's first drain strip, down to B, left to xsx
+v23 $xa1 $yA
+rect m3 [expr {$xa1-0.3}] [expr {$yB-0.3}] [expr {$xa1+0.3}] [expr {$yA+0.3}]
+rect m3 [expr {$x_sx-0.3}] [expr {$yB-0.3}] [expr {$xa1+0.3}] [expr {$yB+0.3}]
+v23 $x_sx $yB
+# ct on B: xsb's and xsa's sources to xst1's drain (middle strip)
+rect m2 [expr {$x_sb-$sb_nf*$spp/2.0-0.2}] [expr {$yB-0.2}] [expr {$xs_t(1)+0.2}] [expr {$yB+0.2}]
+ilbl ct m2 [expr {$x_sa-0.4}] [expr {$yB-0.2}] [expr {$x_sa+0.4}] [expr {$yB+0.2}]
+# -- tail stack, as the mirror row's: sources (outer strips) on A to the next
+# unit's drain (middle strip) on B; xst8's sources down to the p-tap
+rect m1 [expr {$xs_t(1)-0.7}] [expr {$Ym2+2.005}] [expr {$xs_t(8)+0.7}] [expr {$Ym2+2.3}]
+v12 $xs_t(1) $yB
+for {set k 1} {$k <= 8} {incr k} {
+    set x $xs_t($k)
+    if {$k < 8} {
+        v12 [expr {$x-0.79}] $yA
+        v12 [expr {$x+0.79}] $yA
+        rect m2 [expr {$x-0.99}] [expr {$yA-0.2}] [expr {$x+0.99}] [expr {$yA+0.2}]
+        rect m2 [expr {$x+0.59}] [expr {$yB-0.2}] [expr {$x+0.99}] [expr {$yA+0.2}]
+        v12 $xs_t([expr {$k+1}]) $yB
+        rect m2 [expr {$x+0.59}] [expr {$yB-0.2}] [expr {$xs_t([expr {$k+1}])+0.2}] [expr {$yB+0.2}]
+    } else {
+        foreach dx {-0.79 0.79} {
+            rect m1 [expr {$x+$dx-0.115}] $ynt [expr {$x+$dx+0.115}] [expr {$Ym2-2.1}]
+        }
+    }
+}
+# p-tap under the nfets (vss), up to the vss line at the right end
+set pt0 [expr {$x_sb - $hsb - 0.6}]
+set pt1 [expr {$xs_t(8) + 2.0}]
+tap p $pt0 [expr {$ynt-0.3}] $pt1 [expr {$ynt+0.3}] 1
+set xvr [expr {$xs_t(8) + 1.5}]
+rect m1 [expr {$xvr-0.2}] $ynt [expr {$xvr+0.2}] [expr {$ybot+0.4}]
+v12 $xvr [expr {$ybot+0.4}]
+rect m2 $nt1 $ybot [expr {$xvr+0.2}] [expr {$ybot+0.8}]
+# -- nw: a met4 riser from the well filter's arm (its via stack at xs, ya)
+# down the right edge, via3 to the nw line (met3) along the row's bottom
+set xr4 $xs
+rect m4 [expr {$xr4-0.5}] [expr {$ynw-0.5}] [expr {$xr4+0.5}] $ya
+rect via3 [expr {$xr4-0.3}] [expr {$ynw-0.3}] [expr {$xr4+0.3}] [expr {$ynw+0.3}]
+rect m3 [expr {$x_sc-$smp-0.3}] [expr {$ynw-0.4}] [expr {$xr4+0.4}] [expr {$ynw+0.4}]
+# -- nwr: the mirror row's nwr line (met3, y = yl) on to the right, and down
+# to xsa's gate bar
+set xgr [expr {$x_sa + ($sa_nf/2.0 - 0.5)*$spp}]
+rect m3 [expr {$xwd-0.3}] [expr {$yl-0.3}] [expr {$xgr+0.3}] [expr {$yl+0.3}]
+rect m3 [expr {$xgr-0.3}] [expr {$Ym2+2.82}] [expr {$xgr+0.3}] [expr {$yl+0.3}]
+v23 $xgr [expr {$Ym2+3.12}]
+v12 $xgr [expr {$Ym2+3.12}]
+# -- ibias: the mirror row's gate bar (met1) on to the right, met2 down out
+# of the MIMs' reach (capm.11), then met3 down to the stack's gate bar
+set xib [expr {$xs_t(2)}]
+rect m1 [expr {$xk(8)+0.7}] [expr {$Ym+2.005}] [expr {$xib+0.4}] [expr {$Ym+2.3}]
+v12 $xib [expr {$Ym+2.15}]
+rect m2 [expr {$xib-0.2}] [expr {$Ym-1.1}] [expr {$xib+0.2}] [expr {$Ym+2.35}]
+v23 $xib [expr {$Ym-0.8}]
+rect m3 [expr {$xib-0.3}] [expr {$Ym2+1.95}] [expr {$xib+0.3}] [expr {$Ym-0.5}]
+v23 $xib [expr {$Ym2+2.25}]
+v12 $xib [expr {$Ym2+2.25}]
+# -- vdd: met4 from the mirror row's vdd bar down to the row's n-tap
+set xvd [expr {$xpo + 1.3}]
+foreach yv [list $yu $ynt] {
+    v12 $xvd $yv
+    v23 $xvd $yv
+    rect via3 [expr {$xvd-0.3}] [expr {$yv-0.3}] [expr {$xvd+0.3}] [expr {$yv+0.3}]
+    rect m3 [expr {$xvd-0.4}] [expr {$yv-0.4}] [expr {$xvd+0.4}] [expr {$yv+0.4}]
+}
+rect m4 [expr {$xvd-0.5}] [expr {$ynt-0.5}] [expr {$xvd+0.5}] [expr {$yu+0.5}]
 
 # ---- flatten, write, check ----
 select top cell
