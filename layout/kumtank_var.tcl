@@ -61,15 +61,6 @@ set cw_s     30     ;# nw decoupling MIM side, cw_rows x 3 over the snakes
 set cw_rows  4      ;# ... (12 x 1.82 pF, 21.8 pF)
 set cv_s     30     ;# vtune filter MIM side, cv_rows x 3 above the array
 set cv_rows  2      ;# ... (6 x 1.82 pF, 10.9 pF)
-set sp_wf    6      ;# start path: pair fingers 6/4, xsa 5 (on nwr), xsb 6 (on nw)
-set sp_l     4
-set sa_nf    5
-set sb_nf    6
-set sm_wf    8      ;# ... its pfet mirror xsy/xsx: 4 fingers of 8/1
-set sm_l     1
-set sd_wf    4      ;# ... the diode xsd 4/1 and the charger xsc, sc_nf of them
-set sd_l     1
-set sc_nf    4
 # A snake's extracted length falls short of nx x segment by about 3.5 um
 # (its end contacts sit inside the outer segments; as in the band's script):
 # each segment is lengthened by its share of that.
@@ -603,6 +594,16 @@ lbl vss m2 [expr {$nt1-1.5}] $ybot $nt1 [expr {$ybot+0.8}]
 # row's gate bar (met1, extended right) down on met3 to the stack's gate
 # bar; vdd on met4 from the mirror row's vdd bar down to the row's n-tap;
 # the row's p-tap on met1 up to the vss line, which runs on to the right.
+# sizes from cells/kumtank_var.sp (edit here to resize)
+set sp_wf    6      ;# start path: pair fingers 6/4, xsa 5 (on nwr), xsb 6 (on nw)
+set sp_l     4
+set sa_nf    5
+set sb_nf    6
+set sm_wf    8      ;# ... its pfet mirror xsy/xsx: 4 fingers of 8/1
+set sm_l     1
+set sd_wf    4      ;# ... the diode xsd 4/1 and the charger xsc, sc_nf of them
+set sd_l     1
+set sc_nf    4
 set c_sa  [mk sky130_fd_pr__nfet_01v8 w $sp_wf l $sp_l nf $sa_nf guard 0 topc 1 botc 0]
 set c_sb  [mk sky130_fd_pr__nfet_01v8 w $sp_wf l $sp_l nf $sb_nf guard 0 topc 1 botc 0]
 set c_sm  [mk sky130_fd_pr__pfet_01v8 w $sm_wf l $sm_l nf 4 guard 0 topc 1 botc 0]
