@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 PYTHON ?= python3
 CONFIG := signoff/kumtank.toml
 
-.PHONY: main test unit generated dead-core layout extract osdi pngs signoff regenerate \
+.PHONY: main test unit generated dead-core layout extract osdi pngs signoff regenerate sens \
 	crossings mismatch startup-codes startup-long records records-transistor plots plot-pn plot-startup \
 	plot-tune plot-drift
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -112,6 +112,15 @@ startup-long: extract osdi
 	  --at tsave=65.97u --at tmax=4.85p --out build/startup_long \
 	  > build/startup_long.tt.log 2>&1 || { tail -5 build/startup_long.tt.log; exit 1; }
 	grep -E "^startup_long " build/startup_long.tt.log
+
+# outside CI: the ibias pin's sensitivity (ibias_sens) and the independent
+# check of pn's varactor-gate FM group (fm_check) at every corner; no row
+# reads them (docs/blocks/pn.md and the datasheet quote their runs)
+sens: extract osdi
+	mkdir -p build/sens
+	$(SIGNOFF) sim $(CONFIG) ibias_sens fm_check --corner tt,ss,ff --samples 0 --out build/sens/runs \
+	  > build/sens/sens.log 2>&1 || { tail -5 build/sens/sens.log; exit 1; }
+	grep -E "^(ibias_sens|fm_check) " build/sens/sens.log
 
 # the whole sign-off (exits 1 on SIGNOFF FAIL, 2 on SIGNOFF ERROR), then the
 # wall time of each bench run for the log (design review R9)
