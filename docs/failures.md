@@ -446,3 +446,53 @@ of the cells as they stood then (the run is named with each figure).
   input load 22.8 fF a side at tt. The other slips met while drawing (a
   resistor snake's length, a first floorplan with 8.1 fF on the gate,
   Magic DRC errors of the first draw) are in docs/blocks/buf.md.
+
+## F25. The set point's start path: chargers that overshot, leaked or moved their own threshold (amplitude loop)
+- Seen (scratch replays of the startup deck's start-up run, the cell as it
+  stood at each step; docs/blocks/alc.md "Attempts of this pass" and
+  "Failures met"): a dead zone of +-27 mV where +-7 was meant (fixed
+  sources against a tail of unlike devices); a charger left on at the DC
+  point (a pfet copy at half its diode's drain voltage); the filtered node
+  overshooting by 15-200 mV (output mirrors whose large gates turned off in
+  tens of ns); the charge current lifting vgb by 0.2 V and moving Ig by 4%
+  at ff through shared nodes; 30 nA of leakage into the 3.3 Mohm filter
+  from an L 0.15 output at ff, 85 C.
+- Cause: each time, the comparison or the charge shared a node or a ratio
+  with the threshold it was to copy.
+- Fix: the dead zone a ratio of like pfet units on the charger's own ibias
+  copy (pq), small 1:3 outputs with the tail raised by the excess itself,
+  0.9 of the up current sunk from vgb, L 0.35 outputs (docs/blocks/alc.md).
+  Left: at ff, 85 C the outputs' subthreshold current still puts about
+  2.4 Mohm across the filter near balance (1 mV of offset).
+
+## F26. The vtune filter raised the amplitude loop's FM gains (varactor, pn)
+- Seen: pn at tt with the vtune MIM: the loop groups' K 15-20% higher
+  (xalc.vpk 87.1 -> 99.3 MHz/V) and pn_1mhz_dbc -114.96 -> -114.15 against
+  the fault's copy without the MIM (docs/blocks/var.md).
+- Cause: with the varactors' sources and drains held at 2 f0 their mean C
+  follows the swing more (AM to FM).
+- Fix: none in the varactor; the loop's groups carry it (F24).
+
+## F27. The quiet n-well took a millisecond to settle at power-up (varactor)
+- Seen: the well's filter for its FM share (12 Mohm, 21.8 pF, pole near
+  0.6 kHz, commit 74277cb) settles with tau about 0.28 ms: about 1.2 ms to
+  come within 1% from the supply ramp, against about 50 us before; f0 is off
+  while it does.
+- Cause: R28's case again: a filter that starts empty.
+- Fix (813868a): a comparator of nw against its reference nwr keys a 40 uA
+  charger while they differ, off in steady state; well_start (row
+  well_settle, at most 1 us) reads 0.53 us at tt (signoff sim
+  signoff/kumtank.toml well_start --corner tt on 2509387; CI run in
+  docs/review.md).
+
+## F28. A pin step of 4% wakes the set point's charger (ibias_sens)
+- Seen: ibias_sens's first form (ibias 98 and 102 uA) failed its own check
+  on 0bc4784 merged with the filtered set point: vgbf, held by .ic at the
+  lower current's operating point, followed the higher one within the run.
+- Cause: a 2 uA step moves the unfiltered threshold vgbh by about 10 mV,
+  past the charger's dead zone of about +-6 mV, and the charger copies it
+  into the filter in nanoseconds: by design (R28), a pin step of more than
+  about 1% reaches the set point at once; only slower and smaller
+  movements, noise among them, are filtered.
+- Fix: the bench steps the pin by +-0.5 uA (24b8a93), inside the dead zone;
+  the datasheet states the dead zone.

@@ -47,6 +47,29 @@ extract, tools/merge_fingers.py).
 | R19 drawn blocks would not reach pn | pn's cell lists every block; pn reads none from cells/ and prints the subcircuits it used; drawn devices oriented as in a schematic (F18) | the log names kumtank_alc, kumtank_band, kumtank_buf, kumtank_core, kumtank_lsrc, kumtank_ltank, kumtank_var, kumtank_wires, all from $SIGNOFF_NETLIST (merged extractions of the core, varactor, band); until F18 the estimate took half the drawn core's fingers | met |
 | R20 lesser points | startup ramps ibias with the supply; pn/pn.py (entry) imports pn/isf.py (method) and pn/kumtank_pn.py, which imports isf only; the fits of tune and model name their runs: tune prints each point, and the model bench (model/bench.py) prints each fit and held-out point with the raw file it came from and the fitted parameters, and writes them as a .model card (kumtank_fit.lib) in its run folder | startup t90 31.4 / 36.9 / 27.6 ns (CI run); the model bench's log names fit_nom_0.raw ... held_nom_15.raw at every corner | met |
 
+## The signed-off macro's review and the fourth stage's plan (R21-R32)
+
+"CI run" here is `.ci/run` on a clean clone with an empty HOME of commit
+CI_COMMIT (figures from its build/signoff/kumtank/spec/values.csv and
+the benches' logs). Runs outside CI name their command and commit.
+R24, R30, R31 and R32 belong to the quadrature divider, the prescaler and
+the band selection, which are not built yet: they stay open here.
+
+| finding | test or run | result | state |
+|---|---|---|---|
+| R21 the set point carries the reference's flicker into f | kumtank_alc's threshold low-pass filtered: vgbf = vgb + Ig Rset through 3.3 Mohm with 4.0 pF to vgb (about 12 kHz at tt, C tau 5.3e-17), a dead-zone charger for the start (docs/blocks/alc.md); pn at every corner with the FM budget (CI run); ibias_sens (make sens, 066db74) | pn: R21_PN; the reference group vr fell 9-10 dB (tt -94.2 / -122.0 -> -101.9 / -130.6 dBc/Hz at 100 kHz / 1 MHz, pn tt on 24b8a93). ibias_sens (tt / ss / ff): K_setpoint -129 / -236 / -32 kHz/uA through a filter of -18.7 / -20.2 / -13.8 dB at 100 kHz and -34.2 / -33.4 / -31.2 dB at 1 MHz; the pin's FM gain (bound) 21.4 / 38.6 / 8.2 kHz/uA at 100 kHz, 9.0 / 20.8 / 2.6 at 1 MHz | the reference's flicker filtered; the FM budget's other groups (the loop's followers and integrator, the core's bias gates, the varactor's gates) still over their shares, and the phase-noise targets missed (docs/failures.md F24) |
+| R22 vtune carries the tank's second harmonic | a 10.9 pF shunt MIM at the varactors' node inside kumtank_var, no series R (docs/blocks/var.md); main's vtune_ripple_mv with the row vtune_ripple (at most 10 mV); vtune_drv with the row vtune_driver (at most 1 MHz); the fault vtune_mim.patch (the MIM left out) | CI run: R22_FIG | met; the fault is caught by vtune_ripple |
+| R23 the pin's current noise is outside the estimate | pn states that it takes the pin as noiseless; ibias_sens gives the pin's FM gain; the datasheet gives the pin current noise that costs 1 dB | DS_PIN | met |
+| R24 the outputs' common mode does not suit a CML divider | the divider (kumtank_div2), not built yet | | open: belongs to the divider |
+| R25 the runs save every vector | main and openpin save the stress walk's list (benches/stress_saves.inc); every deck saves what its measurement reads; bench times give each run's raw size | main's raw file 19.4 -> 3.96 MB at tt with the same figures (signoff sim on 0bc4784 and its parent); CI run: R25_FIG | met |
+| R26 cell comments are a design notebook | a reading: each cell's header a few lines, one to three lines beside a device or group; the history in docs/blocks/ (core.md, band.md, alc.md, var.md, buf.md) and docs/failures.md | the cells' comments rewritten (kumtank_core, kumtank_band, kumtank_alc, kumtank_var, kumtank_buf, the body) | met (a reading, not a test) |
+| R27 only three blocks drawn | kumtank_buf drawn (layout/kumtank_buf.tcl), DRC and LVS clean, extracted, its row buf_out_vpk in kumtank_drawn.toml; kumtank_alc not drawn yet | CI run: R27_FIG | the buffer met; the amplitude loop open (signoff/pending), the macro's assembly and LEF later |
+| R28 a filtered set point starts empty | the dead-zone charger (comparator of vgbh against vgbf, about 150 uA while they differ by more than about 6 mV, off in steady state; 0.2 of its excess into the output mirror: full drive at the DC point whatever Cf holds); startup takes t90 against main's steady swing in its own deck and prints the filtered node at 100 ns (row startup_filtered, at most 1%); startup at codes 0 and 7 (docs/blocks/alc.md); make startup-long | CI run: R28_FIG. The run to 5 tau (make startup-long, about six hours on one core) was started outside CI and its result is not in | met in CI; the 5-tau run not finished |
+| R29 the phase-noise targets out of reach of the parts named | pn's FM budget: every group but the vtune driver together 6 dB under the core and tank, five parts a fifth each, OVER marked, at 100 kHz and 1 MHz at every corner (docs/blocks/pn.md); pn reads vtune's K at the varactors' node (the source and an .ic on the node stepped together); the vtune filter a shunt MIM alone; fm_check, an independent check of the largest group that pn does not mark as the loop's | CI run: R29_FIG. fm_check (make sens, 066db74): varactor gates -110.1 / -131.4 dBc/Hz at tt (pn tt on 24b8a93: -110.4 / -131.7 for the part, -111.1 / -131.8 for the group), -111.9 / -133.4 ss, -110.8 / -131.9 ff | the budget printed and the vtune K read at its node; the well and band x under their shares; the loop, the core's bias gates and the varactor's gates over (F24) |
+| R30 the nearest band can be one that cannot reach | the band selection, not built yet | | open: belongs to the band selection |
+| R31 the prescaler's converter loads I alone | the prescaler, not built yet | | open: belongs to the prescaler |
+| R32 a transistor co-simulation of a calibration does not fit CI | the model's hold and band-switch settling, bandsel on the model, not built yet | | open: belongs to the band selection |
+
 ## Crossings (make crossings, outside CI)
 
 `make crossings` (benches/crossings.sh) on commit 2b7ccb6 (the cells of
