@@ -2,8 +2,9 @@
 * the tune line's filter. Inversion-mode pfet_01v8 capacitors, AC-coupled to
 * tp/tn through MIM, gates on vss through about 1.2 kohm, sources and drains
 * on vtune (shunted to vss by about 11 pF), n-well on nw: a reference from
-* ibias, filtered by 12 Mohm and 22 pF. C rises with vtune (inversion needs
-* vtune - vgate > |Vtp|), so f falls as vtune rises.
+* ibias, filtered by 12 Mohm and 22 pF, with a start path for power-up. C
+* rises with vtune (inversion needs vtune - vgate > |Vtp|), so f falls as
+* vtune rises.
 * Ports: tp tn (tank), vtune, ibias (the macro's nfet mirror reference node,
 * the gate of the buffer's diode xmd), vdd, vss.
 * Figures: benches/var_cv.sp and the macro's benches; their runs and the
@@ -118,8 +119,8 @@ xcw9 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcw10 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcw11 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcw12 nw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* start path (R28's pattern; docs/blocks/var.md): without it nw starts near
-* 0.2 V and settles with the filter's 0.26 ms. A comparator of nw against nwr
+* start path (R28's pattern; docs/blocks/var.md): without it nw starts at
+* 0.1-0.5 V and takes the filter's 0.9-1.2 ms to 1%. A comparator of nw to nwr
 * sources current into nw while nw sits more than about 5 mV under nwr, and
 * is off in steady state; charging only (nwr, a Vgs from ibias, does not move
 * with a supply step; the junctions lift nw at vtune 1.6, never pull it down)
@@ -133,8 +134,8 @@ xst6 ns5 ibias ns6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd
 xst7 ns6 ibias ns7 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
 xst8 ns7 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.74
 * pair, 6/4 fingers, 5 on nwr and 6 on nw: equal currents need nw about
-* nUt ln 1.2 under nwr (4.3 mV ss, 7.1 ff; mismatch sigma 1.0 mV), the offset
-* that holds the charger off at nw = nwr. 3 drain / 3 source strips, 6 x 0.29
+* nUt ln 1.2 under nwr (4.6 mV ss, 7.3 ff; mismatch sigma 1.1-1.4 mV), the
+* offset that holds the charger off at nw = nwr. 3 drain / 3 source strips
 xsa sx nwr ct vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=5 ad=5.22 as=5.22 pd=7.74 ps=7.74
 * its twin on nw (3 inner drain strips, 4 source strips of which 2 outer)
 xsb sy nw ct vss sky130_fd_pr__nfet_01v8 w=36 l=4 nf=6 ad=5.22 as=6.96 pd=1.74 ps=14.32

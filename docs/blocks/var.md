@@ -3,8 +3,9 @@
 Files: `cells/kumtank_var.sp` (the block), `layout/kumtank_var.tcl` (its
 drawing, `docs/layout_kumtank_var.png`), `benches/var_cv.sp` (bench
 `var_cv`), `benches/vtune_drv.sp` (bench `vtune_drv`), the figure
-`vtune_ripple_mv` of `benches/oscmeas.py main`, and the fault
-`tests/faults/vtune_mim.patch`. Ports: `.subckt kumtank_var tp tn vtune
+`vtune_ripple_mv` of `benches/oscmeas.py main`, `benches/well_start.sp`
+(bench `well_start`, row `well_settle`: the well from power-up), and the
+fault `tests/faults/vtune_mim.patch`. Ports: `.subckt kumtank_var tp tn vtune
 ibias vdd vss`. ibias is the macro's nfet mirror reference node (the gate of
 the buffer's diode-connected 8/0.5 nfet xmd, which sinks the 100 uA ibias
 input).
@@ -16,7 +17,9 @@ inversion-mode pfet_01v8 units (gate on that node, source and drain on vtune,
 n-well on the internal node nw), and about 1.2 kohm of res_high_po from the
 gate to vss. The varactors' common node vtune (the pin) is shunted to vss by
 six MIMs. The well bias nw is the Vgs of a long nfet diode fed from an ibias
-copy, filtered by 12 Mohm and 21.8 pF to vss.
+copy, filtered by 12 Mohm and 21.8 pF to vss; a start path (a comparator
+of nw against nwr and a charger) brings nw to its value within about 0.6 us
+of power-up and is off in steady state.
 
 | item | size | reason |
 |---|---|---|
@@ -26,12 +29,16 @@ copy, filtered by 12 Mohm and 21.8 pF to vss.
 | vtune filter | 6 x cap_mim_m3_1 30x30 from vtune to vss, 10.9 pF (9.7 at cap low, 12.2 at cap high); bottom plates (met3) on vtune | R22, R29: holds the 2 f0 charge that the varactors' sources and drains pump into vtune inside the macro, so the pin carries 3-4 mV pk of it instead of 38-93 and f0 no longer depends on the driver's impedance at 2 f0; no series R (its 4kTR would be white up to the pole) |
 | well reference | 8 x nfet 8/0.5 in series (gates on ibias, about 10 uA), pfet mirror 8/2 1:1 from vdd, into xmw, a diode-connected nfet 1/4 to vss | R17: no vdd in it; F19: nwr is xmw's Vgs at 10 uA, no poly in it, about 1.19 V at tt, ss and ff alike (near the zero-TC point); the stack is xmd's unit, so it mirrors without a new reference |
 | well filter | 40 x res_high_po_0p35 l=270 (12.0 Mohm, four rows of ten snakes), 12 x cap_mim_m3_1 30x30 (21.8 pF) to vss over them | R29, the well's FM share: above the pole (0.6 kHz) the well carries the filter R's 4kT/(R w^2 C^2), so R C^2 sets the group; 165 times the first cut's 3 Mohm / 3.1 pF; decoupled to vss, not vdd (R17) |
+| well start path | tail 8 x nfet 8/0.5 in series on ibias (about 10 uA); pair xsa (nfet 5 x 6/4, gate nwr) and xsb (6 x 6/4, gate nw); pfet mirror xsy/xsx 32/1; diode xsd pfet 4/1 on sx; charger xsc pfet 16/1 from vdd to nw | R28's pattern: nw charged at up to 40 uA while it sits more than about 5 mV under nwr (the 6:5 pair's built-in offset), so it comes within 1% in 0.53-0.62 us instead of 0.9-1.2 ms; off at the DC point (section below) |
 
-The block draws about 20 uA from vdd (ivdd_ua). Every MOS has ad/as/pd/ps
-(varactor: 5 um fingers, 0.29 um diffusions; mirror devices as xmd). Drawn,
-it is about 113 x 223 um: the vtune filter's six MIMs (3 x 2) above the
-array, the well filter's twelve MIMs (3 x 4) over its forty snakes below it,
-the mirror row at the bottom.
+The block draws about 30 uA from vdd (ivdd_ua 30.8 tt, 31.5 ss, 30.1 ff;
+20.5 before the start path, whose tail takes the rest). Every MOS has
+ad/as/pd/ps (varactor: 5 um fingers, 0.29 um diffusions; mirror devices as
+xmd; start path: 0.29 um strips, the gate edges left out of the
+perimeters). Drawn, it is about 113 x 238 um: the vtune filter's six MIMs
+(3 x 2) above the array, the well filter's twelve MIMs (3 x 4) over its
+forty snakes below it, the mirror row, and the start path's row at the
+bottom.
 
 ## The tune line (vtune filter)
 
@@ -169,22 +176,217 @@ the larger R (vnw_v up 27-47 mV), which lessens their forward bias and
 current; the C-V and the oxide stress do not move. The coverage at ss
 keeps 26.3 MHz (was 27.0).
 
-**Settling at power-up.** The well's tau is now about 12.0 Mohm x (21.8 pF
-+ 1.2 pF of wiring) = 0.28 ms at tt (computed from the sizes, not run),
-against about 10 us before: 5 tau is about 1.4 ms. As before, the S/D
-junctions hold the well near vtune - 0.5 V until it charges, so a start-up
-from a supply ramp oscillates at once (startup above, whose 150 ns see
-the well uncharged in both cuts), but the C-V sits off its place for the
-first milliseconds: a band calibration right after power-up would read
-codes off by up to a band. That settling time belongs in the band
-selection's start condition (or a start path that charges the well, as
-the amplitude loop's, R28); it is not built here.
+**Settling at power-up.** With the filter alone the well's tau is about
+12.0 Mohm x (21.8 pF + 1.2 pF of wiring) = 0.28 ms at tt, against about
+10 us before the 12 Mohm filter; the start path (next section) now charges
+it.
 
 **Drawn** (`signoff run signoff/kumtank_drawn.toml -j 1` on the tree at
 74277cb plus this page: SIGNOFF PASS; DRC (KLayout and Magic), LVS and pex
 pass for the three drawn blocks): var_delta_c on Magic's own netlist 73.27
 tt, 82.13 ss, 63.38 ff fF (window 50-125); kumtank_var.area_um2 25154
 (113 x 222.6 um; 109.1 x 63.7 = 6950 on the cells of 8591232, from its GDS), wiring 1997 fF.
+
+## The n-well's start path
+
+**Why.** At power-up the well filter's C is empty, and the S/D junctions
+on vtune leave nw at 0.1-0.5 V (drawn, tt: about 0.5 V 50 ns after the ramp's
+start). The filter alone then brings nw within 1% of its DC value in 1.08
+ms at tt, 1.24 ms at ss and 0.89 ms at ff (scratch: kumtank_var of
+cde19e6 alone, schematic, from the same ramp of supply and ibias as
+startup, vtune 0.9 V through 1 kohm, 3 ms). While nw is low the C-V, so
+f0, is off: 300 ns after the ramp, with nw 0.52 V under its value, f0 read
+22.7 MHz under its DC-point value at tt (scratch: the well_start deck to
+300 ns on a first cut of this start path, schematic). A radio that
+duty-cycles its LO, or a band calibration right after power-up, would
+wait milliseconds.
+
+**What.** The pattern of R28 (the amplitude loop's set point): a
+comparator of the filtered node (nw) against the unfiltered one (nwr)
+switches on a low-impedance charger while they differ by more than a few
+mV, and is off in steady state.
+
+| device | size | role |
+|---|---|---|
+| xst1..xst8 | 8 x nfet 8/0.5 in series, gates on ibias | the pair's tail, about 10 uA (xmb's copy) |
+| xsa | nfet W 30 (5 fingers of 6) L 4, gate nwr | the reference side |
+| xsb | nfet W 36 (6 fingers of 6) L 4, gate nw | the well side: 6:5 against xsa |
+| xsy, xsx | pfet 32/1 (4 fingers of 8), xsy a diode on xsb's drain sy | return xsb's current to sx |
+| xsd | pfet 4/1, a diode on sx | takes xsa's current beyond xsx's |
+| xsc | pfet 16/1 (4 fingers of xsd), vdd to nw | the charger: 4 times xsd's current |
+
+While nw sits far under nwr, xsb is off and xsa carries the whole tail,
+which xsd takes: the charger sources 40 uA (41.4-42.7 at tt/ss/ff, block
+alone) and charges the 23 pF in about 0.5 us. Within about 100 mV of nwr
+xsb takes its share, xsx returns it to sx, and the charger's current falls
+with xsd's. With equal currents, a 6:5 pair in weak to moderate inversion
+has nw nUt ln(6/5) under nwr: the charger stops there, about 5 mV under
+nwr (Δ below), and the filter closes the rest with its 0.26 ms. At nw =
+nwr xsa carries 5/11 of the tail and xsx offers 6/11, so sx sits within
+0.1 V of vdd and the charger is off.
+
+Charging only: nwr is a diode's Vgs from ibias, which a supply step does
+not move, so after power-up nw only ever needs raising. The S/D junctions
+lift nw above nwr at vtune 1.6 (up to 207 mV at ff, drawn, var_cv
+nw_nwr_max_mv), and a two-sided path would pull against them; the one-
+sided path leaves them alone.
+
+The pfet mirror runs in weak inversion (32/1, Vsg about 1.1 V at ss
+1.71 V, -40 C), so that sy stays 0.11 V over the tail node ct at ss and
+xsb stays saturated; L 4 for the pair (gate area 120 and 144 um2) for its
+matching and its output resistance, which sets how far past Δ nw sits
+while the charger still carries the 100-200 nA that the snakes' own
+capacitance and nwr's settling ask for in the last part of the run.
+
+**The offset Δ and its spread** (scratch: kumtank_var alone, schematic,
+MC_MM_SWITCH=1, 30 seeds a corner; a DC current out of nw through the
+12 Mohm finds nwr - nw where the charger delivers 1 nA):
+
+| corner | mean | sigma | least of 30 | largest of 30 |
+|---|---|---|---|---|
+| tt | 6.54 mV | 1.16 | 4.78 | 8.67 |
+| ss (-40 C, 1.71 V) | 4.61 | 1.37 | 2.30 | 7.06 |
+| ff (85 C, 1.89 V) | 7.31 | 1.07 | 5.65 | 9.21 |
+| ff, -40 C, 1.89 V | 5.61 | 1.21 | 3.76 | 7.82 |
+
+Δ follows the temperature (nUt). It has to stay above the well's leakage
+droop (nwr - nw at the DC point, var_cv nw_nwr_min_mv), or the charger
+would hold nw up in steady state and put the pair's noise on it; and under
+the 1% band (12 mV) for the row. The droop depends on the netlist's
+junction model: on the merged netlist that the macro's benches simulate it
+is 0.04 mV at tt and ss and 1.44 mV at ff (85 C); on Magic's own netlist
+(the drawn configuration, one device a finger) 1.01 / 1.07 / 2.62 mV at
+tt / ss / ff, at vtune 0.2. Over that droop the mean Δ stands 4.8 / 2.6 /
+4.4 sigma at tt / ss / ff (3.3 sigma at ss on the merged netlist).
+
+**Steady state: leakage and noise.** At the DC point the charger's gate
+drive vdd - sx is at most 0.09 / 0.14 / 0.10 V at tt / ss / ff over vtune
+0.2-1.6 V (drawn, merged; var_cv chg_vsg_max_v; 0.10 / 0.21 / 0.11 on
+Magic's own netlist), against |Vtp| of about 0.9 V: the
+charger leaks 0.09 fA at tt and 45 fA at ff (block alone, schematic), a few
+hundred nV through 12 Mohm (0.5 uV at ff); its shot noise is 5 orders under the
+filter R's. The well's DC value does not move: nw - nwr at the DC point is
+-0.04 mV at tt and ss and -1.44 mV at ff, 85 C (var_cv nw_nwr_min_mv; the
+well's own leakage through 12 Mohm, as before). The noise the start path
+adds comes through xsb's gate (about 1 pF on nw): the tail node ct follows
+nwr through xsa, so about half of nwr's noise (xmw, the ibias diode, the
+mirror) reaches nw by about 1 pF / 23 pF around the filter. .noise of nw
+at the DC point (scratch: kumtank_var alone, schematic, vtune 0.9; cells
+of cde19e6 -> this cell), nV/rtHz:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| 100 kHz | 3.32 -> 3.51 (+0.5 dB) | 2.60 -> 2.67 (+0.2 dB) | 4.19 -> 4.42 (+0.5 dB) |
+| 1 MHz | 0.53 -> 1.16 (+6.8 dB) | 0.43 -> 0.89 (+6.3 dB) | 0.63 -> 1.38 (+6.8 dB) |
+
+At 100 kHz the filter R's own noise still dominates; at 1 MHz the
+reference's, around the filter, does. pn's well line at tt (below) keeps
+its share at both offsets.
+
+**Figures** (`signoff sim signoff/kumtank.toml well_start --corner
+tt,ss,ff --samples 0 -j 2` on branch var2 at 3b39c34, the drawn var; before:
+the filter alone, scratch as above):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| nw_dc_v | 1.1990 | 1.1947 | 1.1890 |
+| nwr_dc_v | 1.1990 | 1.1947 | 1.1904 |
+| nw_settle_us (row well_settle: at most 1) | 0.533 | 0.622 | 0.559 |
+| before (filter alone), to 1% | 1080 | 1240 | 890 |
+| nw_end_err_mv (at 1 us) | -10.79 | -5.66 | -10.21 |
+| nw_over_mv (the highest point less DC) | -9.86 | -4.88 | -10.21 |
+| f_end_ghz (last 10 ns of the 1 us) | 2.3575 | 2.2525 | 2.4768 |
+| f_dc_ghz (the DC point, main's kick) | 2.3576 | 2.2525 | 2.4767 |
+| f_err_mhz | -0.070 | +0.032 | +0.106 |
+
+(kumtank_var alone, schematic, the same ramp, scratch: 0.64 / 0.70 / 0.72
+us; 12 mismatch seeds a corner, 1.2 us: tt 0.61-0.68, ss 0.67-0.74 us; ff
+0.66-0.80 us for 10 seeds, while 2 had not come within 1% by 1.2 us (end
+error to -12.3 mV, the upper tail of Δ at 85 C); no overshoot in any.) No corner
+overshoots; at 1 us nw sits 6-11 mV under its DC value (Δ plus nwr's own
+settling, which the snakes' capacitance slows to a few us), and the filter
+closes that with 0.26 ms; f0 is then within 0.11 MHz of its DC-point value.
+
+**The bench.** well_start (benches/well_start.sp) runs startup's supply
+and ibias ramp, mid-band, vtune 0.9 V through 1 kohm, for 1 us (3.2 min
+at tt), and reads nw through a 10 ns RC copy, since the tank puts about
+2 mV pp at 2 f0 on nw (and 1.1 mV pp on nwr). The core is started by a
+1 ns current pulse after the ramp, not startup's seeded noise, whose
+breakpoints every 9.7 ps doubled the run's time; the core's own start is
+startup's row. nw_settle_us is printed only if nw is inside 1% at the end,
+entered at least 150 ns before it and never rose above DC + 1%. Over a run
+this long, with reltol 1e-4, the 2 f0 current in the well filter's MIM
+leaves a numerical drift of nw: 0.12 mV in 190 ns from the DC point in
+oscillation (about 14 nA's worth; 0.017 mV at reltol 1e-5; scratch, copies
+of the deck's run folder), which the start path makes up at the end of the
+run. Whether the start path is off in steady state is therefore read at
+the DC point by var_cv (nw_nwr_min_mv, nw_nwr_max_mv, chg_vsg_max_v), not
+at the end of this run.
+
+**The rest of the macro** (on branch var2 at 3b39c34, drawn var; `signoff
+sim signoff/kumtank.toml BENCH --corner tt,ss,ff --samples 0 -j 2`, main
+also with `--at temp=-40,85 --at vdd=1.71,1.89`; before: the tables above,
+cells of 74277cb):
+
+| figure | tt | ss | ff | before tt / ss / ff |
+|---|---|---|---|---|
+| main f0_ghz | 2.3585 | 2.2532 | 2.4778 | 2.3584 / 2.2529 / 2.4780 |
+| main swing_vpk | 1.3946 | 1.3800 | 1.4019 | |
+| main i_total_ma (at most 5) | 3.646 | 3.738 | 3.583 | |
+| main vstress_v (at most 1.95) | 1.810 | 1.715 | 1.904 | |
+| main vtune_ripple_mv (at most 10) | 4.07 | 4.33 | 2.80 | 4.11 / 4.38 / 2.84 |
+| main at the crossings: swing / buf / vstress / env_ripple | 1.233-1.504 V / 0.468-0.545 V / at most 1.910 V / at most 0.71% | | | |
+| startup t90_ns (at most 100) | 33.4 | 38.4 | 29.0 | 31.1 / 37.1 / 27.3 |
+| startup f_final_ghz | 2.3398 | 2.2332 | 2.4648 | 2.3341 / 2.2261 / 2.4634 |
+| push pushing_mhz_v | 10.44 | 10.11 | 7.38 | 10.46 / 10.14 / 7.37 |
+| vtune_drv df_mhz (at most 1) | 0.607 | 0.343 | 0.614 | 0.607 / 0.338 / 0.607 |
+| tune f_lo_ghz / f_hi_ghz | 2.1735 / 2.6663 | 2.0552 / 2.5467 | 2.3049 / 2.7950 | 2.1734 / 2.6662, 2.0549 / 2.5463, 2.3051 / 2.7954 |
+| tune overlap_min_pct | 39.06 | 37.10 | 39.44 | 39.06 / 37.10 / 39.44 |
+| tune var_vstress_v (at most 1.95) | 1.822 | 1.841 | 1.883 | 1.822 / 1.841 / 1.807 |
+| var_cv delta_c_ff | 73.09 | 82.12 | 63.11 | 73.09 / 82.12 / 63.11 |
+| var_cv vcentre_v | 0.900 | 1.004 | 0.813 | 0.900 / 1.004 / 0.813 |
+
+startup's final frequency moves towards main's (by 5.7 MHz at tt): the
+start path has raised nw by some 0.4 V by 150 ns. tune's var_vstress_v at
+ff is no varactor's: benches/oscmeas.py takes every MOS under xvar for the
+varactor, and at ff its largest pair is xsa's source-to-body junction
+(sx, within 10 mV of vdd, to vss: 1.883 V at 1.89 V). The start path
+does not touch the varactors' terminals at the DC point, whose largest pair
+read 1.807 V before.
+
+**Phase noise** (`signoff sim signoff/kumtank.toml pn --corner tt
+--samples 0 -j 1` on branch var2 at 3b39c34; ESTIMATES, dBc/Hz at 100 kHz /
+1 MHz / 10 MHz; before: the table above, cells of 74277cb):
+
+| pn line, tt | now | before |
+|---|---|---|
+| FM group varactor well | -119.9, -148.5, -174.9 (K 35.2 MHz/V) | -121.2, -152.4, -179.7 (K 35.3) |
+| the well's share (budget part) | -117.7 / -137.8 | -117.8 / -137.8 |
+| to spare | 2.3 / 10.7 dB | 3.4 / 14.6 dB |
+| FM group varactor gates | -111.1, -131.8, -151.8 (K 57.0) | -111.1, -131.8, -151.8 (K 57.1) |
+| pn_1mhz_dbc (row: at most -108) | -114.12 | -114.15 |
+| pn_100khz_dbc | -86.88 | -86.91 |
+| tail_gain_db (row tail_advantage: at least 6) | 9.69 | |
+
+The well line rises 1.3 dB at 100 kHz and 3.9 dB at 1 MHz (the reference's
+noise around the filter through xsb's gate, above) and stays under its
+share at both. pn at ss and ff was not run on these cells.
+
+**Drawn** (`signoff run signoff/kumtank_drawn.toml -j 2 --out ...` on
+branch var2 at 3b39c34: SIGNOFF PASS; DRC (KLayout and Magic), pex and LVS
+pass for the four drawn blocks, the core's fault 1 of 1). The start path is
+one row under the mirror row (floorplan in the layout script's section):
+the pfets in one n-well on vdd at the left, the pair, then the tail stack
+at xmb's pitch; nw reaches it by a met4 riser down the right edge from the
+well filter's arm and a met3 line along the row's bottom, nwr by the mirror
+row's nwr line carried on, ibias by the mirror row's gate bar carried on.
+`signoff extract signoff/kumtank_drawn.toml kumtank_var`: LVS matched,
+Magic full DRC 0 (KV_DRC=1). On Magic's own netlist var_delta_c reads 73.27
+tt / 82.14 ss / 63.38 ff fF (window 50-125; 73.27 / 82.13 / 63.38 before);
+kumtank_var.area_um2 26860 (113 x 237.7 um; 25154 before), wiring 2144 fF
+(1997 before). The PNG (docs/layout_kumtank_var.png, 480 px) is
+regenerated (`$PYTHON_EXE layout/gds_png.py kumtank_var 480`, as make pngs
+does for this block).
 
 ## Attempts
 
@@ -299,11 +501,13 @@ and were not rerun.
    than the corners' figure above, which was not rerun on these cells.
    With ff transistors and passives high the oxide at vtune 0.2 reads
    2.102 V (docs/failures.md F19).
-4. **Power-up.** The well settles with about 10 us. Until it has charged,
-   vtune's S/D junctions hold it near vtune - 0.6 V (forward-biased, current
-   limited by the vtune source); benches that start from the DC point do not
-   see this, a supply ramp does (startup). Decoupling nw to vdd would start it
-   high but couple supply noise into it (R17).
+4. **Power-up.** (Of the 3 Mohm cut: the well settled with about 10 us;
+   with 12 Mohm it took about 1.2 ms, and the start path now takes about
+   0.6 us, section above.) Until it has charged, vtune's S/D junctions hold
+   it near vtune - 0.6 V (forward-biased, current limited by the vtune
+   source); benches that start from the DC point do not see this, a supply
+   ramp does (startup, well_start). Decoupling nw to vdd would start it high
+   but couple supply noise into it (R17).
 5. **Stress at ff in the macro.** The var_cv check assumes 0.9 V a side at
    ff; the amplitude loop being built is to hold 0.65-0.75 V a side.
 
@@ -416,8 +620,30 @@ and ss (-118.1, where the core's bias gates are the largest term).
 
 ## Open
 
-- The well settles in about 1.4 ms (5 tau) after power-up; the band
-  selection's start must wait for it, or a start path must charge it.
+- The start path's offset Δ stands 2.6 sigma (Magic's own netlist) to 3.3
+  sigma (the merged one) above the well's leakage droop at ss (-40 C), from
+  30 scratch seeds: a die with Δ under the droop would hold the charger on
+  and put the comparator's noise on nw. The two netlists of the same
+  drawing give the varactors' S/D junctions leakage some 25 times apart
+  (nw 0.04 against 1.01 mV under nwr at vtune 0.2, tt), which is not the
+  start path's and was not traced. Larger pair and mirror devices (or a
+  trimmed offset) would widen that; so would an offset that does not fall
+  with temperature. Not run: the mismatch samples in signoff, and Δ with
+  the drawn netlist.
+- At ff (85 C) Δ is largest: at the end of well_start nw sits 10.2 mV
+  under its DC value against a 12 mV band, and 2 of 12 scratch mismatch
+  seeds (block alone) had not come within 1% by 1.2 us. An offset that does
+  not grow with temperature would serve both ends (ss's margin, ff's band).
+- The start path charges only. A vtune step up (hold at vhi) lifts nw
+  through the junctions and it comes down with the filter's 0.26 ms; a
+  step of nwr down (ibias lowered) would too. Neither is simulated, nor
+  well_start at vtune 0.2 or 1.6, nor a supply step.
+- xsb's gate capacitance carries nwr's noise around the filter: pn's well
+  line +1.3 dB at 100 kHz and +3.9 dB at 1 MHz at tt (2.3 / 10.7 dB left to
+  its share). A smaller pair would cut it, at the cost of Δ's spread.
+- At the end of well_start's 1 us nw sits 6-11 mV under its DC value (Δ
+  and nwr's own settling), within the 12 mV band; f0 is then within 0.11
+  MHz of its DC-point value, and the rest goes with the filter's 0.26 ms.
 - The vtune filter raises the amplitude loop's FM gains (Failures met,
   second item): pn_1mhz_dbc -114.96 -> -114.15 at tt.
 - pn reads the vtune group's K from a step of the bench source behind the
@@ -428,9 +654,12 @@ and ss (-118.1, where the core's bias gates are the largest term).
   -133.6 at tt and cost about 5% more of the tank's Rp at mid-band.
 - delta-C at ff is 63 fF drawn; the C-V centre spreads 0.81-1.00 V over
   the corners with the pfet threshold.
-- Not run on these cells: mismatch samples, make crossings (main's
-  crossings ran at tt, ss and ff), openpin, srcres, alc_step, core_ss, the
-  model bench, the whole sign-off of signoff/kumtank.toml.
+- Not run on these cells: mismatch samples in signoff, make crossings
+  (main's crossings ran at tt, ss and ff), openpin, srcres, alc_step,
+  core_ss, ibias_sens (whose n-well path now also has the start path's
+  tail, ibias to ct to nw through xsb's gate), the model bench, pn at ss
+  and ff, well_start at reltol 1e-5 over its whole run, and the whole
+  sign-off of signoff/kumtank.toml.
 
 ## Failures met
 
@@ -453,6 +682,45 @@ and ss (-118.1, where the core's bias gates are the largest term).
 - **The driver bench's first run stopped on "ambiguous output redirect".**
   ngspice reads `>` in a control line as a redirect; the deck's checks use
   `gt` and `ge`.
+- **The start path's first pfet mirror left xsb in triode at ss.** With
+  the well reference's 8/2 pfets (Vsg 1.3 V at 5 uA at ss, -40 C), sy sat
+  under the tail node ct at 1.71 V. Fix: 32/1 in weak inversion (Vsg about
+  1.1 V; sy 0.11 V over ct at ss).
+- **A stronger charger carried nw past nwr.** 60 uA with a 48/1 mirror:
+  nw went 13 mV over nwr at tt (kumtank_var alone, schematic) before the
+  comparator turned the charger off, since the mirror's gates charge slowly
+  at 5 uA; an overshoot only decays with the filter's 0.26 ms. 60 uA with
+  32/1 overshot at tt with mismatch. Kept: 40 uA and 32/1, no overshoot at
+  any corner or in 12 seeds a corner.
+- **Degenerating the pair spread the offset.** 10 kohm of res_high_po in
+  each source of the pair widened the proportional band (no overshoot at 60
+  uA), but Δ's sigma doubled (2.1-2.6 mV with 0p35, 1.7-2.2 with 1p41, 20-30
+  seeds) and at ss one seed held the charger on at the DC point (nw 2.8 mV
+  over nwr, 245 pA in the charger). An offset from a resistor in xsa's
+  source instead (equal pair) fell to 1.8 mV at ff with 1.1 mV sigma. Not
+  kept.
+- **The first pair (L 2, 8:10 fingers of 3 um) settled too late in the
+  macro.** well_start at tt (schematic): nw reached 1% only at 1.1-1.2 us,
+  since the charger, still carrying 100-200 nA for nwr's and the snakes'
+  settling, held nw some 9-10 mV under nwr against a 12 mV band. Fix: L 4
+  (more output resistance) and 6:5 (a smaller built-in offset with about
+  the same margin to zero): 0.53-0.62 us drawn.
+- **The bench's first runs.** startup's seeded noise source doubled the run's
+  time (its 9.7 ps samples are breakpoints: 53 s against 29 s per 100 ns);
+  a 1 ns current pulse after the ramp starts the core instead. nw's 2 mV pp
+  at 2 f0 made the last crossing of the 1% band fall at the run's end;
+  nw is read through a 10 ns RC copy. Over 1.2 us nw seemed pulled down by
+  some 14-50 nA in oscillation, with the charger making it up: a numerical
+  drift of the integration of the MIM's 2 f0 current, which falls tenfold
+  at reltol 1e-5 (block alone and macro from its DC point, scratch).
+- **Layout.** The ibias drop to the start path's stack ran on met3 within
+  1.34 um of the well MIMs' capm (Magic DRC capm.11, 6 errors): met2 first,
+  met3 below the MIMs' reach. The via on the stack's gate bar sat 0.105 um
+  from a strip's end (met1.2): moved up the bar. The start path's sizes
+  first stood with the block's other sizes at the head of the script, which
+  moved the line that tests/faults/vtune_mim.patch changes (make generated
+  would have found the patch stale): they stand at the head of the start
+  path's section.
 - **The 10 kohm figure is a start-up offset, not 2 f0 impedance.** Through
   10 kohm the node's charge taken at the oscillation's start returns with
   tau 125 ns, so over 30-40 ns vtune sits 4.3-5.5 mV low: 0.61 MHz at tt of
