@@ -1,10 +1,9 @@
 * kumtank_var: the tuning varactor of the Kumtank tank, with its biases and
 * the tune line's filter. Inversion-mode pfet_01v8 capacitors, AC-coupled to
 * tp/tn through MIM, gates on vss through about 1.2 kohm, sources and drains
-* on vtune (shunted to vss by about 11 pF), n-well on nw: a reference from
-* ibias, filtered by 12 Mohm and 22 pF, with a start path for power-up. C
-* rises with vtune (inversion needs vtune - vgate > |Vtp|), so f falls as
-* vtune rises.
+* on vtune (shunted to vss by about 11 pF), n-well on nw: from ibias through
+* 12 Mohm and 22 pF, with a start path. C rises with vtune (inversion needs
+* vtune - vgate > |Vtp|), so f falls as vtune rises.
 * Ports: tp tn (tank), vtune, ibias (the macro's nfet mirror reference node,
 * the gate of the buffer's diode xmd), vdd, vss.
 * Figures: benches/var_cv.sp and the macro's benches; their runs and the
