@@ -360,12 +360,18 @@ def bench_push(folder):
 TUNE_POINTS = [(code, vt) for code in range(8) for vt in (0.2, 0.9, 1.6)]
 
 
+def varactor_devices(devices):
+    """The varactor's capacitor MOS: in xdut.xvar, source and drain on one net
+    (the tune node); its bias devices (mirrors, start path) are not varactors."""
+    return [d for d in devices if ".xvar." in d[0] and d[1][0] == d[1][2]]
+
+
 def bench_tune(points, folder):
     """points: [(code, vtune, raw)], each its own run: each point's f and swing."""
     devices = mos_terminals(run_texts(folder))
-    varactor = [d for d in devices if ".xvar." in d[0]]
+    varactor = varactor_devices(devices)
     if not varactor:
-        raise BadInput("no varactor MOS (xdut.xvar.*) found in the netlist")
+        raise BadInput("no varactor MOS (xdut.xvar.*, source and drain on one net) found in the netlist")
     pre = "xdut."
     table, dead, worst_stress, worst_var = {}, [], (0.0, ""), (0.0, "")
     for code, vt, raw in points:

@@ -363,3 +363,12 @@ def test_command_line_fails_with_a_message(tmp_path):
         assert res.returncode != 0
         assert "oscmeas:" in res.stderr
         assert " = " not in res.stdout.replace("error: oscmeas:", "")
+
+
+def test_varactor_devices_are_the_capacitor_mos_only():
+    devs = [("xdut.xvar.xmp1", ["vtune", "xdut.xvar.gp", "vtune", "xdut.xvar.nw"]),
+            ("xdut.xvar.xsa", ["xdut.xvar.sa", "xdut.xvar.nwr", "xdut.xvar.st", "0"]),
+            ("xdut.xcore.xmp1", ["xdut.tp", "xdut.xcore.gp1", "xdut.sp", "vddm"]),
+            ("xdut.xvar.xmn4", ["vtune", "xdut.xvar.gn", "vtune", "xdut.xvar.nw"])]
+    got = [d[0] for d in om.varactor_devices(devs)]
+    assert got == ["xdut.xvar.xmp1", "xdut.xvar.xmn4"]
