@@ -169,6 +169,79 @@ noise reaching the slow nodes is taken at DC-point bias.
   missing netlist, garbled SIGNOFF_VDD, garbled wrdata/rawfile, an ngspice
   error, a dead oscillator (loop gain 0.5), a missing fixture.
 
+## Runs at every corner with the FM budget (the quiet set point, the vtune filter, the quiet well)
+
+The CI run of commit 2bfb8c3 (`.ci/run` on a clean clone with an empty HOME;
+the logs build/signoff/kumtank/spec/pn/C/command.log): the core, varactor,
+band array and buffer extracted, the amplitude loop a schematic. ESTIMATES,
+dBc/Hz at 100 kHz / 1 MHz.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pn_1mhz_dbc (row: at most -108; the project's target -122.0 / -123.5 / -120.5) | -118.02 | -115.41 | -120.88 |
+| pn_100khz_dbc (target at tt: at most -100) | -91.63 | -87.74 | -98.99 |
+| pn_10mhz_dbc | -140.77 | -139.96 | -141.63 |
+| fom_dbc (target at tt: at most -184) | -180.11 | -177.04 | -183.32 |
+| tail_gain_db (stretch: at least 6) | 13.60 | 9.04 | 17.52 |
+| tail_vds_min_v (R7: at least 0.3) | 0.369 | 0.212 (the rival's tail leaves saturation; pn says so) | 0.542 |
+| core and tank (core_tank_*) | -104.7 / -124.8 | -106.4 / -126.5 | -103.1 / -123.1 |
+| every group but the vtune driver (fm_rest_*) | -92.0 / -119.8 | -87.8 / -116.0 | -102.3 / -128.4 |
+| its budget (6 dB under the core and tank) | -110.7 / -130.8 | -112.4 / -132.5 | -109.1 / -129.1 |
+
+The budget's parts (each summed coherently) against their shares (a fifth
+of the budget: -117.7 / -137.8 at tt, -119.4 / -139.5 at ss, -116.1 /
+-136.1 at ff); OVER where above:
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| amplitude loop | -95.3 / -123.5 OVER | -92.6 / -120.9 OVER | -105.3 / -134.2 OVER |
+| core bias gates | -96.4 / -124.1 OVER | -89.7 / -117.6 OVER | -106.4 / -133.9 OVER |
+| varactor gates | -110.4 / -131.7 OVER | -112.0 / -133.5 OVER | -111.1 / -132.1 OVER |
+| varactor well | -119.9 / -148.5 under | -123.9 / -152.5 under | -119.7 / -149.0 under |
+| band x (on and off) | -118.1 / -138.6 under | -118.7 / -139.2 OVER (+0.7 / +0.3 dB) | -118.5 / -138.9 under |
+
+Each group alone (its nodes summed without their correlation):
+
+| FM group | tt | ss | ff |
+|---|---|---|---|
+| vtune (the bench's 1 kohm driver; no share) | -107.2 / -127.2 | -109.2 / -129.3 | -107.2 / -127.2 |
+| core bias gates | -99.3 / -126.9 | -92.7 / -120.4 | -109.4 / -136.7 |
+| varactor gates | -111.1 / -131.8 | -112.8 / -133.7 | -111.7 / -132.3 |
+| varactor well | -119.9 / -148.5 | -123.9 / -152.5 | -119.7 / -149.0 |
+| band x (on) | -151.7 / -171.8 | -146.0 / -166.2 | -155.2 / -175.3 |
+| band x (off) | -120.9 / -141.3 | -121.5 / -142.0 | -121.3 / -141.6 |
+| amplitude loop xalc.vdf | -123.4 / -151.0 | -116.8 / -144.7 | -135.5 / -162.9 |
+| amplitude loop xalc.vgb | -110.7 / -137.7 | -104.2 / -131.5 | -125.9 / -152.5 |
+| amplitude loop xalc.vgbf (against vgb) | -107.2 / -148.5 | -104.5 / -146.4 | -115.2 / -157.5 |
+| amplitude loop xalc.vpk | -102.3 / -129.5 | -99.5 / -126.6 | -111.7 / -138.8 |
+| amplitude loop xalc.vr | -101.9 / -130.6 | -97.7 / -126.4 | -113.9 / -143.1 |
+| amplitude loop xalc.vre | -99.0 / -125.4 | -98.9 / -124.7 | -109.6 / -136.2 |
+
+Against R21's run (CI of b71b143, before the filter): pn_1mhz_dbc -115.06 /
+-110.71 / -120.96, the reference vr -94.2 / -122.0 at tt. The filtered
+threshold took 8-10 dB off the reference group (what is left at vr and
+vpk is the followers' own flicker, docs/blocks/alc.md) and 3 dB (tt) to
+4.7 dB (ss) off the total at 1 MHz; at ff the total stands where it was,
+where the core and tank set it. What sets the rest: the loop's detector,
+reference and integrator devices, which no filter covers, and the core's
+bias gates, which carry the reference diode through the loop's unfiltered
+steering tail (docs/blocks/core.md). The targets met: ff at 1 MHz and
+tail_advantage at every corner; missed: 1 MHz at tt and ss, 100 kHz and
+FOM at tt (docs/failures.md F24).
+
+**The independent check (R29's item 4).** The largest group outside the
+amplitude loop and the core's bias gates is the varactor's gates. fm_check
+(benches/fm_check.sp, benches/fmcheck.py; `make sens` on the cells of 24b8a93 (the target itself committed in 066db74), which
+are 2bfb8c3's but for the n-well's start path, which does not touch
+the gates) reads it from two oscillating runs of main's circuit, each from
+its own DC point (clean, and with 2 uA into each gate), and the `.noise` of
+the two gates' sum at the DC point: -110.1 / -131.4 dBc/Hz at tt, -111.9 /
+-133.4 ss, -110.8 / -131.9 ff, against pn's part line -110.4 / -131.7,
+-112.0 / -133.5, -111.1 / -132.1 (CI run above): within 0.4 dB at every
+corner and both offsets. The loop's groups and the core's bias gates,
+which pn weights through the loop's DC impedance matrix, have no such
+check yet.
+
 ## Runs at every corner (drawn core, varactor and band; the amplitude loop as merged)
 
 `signoff sim signoff/kumtank.toml pn --corner C --out /tmp/...` on the
