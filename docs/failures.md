@@ -496,3 +496,25 @@ of the cells as they stood then (the run is named with each figure).
   movements, noise among them, are filtered.
 - Fix: the bench steps the pin by +-0.5 uA (24b8a93), inside the dead zone;
   the datasheet states the dead zone.
+
+## F24. The phase-noise targets and the FM budget, missed at tt and ss (pn, amplitude loop, core, varactor)
+- Seen (CI run of 2bfb8c3, docs/blocks/pn.md): pn_1mhz_dbc -118.02 / -115.41
+  / -120.88 dBc/Hz at tt / ss / ff against the project's targets -122.0 /
+  -123.5 / -120.5 (ff met); pn_100khz_dbc -91.63 at tt against -100;
+  fom_dbc -180.11 at tt against -184. Every FM group but the vtune driver
+  together sits 18.8 / 24.6 / 6.8 dB over its budget at 100 kHz and 11.0 /
+  16.5 / 0.7 dB at 1 MHz; the amplitude loop, the core's bias gates and the
+  varactor's gates are over their shares, the well and the band x nodes
+  under (band x 0.3-0.7 dB over at ss). tail_advantage (stretch) is met at
+  every corner: 13.6 / 9.0 / 17.5 dB.
+- Cause: what no filter covers. In the loop, the detector's and reference's
+  4/0.15 followers and the integrator's devices (their flicker at vpk, vr
+  and vre, docs/blocks/alc.md); on the core's bias gates, the ibias
+  reference diode reaching the replica through the loop's unfiltered
+  steering tail (five times the tail at the DC point, docs/blocks/core.md);
+  on the varactor's gates, the 1.2 kohm gate resistors' thermal noise, a
+  trade against tank loss (docs/blocks/var.md).
+- Attempt 1 (merged, a7c3cee and 74277cb): the threshold filtered at about
+  12 kHz with its start path (F25), the well filtered at 0.6 kHz with its
+  start path (F27): the reference group 8-10 dB lower, the well under its
+  share, the total 3 dB (tt) and 4.7 dB (ss) lower at 1 MHz.
