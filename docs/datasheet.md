@@ -5,30 +5,34 @@ sky130A), the local oscillator of an ISM-band sensor radio. Its core has no
 tail source: an inductor at each source node resonates with that node's
 capacitance at twice the oscillation frequency. It tunes over 2.05-2.81 GHz
 across corners and crossings in eight binary bands and a varactor, draws
-about 3.6 mA from 1.8 V, and its phase noise is estimated at -115.1 dBc/Hz
+about 3.8 mA from 1.8 V, and its phase noise is estimated at -118.0 dBc/Hz
 at 1 MHz offset (typical corner; an ESTIMATE, see below). An amplitude loop holds the
 tank swing; a differential source-follower buffer drives the divider.
 
 Views: the transistor netlist (cells/kumtank.sp and the blocks it
-includes; the core, varactor and band array also drawn, layout/), a
+includes; the core, varactor, band array and buffer also drawn, layout/), a
 Verilog-A model (model/kumtank.va, with parameters fitted at each corner by
 the model bench), and this sheet.
 
 ## Where each figure comes from
 
 Each figure below names its source and its run.
-- **extracted**: a transistor bench on the macro whose core, varactor and
-  band array are their C-only extractions (Magic, `make extract`) and whose
-  other blocks (the lumped inductors, the buffer, the amplitude loop, the
-  estimated wire loads) are their schematics; signoff labels such runs
-  "schematic" while any block is one.
+- **extracted**: a transistor bench on the macro whose core, varactor,
+  band array and (since the CI run of 2bfb8c3) buffer are their C-only
+  extractions (Magic, `make extract`) and whose other blocks (the lumped
+  inductors, the amplitude loop, the estimated wire loads) are their
+  schematics; signoff labels such runs "schematic" while any block is one.
 - **schematic**: a bench of one block's schematic alone.
 - **model**: the Verilog-A model, with the parameters that the model bench
   fitted at that corner.
 
 Runs: **CI** is `.ci/run` on a clean clone with an empty HOME, commit
-b71b143 (its build/signoff/kumtank/spec/values.csv, the benches' logs and
-build/signoff/kumtank_drawn); **records** is `make records` on commit
+2bfb8c3 (its build/signoff/kumtank/spec/values.csv, the benches' logs and
+build/signoff/kumtank_drawn): the cells with the fourth stage's quiet set
+point, vtune filter, quiet n-well with its start path and drawn buffer.
+**CI b71b143** is the same on the cells before them. **sens** is `make
+sens` (ibias_sens and fm_check at tt, ss and ff) on the cells of 24b8a93,
+which are 2bfb8c3's but for the n-well's start path. **records** is `make records` on commit
 8121629: the model bench at tt, ss and ff (its fits; the same figures as
 CI's), then model/records.py on those fits, the model alone over vtune at
 every code and at mid-band over supply and temperature
@@ -37,7 +41,10 @@ CI's 20 fixed-seed samples at tt and `make mismatch` at ss and ff,
 **startup-codes** is `make startup-codes` and **records-transistor** is
 `make records-transistor` (pn and startup at tt), each on commit 2b7ccb6,
 whose cells and layouts are those of b71b143 (the commits between change
-the model, its bench and documents).
+the model, its bench and documents). records, crossings, mismatch at ss
+and ff, startup-codes and records-transistor were not run again on the
+fourth stage's cells: the figures they give below are of the cells of
+b71b143, and each such row says so.
 
 Corners (signoff/kumtank.limits.toml): **tt** typical, 1.8 V, 27 C; **ss**
 slow transistors with resistors and MIM high, 1.71 V, -40 C; **ff** fast
@@ -51,9 +58,9 @@ passives high (docs/review.md, "Crossings").
 |---|---|---|---|---|
 | vdd | supply | 1.71-1.89 V | supply of every block | - |
 | vss | ground | 0 V | ground, substrate | - |
-| vtune | analog input | 0.2-1.6 V | tune voltage: the varactors' sources and drains (a capacitive load; at most 67 nA at 1.6 V over the crossings, var_cv in crossings); f falls as vtune rises | not simulated open: the varactor's sources and drains float, and f is undefined; drive it |
+| vtune | analog input | 0.2-1.6 V | tune voltage: the varactors' sources and drains with about 11 pF of MIM to vss inside (a capacitive load of 12.45 pF at tt; at most 67 nA at 1.6 V over the crossings on b71b143's cells, var_cv in crossings); f falls as vtune rises; the tune path's pole under "The tune line and the ibias pin" | not simulated open: the varactor's sources and drains float, and f is undefined; drive it |
 | b2 b1 b0 | digital inputs, static | 0 or vdd | band code = 4 b2 + 2 b1 + b0; a 1 adds about 46 fF (tt, the model fit's cu) per unit of weight; each pin pulled to vss through about 0.93 Mohm, about 2 uA when driven high | reads 0: an open pin pulled towards 0.9 V through 10 Mohm sits at 0.05 V (tt; at most 0.085 V at the crossings) and the macro keeps its swing and output (openpin bench, CI and crossings) |
-| ibias | current input | 100 uA into the pin | reference of the buffer's mirror, the amplitude loop's threshold and the varactor's well bias; the pin sits near 0.85 V (an nfet diode to vss) | not simulated missing: without it the buffer has no current and the loop no threshold; supply it |
+| ibias | current input | 100 uA into the pin | reference of the buffer's mirror, the amplitude loop's threshold (filtered inside) and the varactor's well bias (filtered inside); its current noise: see "The tune line and the ibias pin"; the pin sits near 0.85 V (an nfet diode to vss) | not simulated missing: without it the buffer has no current and the loop no threshold; supply it |
 | outp outn | analog outputs | about 0.33-0.56 V mean (ss-ff, model fit), 0.44-0.62 V peak differential | buffer outputs (nfet source followers), for 100 fF a side | - |
 
 ## Operating conditions
@@ -76,37 +83,74 @@ that has one.
 
 | parameter | conditions | min | typ | max | limit | source, run |
 |---|---|---|---|---|---|---|
-| lowest frequency (code 7, vtune 1.6 V) | | 2.055 GHz (ss, -40 and 85 C) | 2.174 | 2.307 (ff, -40 C, 1.89 V) | at most 2.36 (coverage_low) | extracted; CI, crossings |
-| highest frequency (code 0, vtune 0.2 V) | | 2.536 GHz (ss, 85 C) | 2.667 | 2.806 (ff, -40 C, 1.89 V) | at least 2.52 (coverage_high) | extracted; CI, crossings |
-| overlap of adjacent bands, least | | 36.5% (ff, passives high) | 39.2 | 40.2 (ss, passives low) | at least 20% (band_overlap) | extracted; CI, crossings |
-| tuning span of one band (0.2-1.6 V) | code 7 to code 0 | 69 MHz (ss, code 7) | 72-119 | 119 (tt, code 0) | | model; records |
-| tuning gain, steepest (about vtune 0.8 V) | code 7 to code 0 | -123 MHz/V (ff, code 7) | -133 to -218 | -237 (ss, code 0) | | model; records |
+| lowest frequency (code 7, vtune 1.6 V) | | 2.055 GHz (ss) | 2.174 | 2.305 (ff) | at most 2.36 (coverage_low) | extracted; CI (at the crossings on b71b143's cells: 2.055-2.307) |
+| highest frequency (code 0, vtune 0.2 V) | | 2.547 GHz (ss) | 2.666 | 2.795 (ff) | at least 2.52 (coverage_high) | extracted; CI (at the crossings on b71b143's cells: 2.536 at ss, 85 C, to 2.806) |
+| overlap of adjacent bands, least | | 37.1% (ss) | 39.1 | 39.4 (ff) | at least 20% (band_overlap) | extracted; CI (crossings on b71b143's cells: 36.5-40.2) |
+| tuning span of one band (0.2-1.6 V) | code 7 to code 0 | 69 MHz (ss, code 7) | 72-119 | 119 (tt, code 0) | | model; records (b71b143's cells) |
+| tuning gain, steepest (about vtune 0.8 V) | code 7 to code 0 | -123 MHz/V (ff, code 7) | -133 to -218 | -237 (ss, code 0) | | model; records (b71b143's cells) |
 | band step, one unit of the code | band array alone | 38.8 fF (ff) | 45.1 | 52.1 (ss) | | extracted; CI (kumtank_drawn, band_step) |
-| phase noise at 1 MHz offset, mid-band | ESTIMATE | -120.96 dBc/Hz (ff) | -115.06 | -110.71 (ss) | at most -108 (phase_noise) | extracted; CI |
-| phase noise at 100 kHz / 10 MHz, mid-band | ESTIMATE | -95.95 / -141.20 dBc/Hz (ff) | -87.84 / -139.27 | -82.89 / -137.01 (ss) | | extracted; CI (pn) |
-| tail advantage: the same core with an nfet tail, less Kumtank, at 1 MHz | ESTIMATE | 4.35 dB (ss) | 10.69 | 17.63 (ff) | at least 6 (stretch; gates nothing) | extracted; CI |
-| tank swing, peak differential | every code, vtune 0.2-1.6 V | 1.189 V (ss, passives low) | 1.350-1.470 | 1.668 (ff, passives high) | at least 0.8 (swing) | extracted; CI (tune), crossings |
-| buffer output, peak differential | mid-band, 100 fF a side | 0.440 V (ss, passives low) | 0.530 | 0.615 (ff, passives high, -40 C, 1.89 V) | at least 0.4 (function) | extracted; CI (main, function_crossings), crossings |
-| buffer output, peak differential | every code and vtune | 0.479 V (ss, code 7, 0.2 V) | 0.518-0.534 | 0.560 (ff, code 0, 1.6 V) | | model; records |
-| outputs' mean level | mid-band | 0.33 V (ss) | 0.44 | 0.56 (ff) | | model fit; records |
-| supply current, buffer and ibias included | mid-band | 3.173 mA (ss, passives low) | 3.644 | 4.235 (ff, passives high) | at most 5 at tt (current) | extracted; CI (main: 3.726 ss, 3.584 ff), crossings |
-| current into vdd (ibias's 100 uA not included) | every code and vtune | 3.15 mA (tt, code 0) | 3.15-3.84 | 3.90 (ss, code 7) | | model; records |
-| start-up, supply ramp to 90% of the swing | mid-band | 26.4 ns (ff, -40 C, 1.89 V) | 31.4 | 37.8 (ss, 85 C) | at most 100 (startup) | extracted; CI, crossings |
-| start-up at codes 0 and 7 | | 25.8 ns (ff, code 0) | 28.6 / 33.4 | 38.9 (ss, code 7) | at most 100 | extracted; startup-codes |
-| source-node resonance over 2 f0, nfet side | mid-band | 1.011 (ff) | 1.013 | 1.018 (ss) | 0.85-1.15 (source_resonance_n) | extracted; CI |
-| source-node resonance over 2 f0, pfet side | mid-band | 0.989 (ff) | 1.003 | 1.007 (ss) | 0.85-1.15 (source_resonance_p) | extracted; CI |
-| frequency pushing, mid-band | vdd +30 mV | 7.95 MHz/V (ff) | 11.3 | 11.3 (tt) | at most 50 (stretch) | extracted; CI (push) |
-| frequency pushing, mid-band | 1.71-1.89 V | 6.8 MHz/V (ss) | 11.8 | 11.8 (tt) | | model; records |
-| frequency against temperature, mid-band | linear fit from -+ 20 C | -0.233 MHz/K (tt) | -0.233 | -0.201 (ff) | | model; records |
-| swing with mismatch, least of 20 samples | mid-band | 1.311 V (ss) | 1.327 | 1.344 (ff) | at least 0.8 (swing_mismatch, at tt) | extracted; mismatch |
-| waveform asymmetry with mismatch, worst of 20 | mid-band | 1.30% (ff) | 1.78 | 2.20 (ss) | at most 10 (symmetry_mismatch, at tt) | extracted; mismatch |
-| largest voltage across two terminals of any MOS | every code and vtune | 1.779 V (ss, passives low) | 1.822 | 1.910 (ff, passives high) | at most 1.95 (the project's stress rows) | extracted; CI (tune), crossings |
-| amplitude loop: overshoot after a +5% ibias step | mid-band | 0.12% (ss) | 0.34 | 3.29 (ff, -40 C, 1.89 V) | at most 30 (the project's) | extracted; CI (alc_step), crossings |
-| amplitude loop: settling after the step, 2% | mid-band | 14.2 ns (ff, -40 C, 1.89 V) | 23.8 | 49.5 (ss, 85 C) | at most 80 (the project's) | extracted; CI, crossings |
-| amplitude loop: start, kick to 2% of the swing | mid-band | 15.0 ns (ss, passives low) | 18.0 | 28.0 (ff, passives high) | at most 30 (the project's) | extracted; CI, crossings |
-| open band pin (towards 0.9 V through 10 Mohm) | | 0.017 V (ff, -40 C, 1.89 V) | 0.050 | 0.085 (ss, 85 C) | at most 0.3 (the project's) | extracted; CI (openpin), crossings |
-| model against transistors, frequency, worst held-out point | every code | 0.073% (tt) | 0.073 | 0.099 (ff) | at most 1.5 (model_agreement) | model and extracted; CI (model) |
-| model against transistors, buffer output / current, worst held-out point | every code | 0.52 / 0.18% (tt) | 0.52 / 0.18 | 0.98 / 0.51 (ss) | | model and extracted; CI (model) |
+| buffer alone, output peak differential | 1.4 V pk diff in at 2.44 GHz, 100 fF a side | 0.486 V (ss) | 0.522 | 0.538 (ff) | 0.42-0.56 (the project's, buf_out_vpk) | extracted; CI (kumtank_drawn, buf_drive) |
+| ripple at the vtune pin, peak | mid-band, through 1 kohm | 2.81 mV (ff) | 4.07 | 4.32 (ss) | at most 10 (the project's, vtune_ripple) | extracted; CI (main; 2.9-4.7 at the CI crossings of tt) |
+| f0 through a 0 ohm against a 10 kohm vtune driver | mid-band | 0.34 MHz (ss) | 0.60 | 0.61 (ff) | at most 1 (the project's, vtune_driver) | extracted; CI (vtune_drv) |
+| n-well from the supply ramp to within 1% of its DC value | mid-band | 0.53 us (tt) | 0.53 | 0.62 (ss) | at most 1 (the project's, well_settle) | extracted; CI (well_start) |
+| amplitude loop's filtered set point at 100 ns, from its DC value | supply ramp, mid-band | 0.075% (tt) | 0.075 | 0.22 (ff) | at most 1 (the project's, startup_filtered) | extracted; CI (startup) |
+| phase noise at 1 MHz offset, mid-band | ESTIMATE | -120.88 dBc/Hz (ff) | -118.02 | -115.41 (ss) | at most -108 (phase_noise); the project's targets -122.0 / -123.5 / -120.5 at tt / ss / ff | extracted; CI |
+| phase noise at 100 kHz / 10 MHz, mid-band | ESTIMATE | -98.99 / -141.63 dBc/Hz (ff) | -91.63 / -140.77 | -87.74 / -139.96 (ss) | | extracted; CI (pn) |
+| tail advantage: the same core with an nfet tail, less Kumtank, at 1 MHz | ESTIMATE | 9.04 dB (ss; the rival's tail leaves saturation there, Vds 0.21 V) | 13.60 | 17.52 (ff) | at least 6 (stretch; gates nothing) | extracted; CI |
+| tank swing, peak differential | every code, vtune 0.2-1.6 V | 1.324 V (ss, least of its 24 points) | 1.349 least | 1.503 (CI crossings of main) | at least 0.8 (swing) | extracted; CI (tune, swing_crossings; crossings on b71b143's cells: 1.189 at ss with passives low to 1.668 at ff with passives high) |
+| buffer output, peak differential | mid-band, 100 fF a side | 0.431 V (ss, passives low: main on the cells of 63fafd3, docs/blocks/buf.md) | 0.516 | 0.545 (CI crossings) | at least 0.4 (function) | extracted; CI (main, function_crossings: 0.468-0.545 over tt, ss, ff at -40/85 C and 1.71/1.89 V) |
+| buffer output, peak differential | every code and vtune | 0.479 V (ss, code 7, 0.2 V) | 0.518-0.534 | 0.560 (ff, code 0, 1.6 V) | | model; records (b71b143's cells) |
+| outputs' mean level | mid-band | 0.33 V (ss) | 0.44 | 0.56 (ff) | | model fit; records (b71b143's cells, before the buffer's divider was resized for its drawing) |
+| supply current, buffer and ibias included | mid-band | 3.754 mA (ff) | 3.811 | 3.894 (ss) | at most 5 at tt (current) | extracted; CI (main) |
+| current into vdd (ibias's 100 uA not included) | every code and vtune | 3.15 mA (tt, code 0) | 3.15-3.84 | 3.90 (ss, code 7) | | model; records (b71b143's cells) |
+| start-up, supply ramp to 90% of the swing | mid-band, against main's steady swing | 29.6 ns (ff) | 33.8 | 40.6 (ss) | at most 100 (startup) | extracted; CI |
+| start-up at codes 0 and 7 | | 25.8 ns (ff, code 0) | 28.6 / 33.4 | 38.9 (ss, code 7) | at most 100 | extracted; startup-codes (b71b143's cells) |
+| source-node resonance over 2 f0, nfet side | mid-band | 1.015 (ff) | 1.017 | 1.023 (ss) | 0.85-1.15 (source_resonance_n) | extracted; CI |
+| source-node resonance over 2 f0, pfet side | mid-band | 0.992 (ff) | 1.006 | 1.009 (ss) | 0.85-1.15 (source_resonance_p) | extracted; CI |
+| frequency pushing, mid-band | vdd +30 mV | 7.40 MHz/V (ff) | 10.43 | 10.43 (tt) | at most 50 (stretch) | extracted; CI (push) |
+| frequency pushing, mid-band | 1.71-1.89 V | 6.8 MHz/V (ss) | 11.8 | 11.8 (tt) | | model; records (b71b143's cells) |
+| frequency against temperature, mid-band | linear fit from -+ 20 C | -0.233 MHz/K (tt) | -0.233 | -0.201 (ff) | | model; records (b71b143's cells) |
+| swing with mismatch, least of 20 samples | mid-band | 1.311 V (ss, b71b143's cells) | 1.338 | 1.344 (ff, b71b143's cells) | at least 0.8 (swing_mismatch, at tt) | extracted; CI at tt, mismatch at ss and ff |
+| waveform asymmetry with mismatch, worst of 20 | mid-band | 1.30% (ff, b71b143's cells) | 2.51 | 2.51 (tt) | at most 10 (symmetry_mismatch, at tt) | extracted; CI at tt, mismatch at ss and ff (b71b143's cells: 2.20 at ss) |
+| largest voltage across two terminals of any MOS | every code and vtune | 1.822 V (tt) | 1.822 | 1.904 (ff) | at most 1.95 (the project's stress rows) | extracted; CI (tune; at the CI crossings of main at most 1.910; crossings on b71b143's cells at most 1.910) |
+| amplitude loop: overshoot after a current step out of the detector's hold | mid-band | 0.13% (ss) | 3.52 | 11.8 (ff) | at most 30 (the project's) | extracted; CI (alc_step; before the filtered set point the bench stepped ibias by 5%: docs/review.md) |
+| amplitude loop: settling after the step, 2% | mid-band | 16.5 ns (ff) | 17.9 | 23.8 (ss) | at most 80 (the project's) | extracted; CI |
+| amplitude loop: start, kick to 2% of the swing | mid-band | 15.2 ns (ff) | 17.2 | 17.2 (tt) | at most 30 (the project's) | extracted; CI |
+| open band pin (towards 0.9 V through 10 Mohm) | | 0.030 V (ff) | 0.051 | 0.073 (ss) | at most 0.3 (the project's) | extracted; CI (openpin; crossings on b71b143's cells at most 0.085) |
+| model against transistors, frequency, worst held-out point | every code | 0.075% (tt) | 0.075 | 0.099 (ff) | at most 1.5 (model_agreement) | model and extracted; CI (model) |
+| model against transistors, buffer output / current, worst held-out point | every code | 0.61 / 0.22% (tt, ff) | 0.61 / 0.22 | 0.99 / 0.52 (ss) | | model and extracted; CI (model) |
+
+## The tune line and the ibias pin
+
+**vtune.** The varactors' sources and drains sit on the pin, shunted to vss
+inside the macro by about 11 pF of MIM (no series resistor): the pin
+carries 12.45 pF at tt (13.36 at ss, 11.58 at ff; vtune_drv's .ac, CI), so a
+driver of R ohm puts the tune path's pole at 1 / (2 pi R C) = 12.8 GHz ohm
+/ R at tt (11.9 at ss, 13.7 at ff): 12.8 MHz through 1 kohm, 1.28 MHz
+through 10 kohm. A PLL's loop filter sees this pole in series with its own.
+
+**ibias.** pn takes the pin's current as noiseless. The pin reaches f
+through the amplitude loop's set point (behind a low-pass filter near
+12 kHz), the varactor's n-well (behind its own, near 0.6 kHz) and the
+copies of ibias that no filter covers. ibias_sens (sens) splits the pin's
+K in oscillation into those paths and gives each filter's gain; their
+bound |K_fast| + |K_setpoint| g_setpoint + |K_well| g_well is the pin's FM
+gain at an offset. With pn's total (CI), the pin current noise that costs
+1 dB of the estimate, i = sqrt(0.26 L 2 df^2) / K_pin:
+
+| corner | pin's FM gain at 100 kHz / 1 MHz (bound) | pin current noise for 1 dB at 100 kHz / 1 MHz |
+|---|---|---|
+| tt | 21.4 / 9.0 kHz per uA | 88 / 101 pA/rtHz |
+| ss | 38.6 / 20.8 kHz per uA | 76 / 59 pA/rtHz |
+| ff | 8.2 / 2.6 kHz per uA | 98 / 252 pA/rtHz |
+
+So the reference that feeds ibias should carry at most about 59 pA/rtHz at
+1 MHz and 76 pA/rtHz at 100 kHz (the worst corner, ss) for pn's figures to
+hold within 1 dB. The set point's charger, which fills its filter at
+power-up, wakes for a step of ibias of more than about 1% (a move of the
+unfiltered threshold past its dead zone of about +-6 mV): such a step
+reaches the swing at once, and only smaller and slower moves, noise
+among them, are filtered (docs/failures.md F28).
 
 Phase noise is an ESTIMATE: ngspice has no periodic noise analysis and its
 devices are silent in transient, so pn (pn/) combines an impulse
