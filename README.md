@@ -55,57 +55,72 @@ typical and max over the corners and crossings, each marked extracted,
 schematic or model and naming its run, with the plots. Below: every row of
 the specification and of the project at the three corners, from
 build/signoff/kumtank/spec/values.csv and the benches' logs of the CI run
-(`.ci/run` on a clean clone with an empty HOME) of commit b71b143: `make
-test` took 899 s on 8 cores, `signoff run signoff/kumtank.toml` ended
-SIGNOFF PASS (spec 28 of 28 items met, faults 2 of 2 caught) and
-signoff/kumtank_drawn.toml SIGNOFF PASS; signoff/pending is empty. The
-core, varactor and band array are simulated extracted (C only, Magic's
-netlist with each MOS's fingers merged, `make extract`), the other blocks
-from their schematics; signoff labels every figure "schematic" while any
-block of a bench is. Phase-noise figures are ESTIMATES (impulse
-sensitivity function from charge kicks and .noise densities along the
-cycle, the amplitude loop's nodes through their DC impedance matrix:
-docs/blocks/pn.md).
+(`.ci/run` on a clean clone with an empty HOME) of commit 2bfb8c3: `make
+test` took 2566 s on 8 cores (over the 30 minutes aimed at; docs/review.md,
+bench times), `signoff run signoff/kumtank.toml` ended SIGNOFF PASS (spec
+32 of 32 items met, faults 3 of 3 caught) and signoff/kumtank_drawn.toml
+SIGNOFF PASS. signoff/pending lists one item: the amplitude loop's layout,
+not drawn yet. The core, varactor, band array and buffer are simulated
+extracted (C only, Magic's netlist with each MOS's fingers merged, `make
+extract`), the other blocks from their schematics; signoff labels every
+figure "schematic" while any block of a bench is. Phase-noise figures are
+ESTIMATES (impulse sensitivity function from charge kicks and .noise
+densities along the cycle, the amplitude loop's nodes through their DC
+impedance matrix: docs/blocks/pn.md).
 
 | row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function | main.buf_vpk | 0.530 V | 0.493 | 0.544 | at least 0.4 V | met |
+| function_tt, function | main.buf_vpk | 0.516 V | 0.486 | 0.527 | at least 0.4 V | met |
 | coverage_low | tune.f_lo_ghz | 2.174 GHz | 2.055 | 2.305 | at most 2.36 | met (55 MHz to spare at ff) |
-| coverage_high | tune.f_hi_ghz | 2.667 GHz | 2.547 | 2.796 | at least 2.52 | met (27 MHz to spare at ss) |
-| band_overlap | tune.overlap_min_pct | 39.2% | 37.2 | 39.6 | at least 20% | met |
-| phase_noise | pn.pn_1mhz_dbc | -115.06 dBc/Hz (ESTIMATE) | -110.71 | -120.96 | at most -108 | met |
-| swing | tune.swing_min_vpk | 1.350 V (largest 1.470) | 1.327 (1.465) | 1.341 (1.497) | at least 0.8 V | met |
-| swing_mismatch | main.swing_vpk | 1.327 V least of 20 samples | | | at least 0.8 V | met |
-| symmetry_mismatch | main.sym_pct | 1.78% worst of 20 samples | | | at most 10% | met |
-| startup | startup.t90_ns | 31.4 ns | 36.9 | 27.6 | at most 100 ns | met |
-| source_resonance_n | srcres.ratio_n | 1.013 | 1.018 | 1.011 | 0.85 to 1.15 | met |
-| source_resonance_p | srcres.ratio_p | 1.003 | 1.007 | 0.989 | 0.85 to 1.15 | met |
-| current | main.i_total_ma | 3.644 mA | (3.726) | (3.584) | at most 5 mA (tt) | met |
-| model_agreement | model.freq_err_pct | 0.073% | 0.079 | 0.099 | at most 1.5% | met |
-| tail_advantage (stretch) | pn.tail_gain_db | 10.69 dB | 4.35 | 17.63 | at least 6 dB | missed at ss (stretch: gates nothing) |
-| pushing (stretch) | push.pushing_mhz_v | 11.3 MHz/V | 11.0 | 7.95 | at most 50 | met |
-| model_fit (project) | model.fit_err_pct | 0.084% | 0.070 | 0.066 | at most 1.5% | met |
-| stress_main (project) | main.vstress_v | 1.806 V | 1.711 | 1.902 | at most 1.95 V | met |
-| stress_tune (project) | tune.vstress_v | 1.822 V | 1.841 | 1.902 | at most 1.95 V | met |
-| stress_varactor (project) | tune.var_vstress_v | 1.822 V | 1.841 | 1.807 | at most 1.95 V | met |
-| openpin_low / _swing / _function (project, R16) | openpin | 0.050 / 1.421 / 0.535 V | 0.073 / 1.408 / 0.499 | 0.030 / 1.429 / 0.551 | 0.3 / 0.8 / 0.4 V | met |
-| alc_overshoot / alc_settle / alc_start_settle (project, R13) | alc_step | 0.34% / 23.8 / 18.0 ns | 0.12 / 41.9 / 15.8 | 0.61 / 15.6 / 15.6 | 30% / 80 / 30 ns | met |
-| amplitude_steady (project, R13) | main.env_ripple_pct at -40/85 C x 1.71/1.89 V | 0.55% largest of four | 0.71 | 0.43 | at most 5% | met |
-| swing_ / function_ / stress_crossings (project) | main at -40/85 C x 1.71/1.89 V | 1.334 V / 0.493 / 1.902 worst | 1.385 / 0.476 / 1.895 | 1.239 / 0.493 / 1.907 | 0.8 / 0.4 / 1.95 V | met |
+| coverage_high | tune.f_hi_ghz | 2.666 GHz | 2.547 | 2.795 | at least 2.52 | met (27 MHz to spare at ss) |
+| band_overlap | tune.overlap_min_pct | 39.1% | 37.1 | 39.4 | at least 20% | met |
+| phase_noise | pn.pn_1mhz_dbc | -118.02 dBc/Hz (ESTIMATE) | -115.41 | -120.88 | at most -108 | met (the project's targets -122.0 / -123.5 / -120.5: met at ff only) |
+| swing | tune.swing_min_vpk | 1.349 V | 1.324 | 1.342 | at least 0.8 V | met |
+| swing_mismatch | main.swing_vpk | 1.338 V least of 20 samples | | | at least 0.8 V | met |
+| symmetry_mismatch | main.sym_pct | 2.51% worst of 20 samples | | | at most 10% | met |
+| startup | startup.t90_ns (against main's steady swing) | 33.8 ns | 40.6 | 29.6 | at most 100 ns | met |
+| source_resonance_n | srcres.ratio_n | 1.017 | 1.023 | 1.015 | 0.85 to 1.15 | met |
+| source_resonance_p | srcres.ratio_p | 1.006 | 1.009 | 0.992 | 0.85 to 1.15 | met |
+| current | main.i_total_ma | 3.811 mA | (3.894) | (3.754) | at most 5 mA (tt) | met |
+| model_agreement | model.freq_err_pct | 0.075% | 0.086 | 0.099 | at most 1.5% | met |
+| tail_advantage (stretch) | pn.tail_gain_db | 13.60 dB | 9.04 | 17.52 | at least 6 dB | met (at ss the rival's tail leaves saturation, Vds 0.21 V; pn says so) |
+| pushing (stretch) | push.pushing_mhz_v | 10.4 MHz/V | 10.1 | 7.40 | at most 50 | met |
+| model_fit (project) | model.fit_err_pct | 0.084% | 0.070 | 0.069 | at most 1.5% | met |
+| stress_main (project) | main.vstress_v | 1.810 V | 1.715 | 1.904 | at most 1.95 V | met |
+| stress_tune (project) | tune.vstress_v | 1.822 V | 1.840 | 1.904 | at most 1.95 V | met |
+| stress_varactor (project) | tune.var_vstress_v (the capacitor MOS) | 1.822 V | 1.840 | 1.807 | at most 1.95 V | met |
+| openpin_low / _swing / _function (project, R16) | openpin | 0.051 / 1.421 / 0.522 V | 0.073 / 1.408 / 0.490 | 0.030 / 1.430 / 0.533 | 0.3 / 0.8 / 0.4 V | met |
+| alc_overshoot / alc_settle / alc_start_settle (project, R13) | alc_step (a current step out of the detector's hold) | 3.5% / 17.9 / 17.2 ns | 0.13 / 23.8 / 15.8 | 11.8 / 16.5 / 15.2 | 30% / 80 / 30 ns | met |
+| startup_filtered (project, R28) | startup.filt_err_pct (the filtered set point at 100 ns) | 0.075% | 0.19 | 0.22 | at most 1% | met |
+| amplitude_steady (project, R13) | main.env_ripple_pct at -40/85 C x 1.71/1.89 V | 0.49% largest of four | 0.65 | 0.83 | at most 5% | met |
+| swing_ / function_ / stress_crossings (project) | main at -40/85 C x 1.71/1.89 V | 1.327 V / 0.482 / 1.905 worst | 1.379 / 0.468 / 1.899 | 1.232 / 0.481 / 1.910 | 0.8 / 0.4 / 1.95 V | met |
+| vtune_ripple (project, R22) | main.vtune_ripple_mv | 4.07 mV | 4.32 | 2.81 | at most 10 mV | met |
+| vtune_driver (project, R22) | vtune_drv.df_mhz (0 ohm against 10 kohm) | 0.60 MHz | 0.34 | 0.61 | at most 1 MHz | met |
+| well_settle (project) | well_start.nw_settle_us | 0.53 us | 0.62 | 0.56 | at most 1 us | met |
+
+The phase-noise budget (docs/blocks/pn.md): every FM group but the bench's
+vtune driver together reads -92.0 / -87.8 / -102.3 dBc/Hz at 100 kHz and
+-119.8 / -116.0 / -128.4 at 1 MHz (tt/ss/ff), against a budget 6 dB under
+the core and tank (-110.7 / -112.4 / -109.1 and -130.8 / -132.5 /
+-129.1): over, by the amplitude loop's unfiltered devices, the core's bias
+gates and the varactor's gates (docs/failures.md F24).
 
 The planted faults, run by signoff on patched copies in the same run: the
 nfet source inductor at f0 in place of 2 f0 (tests/faults/ls_n_f0.patch)
 reads ratio_n 0.80 at every corner and fails source_resonance_n; band bits
 1 and 2 at swapped weights (tests/faults/band_swap.patch) read
-freq_err_pct 5.95 / 6.38 / 5.16 (tt/ss/ff) and fail model_agreement. The
-drawn blocks' own configuration (signoff/kumtank_drawn.toml) ended SIGNOFF
-PASS in the same run: DRC (KLayout and Magic) and LVS of the core,
-varactor and band array, their rows on the layout (band_q_on 52.7 / 48.2
-/ 58.1, band_step 45.1 / 52.1 / 38.8 fF, var_delta_c 73.4 / 82.3 / 63.6
-fF, core_gm 6.55 / 7.04 / 6.11 mS at tt/ss/ff) and the planted layout
-fault, caught by LVS. The crossings, mismatch at ss and ff and start-up at
-codes 0 and 7 (outside CI) are in docs/review.md: every row is met at all
-six crossings.
+freq_err_pct 5.84 / 6.41 / 5.10 (tt/ss/ff) and fail model_agreement; the
+vtune filter's MIM left out (tests/faults/vtune_mim.patch) reads
+vtune_ripple_mv 50.0 / 70.8 / 28.9 and fails vtune_ripple. The drawn
+blocks' own configuration (signoff/kumtank_drawn.toml) ended SIGNOFF PASS
+in the same run: DRC (KLayout and Magic) and LVS of the core, varactor,
+band array and buffer, their rows on the layout (band_q_on 52.7 / 48.2 /
+58.1, band_step 45.1 / 52.1 / 38.8 fF, var_delta_c 73.3 / 82.1 / 63.4 fF,
+core_gm 6.55 / 7.04 / 6.11 mS, buf_out_vpk 0.522 / 0.486 / 0.538 V at
+tt/ss/ff) and the planted layout fault, caught by LVS. The crossings,
+mismatch at ss and ff and start-up at codes 0 and 7 (outside CI) in
+docs/review.md were run on the cells of b71b143, before the fourth stage's
+changes, and not again since.
 
 ## Install and run
 
@@ -135,12 +150,14 @@ system's packages where they are missing), then calls `make test`.
     make records   # outside CI: the model bench at tt/ss/ff, then the model over vtune, supply, temperature
     make records-transistor  # outside CI: pn and startup at tt, kept for the plots
     make plots     # outside CI: docs/plot_*.png from build/records/ (needs matplotlib)
+    make sens      # outside CI: ibias_sens (the ibias pin's sensitivity) and fm_check at every corner
+    make startup-long  # outside CI: startup's run to five time constants of the set point's filter (hours)
 
 `make test` runs, in order: the check that generated files are up to date
-(benches/stress_saves.inc and the three patches in tests/faults/ that
+(benches/stress_saves.inc and the four patches in tests/faults/ that
 make_patches.sh writes, each written by the script it names), the unit
-tests (tests/test_pn.py, tests/test_oscmeas.py, tests/test_merge_fingers.py,
-tests/test_model_fit.py), the dead-core case
+tests (tests/test_*.py: pn, oscmeas, alcmeas where present, sensmeas,
+fmcheck, merge_fingers, model_fit), the dead-core case
 (tests/dead_core.sh: the pfet pair wired as diodes, on the schematics;
 main, startup and tune must print no passing figure), `make osdi`, `make extract` (the
 layouts, `signoff extract` of each drawn block, and
@@ -148,9 +165,10 @@ tools/merge_fingers.py, which writes each extracted MOS's fingers as one
 device with the same nets, junction areas and wiring capacitors: the
 netlists build/merged/*.spice that signoff/kumtank.toml names, a third of
 the simulation time of Magic's finger-by-finger netlist), then
-`signoff run signoff/kumtank.toml` with its two planted faults (Ls_n sized
+`signoff run signoff/kumtank.toml` with its three planted faults (Ls_n sized
 for f0, caught by srcres; band bits 1 and 2 wired to swapped weights in the
-band array's schematic and drawing, caught by the model bench) and each
+band array's schematic and drawing, caught by the model bench; the vtune
+filter's MIM left out, caught by main's vtune_ripple) and each
 bench run's wall time, and `signoff run
 signoff/kumtank_drawn.toml` (DRC, LVS, extraction and one row on each drawn
 block, with the planted layout fault: a cross-coupling strap of the core
@@ -159,8 +177,9 @@ drawn to the wrong tank node). One bench while designing:
     signoff sim signoff/kumtank.toml BENCH --corner tt
 
 with BENCH one of main, tune, startup, srcres, push, openpin, alc_step, pn, model,
-and the blocks' own benches var_cv, band_stress, core_gm and core_ss (run
-while designing; in signoff/kumtank.toml no row uses them).
+vtune_drv, well_start, and the benches that no row uses: ibias_sens and
+fm_check (`make sens`), startup_long (`make startup-long`) and the blocks'
+own var_cv, band_stress, core_gm and core_ss (run while designing).
 
 ## Layout of the repository
 
