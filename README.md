@@ -156,7 +156,7 @@ system's packages where they are missing), then calls `make test`.
 `make test` runs, in order: the check that generated files are up to date
 (benches/stress_saves.inc and the four patches in tests/faults/ that
 make_patches.sh writes, each written by the script it names), the unit
-tests (tests/test_*.py: pn, oscmeas, alcmeas where present, sensmeas,
+tests (tests/test_*.py: pn, oscmeas, sensmeas,
 fmcheck, merge_fingers, model_fit), the dead-core case
 (tests/dead_core.sh: the pfet pair wired as diodes, on the schematics;
 main, startup and tune must print no passing figure), `make osdi`, `make extract` (the
