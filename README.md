@@ -185,9 +185,10 @@ own var_cv, band_stress, core_gm and core_ss (run while designing).
 
 - cells/: the SPICE cells, with the reason for each size beside the device.
 - layout/: a Magic Tcl script a drawn block (kumtank_core, kumtank_var,
-  kumtank_band) and gds_png.py, which draws the PNGs in docs/.
-- benches/: ngspice decks; oscmeas.py and alcmeas.py, which read their
-  output and print a figure only from an oscillation they have checked;
+  kumtank_band, kumtank_buf) and gds_png.py, which draws the PNGs in docs/.
+- benches/: ngspice decks; oscmeas.py, alcmeas.py, sensmeas.py and
+  fmcheck.py, which read their output and print a figure only from an
+  oscillation they have checked;
   gen_saves.py (writes stress_saves.inc); crossings.sh.
 - model/: the Verilog-A model kumtank.va; fit.py (its fit and the
   comparison), bench.py (the model bench, a command bench: transistor runs,
