@@ -137,6 +137,18 @@ only).
    per-group lines above them sum each group's nodes without their
    correlation; the part lines keep it. The budget and the shares are the
    project's own (they gate nothing).
+   **A filter's C across two inner nodes.** The amplitude loop's groups
+   are every plate of a kumtank_alc MIM that is neither a supply nor on
+   tp/tn. A plate whose only MIM goes to another inner node (the set
+   point's vgbf, with its 4 pF to vgb) is read against that node, in the
+   step (its held move less the other node's) and in the `.noise` (a VCVS
+   across the two): its FM is that of the filtered difference, and the
+   common part is counted once, on the other node's own group. Read
+   against ground, vgbf's group had read -103.7 / -133.7 dBc/Hz at tt
+   (vgb's noise counted again); against vgb -107.2 / -148.5 (pn at tt on
+   the cells of 24b8a93, before and after, commits 0bc4784's estimate and
+   24b8a93's). A MIM between two inner nodes neither of which has a MIM to
+   a supply stops the estimate (tests/test_pn.py).
    **vtune.** The vtune group is stepped at the varactors' node itself: the
    bench's source and `.ic` on the node move together, so the node holds
    its step from the run's start and K is not read from a step still
