@@ -518,3 +518,7 @@ of the cells as they stood then (the run is named with each figure).
   12 kHz with its start path (F25), the well filtered at 0.6 kHz with its
   start path (F27): the reference group 8-10 dB lower, the well under its
   share, the total 3 dB (tt) and 4.7 dB (ss) lower at 1 MHz.
+- Attempt 2 (the core's bias gates: the loop's steering tail fed from a
+  filtered copy of ibias, with its own start path) was under way when this
+  record was written and is not in these cells; attempt 3 not made. The
+  targets stay open with the best figures above.
