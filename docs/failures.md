@@ -519,6 +519,18 @@ of the cells as they stood then (the run is named with each figure).
   start path (F27): the reference group 8-10 dB lower, the well under its
   share, the total 3 dB (tt) and 4.7 dB (ss) lower at 1 MHz.
 - Attempt 2 (the core's bias gates: the loop's steering tail fed from a
-  filtered copy of ibias, with its own start path) was under way when this
-  record was written and is not in these cells; attempt 3 not made. The
-  targets stay open with the best figures above.
+  filtered copy of ibias, 3.3 Mohm into 4 pF to vdd, with its own start
+  key): pn at tt read the part -103.7 / -130.8 dBc/Hz (from -96.4 /
+  -124.1) and pn_1mhz_dbc -119.32, at ss -98.0 / -125.0 and -117.93,
+  still over the share; startup's t90 rose to 48.6 / 57.5 / 43.7 ns (the
+  drive arrives with the key). Made on a working copy of these cells
+  (`signoff sim signoff/kumtank.toml BENCH --corner C --samples 0 -j 1`),
+  not merged here: it has not been through CI.
+- Attempt 3 (more of the integrator's DC gain, for more suppression on
+  the bias gates), in a scratch copy: rx 250 kohm failed alc_start_settle
+  at ff transistors with passives high (38.4 ns against 30) for 0.9 dB;
+  the OTA's gm doubled made main squeg at ff, -40 C, 1.89 V (env_ripple
+  6.0% against 5%, as F17). Not kept.
+- The targets stay open with the best merged figures above; the next
+  parts named by the .noise of the bias gates after attempt 2 are the
+  loop's output-mirror diode and the core's replica.
