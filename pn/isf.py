@@ -501,46 +501,11 @@ class Osc:
         nodes: injection nodes; qnode[n]: kick charge; nodes in 'half' repeat
         every half period (source nodes of a symmetric pair), so only NPH/2
         phases are kicked.  Returns (h, clean run data, kick times)."""
-        T = 1 / self.f0
-        tk = [T + k * T / NPH for k in range(NPH)]
-        # kick i(t) = v(ka) exp(-(t - v(kt))^2 / (2 sigma^2)) into node n: no
-        # breakpoint; charge = v(ka) sigma sqrt(2 pi)
-        kick_src = '\n'.join(f'vka_{n} ka_{n} 0 dc 0\nvkt_{n} kt_{n} 0 dc 1\n'
-                             f'bk_{n} 0 {n} i = v(ka_{n})*exp(-0.5*((time-v(kt_{n}))/{KICK_SIG:g})^2)'
-                             for n in nodes)
-
-        def pulse(n, k, sign=1.0):
-            amp = sign * qnode[n] / (KICK_SIG * math.sqrt(2 * math.pi))
-            return [f'alter vka_{n} dc = {amp:.9g}', f'alter vkt_{n} dc = {tk[k]:.9g}']
-
-        zero = []
-        runs = [('clean', list(zero))]
-        for n in nodes:
-            for k in range(NPH // 2 if n in half else NPH):
-                runs.append((f'k_{n}_{k}', zero + pulse(n, k)))
-        sv = ['tp', 'tn'] + [s for s in save if s not in ('tp', 'tn')]
-        data = self.restored('isf', runs, sv, extra=kick_src)
-        c = data['clean']
-        vdc = c['v(tp)'] - c['v(tn)']
-        fc, vpkc = check_osc(c['time'], vdc, f'{self.tag} clean run', tmin=self.trun - self.twin)
-        if abs(vpkc / self.vpk - 1) > 0.03 or abs(fc / self.f0 - 1) > 0.003:
-            raise PnError(f'{self.tag}: clean run drifted from the settled state '
-                          f'({vpkc:.3f} V vs {self.vpk:.3f} V, {fc / 1e9:.4f} vs {self.f0 / 1e9:.4f} GHz)')
-        self.clean_vpk = vpkc
-        # phase over the run's last WIN, long after the kick's AM has settled
+        h, spread, data, c, vdc, tk, pulse, kick_src, sv = self._kicks('isf', nodes, qnode, half, save)
+        self.clean_vpk = check_osc(c['time'], vdc, f'{self.tag} clean run', tmin=self.trun - self.twin)[1]
         tfrom, tto = self.trun - WIN - 0.5e-9, self.trun - 0.5e-9
-        h, spread = {}, 0.0
-        for n in nodes:
-            m = NPH // 2 if n in half else NPH
-            hv = np.zeros(NPH)
-            for k in range(m):
-                d = data[f'k_{n}_{k}']
-                ph, sp = phase_shift(d['time'], d['v(tp)'] - d['v(tn)'], c['time'], vdc, self.f0, tfrom, tto)
-                hv[k] = ph / qnode[n]
-                spread = max(spread, sp / qnode[n])
-            if m < NPH:
-                hv[m:] = hv[:m]
-            h[n] = hv
+        zero = []
+        nruns = 1 + sum(NPH // 2 if n in half else NPH for n in nodes)
         hmax = max(np.max(np.abs(v)) for v in h.values())
         # sign and linearity: the opposite kick at the first node's largest |h|
         # and half a period later (two phases, design review R9), with the
@@ -575,8 +540,64 @@ class Osc:
                               f'+q gives {h[n][k]:.4g}, -q gives {hn:.4g} rad/C')
         self.h, self.isf_spread = h, spread / hmax
         self.clean, self.tk = c, tk
-        log(f'{self.tag}: ISF from {len(runs) + 3} runs; window spread {100 * self.isf_spread:.2f}% of max |h|')
+        log(f'{self.tag}: ISF from {nruns + 3} runs; window spread {100 * self.isf_spread:.2f}% of max |h|')
         return h
+
+    def _kicks(self, name, nodes, qnode, half, save):
+        """A clean run and one kicked run per node and phase, from the saved
+        state; h (rad/C) from the phase over the run's last WIN. Returns
+        (h, spread, runs' data, clean data, clean v(tp)-v(tn), kick times,
+        pulse(n, k, sign), kick sources, saved nets)."""
+        T = 1 / self.f0
+        tk = [T + k * T / NPH for k in range(NPH)]
+        # kick i(t) = v(ka) exp(-(t - v(kt))^2 / (2 sigma^2)) into node n: no
+        # breakpoint; charge = v(ka) sigma sqrt(2 pi)
+        kick_src = '\n'.join(f'vka_{n} ka_{n} 0 dc 0\nvkt_{n} kt_{n} 0 dc 1\n'
+                             f'bk_{n} 0 {n} i = v(ka_{n})*exp(-0.5*((time-v(kt_{n}))/{KICK_SIG:g})^2)'
+                             for n in nodes)
+
+        def pulse(n, k, sign=1.0):
+            amp = sign * qnode[n] / (KICK_SIG * math.sqrt(2 * math.pi))
+            return [f'alter vka_{n} dc = {amp:.9g}', f'alter vkt_{n} dc = {tk[k]:.9g}']
+
+        # the runs' files are named by their labels: another node set's runs
+        # carry their name in front
+        pre = '' if name == 'isf' else name + '_'
+        runs = [(pre + 'clean', [])]
+        for n in nodes:
+            for k in range(NPH // 2 if n in half else NPH):
+                runs.append((f'{pre}k_{n}_{k}', pulse(n, k)))
+        sv = ['tp', 'tn'] + [s for s in save if s not in ('tp', 'tn')]
+        data = {label[len(pre):]: d for label, d in self.restored(name, runs, sv, extra=kick_src).items()}
+        c = data['clean']
+        vdc = c['v(tp)'] - c['v(tn)']
+        fc, vpkc = check_osc(c['time'], vdc, f'{self.tag} clean run', tmin=self.trun - self.twin)
+        if abs(vpkc / self.vpk - 1) > 0.03 or abs(fc / self.f0 - 1) > 0.003:
+            raise PnError(f'{self.tag}: clean run drifted from the settled state '
+                          f'({vpkc:.3f} V vs {self.vpk:.3f} V, {fc / 1e9:.4f} vs {self.f0 / 1e9:.4f} GHz)')
+        # phase over the run's last WIN, long after the kick's AM has settled
+        tfrom, tto = self.trun - WIN - 0.5e-9, self.trun - 0.5e-9
+        h, spread = {}, 0.0
+        for n in nodes:
+            m = NPH // 2 if n in half else NPH
+            hv = np.zeros(NPH)
+            for k in range(m):
+                d = data[f'k_{n}_{k}']
+                ph, sp = phase_shift(d['time'], d['v(tp)'] - d['v(tn)'], c['time'], vdc, self.f0, tfrom, tto)
+                hv[k] = ph / qnode[n]
+                spread = max(spread, sp / qnode[n])
+            if m < NPH:
+                hv[m:] = hv[:m]
+            h[n] = hv
+        return h, spread, data, c, vdc, tk, pulse, kick_src, sv
+
+    def node_isf(self, name, nodes, qnode, half=()):
+        """h (rad/C) of further nodes, from their own clean run and kicks
+        (as isf, without its sign check); the ISF of isf() is kept as it
+        is. Returns ({node: h}, spread as a fraction of the largest |h|)."""
+        h, spread, _, _, _, _, _, _, _ = self._kicks(name, nodes, qnode, half, ())
+        hmax = max(np.max(np.abs(v)) for v in h.values())
+        return h, spread / hmax
 
     def at_phases(self, node):
         """Node voltage of the clean run at the NPH kick phases."""
@@ -625,15 +646,20 @@ class Osc:
             log(f'{self.tag}: FM node {node}: step {dvn * 1e3:.2f} mV, K = {out[node] / 1e6:.2f} MHz/V')
         return out
 
-    def fm_noise(self, gains, src, extra='', subsets=None, refs=None):
+    def fm_noise(self, gains, src, extra='', subsets=None, refs=None, devices=None):
         """One-sided S of sum_i K_i v(node_i) (Hz^2/Hz) at OFFSETS, from .noise at
         the DC point (a VCVS chain in this measurement deck only).  subsets
         ({name: nodes}) adds one chain per subset, the same sum over those
         nodes alone, so that a part's nodes add coherently; their S is left
         in self.fm_subset_sv[name]. refs ({node: reference node}) reads a
-        node against another node rather than ground."""
+        node against another node rather than ground. devices ({key: the
+        name of ngspice's per-generator output vector}) reads each such
+        device's own share of every output (.noise with a summary at every
+        point), left in self.fm_dev_sv[key] for the whole chain and in
+        self.fm_dev_subset[name][key], self.fm_dev_node[node][key]."""
         subsets = subsets or {}
         refs = refs or {}
+        devices = devices or {}
         lines, prev = [], '0'
         for i, (n, k) in enumerate(sorted(gains.items())):
             lines.append(f'efm{i} fm{i} {prev} {n} {refs.get(n, 0)} {k:.9g}')
@@ -657,18 +683,29 @@ class Osc:
         lines.append('rfmin fmin 0 1k')
         outs += [f'fmn{i}' for i in range(len(per))]
         files = [f'{self.tag}_fmout{i}.dat' for i in range(len(outs))]
-        ctl = ''.join(f'noise v({o}) vfmin dec 1 {OFFSETS[0]:g} {OFFSETS[-1]:g}\n'
-                      f'setplot previous\nwrdata {f} onoise_spectrum\ndestroy all\n'
+        dkeys = sorted(devices)
+        vecs = ' '.join(['onoise_spectrum'] + [devices[k] for k in dkeys])
+        summary = ' 1' if devices else ''
+        ctl = ''.join(f'noise v({o}) vfmin dec 1 {OFFSETS[0]:g} {OFFSETS[-1]:g}{summary}\n'
+                      f'setplot previous\nwrdata {f} {vecs}\ndestroy all\n'
                       for o, f in zip(outs, files))
         p = self.deck('fmnoise', '\n'.join(lines) + '\n' + extra, ctl)
         run_ngspice(p, self.work)
 
-        def s_of(f):
+        def s_of(f, vec='onoise_spectrum'):
             d = read_wrdata(os.path.join(self.work, f), len(OFFSETS))
-            return np.interp(OFFSETS, d['frequency'], d['onoise_spectrum'] ** 2)
+            if vec.lower() not in d:
+                raise PnError(f'{f}: no column {vec}')
+            return np.interp(OFFSETS, d['frequency'], d[vec.lower()] ** 2)
+
+        def devs_of(f):
+            return {k: s_of(f, devices[k]) for k in dkeys}
         names = sorted(subsets)
         self.fm_subset_sv = {name: s_of(files[1 + j]) for j, name in enumerate(names)}
         self.fm_node_sv = {n: s_of(files[1 + len(names) + i]) for i, n in enumerate(per)}
+        self.fm_dev_sv = devs_of(files[0])
+        self.fm_dev_subset = {name: devs_of(files[1 + j]) for j, name in enumerate(names)}
+        self.fm_dev_node = {n: devs_of(files[1 + len(names) + i]) for i, n in enumerate(per)}
         return s_of(files[0])
 
 

@@ -14,7 +14,7 @@ import re
 import numpy as np
 
 from isf import (KB, KICK_FRAC, MOS_MODELS, NPH, OFFSETS, Osc, PnError, db, flatten,
-                 freq_shift, log, mos_noise, parse_subckts, read_wrdata, run_ngspice, spice_lines, split_params,
+                 freq_shift, isf_line, log, mos_noise, parse_subckts, read_wrdata, run_ngspice, spice_lines, split_params,
                  top_lines, total)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -267,6 +267,46 @@ def mim_refs(pairs, absolute):
     return refs
 
 
+def loop_moving(els):
+    """The amplitude loop's MOS whose bias moves with the tank, so that their
+    noise must be taken along the cycle, not at the DC point: the detector
+    followers (a gate on the inner plate of a kumtank_alc MIM whose other
+    plate is tp or tn) and every other loop MOS with its drain or source on
+    a follower's source (the hold's sink). Returns (followers, others)."""
+    alc = [e for e in els if e['kind'] == 'x' and e['cells'] and e['cells'][0] == 'kumtank_alc']
+    coupled = set()
+    for e in alc:
+        if e['model'] == 'sky130_fd_pr__cap_mim_m3_1' and any(n in ('tp', 'tn') for n in e['nets'][:2]):
+            coupled.update(n for n in e['nets'][:2] if n not in ('tp', 'tn') and n not in SUPPLY_NETS)
+    mos = [e for e in alc if e['model'] in MOS_MODELS]
+    followers = [e for e in mos if e['nets'][1] in coupled]
+    holds = {e['nets'][2] for e in followers} - set(SUPPLY_NETS)
+    others = [e for e in mos if e not in followers and (e['nets'][0] in holds or e['nets'][2] in holds)]
+    if alc and not followers:
+        raise PnError('kumtank_alc: no detector follower found (no MOS gate on a MIM plate coupled to tp/tn)')
+    return followers, others
+
+
+MIM_F_UM2 = 2e-15     # F/um^2, cap_mim_m3_1's area capacitance (sizes the loop nodes' kicks only)
+KICK_V_LOOP = 0.01    # V: a loop node's kick moves it by about this much on its MIM
+
+
+def mim_c(els, node):
+    """The area capacitance of the MIMs from node to a supply (F)."""
+    c = sum(MIM_F_UM2 * float(e['params']['w']) * float(e['params']['l']) for e in els
+            if e['kind'] == 'x' and e['model'] == 'sky130_fd_pr__cap_mim_m3_1'
+            and node in e['nets'][:2] and any(n in SUPPLY_NETS for n in e['nets'][:2]))
+    if c <= 0:
+        raise PnError(f'node {node}: no MIM to a supply to size its kick')
+    return c
+
+
+def noise_vector(e):
+    """ngspice's per-generator .noise output vector of a kit MOS instance
+    (its subcircuit's inner BSIM4 device)."""
+    return f'onoise.m.{e["name"]}.m{e["model"]}'
+
+
 TAIL_VDS_MIN = 0.3   # V: the rival's tail kept in saturation over the cycle (R7)
 I_FM = 2e-6      # DC current step into a node that does not hold an .ic step
 
@@ -467,7 +507,10 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
     groups, refs = fm_groups(els, tail)
     fm_nodes = sorted({n for _, ns, _, _ in groups for n in ns} | set(refs.values()))
     mos_nets = sorted({n for e in mos for n in e['nets']} - {'0'})
-    osc.isf(nodes, q, half=set(src_nets), save=sorted(set(mos_nets + fm_nodes)))
+    followers, others = ([], []) if tail else loop_moving(els)
+    moving = followers + others
+    moving_nets = sorted({n for e in moving for n in e['nets']} - {'0'})
+    osc.isf(nodes, q, half=set(src_nets), save=sorted(set(mos_nets + fm_nodes + moving_nets)))
     partner = {'tn': ('tp', NPH // 2)}
 
     # device noise along the cycle
@@ -497,6 +540,25 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
         s_s = kt4 * r / (r * r + (2 * w0 * l) ** 2)
         sources.append((f'{pre} series R (as 4kT R/|R+j2w0L|^2)',
                         osc.h_of(a, partner) - osc.h_of(b, partner), np.full(NPH, s_s), {}))
+
+    # the amplitude loop's devices whose bias moves with the tank (the
+    # detector followers and the hold's sink): their noise along the cycle,
+    # and the ISF of their channel nodes from charge kicks (each node's kick
+    # moves it by about KICK_V_LOOP on its MIM; the followers charge the hold
+    # at both tank peaks, so the nodes repeat every half period)
+    loop_nodes = sorted({n for e in moving for n in (e['nets'][0], e['nets'][2])} - set(SUPPLY_NETS))
+    dn_loop, h_loop = {}, {}
+    if moving:
+        dn_loop = mos_noise(work, tag + '_loop', head,
+                            [(e['name'], e['model'], dict(e['params'])) for e in moving],
+                            {e['name']: tuple(osc.at_phases(n) for n in e['nets']) for e in moving})
+        h_loop, loop_spread = osc.node_isf('loopisf', loop_nodes,
+                                           {n: KICK_V_LOOP * mim_c(els, n) for n in loop_nodes},
+                                           half=set(loop_nodes))
+        for n in loop_nodes:
+            log(f'{osc.tag}: ISF of {n} from kicks: mean {np.mean(h_loop[n]):.4g} rad/C '
+                f'({np.mean(h_loop[n]) / (2 * math.pi) * 1e-9:.4g} kHz/uA), '
+                f'from {np.min(h_loop[n]):.4g} to {np.max(h_loop[n]):.4g}; window spread {100 * loop_spread:.2f}%')
 
     # FM from slow nodes
     gains, fm_rep = fm_group_gains(osc, groups, refs)
@@ -532,7 +594,22 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
             if part is not None:
                 subsets.setdefault(part, []).extend(nodes_g)
                 subsets.setdefault(REST, []).extend(nodes_g)
-    fm_s = osc.fm_noise(gains, 'vtun', subsets=subsets, refs=refs)
+    fm_s = osc.fm_noise(gains, 'vtun', subsets=subsets, refs=refs,
+                        devices={e['name']: noise_vector(e) for e in moving})
+    # the moving devices, each its own source: from their .noise at the DC
+    # point, as the FM chains carry them; and along the cycle, weighted by
+    # the ISF of their drain and source nodes from the kicks
+    loop_dev = []
+    for e in moving:
+        d, _, s_, _ = e['nets']
+        h = np.zeros(NPH)
+        for n, sign in ((d, 1.0), (s_, -1.0)):
+            if n not in SUPPLY_NETS:
+                h = h + sign * h_loop[n]
+        sw, sf = dn_loop[e['name']]
+        kick = {df: isf_line(h, sw, sf[df], 2 * math.pi * df) for df in OFFSETS}
+        dcp = {df: osc.fm_dev_sv[e['name']][j] / (2 * df * df) for j, df in enumerate(OFFSETS)}
+        loop_dev.append((e['name'], e in followers, kick, dcp, dcp))
     tot, per = total(sources, fm_s, f0)
     budget = None
     if not tail:
@@ -568,7 +645,7 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
             'i_supply': i_supply,
             'vdd': vdd, 'fm': fm_rep, 'fm_z': zrep, 'fm_break': fm_break, 'spread': osc.isf_spread, 'h': osc.h,
             'vds_min': vds_min, 'state_v': len(osc.state_v), 'state_l': len(osc.state_l),
-            'pm': osc.pm_worst, 'budget': budget}
+            'pm': osc.pm_worst, 'budget': budget, 'loop_dev': loop_dev}
 
 
 def signoff_run():
@@ -622,6 +699,19 @@ def signoff_run():
         if df in BUDGET_OFFSETS:
             print(f'core_tank_{t}_dbc = {db(core_tank[df]):.2f}')
             print(f'fm_rest_{t}_dbc = {db(rows[-1][1][df]):.2f}')
+    # the detector followers (each its own source, added in power): their
+    # term along the cycle weighted by the kicks' ISF, at the DC point as
+    # the FM chains carry it, and as the estimate counts it
+    fol = [x for x in r['loop_dev'] if x[1]]
+    if not fol:
+        raise PnError('no detector follower: followers_* not printed')
+
+    def fsum(i):
+        return db(sum(x[i][1e6] for x in fol))
+    print(f'followers_cycle_1mhz_dbc = {fsum(2):.2f}')
+    print(f'followers_dcpoint_1mhz_dbc = {fsum(3):.2f}')
+    print(f'followers_counted_1mhz_dbc = {fsum(4):.2f}')
+    print(f'followers_agree_db = {fsum(4) - fsum(2):.2f}')
     p_core = r['i_core'] * vdd
     fom = db(r['tot'][1e6]) - 20 * math.log10(r['f0'] / 1e6) + 10 * math.log10(p_core / 1e-3)
     print(f'fom_dbc = {fom:.2f}')
@@ -668,6 +758,12 @@ def report(r, name):
         print(f'*   {name} FM group {label}: {n} node(s), K {k / 1e6:.3f} MHz/V per node '
               f'(step {1e3 * step:.2f} mV{zs}); K^2 Sv/(2 df^2) ESTIMATE ' +
               ', '.join(f'{db(x) if x > 0 else -999:.1f}' for x in b) + ' dBc/Hz at 100k/1M/10M')
+    for dev, fol, kick, dcp, counted in r.get('loop_dev', []):
+        def figs(x):
+            return ', '.join(f'{db(x[df]) if x[df] > 0 else -999:.1f}' for df in OFFSETS)
+        print(f'*   {name} amplitude loop {dev} ({"detector follower" if fol else "on the hold"}), '
+              f'dBc/Hz at 100k/1M/10M ESTIMATE: along the cycle (ISF from kicks) {figs(kick)}; '
+              f'at the DC point (FM chain) {figs(dcp)}; counted {figs(counted)}')
     if r.get('budget'):
         print_budget(r['budget'], name)
 

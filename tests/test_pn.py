@@ -343,3 +343,51 @@ def test_extracted_mos_oriented_as_in_a_schematic():
     assert out[2]['nets'] == ['nt', 'g', 'vss', 'vss'] and out[2]['params'] == {'w': '6', 'as': '1'}
     assert out[3] is els[3]
     assert els[0]['nets'] == ['sp', 'gp1', 'tp', 'vdd']   # the input is not changed
+
+
+def test_fm_noise_gives_each_devices_own_share(tmp_path):
+    # .noise's per-generator outputs: r1's share of 50e6 v(n1) - 20e6 v(n2)
+    # is 50e6^2 4kT R1, and r2's 20e6^2 4kT R2; on n1's own chain, r2 has none
+    osc = isf.Osc(str(tmp_path), 'fmd', 'r1 n1 0 1k\nr2 n2 0 2k\n.temp 27\n')
+    s = osc.fm_noise({'n1': 50e6, 'n2': -20e6}, None, subsets={'a': ['n1']},
+                     devices={'r1': 'onoise_r1', 'r2': 'onoise_r2'})
+    kt4 = 4 * isf.KB * 300.15
+    assert np.allclose(osc.fm_dev_sv['r1'], 50e6 ** 2 * kt4 * 1e3, rtol=1e-3)
+    assert np.allclose(osc.fm_dev_sv['r2'], 20e6 ** 2 * kt4 * 2e3, rtol=1e-3)
+    assert np.allclose(osc.fm_dev_sv['r1'] + osc.fm_dev_sv['r2'], s, rtol=1e-6)
+    assert np.allclose(osc.fm_dev_subset['a']['r1'], 50e6 ** 2 * kt4 * 1e3, rtol=1e-3)
+    assert np.allclose(osc.fm_dev_node['n1']['r2'], 0, atol=1e-30)
+    # a device that ngspice does not name is an error, not a zero
+    with pytest.raises(isf.PnError):
+        osc.fm_noise({'n1': 50e6}, None, devices={'r9': 'onoise_r9'})
+
+
+def test_loop_devices_that_move_with_the_tank():
+    """kumtank_pn.loop_moving: the followers are the loop MOS with a gate on
+    a MIM plate coupled to tp/tn; the hold's sink has its drain on their
+    source; a MOS with only its gate on the hold (the steering pair), or
+    on another node, is not taken."""
+    import kumtank_pn as kp
+    alc = ('kumtank_alc',)
+
+    def mos(name, d, g, s):
+        return {'kind': 'x', 'name': name, 'nets': [d, g, s, 'vss'], 'model': 'sky130_fd_pr__nfet_01v8',
+                'params': {'w': '4', 'l': '0.15'}, 'cells': alc}
+
+    def mim(name, a, b):
+        return {'kind': 'x', 'name': name, 'nets': [a, b], 'model': 'sky130_fd_pr__cap_mim_m3_1',
+                'params': {'w': '6', 'l': '6'}, 'cells': alc}
+    els = [mim('xccp', 'tp', 'gd1'), mim('xccn', 'tn', 'gd2'), mim('xcpk', 'vpk', 'vss'),
+           mos('xmd1', 'vdf', 'gd1', 'vpk'), mos('xmd2', 'vdf', 'gd2', 'vpk'),
+           mos('xms1', 'vpk', 'ibias', 'vss'), mos('xmb', 'vo', 'vpk', 'vcs'),
+           mos('xmr1', 'vdf', 'vgbf', 'vr'),
+           dict(mos('xcore', 'tp', 'tn', 'sn'), cells=('kumtank_core',))]
+    fol, oth = kp.loop_moving(els)
+    assert [e['name'] for e in fol] == ['xmd1', 'xmd2'] and [e['name'] for e in oth] == ['xms1']
+    assert kp.mim_c(els, 'vpk') == pytest.approx(72e-15)
+    assert kp.noise_vector(fol[0]) == 'onoise.m.xmd1.msky130_fd_pr__nfet_01v8'
+    with pytest.raises(isf.PnError):
+        kp.mim_c(els, 'vdf')
+    with pytest.raises(isf.PnError):
+        kp.loop_moving([e for e in els if e['name'] not in ('xccp', 'xccn')])
+    assert kp.loop_moving(els[-1:]) == ([], [])
