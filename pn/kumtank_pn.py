@@ -307,6 +307,26 @@ def noise_vector(e):
     return f'onoise.m.{e["name"]}.m{e["model"]}'
 
 
+def moving_term(h_d, h_s, sw, sf):
+    """L (linear, at OFFSETS) of a device whose drain noise current flows
+    from its drain node to its source node along the cycle, under h(d) -
+    h(s) (rad/C at NPH phases); sw, sf as mos_noise gives them."""
+    h = np.asarray(h_d, dtype=float) - np.asarray(h_s, dtype=float)
+    return {df: isf_line(h, sw, sf[df], 2 * math.pi * df) for df in OFFSETS}
+
+
+def recount(s, shares, cycle=()):
+    """An FM chain's S (Hz^2/Hz at OFFSETS) less the moving devices' shares
+    in it from the DC point (shares: [S]), plus their terms along the cycle
+    (cycle: [S]) where the chain carries them. The devices are independent
+    sources: each term adds in power."""
+    s = np.asarray(s, dtype=float)
+    out = s - sum(shares, np.zeros(len(OFFSETS)))
+    if np.any(out < -1e-6 * s):
+        raise PnError(f'a device\'s share of an FM chain exceeds the chain ({out} of {s})')
+    return np.maximum(out, 0.0) + sum(cycle, np.zeros(len(OFFSETS)))
+
+
 TAIL_VDS_MIN = 0.3   # V: the rival's tail kept in saturation over the cycle (R7)
 I_FM = 2e-6      # DC current step into a node that does not hold an .ic step
 
@@ -596,20 +616,40 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
                 subsets.setdefault(REST, []).extend(nodes_g)
     fm_s = osc.fm_noise(gains, 'vtun', subsets=subsets, refs=refs,
                         devices={e['name']: noise_vector(e) for e in moving})
-    # the moving devices, each its own source: from their .noise at the DC
-    # point, as the FM chains carry them; and along the cycle, weighted by
-    # the ISF of their drain and source nodes from the kicks
-    loop_dev = []
+    # the moving devices, each its own source, counted along the cycle: their
+    # .noise at the cycle's bias points under the ISF of their drain and
+    # source nodes from the kicks. Their shares at the DC point, which the
+    # FM chains carry, are taken out of every chain. Printed beside: the
+    # DC point's share, and the cycle's noise under the step runs' closed-
+    # loop K_I (2 pi K_I rad/C, flat), a second route to the same weight.
+    ki_node = {by_label[lb][0][0]: kk for lb, kk in zip(z_labels, k_i) if len(by_label[lb][0]) == 1}
+
+    def h_node(n, how):
+        if n in SUPPLY_NETS:
+            return np.zeros(NPH)
+        if how == 'kick':
+            return h_loop[n]
+        if n not in ki_node:
+            raise PnError(f'{n}: no closed-loop K_I (not a one-node FM group stepped by a current)')
+        return np.full(NPH, 2 * math.pi * ki_node[n])
+    loop_dev, cyc_s = [], []
     for e in moving:
         d, _, s_, _ = e['nets']
-        h = np.zeros(NPH)
-        for n, sign in ((d, 1.0), (s_, -1.0)):
-            if n not in SUPPLY_NETS:
-                h = h + sign * h_loop[n]
         sw, sf = dn_loop[e['name']]
-        kick = {df: isf_line(h, sw, sf[df], 2 * math.pi * df) for df in OFFSETS}
+        kick = moving_term(h_node(d, 'kick'), h_node(s_, 'kick'), sw, sf)
+        by_ki = moving_term(h_node(d, 'ki'), h_node(s_, 'ki'), sw, sf)
         dcp = {df: osc.fm_dev_sv[e['name']][j] / (2 * df * df) for j, df in enumerate(OFFSETS)}
-        loop_dev.append((e['name'], e in followers, kick, dcp, dcp))
+        loop_dev.append((e['name'], e in followers, kick, by_ki, dcp, kick))
+        cyc_s.append(np.array([kick[df] * 2 * df * df for df in OFFSETS]))
+    names = [e['name'] for e in moving]
+    if moving:
+        part = budget_part(f'amplitude loop {names[0]}')
+        fm_s = recount(fm_s, [osc.fm_dev_sv[n] for n in names], cyc_s)
+        for p in osc.fm_subset_sv:
+            osc.fm_subset_sv[p] = recount(osc.fm_subset_sv[p], [osc.fm_dev_subset[p][n] for n in names],
+                                          cyc_s if p in (part, REST) else ())
+        for n in osc.fm_node_sv:
+            osc.fm_node_sv[n] = recount(osc.fm_node_sv[n], [osc.fm_dev_node[n][m] for m in names])
     tot, per = total(sources, fm_s, f0)
     budget = None
     if not tail:
@@ -709,9 +749,10 @@ def signoff_run():
     def fsum(i):
         return db(sum(x[i][1e6] for x in fol))
     print(f'followers_cycle_1mhz_dbc = {fsum(2):.2f}')
-    print(f'followers_dcpoint_1mhz_dbc = {fsum(3):.2f}')
-    print(f'followers_counted_1mhz_dbc = {fsum(4):.2f}')
-    print(f'followers_agree_db = {fsum(4) - fsum(2):.2f}')
+    print(f'followers_cycle_ki_1mhz_dbc = {fsum(3):.2f}')
+    print(f'followers_dcpoint_1mhz_dbc = {fsum(4):.2f}')
+    print(f'followers_counted_1mhz_dbc = {fsum(5):.2f}')
+    print(f'followers_agree_db = {fsum(5) - fsum(2):.2f}')
     p_core = r['i_core'] * vdd
     fom = db(r['tot'][1e6]) - 20 * math.log10(r['f0'] / 1e6) + 10 * math.log10(p_core / 1e-3)
     print(f'fom_dbc = {fom:.2f}')
@@ -758,12 +799,13 @@ def report(r, name):
         print(f'*   {name} FM group {label}: {n} node(s), K {k / 1e6:.3f} MHz/V per node '
               f'(step {1e3 * step:.2f} mV{zs}); K^2 Sv/(2 df^2) ESTIMATE ' +
               ', '.join(f'{db(x) if x > 0 else -999:.1f}' for x in b) + ' dBc/Hz at 100k/1M/10M')
-    for dev, fol, kick, dcp, counted in r.get('loop_dev', []):
+    for dev, fol, kick, by_ki, dcp, counted in r.get('loop_dev', []):
         def figs(x):
             return ', '.join(f'{db(x[df]) if x[df] > 0 else -999:.1f}' for df in OFFSETS)
         print(f'*   {name} amplitude loop {dev} ({"detector follower" if fol else "on the hold"}), '
               f'dBc/Hz at 100k/1M/10M ESTIMATE: along the cycle (ISF from kicks) {figs(kick)}; '
-              f'at the DC point (FM chain) {figs(dcp)}; counted {figs(counted)}')
+              f'along the cycle (closed-loop K_I) {figs(by_ki)}; at the DC point (FM chain) {figs(dcp)}; '
+              f'counted {figs(counted)}')
     if r.get('budget'):
         print_budget(r['budget'], name)
 

@@ -391,3 +391,50 @@ def test_loop_devices_that_move_with_the_tank():
     with pytest.raises(isf.PnError):
         kp.loop_moving([e for e in els if e['name'] not in ('xccp', 'xccn')])
     assert kp.loop_moving(els[-1:]) == ([], [])
+
+
+def test_a_source_that_conducts_in_pulses(tmp_path):
+    """A device that conducts in pulses (a diode stand-in, drain to source:
+    0.6 V on 4 of the 16 phases, 0 V on the rest; 0.45 V at the DC point)
+    under a flat sensitivity K (200 kHz/uA into its drain node): its term
+    along the cycle is K^2 (mean(2qI) + mean(sqrt(KF I / df))^2) / (2 df^2),
+    its DC-point term K^2 (2qI_dc + KF I_dc / df) / (2 df^2), some 10 dB
+    apart; two such devices add in power (twice one), not under one
+    square root (four times)."""
+    import kumtank_pn as kp
+    kf, is_ = 1e-12, 1e-14
+    head = (f'.subckt fake_d d g s b\nd1 d s dpulse\n.ends\n.model dpulse d is={is_} kf={kf} af=1\n'
+            '.temp 27\n')
+    on = np.zeros(isf.NPH)
+    on[:4] = 0.6
+    zero = np.zeros(isf.NPH)
+    vt = isf.KB * 300.15 / 1.602176634e-19
+    cyc = isf.mos_noise(str(tmp_path), 'c', head, [('xd', 'fake_d', {})], {'xd': (on, zero, zero, zero)})
+    dcp = isf.mos_noise(str(tmp_path), 'd', head, [('xd', 'fake_d', {})],
+                        {'xd': (np.full(isf.NPH, 0.45), zero, zero, zero)})
+    k = 200e3 / 1e-6
+    h_d = np.full(isf.NPH, 2 * math.pi * k)
+    l_cyc = kp.moving_term(h_d, zero, *cyc['xd'])
+    l_dc = kp.moving_term(h_d, zero, *dcp['xd'])
+    q = 1.602176634e-19
+    i_on, i_dc = is_ * math.expm1(0.6 / vt), is_ * math.expm1(0.45 / vt)
+    for df in isf.OFFSETS:
+        want_cyc = k * k * (2 * q * i_on / 4 + kf * i_on / df / 16) / (2 * df * df)
+        want_dc = k * k * (2 * q * i_dc + kf * i_dc / df) / (2 * df * df)
+        assert l_cyc[df] == pytest.approx(want_cyc, rel=0.02)
+        assert l_dc[df] == pytest.approx(want_dc, rel=0.02)
+        assert isf.db(l_cyc[df]) - isf.db(l_dc[df]) > 8
+    # two devices, each its own source: recount adds their terms in power
+    s1 = np.array([l_cyc[df] * 2 * df * df for df in isf.OFFSETS])
+    both = kp.recount(np.zeros(3), [], [s1, s1])
+    assert np.allclose(both, 2 * s1, rtol=1e-12)
+
+
+def test_recount_takes_the_dc_shares_out():
+    import kumtank_pn as kp
+    s = np.array([10.0, 5.0, 1.0])
+    out = kp.recount(s, [np.array([2.0, 1.0, 0.5]), np.array([1.0, 1.0, 0.5])], [np.array([4.0, 4.0, 4.0])])
+    assert np.allclose(out, [11.0, 7.0, 4.0])
+    assert np.allclose(kp.recount(s, [s]), 0.0)
+    with pytest.raises(isf.PnError):
+        kp.recount(s, [np.array([20.0, 1.0, 0.5])])
