@@ -10,6 +10,7 @@ print for Kumtank:
     * Kumtank ESTIMATE: f0 ... GHz, swing ... V pk diff, ...
     *   Kumtank ESTIMATE contribution LABEL: a, b, c dBc/Hz at 100k/1M/10M
     *   Kumtank FM group LABEL: ... ESTIMATE a, b, c dBc/Hz at 100k/1M/10M
+    *   Kumtank amplitude loop DEV (...), dBc/Hz at 100k/1M/10M ESTIMATE: ...; counted a, b, c
     pn_100khz_dbc = ..., pn_1mhz_dbc = ..., pn_10mhz_dbc = ...
 (-999 marks a term that is zero at that offset; it is not drawn). The tail
 rival's lines (`*   tail rival ...`) are left out: pn prints no total of
@@ -18,9 +19,9 @@ caption quotes when it is there.
 
 Draws the total and each contribution against offset (log x, the three
 offsets, points joined; two devices with equal figures share a line), the
-FM groups dotted (each alone: the FM contribution keeps their correlation,
-so they do not add up to it; the four largest at 1 MHz by name, the rest
-grey), and the
+FM groups and the amplitude loop's devices counted along the cycle dotted
+(each alone: the FM contribution keeps their correlation, so they do not
+add up to it; the four largest at 1 MHz by name, the rest grey), and the
 specification's limit at 1 MHz, -108 dBc/Hz (signoff/kumtank.limits.toml,
 phase_noise). The figure is an ESTIMATE (.noise densities and an ISF from
 charge kicks) and says so. Writes a 640x420 PNG; --run names the run in the
@@ -50,6 +51,8 @@ NUM = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 TRIPLE = rf"({NUM}), ({NUM}), ({NUM}) dBc/Hz at 100k/1M/10M"
 CONTRIB = re.compile(rf"^\*   Kumtank ESTIMATE contribution (.+): {TRIPLE}$")
 FMGROUP = re.compile(rf"^\*   Kumtank FM group (.+?): .* ESTIMATE {TRIPLE}$")
+LOOPDEV = re.compile(rf"^\*   Kumtank amplitude loop (\S+) \([^)]*\), dBc/Hz at 100k/1M/10M ESTIMATE: "
+                     rf".*; counted ({NUM}), ({NUM}), ({NUM})$")
 HEAD = re.compile(rf"^\* Kumtank ESTIMATE: f0 ({NUM}) GHz, swing ({NUM}) V pk diff, core (\S+) mA")
 
 
@@ -82,6 +85,14 @@ def read_log(path):
             if m.group(1) in fm:
                 raise BadInput(f"{path}:{n}: FM group {m.group(1)!r} printed twice")
             fm[m.group(1)] = triple(m, 2)
+        elif ln.startswith("*   Kumtank amplitude loop "):
+            m = LOOPDEV.match(ln)
+            if not m:
+                raise BadInput(f"{path}:{n}: a garbled amplitude-loop device line: {ln!r}")
+            key = f"loop {m.group(1)} (cycle)"
+            if key in fm:
+                raise BadInput(f"{path}:{n}: {key!r} printed twice")
+            fm[key] = triple(m, 2)
         elif ln.startswith("* Kumtank ESTIMATE:"):
             m = HEAD.match(ln)
             if not m or head is not None:
@@ -119,7 +130,8 @@ def read_log(path):
 
 def caption(run, path, tail_gain):
     text = (f"Run: {run}. Data: {path}. Dotted: FM groups, each alone (the FM contribution "
-            f"keeps their correlation, so they do not add up to it).")
+            f"keeps their correlation, so they do not add up to it), and the loop's detector "
+            f"devices counted along the cycle.")
     if tail_gain is not None:
         text += (f" Tail rival (same core with an NMOS tail) not drawn: pn prints its 1 MHz "
                  f"figure only, tail_gain_db = {tail_gain:.2f} dB above Kumtank.")
@@ -170,7 +182,8 @@ def main(argv):
     for k, (label, vals) in enumerate(order):
         x, y = series(vals)
         if k < FM_NAMED:
-            ax.plot(x, y, "s:", ms=2.5, lw=1.1, color=FM_COLORS[k], label=f"FM group: {label}")
+            name = label if label.endswith("(cycle)") else f"FM group: {label}"
+            ax.plot(x, y, "s:", ms=2.5, lw=1.1, color=FM_COLORS[k], label=name)
         else:
             ax.plot(x, y, ":", lw=0.8, color="0.6",
                     label=f"{len(order) - FM_NAMED} smaller FM groups" if k == FM_NAMED else None)

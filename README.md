@@ -55,10 +55,10 @@ typical and max over the corners and crossings, each marked extracted,
 schematic or model and naming its run, with the plots. Below: every row of
 the specification and of the project at the three corners, from
 build/signoff/kumtank/spec/values.csv and the benches' logs of the CI run
-(`.ci/run` on a clean clone with an empty HOME) of commit 2bfb8c3: `make
-test` took 2566 s on 8 cores (over the 30 minutes aimed at; docs/review.md,
+(`.ci/run` on a clean clone with an empty HOME) of commit 14d8db0: `make
+test` took 2761 s on 8 cores (over the 30 minutes aimed at; docs/review.md,
 bench times), `signoff run signoff/kumtank.toml` ended SIGNOFF PASS (spec
-32 of 32 items met, faults 3 of 3 caught) and signoff/kumtank_drawn.toml
+33 of 33 items met, faults 3 of 3 caught) and signoff/kumtank_drawn.toml
 SIGNOFF PASS. signoff/pending lists one item: the amplitude loop's layout,
 not drawn yet. The core, varactor, band array and buffer are simulated
 extracted (C only, Magic's netlist with each MOS's fingers merged, `make
@@ -66,7 +66,8 @@ extract`), the other blocks from their schematics; signoff labels every
 figure "schematic" while any block of a bench is. Phase-noise figures are
 ESTIMATES (impulse sensitivity function from charge kicks and .noise
 densities along the cycle, the amplitude loop's nodes through their DC
-impedance matrix: docs/blocks/pn.md).
+impedance matrix, its detector's followers and sink along the cycle:
+docs/blocks/pn.md).
 
 | row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
@@ -74,7 +75,7 @@ impedance matrix: docs/blocks/pn.md).
 | coverage_low | tune.f_lo_ghz | 2.174 GHz | 2.055 | 2.305 | at most 2.36 | met (55 MHz to spare at ff) |
 | coverage_high | tune.f_hi_ghz | 2.666 GHz | 2.547 | 2.795 | at least 2.52 | met (27 MHz to spare at ss) |
 | band_overlap | tune.overlap_min_pct | 39.1% | 37.1 | 39.4 | at least 20% | met |
-| phase_noise | pn.pn_1mhz_dbc | -118.02 dBc/Hz (ESTIMATE) | -115.41 | -120.88 | at most -108 | met (the project's targets -122.0 / -123.5 / -120.5: met at ff only) |
+| phase_noise | pn.pn_1mhz_dbc | -117.02 dBc/Hz (ESTIMATE) | -113.58 | -120.69 | at most -108 | met (the project's targets -122.0 / -123.5 / -120.5: met at ff only) |
 | swing | tune.swing_min_vpk | 1.349 V | 1.324 | 1.342 | at least 0.8 V | met |
 | swing_mismatch | main.swing_vpk | 1.338 V least of 20 samples | | | at least 0.8 V | met |
 | symmetry_mismatch | main.sym_pct | 2.51% worst of 20 samples | | | at most 10% | met |
@@ -83,7 +84,7 @@ impedance matrix: docs/blocks/pn.md).
 | source_resonance_p | srcres.ratio_p | 1.006 | 1.009 | 0.992 | 0.85 to 1.15 | met |
 | current | main.i_total_ma | 3.811 mA | (3.894) | (3.754) | at most 5 mA (tt) | met |
 | model_agreement | model.freq_err_pct | 0.075% | 0.086 | 0.099 | at most 1.5% | met |
-| tail_advantage (stretch) | pn.tail_gain_db | 13.60 dB | 9.04 | 17.52 | at least 6 dB | met (at ss the rival's tail leaves saturation, Vds 0.21 V; pn says so) |
+| tail_advantage (stretch) | pn.tail_gain_db | 12.59 dB | 7.21 | 17.33 | at least 6 dB | met (at ss the rival's tail leaves saturation, Vds 0.21 V; pn says so) |
 | pushing (stretch) | push.pushing_mhz_v | 10.4 MHz/V | 10.1 | 7.40 | at most 50 | met |
 | model_fit (project) | model.fit_err_pct | 0.084% | 0.070 | 0.069 | at most 1.5% | met |
 | stress_main (project) | main.vstress_v | 1.810 V | 1.715 | 1.904 | at most 1.95 V | met |
@@ -97,13 +98,15 @@ impedance matrix: docs/blocks/pn.md).
 | vtune_ripple (project, R22) | main.vtune_ripple_mv | 4.07 mV | 4.32 | 2.81 | at most 10 mV | met |
 | vtune_driver (project, R22) | vtune_drv.df_mhz (0 ohm against 10 kohm) | 0.60 MHz | 0.34 | 0.61 | at most 1 MHz | met |
 | well_settle (project) | well_start.nw_settle_us | 0.53 us | 0.62 | 0.56 | at most 1 us | met |
+| followers_counted (project) | pn.followers_agree_db (the loop's detector followers as counted, less their term along the cycle) | 0.00 dB | 0.00 | 0.00 | -1 to 1 dB | met |
 
 The phase-noise budget (docs/blocks/pn.md): every FM group but the bench's
-vtune driver together reads -92.0 / -87.8 / -102.3 dBc/Hz at 100 kHz and
--119.8 / -116.0 / -128.4 at 1 MHz (tt/ss/ff), against a budget 6 dB under
+vtune driver together reads -90.4 / -85.8 / -100.8 dBc/Hz at 100 kHz and
+-118.3 / -113.9 / -127.4 at 1 MHz (tt/ss/ff), against a budget 6 dB under
 the core and tank (-110.7 / -112.4 / -109.1 and -130.8 / -132.5 /
--129.1): over, by the amplitude loop's unfiltered devices, the core's bias
-gates and the varactor's gates (docs/failures.md F24).
+-129.1): over, by the amplitude loop's unfiltered devices (its detector's
+followers, conducting in pulses along the cycle, the largest), the core's
+bias gates and the varactor's gates (docs/failures.md F24).
 
 The planted faults, run by signoff on patched copies in the same run: the
 nfet source inductor at f0 in place of 2 f0 (tests/faults/ls_n_f0.patch)

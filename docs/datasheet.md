@@ -5,7 +5,7 @@ sky130A), the local oscillator of an ISM-band sensor radio. Its core has no
 tail source: an inductor at each source node resonates with that node's
 capacitance at twice the oscillation frequency. It tunes over 2.05-2.81 GHz
 across corners and crossings in eight binary bands and a varactor, draws
-about 3.8 mA from 1.8 V, and its phase noise is estimated at -118.0 dBc/Hz
+about 3.8 mA from 1.8 V, and its phase noise is estimated at -117.0 dBc/Hz
 at 1 MHz offset (typical corner; an ESTIMATE, see below). An amplitude loop holds the
 tank swing; a differential source-follower buffer drives the divider.
 
@@ -27,9 +27,12 @@ Each figure below names its source and its run.
   fitted at that corner.
 
 Runs: **CI** is `.ci/run` on a clean clone with an empty HOME, commit
-2bfb8c3 (its build/signoff/kumtank/spec/values.csv, the benches' logs and
+14d8db0 (its build/signoff/kumtank/spec/values.csv, the benches' logs and
 build/signoff/kumtank_drawn): the cells with the fourth stage's quiet set
-point, vtune filter, quiet n-well with its start path and drawn buffer.
+point, vtune filter, quiet n-well with its start path and drawn buffer
+(those of 2bfb8c3, whose CI run gave the same figures but pn's: pn now
+counts the amplitude loop's detector along the cycle, docs/failures.md
+F29).
 **CI b71b143** is the same on the cells before them. **sens** is `make
 sens` (ibias_sens and fm_check at tt, ss and ff) on the cells of 24b8a93,
 which are 2bfb8c3's but for the n-well's start path. **records** is `make records` on commit
@@ -94,9 +97,10 @@ that has one.
 | f0 through a 0 ohm against a 10 kohm vtune driver | mid-band | 0.34 MHz (ss) | 0.60 | 0.61 (ff) | at most 1 (the project's, vtune_driver) | extracted; CI (vtune_drv) |
 | n-well from the supply ramp to within 1% of its DC value | mid-band | 0.53 us (tt) | 0.53 | 0.62 (ss) | at most 1 (the project's, well_settle) | extracted; CI (well_start) |
 | amplitude loop's filtered set point at 100 ns, from its DC value | supply ramp, mid-band | 0.075% (tt) | 0.075 | 0.22 (ff) | at most 1 (the project's, startup_filtered) | extracted; CI (startup) |
-| phase noise at 1 MHz offset, mid-band | ESTIMATE | -120.88 dBc/Hz (ff) | -118.02 | -115.41 (ss) | at most -108 (phase_noise); the project's targets -122.0 / -123.5 / -120.5 at tt / ss / ff | extracted; CI |
-| phase noise at 100 kHz / 10 MHz, mid-band | ESTIMATE | -98.99 / -141.63 dBc/Hz (ff) | -91.63 / -140.77 | -87.74 / -139.96 (ss) | | extracted; CI (pn) |
-| tail advantage: the same core with an nfet tail, less Kumtank, at 1 MHz | ESTIMATE | 9.04 dB (ss; the rival's tail leaves saturation there, Vds 0.21 V) | 13.60 | 17.52 (ff) | at least 6 (stretch; gates nothing) | extracted; CI |
+| phase noise at 1 MHz offset, mid-band | ESTIMATE | -120.69 dBc/Hz (ff) | -117.02 | -113.58 (ss) | at most -108 (phase_noise); the project's targets -122.0 / -123.5 / -120.5 at tt / ss / ff | extracted; CI |
+| phase noise at 100 kHz / 10 MHz, mid-band | ESTIMATE | -98.24 / -141.58 dBc/Hz (ff) | -90.20 / -140.37 | -85.73 / -138.89 (ss) | | extracted; CI (pn) |
+| figure of merit (core power), mid-band | ESTIMATE | -183.13 dBc/Hz (ff) | -179.10 | -175.22 (ss) | the project's target at tt: at most -184 | extracted; CI (pn) |
+| tail advantage: the same core with an nfet tail, less Kumtank, at 1 MHz | ESTIMATE | 7.21 dB (ss; the rival's tail leaves saturation there, Vds 0.21 V) | 12.59 | 17.33 (ff) | at least 6 (stretch; gates nothing) | extracted; CI |
 | tank swing, peak differential | every code, vtune 0.2-1.6 V | 1.324 V (ss, least of its 24 points) | 1.349 least | 1.503 (CI crossings of main) | at least 0.8 (swing) | extracted; CI (tune, swing_crossings; crossings on b71b143's cells: 1.189 at ss with passives low to 1.668 at ff with passives high) |
 | buffer output, peak differential | mid-band, 100 fF a side | 0.431 V (ss, passives low: main on the cells of 63fafd3, docs/blocks/buf.md) | 0.516 | 0.545 (CI crossings) | at least 0.4 (function) | extracted; CI (main, function_crossings: 0.468-0.545 over tt, ss, ff at -40/85 C and 1.71/1.89 V) |
 | buffer output, peak differential | every code and vtune | 0.479 V (ss, code 7, 0.2 V) | 0.518-0.534 | 0.560 (ff, code 0, 1.6 V) | | model; records (b71b143's cells) |
@@ -140,12 +144,12 @@ gain at an offset. With pn's total (CI), the pin current noise that costs
 
 | corner | pin's FM gain at 100 kHz / 1 MHz (bound) | pin current noise for 1 dB at 100 kHz / 1 MHz |
 |---|---|---|
-| tt | 21.4 / 9.0 kHz per uA | 88 / 101 pA/rtHz |
-| ss | 38.6 / 20.8 kHz per uA | 76 / 59 pA/rtHz |
-| ff | 8.2 / 2.6 kHz per uA | 98 / 252 pA/rtHz |
+| tt | 21.4 / 9.0 kHz per uA | 104 / 113 pA/rtHz |
+| ss | 38.6 / 20.8 kHz per uA | 97 / 73 pA/rtHz |
+| ff | 8.2 / 2.6 kHz per uA | 108 / 256 pA/rtHz |
 
-So the reference that feeds ibias should carry at most about 59 pA/rtHz at
-1 MHz and 76 pA/rtHz at 100 kHz (the worst corner, ss) for pn's figures to
+So the reference that feeds ibias should carry at most about 73 pA/rtHz at
+1 MHz and 97 pA/rtHz at 100 kHz (the worst corner, ss) for pn's figures to
 hold within 1 dB. The set point's charger, which fills its filter at
 power-up, wakes for a step of ibias of more than about 1% (a move of the
 unfiltered threshold past its dead zone of about +-6 mV): such a step
@@ -155,7 +159,9 @@ among them, are filtered (docs/failures.md F28).
 Phase noise is an ESTIMATE: ngspice has no periodic noise analysis and its
 devices are silent in transient, so pn (pn/) combines an impulse
 sensitivity function from charge kicks at sixteen phases with device noise
-densities from .noise along the cycle, and the slow bias nodes as FM
+densities from .noise along the cycle, and the slow bias nodes as FM; the
+amplitude loop's detector followers and sink, which conduct with the
+tank's peaks, are taken along the cycle under the ISF of their nodes
 (docs/blocks/pn.md). It is tested against an ideal RLC tank whose answer
 is known (tests/test_pn.py).
 
@@ -176,8 +182,9 @@ docs/review.md.
 
 ![frequency against supply and temperature](plot_drift.png)
 
-Phase noise against offset with its breakdown at tt (ESTIMATE;
-records-transistor, pn at tt on commit 2b7ccb6):
+Phase noise against offset with its breakdown at tt (ESTIMATE; pn at tt,
+`signoff sim` on commit 14d8db0, its log copied to build/records/pn.tt.log
+and drawn by `make plot-pn`):
 
 ![phase noise](plot_pn.png)
 

@@ -498,18 +498,20 @@ of the cells as they stood then (the run is named with each figure).
   the datasheet states the dead zone.
 
 ## F24. The phase-noise targets and the FM budget, missed at tt and ss (pn, amplitude loop, core, varactor)
-- Seen (CI run of 2bfb8c3, docs/blocks/pn.md): pn_1mhz_dbc -118.02 / -115.41
-  / -120.88 dBc/Hz at tt / ss / ff against the project's targets -122.0 /
-  -123.5 / -120.5 (ff met); pn_100khz_dbc -91.63 at tt against -100;
-  fom_dbc -180.11 at tt against -184. Every FM group but the vtune driver
-  together sits 18.8 / 24.6 / 6.8 dB over its budget at 100 kHz and 11.0 /
-  16.5 / 0.7 dB at 1 MHz; the amplitude loop, the core's bias gates and the
-  varactor's gates are over their shares, the well and the band x nodes
-  under (band x 0.3-0.7 dB over at ss). tail_advantage (stretch) is met at
-  every corner: 13.6 / 9.0 / 17.5 dB.
+- Seen (pn at tt, ss, ff on 14d8db0, the estimate that counts the loop's
+  detector along the cycle, F29; docs/blocks/pn.md): pn_1mhz_dbc -117.02 /
+  -113.58 / -120.69 dBc/Hz at tt / ss / ff against the project's targets
+  -122.0 / -123.5 / -120.5 (ff met); pn_100khz_dbc -90.20 at tt against
+  -100; fom_dbc -179.10 at tt against -184. Every FM group but the vtune
+  driver together sits 20.3 / 26.6 / 8.3 dB over its budget at 100 kHz
+  and 12.4 / 18.5 / 1.7 dB at 1 MHz; the amplitude loop, the core's bias
+  gates and the varactor's gates are over their shares, the well and the
+  band x nodes under (band x 0.3-0.7 dB over at ss). tail_advantage
+  (stretch) is met at every corner: 12.6 / 7.2 / 17.3 dB.
 - Cause: what no filter covers. In the loop, the detector's and reference's
   4/0.15 followers and the integrator's devices (their flicker at vpk, vr
-  and vre, docs/blocks/alc.md); on the core's bias gates, the ibias
+  and vre, docs/blocks/alc.md; the detector's followers, conducting in
+  pulses along the cycle, are the loop's largest terms at 1 MHz); on the core's bias gates, the ibias
   reference diode reaching the replica through the loop's unfiltered
   steering tail (five times the tail at the DC point, docs/blocks/core.md);
   on the varactor's gates, the 1.2 kohm gate resistors' thermal noise, a
@@ -520,7 +522,7 @@ of the cells as they stood then (the run is named with each figure).
   share, the total 3 dB (tt) and 4.7 dB (ss) lower at 1 MHz.
 - Attempt 2 (the core's bias gates: the loop's steering tail fed from a
   filtered copy of ibias, 3.3 Mohm into 4 pF to vdd, with its own start
-  key): pn at tt read the part -103.7 / -130.8 dBc/Hz (from -96.4 /
+  key), under the estimate before F29's mend: pn at tt read the part -103.7 / -130.8 dBc/Hz (from -96.4 /
   -124.1) and pn_1mhz_dbc -119.32, at ss -98.0 / -125.0 and -117.93,
   still over the share; startup's t90 rose to 48.6 / 57.5 / 43.7 ns (the
   drive arrives with the key). Made on a working copy of these cells
@@ -531,6 +533,34 @@ of the cells as they stood then (the run is named with each figure).
   at ff transistors with passives high (38.4 ns against 30) for 0.9 dB;
   the OTA's gm doubled made main squeg at ff, -40 C, 1.89 V (env_ripple
   6.0% against 5%, as F17). Not kept.
-- The targets stay open with the best merged figures above; the next
+- The targets stay open with the best merged figures above (the first
+  bullet); the next
   parts named by the .noise of the bias gates after attempt 2 are the
   loop's output-mirror diode and the core's replica.
+
+## F29. The estimate took the loop's detector followers at the DC point (pn)
+- Seen: pn's FM step read every bias device's noise from `.noise` at the
+  DC point, where the amplitude loop is at full drive: the hold vpk near
+  0 V, the detector's followers (xmd1, xmd2) near threshold, the hold's
+  sink (xms1) in triode. In oscillation the followers conduct in pulses at
+  each peak. pn on dcc78bd, which printed the followers' term both ways
+  without changing the total: at 1 MHz -123.54 / -118.29 / -133.77 dBc/Hz
+  (tt / ss / ff) from their `.noise` at 16 bias points along the cycle
+  under the ISF of vpk and vdf from charge kicks, against -131.61 /
+  -128.84 / -140.70 at the DC point, as the FM chains carried them: the
+  row followers_counted (within 1 dB) failed by 8.1 / 10.6 / 6.9 dB.
+- Cause: the FM step's premise, that a bias device keeps its bias in
+  oscillation, holds for the mirrors and resistors, not for devices whose
+  terminals the tank drives (the followers' gates through the coupling
+  MIMs) or that carry their pulses (the sink on vpk).
+- Fix (14d8db0): those devices, found from the netlist, are sources of
+  their own along the cycle, as the core's devices are, under the ISF of
+  their drain and source nodes from kicks; their shares at the DC point
+  (ngspice's per-generator `.noise` output) are taken out of every FM
+  chain. pn_1mhz_dbc -118.02 / -115.41 / -120.88 -> -117.02 / -113.58 /
+  -120.69 (the row -108 holds by 5.6 dB at ss); followers_agree_db 0.00.
+  The step runs' closed-loop K_I, the second route to the weight, reads
+  the followers' term 0.4 / 0.7 / 0.8 dB lower than the kicks.
+- Not changed: the loop's other devices (the OTA, off at the DC point;
+  the steering pair and output mirror at full drive) are still taken at
+  the DC point (docs/blocks/pn.md, "What stays approximate").

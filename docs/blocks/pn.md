@@ -71,7 +71,9 @@ only).
    kumtank_alc with a MIM to a supply, one group each), and for the rival
    the tail's gate. The bias devices' own noise (mirrors, gate resistors,
    the loop's devices) enters here, through .noise of those nodes, not
-   through the ISF. One step run per group, all its nodes stepped together:
+   through the ISF; the loop's detector followers and the hold's sink,
+   whose bias moves with the tank, are counted along the cycle instead
+   (below). One step run per group, all its nodes stepped together:
    by 5 mV through `.ic` where the node holds it (a slow node), else (a
    node that settles within the run: the varactor gates, the core's bias
    gates, the loop's nodes) by a DC current into each node, scaled once so
@@ -96,8 +98,8 @@ only).
    group's n nodes). On one node alone this is K z_closed / z_open
    (z_closed = step / I): a node inside the loop holds less than at the DC
    point, since the loop answers it (the core's bias gates read z_closed
-   1939 ohm against z_open 11570 at tt; the varactor gates, outside the
-   loop, 1190 against 1201). Off the diagonal it counts once the noise
+   3051 ohm against z_open 11590 at tt; the varactor gates, outside the
+   loop, 1195 against 1201). Off the diagonal it counts once the noise
    that one node passes on to another: the threshold vgbh reaches the
    reference vr through its follower and vr the integrator vre through rx,
    and K of each, stepped with the others free, already holds the path to
@@ -109,8 +111,10 @@ only).
    the effective gain. What stays approximate: Z is a DC impedance at the
    DC point (the loop's nodes have their poles above 20 MHz, so it holds
    at 1 MHz, and at 100 kHz better), the noise currents are taken equal on
-   a group's nodes, and the loop's OTA, off at the DC point, adds no
-   noise there. Tests: a resistor network's Z, and a follower chain whose
+   a group's nodes, and the loop's devices other than the detector's
+   (below) are taken at the DC point, at full drive: the OTA, off there,
+   adds no noise, and the steering pair and output mirror carry their
+   full-drive currents. Tests: a resistor network's Z, and a follower chain whose
    upstream node's noise is counted once (tests/test_pn.py).
    **Orientation.** An extracted netlist names either diffusion the drain:
    Magic wrote half of the core's fingers with the tank node as source,
@@ -119,6 +123,35 @@ only).
    now oriented as a schematic would name it (the tank or tail side the
    drain, a supply the source; `oriented`) before the sources are read
    (docs/failures.md F18).
+   **The loop's devices that move with the tank.** At the DC point the
+   amplitude loop is at full drive: the detector's hold vpk sits near
+   0 V, its followers near threshold and the hold's sink in triode. In
+   oscillation the followers conduct in pulses at each peak of their
+   tank node and the sink carries their charge away. These devices are
+   read from the netlist (`loop_moving`: a kumtank_alc MOS with its gate
+   on the inner plate of a MIM whose other plate is tp or tn, and every
+   other loop MOS with its drain or source on such a follower's source;
+   not the steering pair, whose gate alone is on the hold), and each is
+   its own source, as the core's devices are: its `.noise` at the clean
+   run's 16 bias points along the cycle (step 4), under h(d) - h(s),
+   where h of its drain and source nodes (vdf, vpk) comes from charge
+   kicks into them (8 phases over half a period, since the followers
+   charge the hold at both peaks; each kick moves its node by about
+   10 mV on its MIM). Their shares of every FM chain at the DC point
+   (ngspice's per-generator `.noise` output) are taken out of that chain,
+   and their terms along the cycle added, in power, to the FM total, the
+   amplitude loop's part of the budget and the rest. pn prints for each
+   device its term along the cycle, the same noise under the step runs'
+   closed-loop K_I (2 pi K_I rad/C, flat over the cycle) and its share at
+   the DC point, and for the two followers together
+   followers_cycle_1mhz_dbc, followers_cycle_ki_1mhz_dbc,
+   followers_dcpoint_1mhz_dbc, followers_counted_1mhz_dbc and
+   followers_agree_db, counted less cycle (the row followers_counted: within
+   1 dB at every corner; since the estimate counts the cycle's term itself,
+   the row guards that it keeps doing so). The kicks' ISF of vpk stays
+   within about 25% of its mean along the cycle; the step runs' K_I, the
+   second route to the same weight, gives the followers' term 0.4 / 0.7 /
+   0.8 dB lower at tt / ss / ff (run below).
 8. **FM budget (design review R29).** Every FM group but the bench's
    1 kohm vtune driver, together, should sit at least 6 dB under the core
    and tank (the ISF sources: the core's devices, the tank's and the source
@@ -161,9 +194,10 @@ Left out of this first cut (named in the printout): buffer, varactor and
 band-switch channel noise; the source inductors' R at low frequency (it acts
 as supply pushing, below -150 dBc/Hz at 1 MHz for 6 ohm); bench supply noise.
 The FM `.noise` runs at the DC point, not in oscillation, so the core's
-noise reaching the slow nodes is taken at DC-point bias.
+noise reaching the slow nodes is taken at DC-point bias, and so is every
+device of the amplitude loop but its detector's followers and sink.
 
-## Tests (`python3 -m pytest tests/test_pn.py -q`, about 6 s)
+## Tests (`python3 -m pytest tests/test_pn.py -q`, about 8 s)
 
 - Ideal RLC (differential, 1 kohm, 1 pF a side, 4.4 nH a side, tanh
   restorer): the estimate is -121.143 dBc/Hz at 1 MHz against
@@ -177,28 +211,49 @@ noise reaching the slow nodes is taken at DC-point bias.
   cancellation); crossings, phase and frequency shift on sines.
 - The `.noise` paths: a 1 kohm stand-in device gives 4kT/R; the VCVS chain
   gives K1^2 4kT R1 + K2^2 4kT R2.
+- The loop's devices that move with the tank: a diode stand-in that
+  conducts in pulses (0.6 V on 4 of the 16 phases, 0.45 V at the DC
+  point) under a flat sensitivity gives its term along the cycle and at
+  the DC point against closed forms, about 10 dB apart, and two such
+  devices add in power; an FM chain's per-device share (K1^2 4kT R1 of
+  K1 v(n1) + K2 v(n2)) and its removal; the followers and the sink found
+  in a netlist, the steering pair not.
 - Failures exit non-zero with a message and print no figure: missing header,
   missing netlist, garbled SIGNOFF_VDD, garbled wrdata/rawfile, an ngspice
   error, a dead oscillator (loop gain 0.5), a missing fixture.
 
-## Runs at every corner with the FM budget (the quiet set point, the vtune filter, the quiet well)
+## Runs at every corner
 
-The CI run of commit 2bfb8c3 (`.ci/run` on a clean clone with an empty HOME;
-the logs build/signoff/kumtank/spec/pn/C/command.log): the core, varactor,
-band array and buffer extracted, the amplitude loop a schematic. ESTIMATES,
-dBc/Hz at 100 kHz / 1 MHz.
+`signoff sim signoff/kumtank.toml pn --corner C` at tt, ss and ff on
+commit 14d8db0 (the estimate that counts the loop's detector along the
+cycle; the cells of 2bfb8c3), whose CI run printed the same figures: the core, varactor, band array and buffer
+extracted, the amplitude loop a schematic. ESTIMATES, dBc/Hz at 100 kHz /
+1 MHz unless named.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pn_1mhz_dbc (row: at most -108; the project's target -122.0 / -123.5 / -120.5) | -118.02 | -115.41 | -120.88 |
-| pn_100khz_dbc (target at tt: at most -100) | -91.63 | -87.74 | -98.99 |
-| pn_10mhz_dbc | -140.77 | -139.96 | -141.63 |
-| fom_dbc (target at tt: at most -184) | -180.11 | -177.04 | -183.32 |
-| tail_gain_db (stretch: at least 6) | 13.60 | 9.04 | 17.52 |
+| pn_1mhz_dbc (row: at most -108; the project's target -122.0 / -123.5 / -120.5) | -117.02 | -113.58 | -120.69 |
+| pn_100khz_dbc (target at tt: at most -100) | -90.20 | -85.73 | -98.24 |
+| pn_10mhz_dbc | -140.37 | -138.89 | -141.58 |
+| fom_dbc (target at tt: at most -184) | -179.10 | -175.22 | -183.13 |
+| tail_gain_db (stretch: at least 6) | 12.59 | 7.21 | 17.33 |
 | tail_vds_min_v (R7: at least 0.3) | 0.369 | 0.212 (the rival's tail leaves saturation; pn says so) | 0.542 |
+| isf_pm_agree_pct (at most 10) | 1.90 | 1.88 | 0.49 |
 | core and tank (core_tank_*) | -104.7 / -124.8 | -106.4 / -126.5 | -103.1 / -123.1 |
-| every group but the vtune driver (fm_rest_*) | -92.0 / -119.8 | -87.8 / -116.0 | -102.3 / -128.4 |
+| every group but the vtune driver (fm_rest_*) | -90.4 / -118.3 | -85.8 / -113.9 | -100.8 / -127.4 |
 | its budget (6 dB under the core and tank) | -110.7 / -130.8 | -112.4 / -132.5 | -109.1 / -129.1 |
+
+The detector's followers and sink (each its own source; the two followers
+within 0.1 dB of each other), 1 MHz:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| the two followers along the cycle, kicks' ISF (followers_cycle_1mhz_dbc; counted) | -123.54 | -118.29 | -133.77 |
+| the same noise under the step runs' K_I (followers_cycle_ki_1mhz_dbc) | -123.97 | -118.95 | -134.54 |
+| the two followers at the DC point, as the FM chains carry them (followers_dcpoint_1mhz_dbc) | -131.61 | -128.84 | -140.70 |
+| followers_agree_db (row followers_counted: -1 to 1) | 0.00 | 0.00 | 0.00 |
+| the hold's sink along the cycle (at the DC point) | -133.5 (-141.0) | -127.6 (-136.5) | -144.1 (-151.2) |
+| vpk's ISF from kicks, mean / 2 pi (kHz/uA) | 61.9 | 112.8 | 19.1 |
 
 The budget's parts (each summed coherently) against their shares (a fifth
 of the budget: -117.7 / -137.8 at tt, -119.4 / -139.5 at ss, -116.1 /
@@ -206,15 +261,16 @@ of the budget: -117.7 / -137.8 at tt, -119.4 / -139.5 at ss, -116.1 /
 
 | part | tt | ss | ff |
 |---|---|---|---|
-| amplitude loop | -95.3 / -123.5 OVER | -92.6 / -120.9 OVER | -105.3 / -134.2 OVER |
+| amplitude loop | -92.5 / -120.7 OVER | -88.1 / -116.3 OVER | -102.7 / -131.3 OVER |
 | core bias gates | -96.4 / -124.1 OVER | -89.7 / -117.6 OVER | -106.4 / -133.9 OVER |
 | varactor gates | -110.4 / -131.7 OVER | -112.0 / -133.5 OVER | -111.1 / -132.1 OVER |
 | varactor well | -119.9 / -148.5 under | -123.9 / -152.5 under | -119.7 / -149.0 under |
 | band x (on and off) | -118.1 / -138.6 under | -118.7 / -139.2 OVER (+0.7 / +0.3 dB) | -118.5 / -138.9 under |
 
-Each group alone (its nodes summed without their correlation):
+Each group alone (its nodes summed without their correlation; the loop's
+groups without the detector's devices, which stand on their own lines):
 
-| FM group | tt | ss | ff |
+| FM group or device | tt | ss | ff |
 |---|---|---|---|
 | vtune (the bench's 1 kohm driver; no share) | -107.2 / -127.2 | -109.2 / -129.3 | -107.2 / -127.2 |
 | core bias gates | -99.3 / -126.9 | -92.7 / -120.4 | -109.4 / -136.7 |
@@ -222,112 +278,39 @@ Each group alone (its nodes summed without their correlation):
 | varactor well | -119.9 / -148.5 | -123.9 / -152.5 | -119.7 / -149.0 |
 | band x (on) | -151.7 / -171.8 | -146.0 / -166.2 | -155.2 / -175.3 |
 | band x (off) | -120.9 / -141.3 | -121.5 / -142.0 | -121.3 / -141.6 |
-| amplitude loop xalc.vdf | -123.4 / -151.0 | -116.8 / -144.7 | -135.5 / -162.9 |
+| amplitude loop xalc.vdf | -123.9 / -151.5 | -117.2 / -145.1 | -136.1 / -163.5 |
 | amplitude loop xalc.vgb | -110.7 / -137.7 | -104.2 / -131.5 | -125.9 / -152.5 |
 | amplitude loop xalc.vgbf (against vgb) | -107.2 / -148.5 | -104.5 / -146.4 | -115.2 / -157.5 |
-| amplitude loop xalc.vpk | -102.3 / -129.5 | -99.5 / -126.6 | -111.7 / -138.8 |
+| amplitude loop xalc.vpk | -110.9 / -135.6 | -108.1 / -133.2 | -120.5 / -144.7 |
 | amplitude loop xalc.vr | -101.9 / -130.6 | -97.7 / -126.4 | -113.9 / -143.1 |
 | amplitude loop xalc.vre | -99.0 / -125.4 | -98.9 / -124.7 | -109.6 / -136.2 |
+| follower xalc.xmd1 along the cycle (xmd2 alike) | -98.3 / -126.5 | -93.0 / -121.3 | -108.5 / -136.8 |
+| sink xalc.xms1 along the cycle | -107.1 / -133.5 | -100.7 / -127.6 | -118.1 / -144.1 |
 
-Against R21's run (CI of b71b143, before the filter): pn_1mhz_dbc -115.06 /
--110.71 / -120.96, the reference vr -94.2 / -122.0 at tt. The filtered
-threshold took 8-10 dB off the reference group (what is left at vr and
-vpk is the followers' own flicker, docs/blocks/alc.md) and 3 dB (tt) to
-4.7 dB (ss) off the total at 1 MHz; at ff the total stands where it was,
-where the core and tank set it. What sets the rest: the loop's detector,
-reference and integrator devices, which no filter covers, and the core's
-bias gates, which carry the reference diode through the loop's unfiltered
-steering tail (docs/blocks/core.md). The targets met: ff at 1 MHz and
+What sets the total: at 1 MHz the FM groups lie over the core and tank at
+tt and ss (the rest -118.3 and -113.9 against -124.8 and -126.5) and under
+it at ff. Within them, the amplitude loop's part and the core's bias gates
+lead: the loop's by its followers' flicker along the cycle (each follower
+-126.5 / -121.3 / -136.8 at 1 MHz) and its integrator vre and reference
+vr, the bias gates by the reference diode through the loop's steering
+tail (docs/blocks/core.md). The targets met: ff at 1 MHz (by 0.19 dB) and
 tail_advantage at every corner; missed: 1 MHz at tt and ss, 100 kHz and
 FOM at tt (docs/failures.md F24).
 
 **The independent check (R29's item 4).** The largest group outside the
 amplitude loop and the core's bias gates is the varactor's gates. fm_check
-(benches/fm_check.sp, benches/fmcheck.py; `make sens` on the cells of 24b8a93 (the target itself committed in 066db74), which
-are 2bfb8c3's but for the n-well's start path, which does not touch
-the gates) reads it from two oscillating runs of main's circuit, each from
-its own DC point (clean, and with 2 uA into each gate), and the `.noise` of
-the two gates' sum at the DC point: -110.1 / -131.4 dBc/Hz at tt, -111.9 /
--133.4 ss, -110.8 / -131.9 ff, against pn's part line -110.4 / -131.7,
--112.0 / -133.5, -111.1 / -132.1 (CI run above): within 0.4 dB at every
-corner and both offsets. The loop's groups and the core's bias gates,
-which pn weights through the loop's DC impedance matrix, have no such
-check yet.
-
-## Runs at every corner (drawn core, varactor and band; the amplitude loop as merged)
-
-`signoff sim signoff/kumtank.toml pn --corner C --out /tmp/...` on the
-cells of commit 16e3300 with the estimate of commit c8b5cf9 (the impedance
-matrix of the closed-loop groups); about 9 minutes a corner, three side by
-side. ESTIMATES, dBc/Hz.
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| pn_100khz_dbc | -86.64 | -82.33 | -91.39 |
-| pn_1mhz_dbc (row: at most -108) | -114.89 | -110.32 | -121.10 |
-| pn_10mhz_dbc | -139.23 | -136.83 | -141.31 |
-| fom_dbc | -176.97 | -171.95 | -183.56 |
-| isf_pm_agree_pct (at most 10) | 1.48 | 1.16 | 0.71 |
-| tail_gain_db (stretch: at least 6) | 10.52 | 4.02 | 17.74 |
-
-Breakdown, 100 kHz / 1 MHz (each term alone; the FM total keeps the
-correlation, so the groups do not add up to it):
-
-| term | tt | ss | ff |
-|---|---|---|---|
-| FM, all slow nodes | -86.7 / -115.4 | -82.4 / -110.4 | -91.7 / -125.4 |
-| core and tank together (4 core devices, tank R, source-inductor R) | -104.8 / -124.8 | -106.1 / -126.3 | -103.1 / -123.1 |
-| varactor gates and well together | -91.2 / -130.1 | -93.0 / -132.7 | -91.7 / -130.5 |
-| amplitude loop vr (reference) | -94.2 / -122.0 | -88.3 / -116.2 | -124.9 / -152.4 |
-| amplitude loop vre (integrator) | -97.7 / -124.7 | -94.4 / -121.6 | -127.4 / -154.3 |
-| amplitude loop vpk (detector) | -103.1 / -130.2 | -99.5 / -126.6 | -122.6 / -149.8 |
-| core bias gates | -98.8 / -126.4 | -92.1 / -119.9 | -115.2 / -142.6 |
-| vtune (behind 1 kohm) | -107.0 / -127.0 | -109.9 / -129.9 | -107.1 / -127.1 |
-
-(The "together" rows are the power sums of the printed terms, by hand.)
-At 1 MHz the varactor's FM groups sit 5.3 dB under the core and tank at
-tt, 6.4 at ss and 7.4 at ff: the 6 dB aimed at is met at ss and ff, not
-at tt (its gate resistors against tank loss, docs/blocks/var.md). The
-varactor well's term is large at 100 kHz (its 3 Mohm filter's flicker
-and thermal noise below the filter's 16 kHz pole spread) and far down at
-1 MHz. What sets the total at 1 MHz is the amplitude loop's reference vr
-(the ibias reference diode's flicker, in kumtank_buf, and the loop's
-copies of it: docs/blocks/alc.md "Noise") and at ss the core's bias
-gates. The -122 dBc/Hz aimed at is reached at none but ff.
-
-## Run at tt (schematic)
-
-`signoff sim signoff/kumtank.toml pn --corner tt` on the cells of commit
-86cef68 (about 3 minutes wall, Kumtank and the rival):
-
-| figure (ESTIMATE, schematic, tt) | value |
-|---|---|
-| pn_100khz_dbc | -81.88 |
-| pn_1mhz_dbc | -115.45 (row: at most -108) |
-| pn_10mhz_dbc | -141.79 |
-| fom_dbc | -177.50 (core power) |
-| swing_vpk | 1.612 |
-| i_core_ma | 1.994 |
-| f0_ghz | 2.397 |
-| tail_gain_db | 12.15 (stretch row: at least 6) |
-| tail_swing_vpk | 1.498 |
-| tail_i_core_ma | 1.988 |
-| tail_vds_min_v | 0.333 (R7 asks at least 0.3) |
-
-Largest terms of Kumtank at 1 MHz: FM from slow nodes -115.8 dBc/Hz, of
-which the varactor gates -117.2 (both gates hang on one bias node vb, so
-its noise adds coherently); vtune behind 1 kohm -131.2; tank series R
--132.0; core pfets -133.6 each; core nfets -134.2 each; core bias gates
--133.4. ISF window spread 1.65%.
-
-The rival (cells/kumtank_tail.sp, f0 2.400 GHz): its tail device -105.0
-dBc/Hz at 1 MHz (its 2 f0 noise and flicker reach the tank through the
-pairs), FM from slow nodes -108.5 (its filtered tail gate -108.8: K about
--1.5 GHz/V, since the tail current sets the swing and the swing the varactor's
-C), its nfets -127.0 each, tank series R -128.0. Without the tail gate's RC
-filter the reference diode's noise on that gate had given -94.3 dBc/Hz and
-a tail_gain_db of 21.4 dB (docs/failures.md F11), a comparison unfair to the
-rival.
+(benches/fm_check.sp, benches/fmcheck.py; `make sens` on the cells of
+24b8a93, which are 2bfb8c3's but for the n-well's start path, which does
+not touch the gates) reads it from two oscillating runs of main's
+circuit, each from its own DC point (clean, and with 2 uA into each gate),
+and the `.noise` of the two gates' sum at the DC point: -110.1 / -131.4
+dBc/Hz at tt, -111.9 / -133.4 ss, -110.8 / -131.9 ff, against pn's part
+line -110.4 / -131.7, -112.0 / -133.5, -111.1 / -132.1 (the run above):
+within 0.4 dB at every corner and both offsets. Of the loop, the
+detector's followers and sink have a second route to their weight in pn
+itself (K_I against kicks, above); the loop's other groups and the core's
+bias gates, which pn weights through the loop's DC impedance matrix,
+have no such check yet.
 
 ## Findings
 
