@@ -38,6 +38,7 @@ import os
 import re
 import subprocess
 import sys
+import types
 
 import numpy as np
 
@@ -501,8 +502,9 @@ class Osc:
         nodes: injection nodes; qnode[n]: kick charge; nodes in 'half' repeat
         every half period (source nodes of a symmetric pair), so only NPH/2
         phases are kicked.  Returns (h, clean run data, kick times)."""
-        h, spread, data, c, vdc, tk, pulse, kick_src, sv = self._kicks('isf', nodes, qnode, half, save)
-        self.clean_vpk = check_osc(c['time'], vdc, f'{self.tag} clean run', tmin=self.trun - self.twin)[1]
+        kr = self._kicks('isf', nodes, qnode, half, save)
+        h, spread, data, c, vdc, tk, pulse = kr.h, kr.spread, kr.data, kr.clean, kr.vdc, kr.tk, kr.pulse
+        self.clean_vpk = kr.vpk
         tfrom, tto = self.trun - WIN - 0.5e-9, self.trun - 0.5e-9
         zero = []
         nruns = 1 + sum(NPH // 2 if n in half else NPH for n in nodes)
@@ -515,7 +517,7 @@ class Osc:
         chk = [(n, k1), (n, (k1 + NPH // 2) % NPH)]
         neg = self.restored('isfsign', [('clean2', list(zero))] +
                             [(f'neg_{n}_{k}', zero + pulse(n, k, -1.0)) for n, k in chk],
-                            sv, extra=kick_src)
+                            kr.save, extra=kr.kick_src)
         c2 = neg['clean2']
         if np.max(np.abs(np.interp(c['time'], c2['time'], c2['v(tp)']) - c['v(tp)'])) > 1e-3 * self.vpk:
             raise PnError(f'{self.tag}: two clean runs from the same state differ')
@@ -545,9 +547,10 @@ class Osc:
 
     def _kicks(self, name, nodes, qnode, half, save):
         """A clean run and one kicked run per node and phase, from the saved
-        state; h (rad/C) from the phase over the run's last WIN. Returns
-        (h, spread, runs' data, clean data, clean v(tp)-v(tn), kick times,
-        pulse(n, k, sign), kick sources, saved nets)."""
+        state; h (rad/C) from the phase over the run's last WIN. Returns a
+        namespace: h, spread, data (every run's), clean, vdc (the clean
+        run's v(tp)-v(tn)), vpk (its amplitude), tk (kick times), pulse(n,
+        k, sign), kick_src, save (the saved nets)."""
         T = 1 / self.f0
         tk = [T + k * T / NPH for k in range(NPH)]
         # kick i(t) = v(ka) exp(-(t - v(kt))^2 / (2 sigma^2)) into node n: no
@@ -589,15 +592,16 @@ class Osc:
             if m < NPH:
                 hv[m:] = hv[:m]
             h[n] = hv
-        return h, spread, data, c, vdc, tk, pulse, kick_src, sv
+        return types.SimpleNamespace(h=h, spread=spread, data=data, clean=c, vdc=vdc, vpk=vpkc, tk=tk,
+                                     pulse=pulse, kick_src=kick_src, save=sv)
 
     def node_isf(self, name, nodes, qnode, half=()):
         """h (rad/C) of further nodes, from their own clean run and kicks
         (as isf, without its sign check); the ISF of isf() is kept as it
         is. Returns ({node: h}, spread as a fraction of the largest |h|)."""
-        h, spread, _, _, _, _, _, _, _ = self._kicks(name, nodes, qnode, half, ())
-        hmax = max(np.max(np.abs(v)) for v in h.values())
-        return h, spread / hmax
+        kr = self._kicks(name, nodes, qnode, half, ())
+        hmax = max(np.max(np.abs(v)) for v in kr.h.values())
+        return kr.h, kr.spread / hmax
 
     def at_phases(self, node):
         """Node voltage of the clean run at the NPH kick phases."""

@@ -639,8 +639,10 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
         kick = moving_term(h_node(d, 'kick'), h_node(s_, 'kick'), sw, sf)
         by_ki = moving_term(h_node(d, 'ki'), h_node(s_, 'ki'), sw, sf)
         dcp = {df: osc.fm_dev_sv[e['name']][j] / (2 * df * df) for j, df in enumerate(OFFSETS)}
-        loop_dev.append((e['name'], e in followers, kick, by_ki, dcp, kick))
         cyc_s.append(np.array([kick[df] * 2 * df * df for df in OFFSETS]))
+        # counted: the term that goes into the FM chains below, read back
+        counted = {df: cyc_s[-1][j] / (2 * df * df) for j, df in enumerate(OFFSETS)}
+        loop_dev.append((e['name'], e in followers, kick, by_ki, dcp, counted))
     names = [e['name'] for e in moving]
     if moving:
         part = budget_part(f'amplitude loop {names[0]}')
