@@ -59,7 +59,9 @@ build/signoff/kumtank/spec/values.csv and the benches' logs of the CI run
 test` took 2761 s on 8 cores (over the 30 minutes aimed at; docs/review.md,
 bench times), `signoff run signoff/kumtank.toml` ended SIGNOFF PASS (spec
 33 of 33 items met, faults 3 of 3 caught) and signoff/kumtank_drawn.toml
-SIGNOFF PASS. signoff/pending lists one item: the amplitude loop's layout,
+SIGNOFF PASS. The CI run of 6ed0493 (pn's code tidied, no figure
+changed) wrote the same values.csv, with the same verdicts; its make test
+took 3177 s. signoff/pending lists one item: the amplitude loop's layout,
 not drawn yet. The core, varactor, band array and buffer are simulated
 extracted (C only, Magic's netlist with each MOS's fingers merged, `make
 extract`), the other blocks from their schematics; signoff labels every

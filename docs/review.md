@@ -111,6 +111,8 @@ not a row). The CI run of 14d8db0, beside light work only (document edits):
 make test 2761 s (spec 1289 s, faults 838 s); pn 704-728 s a corner, with
 the detector's kicks (17 runs) and its cycle noise added; tune 596-634 s,
 srcres 396-414 s, model 366-376 s, startup 160-174 s, main 22 s at tt.
+The CI run of 6ed0493 (pn's code tidied; the same values.csv) took 3177 s
+(spec 1513 s, faults 954 s) with nothing else running alongside it.
 
 ## Crossings (make crossings, outside CI)
 
