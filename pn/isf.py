@@ -476,19 +476,20 @@ class Osc:
             out.append(f'.ic v({n})={v + offset.get(n, 0.0):.12g}')
         return '\n'.join(out)
 
-    def restored(self, name, runs, save, offset=None, extra=''):
+    def restored(self, name, runs, save, offset=None, extra='', trun=None):
         """Runs from the saved state, each (label, [control lines before tran])
         in its own ngspice process: nodes that .ic cannot set (MOS internal
         body nodes) then start alike in every run (a second tran in one
         process would start them from the previous run's end, which moved
-        the phase by ~0.3 mrad over 20 ns).  Returns {label: data}."""
+        the phase by ~0.3 mrad over 20 ns).  Each run lasts trun (default
+        self.trun).  Returns {label: data}."""
         save_s = ' '.join(f'v({n})' for n in save)
         ics = self.ic_lines(offset) + '\n' + extra
         out = {}
         for label, pre in runs:
             ctl = [f'alter @{el}[ic] = {i:.12g}' for el, i in sorted(self.state_l.items())]
             ctl += pre
-            ctl += [f'save {save_s}', f'tran {self.tmax} {self.trun} 0 {self.tmax} uic',
+            ctl += [f'save {save_s}', f'tran {self.tmax} {trun or self.trun} 0 {self.tmax} uic',
                     f'wrdata {self.tag}_{label}.dat {save_s}']
             p = self.deck(f'{name}_{label}', ics, '\n'.join(ctl))
             run_ngspice(p, self.work)
@@ -496,13 +497,14 @@ class Osc:
         return out
 
     # -- 2. the ISF
-    def isf(self, nodes, qnode, half=(), save=()):
+    def isf(self, nodes, qnode, half=(), save=(), clean_save=()):
         """h[n] (rad/C) at NPH phases for each injected node.
 
         nodes: injection nodes; qnode[n]: kick charge; nodes in 'half' repeat
         every half period (source nodes of a symmetric pair), so only NPH/2
-        phases are kicked.  Returns (h, clean run data, kick times)."""
-        kr = self._kicks('isf', nodes, qnode, half, save)
+        phases are kicked; every run saves the nets in save, the clean run
+        also those in clean_save.  Returns h."""
+        kr = self._kicks('isf', nodes, qnode, half, save, clean_save)
         h, spread, data, c, vdc, tk, pulse = kr.h, kr.spread, kr.data, kr.clean, kr.vdc, kr.tk, kr.pulse
         self.clean_vpk = kr.vpk
         tfrom, tto = self.trun - WIN - 0.5e-9, self.trun - 0.5e-9
@@ -545,12 +547,13 @@ class Osc:
         log(f'{self.tag}: ISF from {nruns + 3} runs; window spread {100 * self.isf_spread:.2f}% of max |h|')
         return h
 
-    def _kicks(self, name, nodes, qnode, half, save):
+    def _kicks(self, name, nodes, qnode, half, save, clean_save=()):
         """A clean run and one kicked run per node and phase, from the saved
-        state; h (rad/C) from the phase over the run's last WIN. Returns a
-        namespace: h, spread, data (every run's), clean, vdc (the clean
-        run's v(tp)-v(tn)), vpk (its amplitude), tk (kick times), pulse(n,
-        k, sign), kick_src, save (the saved nets)."""
+        state; h (rad/C) from the phase over the run's last WIN. The clean
+        run also saves clean_save. Returns a namespace: h, spread, data
+        (every run's), clean, vdc (the clean run's v(tp)-v(tn)), vpk (its
+        amplitude), tk (kick times), pulse(n, k, sign), kick_src, save (the
+        nets that every run saves)."""
         T = 1 / self.f0
         tk = [T + k * T / NPH for k in range(NPH)]
         # kick i(t) = v(ka) exp(-(t - v(kt))^2 / (2 sigma^2)) into node n: no
@@ -566,12 +569,15 @@ class Osc:
         # the runs' files are named by their labels: another node set's runs
         # carry their name in front
         pre = '' if name == 'isf' else name + '_'
-        runs = [(pre + 'clean', [])]
+        runs = []
         for n in nodes:
             for k in range(NPH // 2 if n in half else NPH):
                 runs.append((f'{pre}k_{n}_{k}', pulse(n, k)))
         sv = ['tp', 'tn'] + [s for s in save if s not in ('tp', 'tn')]
-        data = {label[len(pre):]: d for label, d in self.restored(name, runs, sv, extra=kick_src).items()}
+        sv_clean = sv + sorted(set(clean_save) - set(sv) - {'0'})
+        data = {label[len(pre):]: d for label, d in
+                self.restored(name, [(pre + 'clean', [])], sv_clean, extra=kick_src).items()}
+        data.update({label[len(pre):]: d for label, d in self.restored(name, runs, sv, extra=kick_src).items()})
         c = data['clean']
         vdc = c['v(tp)'] - c['v(tn)']
         fc, vpkc = check_osc(c['time'], vdc, f'{self.tag} clean run', tmin=self.trun - self.twin)
@@ -611,6 +617,22 @@ class Osc:
         if key not in self.clean:
             raise PnError(f'{self.tag}: node {node} not saved in the clean run')
         return np.interp(self.tk, self.clean['time'], self.clean[key])
+
+    def clean_mean(self, node):
+        """Mean of a net's voltage in the clean run over the whole cycles
+        (rising crossings of v(tp)-v(tn)) of its last twin."""
+        if node == '0':
+            return 0.0
+        c, key = self.clean, f'v({node})'
+        if key not in c:
+            raise PnError(f'{self.tag}: node {node} not saved in the clean run')
+        t = c['time']
+        tr = crossings(t, c['v(tp)'] - c['v(tn)'], +1)
+        tr = tr[tr >= t[-1] - self.twin]
+        if len(tr) < 2:
+            raise PnError(f'{self.tag}: fewer than two cycles in the clean run\'s last {self.twin * 1e9:g} ns')
+        m = (t >= tr[0]) & (t <= tr[-1])
+        return float(_trapz(c[key][m], t[m]) / (t[m][-1] - t[m][0]))
 
     def h_of(self, node, partner):
         """ISF of any net: injected, mirrored by symmetry (partner[n] = (m, shift)), or 0."""
@@ -660,7 +682,9 @@ class Osc:
         name of ngspice's per-generator output vector}) reads each such
         device's own share of every output (.noise with a summary at every
         point), left in self.fm_dev_sv[key] for the whole chain and in
-        self.fm_dev_subset[name][key], self.fm_dev_node[node][key]."""
+        self.fm_dev_subset[name][key], self.fm_dev_node[node][key]; a key
+        may name a list of vectors (one device's generators), which add in
+        power. extra: netlist lines for this deck only (a DC hold)."""
         subsets = subsets or {}
         refs = refs or {}
         devices = devices or {}
@@ -688,7 +712,8 @@ class Osc:
         outs += [f'fmn{i}' for i in range(len(per))]
         files = [f'{self.tag}_fmout{i}.dat' for i in range(len(outs))]
         dkeys = sorted(devices)
-        vecs = ' '.join(['onoise_spectrum'] + [devices[k] for k in dkeys])
+        devices = {k: [v] if isinstance(v, str) else list(v) for k, v in devices.items()}
+        vecs = ' '.join(['onoise_spectrum'] + [v for k in dkeys for v in devices[k]])
         summary = ' 1' if devices else ''
         ctl = ''.join(f'noise v({o}) vfmin dec 1 {OFFSETS[0]:g} {OFFSETS[-1]:g}{summary}\n'
                       f'setplot previous\nwrdata {f} {vecs}\ndestroy all\n'
@@ -703,7 +728,7 @@ class Osc:
             return np.interp(OFFSETS, d['frequency'], d[vec.lower()] ** 2)
 
         def devs_of(f):
-            return {k: s_of(f, devices[k]) for k in dkeys}
+            return {k: sum(s_of(f, v) for v in devices[k]) for k in dkeys}
         names = sorted(subsets)
         self.fm_subset_sv = {name: s_of(files[1 + j]) for j, name in enumerate(names)}
         self.fm_node_sv = {n: s_of(files[1 + len(names) + i]) for i, n in enumerate(per)}

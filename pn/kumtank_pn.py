@@ -10,6 +10,7 @@ the run folder first).  Nothing here is a hand-copied device list.
 import math
 import os
 import re
+import types
 
 import numpy as np
 
@@ -22,6 +23,13 @@ BODY = 'cells/kumtank_body.inc'
 TAIL_BODY = 'cells/kumtank_tail_body.inc'
 TRUN = 20e-9      # run length, as specified: ISF phase read over its last 4 ns (pn/isf.py)
 FM_FROM = 2.5e-9  # FM: frequency from the drift of crossings over 2.5 ns to the run's end
+# K_I of a net of the steered devices (port_ki): a run TRUN_KI long, read
+# over its last 20 ns (from KI_FROM), against a clean run as long. The
+# amplitude loop answers a current step with time constants up to about
+# 7 ns (the integrator, at ss); a 20 ns run read from 2.5 ns caught about
+# half of its answer to a current into vre
+TRUN_KI = 60e-9
+KI_FROM = 40e-9
 TWIN = 4e-9       # clean-run amplitude check over the last 4 ns
 DV_FM = 5e-3      # FM node step
 
@@ -327,6 +335,233 @@ def recount(s, shares, cycle=()):
     return np.maximum(out, 0.0) + sum(cycle, np.zeros(len(OFFSETS)))
 
 
+# The DC point at the amplitude loop's bias in oscillation. At the bare DC
+# point the detector sees no swing: its hold sits near 0 V and the loop is
+# at full drive (the steering pair switched to the output side, the
+# integrator's OTA off). A DC current from each detector follower's gate
+# bias net into its gate (ideal sources: no noise, no admittance) lifts the
+# gates until the hold sits at its mean in oscillation; the loop's other
+# nets follow to their means.
+HOLD_I_MAX = 60e-6     # A: the top of the hold's sweep
+HOLD_STEPS = 30        # the sweep's steps (2 uA each)
+HOLD_TOL = 1e-3        # V: the hold at the DC point within this of its mean in oscillation
+HOLD_TRIES = 4         # secant corrections after the sweep, at most
+HOLD_NETS_TOL = 0.025  # V: every other loop net within this of its mean in oscillation
+MOVED_FRAC = 0.2       # a loop MOS whose drain current the hold moves by over this fraction
+MOVED_MIN = 1e-7       # A: and that carries over this at one of the two points
+
+
+def id_vector(e):
+    """ngspice's drain current of a kit MOS instance (its inner BSIM4 device)."""
+    return f'@m.{e["name"]}.m{e["model"]}[id]'
+
+
+def is_res(e):
+    return (e['kind'] == 'r'
+            or (e['kind'] == 'x' and e['model'].startswith('sky130_fd_pr__res_')))
+
+
+def find_hold(osc, sources, net, target, nets=(), mos=()):
+    """The DC current of the hold's sources (sources: [(from net, to net)],
+    each 'dc I' from one net into the other), the same in each, that puts
+    net at target at the DC point: a sweep from 0 to HOLD_I_MAX in
+    HOLD_STEPS steps, interpolated in its first bracket, then up to
+    HOLD_TRIES secant corrections. Returns a namespace: amp (A), lines (the
+    sources, netlist), bare and held ({net: V} for net and nets; {name:
+    drain current} for mos at 0 and at amp)."""
+    names = [f'ihold{i}' for i in range(len(sources))]
+    src = '\n'.join(f'{s} {a} {b} dc 0' for s, (a, b) in zip(names, sources))
+    keep = [net] + [n for n in sorted(set(nets)) if n not in (net, '0')]
+    vecs = ' '.join(f'v({n})' for n in keep)
+    ids = ' '.join(id_vector(e) for e in mos)
+
+    def alter(i_amp):
+        return [f'alter {s} dc = {i_amp:.9g}' for s in names]
+
+    def point(label, i_amp):
+        out = alter(i_amp) + ['op', f'wrdata {osc.tag}_{label}_v.dat {vecs}']
+        if ids:
+            out.append(f'wrdata {osc.tag}_{label}_id.dat {ids}')
+        return out + ['destroy all']
+
+    def read(label):
+        v = read_wrdata(os.path.join(osc.work, f'{osc.tag}_{label}_v.dat'), 1)
+        volts = {n: float(v[f'v({n})'][0]) for n in keep}
+        cur = {}
+        if ids:
+            d = read_wrdata(os.path.join(osc.work, f'{osc.tag}_{label}_id.dat'), 1)
+            cur = {e['name']: float(d[id_vector(e).lower()][0]) for e in mos}
+        return volts, cur
+    amps = [HOLD_I_MAX * k / HOLD_STEPS for k in range(HOLD_STEPS + 1)]
+    save = f'save all {ids}' if ids else 'save all'
+    ctl = [save]
+    for k, a in enumerate(amps):
+        ctl += point(f'holdsw{k}', a)
+    run_ngspice(osc.deck('holdsweep', src, '\n'.join(ctl)), osc.work)
+    sweep = [read(f'holdsw{k}') for k in range(len(amps))]
+    v = [s[0][net] for s in sweep]
+    k = next((k for k in range(HOLD_STEPS) if (v[k] - target) * (v[k + 1] - target) <= 0), None)
+    if k is None:
+        raise PnError(f'{osc.tag}: the hold\'s sources from 0 to {HOLD_I_MAX * 1e6:g} uA move {net} from '
+                      f'{v[0]:.4f} to {v[-1]:.4f} V: it never reaches its mean in oscillation, {target:.4f} V')
+    slope = (v[k + 1] - v[k]) / (amps[k + 1] - amps[k])
+    amp = amps[k] + (target - v[k]) / slope
+    for tries in range(HOLD_TRIES + 1):
+        run_ngspice(osc.deck('hold', src, '\n'.join([save] + point('hold', amp))), osc.work)
+        held = read('hold')
+        err = held[0][net] - target
+        if abs(err) <= HOLD_TOL:
+            break
+        if tries == HOLD_TRIES:
+            raise PnError(f'{osc.tag}: the hold puts {net} at {held[0][net]:.4f} V, not within '
+                          f'{HOLD_TOL * 1e3:g} mV of {target:.4f} V, after {HOLD_TRIES} corrections')
+        amp -= err / slope
+    lines = '\n'.join(f'{s} {a} {b} dc {amp:.9g}' for s, (a, b) in zip(names, sources))
+    return types.SimpleNamespace(amp=amp, lines=lines, bare=sweep[0], held=held)
+
+
+def detector_hold(osc, els, followers, others):
+    """The hold of the DC point at the loop's bias in oscillation (see above):
+    its sources from the net at the far end of the loop resistor on each
+    follower's gate into the gate, the hold net (the followers' source) at
+    its mean in the clean run. Checks that every other net of the loop's
+    MOS (not the followers' gates) sits within HOLD_NETS_TOL of its mean.
+    Returns find_hold's namespace with net, target, loop_mos (the loop's
+    MOS but the moving ones) and worst (net, volts off)."""
+    alc = [e for e in els if e['cells'] and e['cells'][0] == 'kumtank_alc']
+    sources = []
+    for f in followers:
+        g = f['nets'][1]
+        far = [[n for n in e['nets'][:2] if n != g][0] for e in alc if is_res(e) and g in e['nets'][:2]]
+        if len(far) != 1:
+            raise PnError(f'follower {f["name"]}: {len(far)} loop resistors on its gate {g}, not one: '
+                          f'no bias net to lift it from')
+        sources.append((far[0], g))
+    holds = sorted({f['nets'][2] for f in followers})
+    if len(holds) != 1:
+        raise PnError(f'the detector\'s followers have {len(holds)} source nets ({holds}), not one hold')
+    net = holds[0]
+    moving = {e['name'] for e in followers + others}
+    loop_mos = [e for e in alc if e['model'] in MOS_MODELS and e['name'] not in moving]
+    gates = {g for _, g in sources}
+    nets = sorted({n for e in loop_mos for n in e['nets']} - set(SUPPLY_NETS) - gates)
+    target = osc.clean_mean(net)
+    h = find_hold(osc, sources, net, target, nets, loop_mos)
+    off = {n: h.held[0][n] - osc.clean_mean(n) for n in nets}
+    worst = max(off, key=lambda n: abs(off[n]))
+    log(f'{osc.tag}: DC point held at the loop\'s bias: {h.amp * 1e6:.3f} uA into each follower gate, '
+        f'{net} {h.held[0][net]:.4f} V (mean in oscillation {target:.4f}, bare DC point '
+        f'{h.bare[0][net]:.4f}); loop nets against their means (mV): '
+        + ', '.join(f'{n} {1e3 * off[n]:+.1f}' for n in nets))
+    if abs(off[worst]) > HOLD_NETS_TOL:
+        raise PnError(f'{osc.tag}: at the held DC point the loop net {worst} sits {1e3 * off[worst]:+.1f} mV '
+                      f'from its mean in oscillation (more than {HOLD_NETS_TOL * 1e3:g} mV)')
+    h.net, h.target, h.loop_mos, h.worst = net, target, loop_mos, (worst, off[worst])
+    return h
+
+
+def steered(els, hold):
+    """The loop's steered devices: its MOS (not those that move with the
+    tank) whose drain current at the held DC point differs from that at the
+    bare DC point by over MOVED_FRAC (and exceeds MOVED_MIN at one of them),
+    and the loop's resistors whose nets (but a supply) are all drains or
+    sources of those MOS. Returns (MOS, resistors)."""
+    bare, held = hold.bare[1], hold.held[1]
+    mos = [e for e in hold.loop_mos
+           if max(abs(bare[e['name']]), abs(held[e['name']])) > MOVED_MIN
+           and abs(held[e['name']] - bare[e['name']]) > MOVED_FRAC * max(abs(bare[e['name']]), abs(held[e['name']]))]
+    chan = {n for e in mos for n in (e['nets'][0], e['nets'][2])}
+    res = [e for e in els if e['cells'] and e['cells'][0] == 'kumtank_alc' and is_res(e)
+           and all(n in chan or n in SUPPLY_NETS for n in e['nets'][:2])]
+    if not mos:
+        raise PnError('the hold moves no loop MOS\'s drain current: no steered devices')
+    return mos, res
+
+
+def ports_of(els, group):
+    """The nets of a group of elements that it shares with the rest of the
+    circuit (or a supply), and of those the ones on which the group has a
+    drain, source or resistor terminal (not only gates)."""
+    names = {e['name'] for e in group}
+    outside = {n for e in els if e['name'] not in names for n in e.get('nets', [])}
+    nets = sorted({n for e in group for n in e['nets']})
+    ports = [n for n in nets if n in outside or n in SUPPLY_NETS]
+    driven = {n for e in group for n in ((e['nets'][0], e['nets'][2]) if not is_res(e) else e['nets'][:2])}
+    return ports, [n for n in ports if n in driven and n not in SUPPLY_NETS]
+
+
+def port_ki(osc, nets):
+    """K_I = df / I (Hz/A) of each net: a DC current into it in a run from
+    the saved state, the loop and every other node free (as the FM step
+    runs), scaled once so that the net moves about DV_FM."""
+    ref = osc.restored('ki', [('ki_clean', [])], ['tp', 'tn'] + list(nets), trun=TRUN_KI)['ki_clean']
+    vdr = ref['v(tp)'] - ref['v(tn)']
+    out = {}
+    for i, n in enumerate(nets):
+        amp = I_FM
+        for scaled in (False, True):
+            d = osc.restored('ki', [(f'port_{i}', [f'alter ikp{i} dc = {amp:.6g}'])], ['tp', 'tn', n],
+                             extra=f'ikp{i} 0 {n} dc 0', trun=TRUN_KI)[f'port_{i}']
+            m = d['time'] >= KI_FROM
+            step = float(np.mean(d[f'v({n})'][m] - np.interp(d['time'][m], ref['time'], ref[f'v({n})'])))
+            if scaled or 0.2 * DV_FM <= abs(step) <= 5 * DV_FM or step == 0:
+                break
+            amp = I_FM * DV_FM / abs(step)
+        dfq = freq_shift(d['time'], d['v(tp)'] - d['v(tn)'], ref['time'], vdr, osc.f0, KI_FROM)
+        out[n] = dfq / amp
+        log(f'{osc.tag}: K_I of {n}: {amp * 1e6:.3g} uA moved it {1e3 * step:.3f} mV and f '
+            f'{dfq / 1e3:.2f} kHz: {out[n] / 1e9:.4g} kHz/uA')
+    return out
+
+
+def held_noise(osc, group, means, ki):
+    """.noise of a group of elements copied into a deck of its own: every
+    net it shares with the rest of the circuit held by a DC source at its
+    mean in oscillation (means), its own nets free (their DC point then the
+    group's bias in oscillation); the output sum_p K_I(p) i(p) over the
+    held nets (ki, Hz/A; a net not in ki weighs 0), in Hz. Returns ({MOS
+    name: S (Hz^2/Hz) at OFFSETS}, S of the whole group, {own net: V at
+    its DC point})."""
+    held = sorted(means)
+    own = sorted({n for e in group for n in e['nets']} - set(held) - {'0'})
+    lines = []
+    for e in group:
+        par = ' '.join(f'{k}={v}' for k, v in e['params'].items())
+        # the element's own name (a subcircuit instance's, x...), so that
+        # ngspice names its noise vectors as in the macro
+        lines.append(f'{e["name"]} {" ".join(e["nets"])} {e["model"]} {par}')
+    prev = '0'
+    for k, n in enumerate(held):
+        lines.append(f'vhp{k} {n} 0 dc {means[n]:.9g}')
+        if ki.get(n):
+            lines.append(f'hhp{k} ohp{k} {prev} vhp{k} {ki[n]:.9g}')
+            prev = f'ohp{k}'
+    if prev == '0':
+        raise PnError('held noise: no held net with a weight')
+    lines += ['vfmin fmin 0 dc 0 ac 1', 'rfmin fmin 0 1k']
+    mos = [e for e in group if not is_res(e)]
+    vecs = ' '.join(['onoise_spectrum'] + [noise_vector(e) for e in mos])
+    f_op, f_n = f'{osc.tag}_held_op.dat', f'{osc.tag}_held_noise.dat'
+    ctl = ['op', f'wrdata {f_op} ' + ' '.join(f'v({n})' for n in own),
+           f'noise v({prev}) vfmin dec 1 {OFFSETS[0]:g} {OFFSETS[-1]:g} 1', 'setplot previous',
+           f'wrdata {f_n} {vecs}']
+    p = os.path.join(osc.work, f'{osc.tag}_held.sp')
+    with open(p, 'w') as f:
+        f.write(f'* pn ESTIMATE: a group held at its bias in oscillation ({osc.tag})\n{osc.head}\n'
+                + '\n'.join(lines) + '\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n'
+                'option noinit\n' + '\n'.join(ctl) + '\nquit\n.endc\n.end\n')
+    run_ngspice(p, osc.work)
+    op = read_wrdata(os.path.join(osc.work, f_op), 1)
+    d = read_wrdata(os.path.join(osc.work, f_n), len(OFFSETS))
+
+    def s_of(vec):
+        if vec.lower() not in d:
+            raise PnError(f'{f_n}: no column {vec}')
+        return np.interp(OFFSETS, d['frequency'], d[vec.lower()] ** 2)
+    return ({e['name']: s_of(noise_vector(e)) for e in mos}, s_of('onoise_spectrum'),
+            {n: float(op[f'v({n})'][0]) for n in own})
+
+
 TAIL_VDS_MIN = 0.3   # V: the rival's tail kept in saturation over the cycle (R7)
 I_FM = 2e-6      # DC current step into a node that does not hold an .ic step
 
@@ -530,8 +765,20 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
     followers, others = ([], []) if tail else loop_moving(els)
     moving = followers + others
     moving_nets = sorted({n for e in moving for n in e['nets']} - {'0'})
-    osc.isf(nodes, q, half=set(src_nets), save=sorted(set(mos_nets + fm_nodes + moving_nets)))
+    # the clean run also saves every net of the amplitude loop (their means
+    # in oscillation: the held DC point and the steered devices' bias)
+    loop_nets = sorted({n for e in els if e['cells'] and e['cells'][0] == 'kumtank_alc'
+                        for n in e.get('nets', [])} | set(SUPPLY_NETS) - {'0'})
+    osc.isf(nodes, q, half=set(src_nets), save=sorted(set(mos_nets + fm_nodes + moving_nets)),
+            clean_save=[] if tail else loop_nets)
     partner = {'tn': ('tp', NPH // 2)}
+    hold, steer = None, ([], [])
+    if followers:
+        hold = detector_hold(osc, els, followers, others)
+        steer = steered(els, hold)
+        log(f'{osc.tag}: steered devices (drain current, bare DC point -> held, uA): ' +
+            ', '.join(f'{e["name"]} {1e6 * hold.bare[1][e["name"]]:.2f} -> {1e6 * hold.held[1][e["name"]]:.2f}'
+                      for e in steer[0]) + '; resistors: ' + ', '.join(e['name'] for e in steer[1]))
 
     # device noise along the cycle
     devs, biases = [], {}
@@ -615,7 +862,7 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
                 subsets.setdefault(part, []).extend(nodes_g)
                 subsets.setdefault(REST, []).extend(nodes_g)
     fm_s = osc.fm_noise(gains, 'vtun', subsets=subsets, refs=refs,
-                        devices={e['name']: noise_vector(e) for e in moving})
+                        devices={e['name']: noise_vector(e) for e in moving + steer[0]})
     # the moving devices, each its own source, counted along the cycle: their
     # .noise at the cycle's bias points under the ISF of their drain and
     # source nodes from the kicks. Their shares at the DC point, which the
@@ -623,6 +870,26 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
     # DC point's share, and the cycle's noise under the step runs' closed-
     # loop K_I (2 pi K_I rad/C, flat), a second route to the same weight.
     ki_node = {by_label[lb][0][0]: kk for lb, kk in zip(z_labels, k_i) if len(by_label[lb][0]) == 1}
+    # the steered devices, a second route: their .noise with the nets that
+    # they share with the rest held at their means in oscillation, each
+    # net's short-circuit current under its own closed-loop K_I (from the
+    # FM step runs where the net is a one-node current-stepped group, else
+    # from a current step of its own; a net that the group reaches only by
+    # gates weighs 0, as do the supplies); beside it, their shares of the
+    # FM chain as the estimate counts them
+    steer_rep = None
+    if steer[0]:
+        group = steer[0] + steer[1]
+        ports, driven = ports_of(els, group)
+        ki = port_ki(osc, driven)
+        means = {n: osc.clean_mean(n) for n in ports if n != '0'}
+        held_s, held_tot, own = held_noise(osc, group, means, ki)
+        log(f'{osc.tag}: steered devices held: nets held at their means ' +
+            ', '.join(f'{n} {means[n]:.4f} V (K_I {ki.get(n, 0) / 1e9:.4g} kHz/uA)' for n in sorted(means))
+            + '; own nets at the DC point against their means (mV): ' +
+            ', '.join(f'{n} {1e3 * (own[n] - osc.clean_mean(n)):+.1f}' for n in sorted(own)))
+        steer_rep = {e['name']: (held_s[e['name']], osc.fm_dev_sv[e['name']]) for e in steer[0]}
+        steer_rep = (steer_rep, held_tot)
 
     def h_node(n, how):
         if n in SUPPLY_NETS:
@@ -687,7 +954,8 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
             'i_supply': i_supply,
             'vdd': vdd, 'fm': fm_rep, 'fm_z': zrep, 'fm_break': fm_break, 'spread': osc.isf_spread, 'h': osc.h,
             'vds_min': vds_min, 'state_v': len(osc.state_v), 'state_l': len(osc.state_l),
-            'pm': osc.pm_worst, 'budget': budget, 'loop_dev': loop_dev}
+            'pm': osc.pm_worst, 'budget': budget, 'loop_dev': loop_dev, 'hold': hold,
+            'steer': steer_rep}
 
 
 def signoff_run():
@@ -755,6 +1023,18 @@ def signoff_run():
     print(f'followers_dcpoint_1mhz_dbc = {fsum(4):.2f}')
     print(f'followers_counted_1mhz_dbc = {fsum(5):.2f}')
     print(f'followers_agree_db = {fsum(5) - fsum(2):.2f}')
+    # the steered devices (the loop's MOS whose current the detector's hold
+    # moves): their term held at the loop's bias in oscillation under the
+    # closed-loop K_I of the nets they share, and as the estimate counts them
+    if r['steer'] is None:
+        raise PnError('no steered devices: steered_* not printed')
+    per, held_tot = r['steer']
+    j = OFFSETS.index(1e6)
+    held = db(sum(s[0][j] for s in per.values()) / 2e12)
+    counted = db(sum(s[1][j] for s in per.values()) / 2e12)
+    print(f'steered_held_1mhz_dbc = {held:.2f}')
+    print(f'steered_counted_1mhz_dbc = {counted:.2f}')
+    print(f'steered_agree_db = {counted - held:.2f}')
     p_core = r['i_core'] * vdd
     fom = db(r['tot'][1e6]) - 20 * math.log10(r['f0'] / 1e6) + 10 * math.log10(p_core / 1e-3)
     print(f'fom_dbc = {fom:.2f}')
@@ -808,6 +1088,23 @@ def report(r, name):
               f'dBc/Hz at 100k/1M/10M ESTIMATE: along the cycle (ISF from kicks) {figs(kick)}; '
               f'along the cycle (closed-loop K_I) {figs(by_ki)}; at the DC point (FM chain) {figs(dcp)}; '
               f'counted {figs(counted)}')
+    if r.get('hold') is not None:
+        h = r['hold']
+        print(f'*   {name} DC point of the FM chains: the detector\'s followers\' gates lifted by '
+              f'{1e6 * h.amp:.3f} uA each (ideal DC sources from their bias net), so that {h.net} sits at '
+              f'{h.held[0][h.net]:.4f} V, its mean in oscillation {h.target:.4f} V (bare DC point '
+              f'{h.bare[0][h.net]:.4f} V); the loop\'s other nets within {1e3 * abs(h.worst[1]):.1f} mV '
+              f'of their means (worst {h.worst[0]})')
+    if r.get('steer') is not None:
+        per, held_tot = r['steer']
+
+        def figs(s):
+            return ', '.join(f'{db(x / (2 * df * df)) if x > 0 else -999:.1f}' for x, df in zip(s, OFFSETS))
+        print(f'*   {name} steered devices held at their bias in oscillation, the whole group (resistors '
+              f'too), dBc/Hz at 100k/1M/10M ESTIMATE: {figs(held_tot)}')
+        for dev, (hs, cs) in sorted(per.items(), key=lambda kv: -kv[1][0][1]):
+            print(f'*   {name} steered {dev}, dBc/Hz at 100k/1M/10M ESTIMATE: held {figs(hs)}; '
+                  f'counted {figs(cs)}')
     if r.get('budget'):
         print_budget(r['budget'], name)
 

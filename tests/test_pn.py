@@ -438,3 +438,63 @@ def test_recount_takes_the_dc_shares_out():
     assert np.allclose(kp.recount(s, [s]), 0.0)
     with pytest.raises(isf.PnError):
         kp.recount(s, [np.array([20.0, 1.0, 0.5])])
+
+
+def test_held_noise_of_a_known_group(tmp_path):
+    """kumtank_pn.held_noise: two 1 kohm resistors in series between two
+    held nets (p1 weighted by K_I, p2 by nothing): the current into p1 is
+    the pair's, 4kT/2k, so S = K_I^2 4kT/2k; the midpoint, free, sits
+    half-way. ports_of: the nets shared with the rest, and of those the
+    ones that the group drives (not a gate only)."""
+    import kumtank_pn as kp
+    head = '.subckt sky130_fd_pr__res_fake a b body\nr1 a b 1k\n.ends\n.temp 27\n'
+    osc = isf.Osc(str(tmp_path), 'h', '', head=head)
+
+    def res(name, a, b):
+        return {'kind': 'x', 'name': name, 'nets': [a, b, 'vss'], 'model': 'sky130_fd_pr__res_fake',
+                'params': {}, 'cells': ('kumtank_alc',)}
+
+    def mos(name, d, g, s):
+        return {'kind': 'x', 'name': name, 'nets': [d, g, s, 'vss'], 'model': 'sky130_fd_pr__nfet_01v8',
+                'params': {}, 'cells': ('kumtank_alc',)}
+    group = [res('xr1', 'p1', 'm'), res('xr2', 'm', 'p2')]
+    els = group + [res('xr3', 'p1', 'vss'), res('xr4', 'p2', 'vss')]
+    assert kp.ports_of(els, group) == (['p1', 'p2', 'vss'], ['p1', 'p2'])
+    # a net that the group reaches only by a gate is shared, not driven
+    g2 = group + [mos('xm1', 'm', 'pg', 'vss')]
+    assert kp.ports_of(els + [res('xr5', 'pg', 'vss')], g2) == (['p1', 'p2', 'pg', 'vss'], ['p1', 'p2'])
+    k = 1e9
+    per, tot, own = kp.held_noise(osc, group, {'p1': 0.5, 'p2': 0.2, 'vss': 0.0}, {'p1': k})
+    assert per == {}
+    assert np.allclose(tot, k * k * 4 * isf.KB * 300.15 / 2e3, rtol=1e-3)
+    assert own['m'] == pytest.approx(0.35, abs=1e-6)
+    with pytest.raises(isf.PnError):
+        kp.held_noise(osc, group, {'p1': 0.5, 'p2': 0.2, 'vss': 0.0}, {})
+
+
+def test_steered_devices_are_those_the_hold_moves():
+    """kumtank_pn.steered: a loop MOS whose drain current the hold moves by
+    over a fifth is steered, one that it moves less or that carries nothing
+    at both points is not; a loop resistor between steered drains or
+    sources (or a supply) comes with them, one that reaches another net
+    does not."""
+    import kumtank_pn as kp
+    import types
+
+    def mos(name, d, g, s):
+        return {'kind': 'x', 'name': name, 'nets': [d, g, s, 'vss'], 'model': 'sky130_fd_pr__nfet_01v8',
+                'params': {}, 'cells': ('kumtank_alc',)}
+
+    def res(name, a, b):
+        return {'kind': 'x', 'name': name, 'nets': [a, b, 'vss'], 'model': 'sky130_fd_pr__res_high_po_0p35',
+                'params': {'l': '3.7'}, 'cells': ('kumtank_alc',)}
+    ms = [mos('xa', 'va', 'vre', 'vcs'), mos('xb', 'vo', 'vpk', 'vcs'), mos('xt', 'vcs', 'pd', 'st'),
+          mos('xoff', 'z', 'q', 'vss')]
+    rs = [res('xro', 'vo', 'vss'), res('xrt', 'st', 'vdd'), res('xrx', 'vr', 'vre')]
+    hold = types.SimpleNamespace(loop_mos=ms, bare=({}, {'xa': 0.5e-6, 'xb': 50e-6, 'xt': 25e-6, 'xoff': 0.0}),
+                                 held=({}, {'xa': 27e-6, 'xb': 23e-6, 'xt': 24e-6, 'xoff': 1e-9}))
+    mos_s, res_s = kp.steered(ms + rs, hold)
+    assert [e['name'] for e in mos_s] == ['xa', 'xb'] and [e['name'] for e in res_s] == ['xro']
+    hold.held[1].update(xa=0.5e-6, xb=50e-6)
+    with pytest.raises(isf.PnError):
+        kp.steered(ms + rs, hold)
