@@ -22,14 +22,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BODY = 'cells/kumtank_body.inc'
 TAIL_BODY = 'cells/kumtank_tail_body.inc'
 TRUN = 20e-9      # run length, as specified: ISF phase read over its last 4 ns (pn/isf.py)
-FM_FROM = 2.5e-9  # FM: frequency from the drift of crossings over 2.5 ns to the run's end
-# K_I of a net of the steered devices (port_ki): a run TRUN_KI long, read
-# over its last 20 ns (from KI_FROM), against a clean run as long. The
-# amplitude loop answers a current step with time constants up to about
-# 7 ns (the integrator, at ss); a 20 ns run read from 2.5 ns caught about
-# half of its answer to a current into vre
-TRUN_KI = 60e-9
-KI_FROM = 40e-9
+# Kumtank's FM step runs (fm_group_gains, port_ki): TRUN_FM long, read over
+# their last 20 ns (from FM_FROM), against a clean run as long (osc.fm_ref).
+# The amplitude loop answers a step with time constants up to about 7 ns
+# (the integrator, at ss): a 20 ns run read from 2.5 ns caught about half of
+# its answer to a current into vre. The tail rival has no such loop (its
+# slow nodes hold .ic steps or settle in a few ns): its step runs are the
+# 20 ns ISF runs' length, read from 2.5 ns against the ISF's clean run.
+TRUN_FM = 60e-9
+FM_FROM = 40e-9
+TAIL_FM_FROM = 2.5e-9
 TWIN = 4e-9       # clean-run amplitude check over the last 4 ns
 DV_FM = 5e-3      # FM node step
 
@@ -201,10 +203,11 @@ def fm_groups(els, tail=False):
     # gates settle in ns, so they are stepped by a DC current (fm_group_gains):
     # the amplitude loop, running in the step run, answers the step as it
     # answers noise inside its bandwidth, so K is the closed loop's. Their
-    # S_v comes from .noise at the DC point, where the loop is at full drive
-    # and does not answer: the estimate counts the loop's own output noise
-    # without the loop's suppression (pessimistic). The tail gate sits behind
-    # an RC filter of microseconds and holds an .ic step.
+    # S_v comes from .noise at the DC point held at the loop's bias in
+    # oscillation (detector_hold), where the loop does not answer (the
+    # detector's level is held): w = Z^-T K_I turns it into the closed
+    # loop's (open_impedance). The tail gate sits behind an RC filter of
+    # microseconds and holds an .ic step.
     tn_ = tail_nodes(els)
     cg, tg = set(), set()
     for e in els:
@@ -341,7 +344,8 @@ def recount(s, shares, cycle=()):
 # integrator's OTA off). A DC current from each detector follower's gate
 # bias net into its gate (ideal sources: no noise, no admittance) lifts the
 # gates until the hold sits at its mean in oscillation; the loop's other
-# nets follow to their means.
+# nets follow to their means. The FM chains' .noise and the FM groups' DC
+# impedance matrix are taken at that held DC point.
 HOLD_I_MAX = 60e-6     # A: the top of the hold's sweep
 HOLD_STEPS = 30        # the sweep's steps (2 uA each)
 HOLD_TOL = 1e-3        # V: the hold at the DC point within this of its mean in oscillation
@@ -494,20 +498,20 @@ def port_ki(osc, nets):
     """K_I = df / I (Hz/A) of each net: a DC current into it in a run from
     the saved state, the loop and every other node free (as the FM step
     runs), scaled once so that the net moves about DV_FM."""
-    ref = osc.restored('ki', [('ki_clean', [])], ['tp', 'tn'] + list(nets), trun=TRUN_KI)['ki_clean']
+    ref = osc.fm_ref
     vdr = ref['v(tp)'] - ref['v(tn)']
     out = {}
     for i, n in enumerate(nets):
         amp = I_FM
         for scaled in (False, True):
             d = osc.restored('ki', [(f'port_{i}', [f'alter ikp{i} dc = {amp:.6g}'])], ['tp', 'tn', n],
-                             extra=f'ikp{i} 0 {n} dc 0', trun=TRUN_KI)[f'port_{i}']
-            m = d['time'] >= KI_FROM
+                             extra=f'ikp{i} 0 {n} dc 0', trun=osc.fm_trun)[f'port_{i}']
+            m = d['time'] >= osc.fm_from
             step = float(np.mean(d[f'v({n})'][m] - np.interp(d['time'][m], ref['time'], ref[f'v({n})'])))
             if scaled or 0.2 * DV_FM <= abs(step) <= 5 * DV_FM or step == 0:
                 break
             amp = I_FM * DV_FM / abs(step)
-        dfq = freq_shift(d['time'], d['v(tp)'] - d['v(tn)'], ref['time'], vdr, osc.f0, KI_FROM)
+        dfq = freq_shift(d['time'], d['v(tp)'] - d['v(tn)'], ref['time'], vdr, osc.f0, osc.fm_from)
         out[n] = dfq / amp
         log(f'{osc.tag}: K_I of {n}: {amp * 1e6:.3g} uA moved it {1e3 * step:.3f} mV and f '
             f'{dfq / 1e3:.2f} kHz: {out[n] / 1e9:.4g} kHz/uA')
@@ -613,10 +617,10 @@ def fm_group_gains(osc, groups, refs=None):
     does not: it is stepped instead by a DC current into it (I_FM, scaled
     once so that the node moves about DV_FM), which shifts it by I R and
     holds. Either way K = df / (the node's held step), measured."""
-    ref = osc.clean
+    ref = osc.fm_ref
     refs = refs or {}
     vdr = ref['v(tp)'] - ref['v(tn)']
-    tfrom = FM_FROM
+    tfrom, trun = osc.fm_from, osc.fm_trun
 
     def v(d, n):
         # a node read against its reference (refs), else against ground
@@ -631,7 +635,7 @@ def fm_group_gains(osc, groups, refs=None):
         src = '\n'.join(f'ifm{i}_{j} 0 {n} dc 0' for j, n in enumerate(nodes))
         pre = [f'alter ifm{i}_{j} dc = {amp:.6g}' for j in range(len(nodes))]
         save = ['tp', 'tn'] + nodes + [refs[n] for n in nodes if n in refs]
-        return osc.restored(f'fmi{i}', [(f'fmi_{i}', pre)], save, extra=src)[f'fmi_{i}']
+        return osc.restored(f'fmi{i}', [(f'fmi_{i}', pre)], save, extra=src, trun=trun)[f'fmi_{i}']
 
     gains, report = {}, []
     for i, (label, nodes, how, val) in enumerate(groups):
@@ -639,7 +643,7 @@ def fm_group_gains(osc, groups, refs=None):
         amp = None
         if how == '.ic':
             d = osc.restored(f'fm{i}', [(f'fm_{i}', [])], save,
-                             offset={n: val for n in nodes})[f'fm_{i}']
+                             offset={n: val for n in nodes}, trun=trun)[f'fm_{i}']
             want, step, via = DV_FM, held(d, nodes), '.ic'
             if abs(step) < 0.5 * want:
                 # a fast node, or one that a loop pulls back (the amplitude
@@ -659,7 +663,7 @@ def fm_group_gains(osc, groups, refs=None):
             # node from the start, not delayed by the pole of the driver and
             # the node's filter MIM (design review R29)
             d = osc.restored(f'fm{i}', [(f'fm_{i}', [how.format(v=val)])], save,
-                             offset={n: DV_FM for n in nodes})[f'fm_{i}']
+                             offset={n: DV_FM for n in nodes}, trun=trun)[f'fm_{i}']
             want, step, via = 1e-4, held(d, nodes), 'the bench source and .ic on its node'
         if abs(step) < 0.2 * want:
             raise PnError(f'{osc.tag}: FM group {label} did not hold its step ({1e3 * step:.3f} mV)')
@@ -673,11 +677,12 @@ def fm_group_gains(osc, groups, refs=None):
     return gains, report
 
 
-def open_impedance(osc, groups, rep, refs=None):
+def open_impedance(osc, groups, rep, refs=None, extra=''):
     """The DC impedance matrix of the current-stepped FM groups at the DC
-    point (no oscillation: the amplitude loop at full drive and not
-    answering), from operating points without and with the step run's
-    current into every node of one group at a time. Returns (labels,
+    point (no oscillation; extra holds it at the amplitude loop's bias in
+    oscillation, detector_hold, where the loop does not answer since the
+    detector's level is held), from operating points without and with the
+    step run's current into every node of one group at a time. Returns (labels,
     Z) with Z[g][h] = the mean move of group g's nodes per ampere put into
     each node of group h (ohm).
 
@@ -709,7 +714,7 @@ def open_impedance(osc, groups, rep, refs=None):
         ctl += [f'alter izo{i}_{j} dc = {amp:.9g}' for j in range(len(nodes))]
         ctl += ['op', f'wrdata {osc.tag}_zo_{i}.dat {vecs}', 'destroy all']
         ctl += [f'alter izo{i}_{j} dc = 0' for j in range(len(nodes))]
-    p = osc.deck('zopen', '\n'.join(src), '\n'.join(ctl))
+    p = osc.deck('zopen', '\n'.join(src) + '\n' + extra, '\n'.join(ctl))
     run_ngspice(p, osc.work)
     base = read_wrdata(os.path.join(osc.work, f'{osc.tag}_zo_base.dat'), 1)
     z = np.zeros((len(stepped), len(stepped)))
@@ -827,11 +832,18 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
                 f'({np.mean(h_loop[n]) / (2 * math.pi) * 1e-9:.4g} kHz/uA), '
                 f'from {np.min(h_loop[n]):.4g} to {np.max(h_loop[n]):.4g}; window spread {100 * loop_spread:.2f}%')
 
-    # FM from slow nodes
+    # FM from slow nodes: the step runs' length, window and clean reference
+    if tail:
+        osc.fm_trun, osc.fm_from, osc.fm_ref = TRUN, TAIL_FM_FROM, osc.clean
+    else:
+        osc.fm_trun, osc.fm_from = TRUN_FM, FM_FROM
+        osc.fm_ref = osc.restored('fmclean', [('fm_clean', [])], sorted(set(['tp', 'tn'] + fm_nodes + loop_nets)),
+                                  trun=TRUN_FM)['fm_clean']
     gains, fm_rep = fm_group_gains(osc, groups, refs)
     # current-stepped groups: effective gains through their DC impedance
     # matrix at the DC point, w = Z^-T K_I (open_impedance)
-    z_labels, z = open_impedance(osc, groups, fm_rep, refs)
+    hold_lines = hold.lines if hold is not None else ''
+    z_labels, z = open_impedance(osc, groups, fm_rep, refs, extra=hold_lines)
     by_label = {label: (nodes, step, k, amp) for (label, nodes, _, _), (_, _, step, k, amp)
                 in zip(groups, fm_rep)}
     # K_I = df / I, I put into each node of the group: K (a node's share of
@@ -861,7 +873,7 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
             if part is not None:
                 subsets.setdefault(part, []).extend(nodes_g)
                 subsets.setdefault(REST, []).extend(nodes_g)
-    fm_s = osc.fm_noise(gains, 'vtun', subsets=subsets, refs=refs,
+    fm_s = osc.fm_noise(gains, 'vtun', extra=hold_lines, subsets=subsets, refs=refs,
                         devices={e['name']: noise_vector(e) for e in moving + steer[0]})
     # the moving devices, each its own source, counted along the cycle: their
     # .noise at the cycle's bias points under the ISF of their drain and
@@ -881,7 +893,8 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
     if steer[0]:
         group = steer[0] + steer[1]
         ports, driven = ports_of(els, group)
-        ki = port_ki(osc, driven)
+        ki = {n: ki_node[n] for n in ports if n in ki_node}
+        ki.update(port_ki(osc, [n for n in driven if n not in ki]))
         means = {n: osc.clean_mean(n) for n in ports if n != '0'}
         held_s, held_tot, own = held_noise(osc, group, means, ki)
         log(f'{osc.tag}: steered devices held: nets held at their means ' +

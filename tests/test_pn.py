@@ -498,3 +498,36 @@ def test_steered_devices_are_those_the_hold_moves():
     hold.held[1].update(xa=0.5e-6, xb=50e-6)
     with pytest.raises(isf.PnError):
         kp.steered(ms + rs, hold)
+
+
+def test_a_device_off_at_the_dc_point_counts_at_the_held_point(tmp_path):
+    """kumtank_pn.find_hold and the FM chain at the held DC point. A diode
+    from pk to out, out on 1 kohm to ground; pk follows g, which sits on
+    20 kohm from vb (0.2 V): at the bare DC point the diode carries pA. The
+    hold (a DC current from vb into g) puts pk at 0.6 V, as its mean in
+    oscillation would: 20 uA. The diode, on there with I = v(out) / 1 kohm,
+    puts its shot noise 2qI through (Vt/I) || 1 kohm into out: its own
+    share of K v(out) is K^2 2qI ((Vt/I) || 1 kohm)^2; at the bare DC point
+    the same formula with its pA."""
+    import kumtank_pn as kp
+    circuit = ('vb vb 0 0.2\nrg vb g 20k\nepk pk 0 g 0 1\nd1 pk out dsh\nrl out 0 1k\n'
+               '.model dsh d is=1e-14\n.temp 27\n')
+    osc = isf.Osc(str(tmp_path), 'hold', circuit)
+    h = kp.find_hold(osc, [('vb', 'g')], 'pk', 0.6, nets=['out'])
+    assert h.amp == pytest.approx(20e-6, rel=1e-3)
+    assert h.held[0]['pk'] == pytest.approx(0.6, abs=kp.HOLD_TOL)
+    q, vt, k = 1.602176634e-19, isf.KB * 300.15 / 1.602176634e-19, 1e9
+
+    def want(v_out):
+        i = v_out / 1e3
+        r = 1 / (i / vt + 1e-3)
+        return k * k * 2 * q * i * r * r
+    osc.fm_noise({'out': k}, None, extra=h.lines, devices={'d1': 'onoise_d1'})
+    on = osc.fm_dev_sv['d1']
+    assert np.allclose(on, want(h.held[0]['out']), rtol=1e-2)
+    osc.fm_noise({'out': k}, None, devices={'d1': 'onoise_d1'})
+    assert np.allclose(osc.fm_dev_sv['d1'], want(h.bare[0]['out']), rtol=1e-2)
+    assert np.all(osc.fm_dev_sv['d1'] < 1e-3 * on)
+    # a target that the sweep never reaches is an error
+    with pytest.raises(isf.PnError):
+        kp.find_hold(osc, [('vb', 'g')], 'pk', 5.0)
