@@ -206,9 +206,19 @@ xrsa vci sa vss sky130_fd_pr__res_high_po_0p35 l=18.3
 xrsb vci sb vss sky130_fd_pr__res_high_po_0p35 l=18.3
 xmia vma vr sa sa sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmib vre vpk sb sb sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirror load 2/1: output resistance well above rx
-xmla vma vma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlb vre vma vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load 3/0.67 on 10 kohm each (l 9.2): the load's flicker was the
+* OTA's largest noise into vre, whose current moves the swing and so f
+* (about 2 MHz per uA at ss); the degeneration takes the loop's steered
+* devices' term 3.0 / 3.6 / 3.4 dB down at ss / tt / ff. W/L 4.5 at the
+* 2/1's area: vre sits at 0.27 V at ff, and 10 kohm drops 0.08 V there,
+* leaving xmlb 0.20 V against a Vdsat of 0.14 (0.19 at 2/1). A larger area
+* slowed the start's recovery (4/2: alc_start_settle 29.1 ns at ss, 15.8
+* before; 4/1: 31.2 ns with ff transistors and passives high).
+* Output resistance well above rx
+xmla vma vma sla vss sky130_fd_pr__nfet_01v8 w=3 l=0.67 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmlb vre vma slb vss sky130_fd_pr__nfet_01v8 w=3 l=0.67 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrla sla vss vss sky130_fd_pr__res_high_po_0p35 l=9.2
+xrlb slb vss vss sky130_fd_pr__res_high_po_0p35 l=9.2
 * cx 0.13 pF (8 um): the integrator's lag near 50 MHz, under the 80 MHz
 * limit cycle that 50 fF allowed at cold with passives low
 xcx vre vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8

@@ -54,63 +54,64 @@ The datasheet, **docs/datasheet.md**, gives every figure with its min,
 typical and max over the corners and crossings, each marked extracted,
 schematic or model and naming its run, with the plots. Below: every row of
 the specification and of the project at the three corners, from
-build/signoff/kumtank/spec/values.csv and the benches' logs of the CI run
-(`.ci/run` on a clean clone with an empty HOME) of commit 14d8db0: `make
-test` took 2761 s on 8 cores (over the 30 minutes aimed at; docs/review.md,
-bench times), `signoff run signoff/kumtank.toml` ended SIGNOFF PASS (spec
-33 of 33 items met, faults 3 of 3 caught) and signoff/kumtank_drawn.toml
-SIGNOFF PASS. The CI run of 6ed0493 (pn's code tidied, no figure
-changed) wrote the same values.csv, with the same verdicts; its make test
-took 3177 s. signoff/pending lists one item: the amplitude loop's layout,
+build/signoff/kumtank/spec/values.csv and the benches' logs of
+`signoff run signoff/kumtank.toml` on the cells and pn of
+docs/failures.md F30 (a scratch worktree; spec 34 of 34 items met, the
+stretch row tail_advantage missed at ss; its faults stage was not
+waited for). signoff/pending lists one item: the amplitude loop's layout,
 not drawn yet. The core, varactor, band array and buffer are simulated
 extracted (C only, Magic's netlist with each MOS's fingers merged, `make
 extract`), the other blocks from their schematics; signoff labels every
 figure "schematic" while any block of a bench is. Phase-noise figures are
 ESTIMATES (impulse sensitivity function from charge kicks and .noise
-densities along the cycle, the amplitude loop's nodes through their DC
-impedance matrix, its detector's followers and sink along the cycle:
-docs/blocks/pn.md).
+densities along the cycle; the slow nodes' FM from `.noise` at a DC
+point held at the amplitude loop's bias in oscillation, the loop's nodes
+through their DC impedance matrix, its detector's followers and sink
+along the cycle: docs/blocks/pn.md).
 
 | row | figure | tt | ss | ff | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function | main.buf_vpk | 0.516 V | 0.486 | 0.527 | at least 0.4 V | met |
-| coverage_low | tune.f_lo_ghz | 2.174 GHz | 2.055 | 2.305 | at most 2.36 | met (55 MHz to spare at ff) |
-| coverage_high | tune.f_hi_ghz | 2.666 GHz | 2.547 | 2.795 | at least 2.52 | met (27 MHz to spare at ss) |
-| band_overlap | tune.overlap_min_pct | 39.1% | 37.1 | 39.4 | at least 20% | met |
-| phase_noise | pn.pn_1mhz_dbc | -117.02 dBc/Hz (ESTIMATE) | -113.58 | -120.69 | at most -108 | met (the project's targets -122.0 / -123.5 / -120.5: met at ff only) |
-| swing | tune.swing_min_vpk | 1.349 V | 1.324 | 1.342 | at least 0.8 V | met |
-| swing_mismatch | main.swing_vpk | 1.338 V least of 20 samples | | | at least 0.8 V | met |
-| symmetry_mismatch | main.sym_pct | 2.51% worst of 20 samples | | | at most 10% | met |
-| startup | startup.t90_ns (against main's steady swing) | 33.8 ns | 40.6 | 29.6 | at most 100 ns | met |
-| source_resonance_n | srcres.ratio_n | 1.017 | 1.023 | 1.015 | 0.85 to 1.15 | met |
-| source_resonance_p | srcres.ratio_p | 1.006 | 1.009 | 0.992 | 0.85 to 1.15 | met |
-| current | main.i_total_ma | 3.811 mA | (3.894) | (3.754) | at most 5 mA (tt) | met |
-| model_agreement | model.freq_err_pct | 0.075% | 0.086 | 0.099 | at most 1.5% | met |
-| tail_advantage (stretch) | pn.tail_gain_db | 12.59 dB | 7.21 | 17.33 | at least 6 dB | met (at ss the rival's tail leaves saturation, Vds 0.21 V; pn says so) |
-| pushing (stretch) | push.pushing_mhz_v | 10.4 MHz/V | 10.1 | 7.40 | at most 50 | met |
-| model_fit (project) | model.fit_err_pct | 0.084% | 0.070 | 0.069 | at most 1.5% | met |
+| function_tt, function | main.buf_vpk | 0.514 V | 0.485 | 0.522 | at least 0.4 V | met |
+| coverage_low | tune.f_lo_ghz | 2.173 GHz | 2.055 | 2.305 | at most 2.36 | met (55 MHz to spare at ff) |
+| coverage_high | tune.f_hi_ghz | 2.667 GHz | 2.547 | 2.795 | at least 2.52 | met (27 MHz to spare at ss) |
+| band_overlap | tune.overlap_min_pct | 39.1% | 37.1 | 39.5 | at least 20% | met |
+| phase_noise | pn.pn_1mhz_dbc | -114.25 dBc/Hz (ESTIMATE) | -108.94 | -120.08 | at most -108 | met, by 0.94 dB at ss (the project's targets -122.0 / -123.5 / -120.5: missed at every corner) |
+| swing | tune.swing_min_vpk | 1.344 V | 1.322 | 1.333 | at least 0.8 V | met |
+| swing_mismatch | main.swing_vpk | 1.320 V least of 20 samples | | | at least 0.8 V | met |
+| symmetry_mismatch | main.sym_pct | 2.54% worst of 20 samples | | | at most 10% | met |
+| startup | startup.t90_ns (against main's steady swing) | 34.0 ns | 40.7 | 29.7 | at most 100 ns | met |
+| source_resonance_n | srcres.ratio_n | 1.018 | 1.023 | 1.015 | 0.85 to 1.15 | met |
+| source_resonance_p | srcres.ratio_p | 1.006 | 1.009 | 0.991 | 0.85 to 1.15 | met |
+| current | main.i_total_ma | 3.799 mA | (3.888) | (3.738) | at most 5 mA (tt) | met |
+| model_agreement | model.freq_err_pct | 0.073% | 0.086 | 0.098 | at most 1.5% | met |
+| tail_advantage (stretch) | pn.tail_gain_db | 9.82 dB | 2.57 | 16.72 | at least 6 dB | missed at ss (a stretch row gates nothing; at ss the rival's tail leaves saturation, Vds 0.21 V; pn says so) |
+| pushing (stretch) | push.pushing_mhz_v | 10.5 MHz/V | 10.9 | 7.37 | at most 50 | met |
+| model_fit (project) | model.fit_err_pct | 0.082% | 0.069 | 0.070 | at most 1.5% | met |
 | stress_main (project) | main.vstress_v | 1.810 V | 1.715 | 1.904 | at most 1.95 V | met |
-| stress_tune (project) | tune.vstress_v | 1.822 V | 1.840 | 1.904 | at most 1.95 V | met |
-| stress_varactor (project) | tune.var_vstress_v (the capacitor MOS) | 1.822 V | 1.840 | 1.807 | at most 1.95 V | met |
-| openpin_low / _swing / _function (project, R16) | openpin | 0.051 / 1.421 / 0.522 V | 0.073 / 1.408 / 0.490 | 0.030 / 1.430 / 0.533 | 0.3 / 0.8 / 0.4 V | met |
-| alc_overshoot / alc_settle / alc_start_settle (project, R13) | alc_step (a current step out of the detector's hold) | 3.5% / 17.9 / 17.2 ns | 0.13 / 23.8 / 15.8 | 11.8 / 16.5 / 15.2 | 30% / 80 / 30 ns | met |
-| startup_filtered (project, R28) | startup.filt_err_pct (the filtered set point at 100 ns) | 0.075% | 0.19 | 0.22 | at most 1% | met |
-| amplitude_steady (project, R13) | main.env_ripple_pct at -40/85 C x 1.71/1.89 V | 0.49% largest of four | 0.65 | 0.83 | at most 5% | met |
-| swing_ / function_ / stress_crossings (project) | main at -40/85 C x 1.71/1.89 V | 1.327 V / 0.482 / 1.905 worst | 1.379 / 0.468 / 1.899 | 1.232 / 0.481 / 1.910 | 0.8 / 0.4 / 1.95 V | met |
-| vtune_ripple (project, R22) | main.vtune_ripple_mv | 4.07 mV | 4.32 | 2.81 | at most 10 mV | met |
+| stress_tune (project) | tune.vstress_v | 1.820 V | 1.840 | 1.904 | at most 1.95 V | met |
+| stress_varactor (project) | tune.var_vstress_v (the capacitor MOS) | 1.820 V | 1.840 | 1.805 | at most 1.95 V | met |
+| openpin_low / _swing / _function (project, R16) | openpin | 0.050 / 1.412 / 0.519 V | 0.073 / 1.405 / 0.490 | 0.029 / 1.417 / 0.528 | 0.3 / 0.8 / 0.4 V | met |
+| alc_overshoot / alc_settle / alc_start_settle (project, R13) | alc_step (a current step out of the detector's hold) | 4.3% / 17.1 / 17.6 ns | 0.13 / 23.8 / 16.7 | 12.4 / 16.9 / 15.6 | 30% / 80 / 30 ns | met |
+| startup_filtered (project, R28) | startup.filt_err_pct (the filtered set point at 100 ns) | 0.086% | 0.16 | 0.27 | at most 1% | met |
+| amplitude_steady (project, R13) | main.env_ripple_pct at -40/85 C x 1.71/1.89 V | 0.56% largest of four | 0.75 | 0.97 | at most 5% | met |
+| swing_ / function_ / stress_crossings (project) | main at -40/85 C x 1.71/1.89 V | 1.321 V / 0.481 / 1.905 worst | 1.376 / 0.468 / 1.899 | 1.225 / 0.479 / 1.909 | 0.8 / 0.4 / 1.95 V | met |
+| vtune_ripple (project, R22) | main.vtune_ripple_mv | 4.03 mV | 4.31 | 2.76 | at most 10 mV | met |
 | vtune_driver (project, R22) | vtune_drv.df_mhz (0 ohm against 10 kohm) | 0.60 MHz | 0.34 | 0.61 | at most 1 MHz | met |
 | well_settle (project) | well_start.nw_settle_us | 0.53 us | 0.62 | 0.56 | at most 1 us | met |
 | followers_counted (project) | pn.followers_agree_db (the loop's detector followers as counted, less their term along the cycle) | 0.00 dB | 0.00 | 0.00 | -1 to 1 dB | met |
+| steered_counted (project) | pn.steered_agree_db (the loop's steered devices as counted, less their term held at the loop's bias in oscillation) | -0.33 dB | -0.21 | -0.98 | -1 to 1 dB | met (by 0.02 dB at ff) |
 
 The phase-noise budget (docs/blocks/pn.md): every FM group but the bench's
-vtune driver together reads -90.4 / -85.8 / -100.8 dBc/Hz at 100 kHz and
--118.3 / -113.9 / -127.4 at 1 MHz (tt/ss/ff), against a budget 6 dB under
-the core and tank (-110.7 / -112.4 / -109.1 and -130.8 / -132.5 /
--129.1): over, by the amplitude loop's unfiltered devices (its detector's
-followers, conducting in pulses along the cycle, the largest), the core's
-bias gates and the varactor's gates (docs/failures.md F24).
+vtune driver together reads -87.5 / -81.5 / -98.3 dBc/Hz at 100 kHz and
+-114.9 / -109.1 / -125.2 at 1 MHz (tt/ss/ff), against a budget 6 dB under
+the core and tank (-110.7 / -112.0 / -109.1 and -130.8 / -132.4 /
+-129.1): over, by the core's bias gates (which the loop's steered devices,
+the OTA's current into vre above all, reach through the steering pair and
+output mirror), the amplitude loop's unfiltered devices (its detector's
+followers, conducting in pulses along the cycle, the largest) and the
+varactor's gates (docs/failures.md F24, F30).
 
-The planted faults, run by signoff on patched copies in the same run: the
+The planted faults, run by signoff on patched copies (CI run of 14d8db0): the
 nfet source inductor at f0 in place of 2 f0 (tests/faults/ls_n_f0.patch)
 reads ratio_n 0.80 at every corner and fails source_resonance_n; band bits
 1 and 2 at swapped weights (tests/faults/band_swap.patch) read
@@ -118,7 +119,7 @@ freq_err_pct 5.84 / 6.41 / 5.10 (tt/ss/ff) and fail model_agreement; the
 vtune filter's MIM left out (tests/faults/vtune_mim.patch) reads
 vtune_ripple_mv 50.0 / 70.8 / 28.9 and fails vtune_ripple. The drawn
 blocks' own configuration (signoff/kumtank_drawn.toml) ended SIGNOFF PASS
-in the same run: DRC (KLayout and Magic) and LVS of the core, varactor,
+in that run: DRC (KLayout and Magic) and LVS of the core, varactor,
 band array and buffer, their rows on the layout (band_q_on 52.7 / 48.2 /
 58.1, band_step 45.1 / 52.1 / 38.8 fF, var_delta_c 73.3 / 82.1 / 63.4 fF,
 core_gm 6.55 / 7.04 / 6.11 mS, buf_out_vpk 0.522 / 0.486 / 0.538 V at

@@ -86,43 +86,43 @@ that has one.
 
 | parameter | conditions | min | typ | max | limit | source, run |
 |---|---|---|---|---|---|---|
-| lowest frequency (code 7, vtune 1.6 V) | | 2.055 GHz (ss) | 2.174 | 2.305 (ff) | at most 2.36 (coverage_low) | extracted; CI (at the crossings on b71b143's cells: 2.055-2.307) |
-| highest frequency (code 0, vtune 0.2 V) | | 2.547 GHz (ss) | 2.666 | 2.795 (ff) | at least 2.52 (coverage_high) | extracted; CI (at the crossings on b71b143's cells: 2.536 at ss, 85 C, to 2.806) |
-| overlap of adjacent bands, least | | 37.1% (ss) | 39.1 | 39.4 (ff) | at least 20% (band_overlap) | extracted; CI (crossings on b71b143's cells: 36.5-40.2) |
+| lowest frequency (code 7, vtune 1.6 V) | | 2.055 GHz (ss) | 2.173 | 2.305 (ff) | at most 2.36 (coverage_low) | extracted; CI (at the crossings on b71b143's cells: 2.055-2.307) |
+| highest frequency (code 0, vtune 0.2 V) | | 2.547 GHz (ss) | 2.667 | 2.795 (ff) | at least 2.52 (coverage_high) | extracted; CI (at the crossings on b71b143's cells: 2.536 at ss, 85 C, to 2.806) |
+| overlap of adjacent bands, least | | 37.1% (ss) | 39.1 | 39.5 (ff) | at least 20% (band_overlap) | extracted; CI (crossings on b71b143's cells: 36.5-40.2) |
 | tuning span of one band (0.2-1.6 V) | code 7 to code 0 | 69 MHz (ss, code 7) | 72-119 | 119 (tt, code 0) | | model; records (b71b143's cells) |
 | tuning gain, steepest (about vtune 0.8 V) | code 7 to code 0 | -123 MHz/V (ff, code 7) | -133 to -218 | -237 (ss, code 0) | | model; records (b71b143's cells) |
 | band step, one unit of the code | band array alone | 38.8 fF (ff) | 45.1 | 52.1 (ss) | | extracted; CI (kumtank_drawn, band_step) |
 | buffer alone, output peak differential | 1.4 V pk diff in at 2.44 GHz, 100 fF a side | 0.486 V (ss) | 0.522 | 0.538 (ff) | 0.42-0.56 (the project's, buf_out_vpk) | extracted; CI (kumtank_drawn, buf_drive) |
-| ripple at the vtune pin, peak | mid-band, through 1 kohm | 2.81 mV (ff) | 4.07 | 4.32 (ss) | at most 10 (the project's, vtune_ripple) | extracted; CI (main; 2.9-4.7 at the CI crossings of tt) |
+| ripple at the vtune pin, peak | mid-band, through 1 kohm | 2.76 mV (ff) | 4.03 | 4.31 (ss) | at most 10 (the project's, vtune_ripple) | extracted; CI (main; 2.9-4.6 at the CI crossings of tt) |
 | f0 through a 0 ohm against a 10 kohm vtune driver | mid-band | 0.34 MHz (ss) | 0.60 | 0.61 (ff) | at most 1 (the project's, vtune_driver) | extracted; CI (vtune_drv) |
 | n-well from the supply ramp to within 1% of its DC value | mid-band | 0.53 us (tt) | 0.53 | 0.62 (ss) | at most 1 (the project's, well_settle) | extracted; CI (well_start) |
-| amplitude loop's filtered set point at 100 ns, from its DC value | supply ramp, mid-band | 0.075% (tt) | 0.075 | 0.22 (ff) | at most 1 (the project's, startup_filtered) | extracted; CI (startup) |
-| phase noise at 1 MHz offset, mid-band | ESTIMATE | -120.69 dBc/Hz (ff) | -117.02 | -113.58 (ss) | at most -108 (phase_noise); the project's targets -122.0 / -123.5 / -120.5 at tt / ss / ff | extracted; CI |
-| phase noise at 100 kHz / 10 MHz, mid-band | ESTIMATE | -98.24 / -141.58 dBc/Hz (ff) | -90.20 / -140.37 | -85.73 / -138.89 (ss) | | extracted; CI (pn) |
-| figure of merit (core power), mid-band | ESTIMATE | -183.13 dBc/Hz (ff) | -179.10 | -175.22 (ss) | the project's target at tt: at most -184 | extracted; CI (pn) |
-| tail advantage: the same core with an nfet tail, less Kumtank, at 1 MHz | ESTIMATE | 7.21 dB (ss; the rival's tail leaves saturation there, Vds 0.21 V) | 12.59 | 17.33 (ff) | at least 6 (stretch; gates nothing) | extracted; CI |
-| tank swing, peak differential | every code, vtune 0.2-1.6 V | 1.324 V (ss, least of its 24 points) | 1.349 least | 1.503 (CI crossings of main) | at least 0.8 (swing) | extracted; CI (tune, swing_crossings; crossings on b71b143's cells: 1.189 at ss with passives low to 1.668 at ff with passives high) |
-| buffer output, peak differential | mid-band, 100 fF a side | 0.431 V (ss, passives low: main on the cells of 63fafd3, docs/blocks/buf.md) | 0.516 | 0.545 (CI crossings) | at least 0.4 (function) | extracted; CI (main, function_crossings: 0.468-0.545 over tt, ss, ff at -40/85 C and 1.71/1.89 V) |
+| amplitude loop's filtered set point at 100 ns, from its DC value | supply ramp, mid-band | 0.086% (tt) | 0.086 | 0.27 (ff) | at most 1 (the project's, startup_filtered) | extracted; CI (startup) |
+| phase noise at 1 MHz offset, mid-band | ESTIMATE | -120.08 dBc/Hz (ff) | -114.25 | -108.94 (ss) | at most -108 (phase_noise); the project's targets -122.0 / -123.5 / -120.5 at tt / ss / ff | extracted; CI |
+| phase noise at 100 kHz / 10 MHz, mid-band | ESTIMATE | -96.61 / -141.34 dBc/Hz (ff) | -87.36 / -139.33 | -81.51 / -136.29 (ss) | | extracted; CI (pn) |
+| figure of merit (core power), mid-band | ESTIMATE | -182.55 dBc/Hz (ff) | -176.36 | -170.59 (ss) | the project's target at tt: at most -184 | extracted; CI (pn) |
+| tail advantage: the same core with an nfet tail, less Kumtank, at 1 MHz | ESTIMATE | 2.57 dB (ss, missed; the rival's tail leaves saturation there, Vds 0.21 V) | 9.82 | 16.72 (ff) | at least 6 (stretch; gates nothing) | extracted; CI |
+| tank swing, peak differential | every code, vtune 0.2-1.6 V | 1.322 V (ss, least of its 24 points) | 1.344 least | 1.500 (CI crossings of main) | at least 0.8 (swing) | extracted; CI (tune, swing_crossings; crossings on b71b143's cells: 1.189 at ss with passives low to 1.668 at ff with passives high) |
+| buffer output, peak differential | mid-band, 100 fF a side | 0.431 V (ss, passives low: main on the cells of 63fafd3, docs/blocks/buf.md) | 0.514 | 0.542 (CI crossings) | at least 0.4 (function) | extracted; CI (main, function_crossings: 0.468-0.542 over tt, ss, ff at -40/85 C and 1.71/1.89 V) |
 | buffer output, peak differential | every code and vtune | 0.479 V (ss, code 7, 0.2 V) | 0.518-0.534 | 0.560 (ff, code 0, 1.6 V) | | model; records (b71b143's cells) |
 | outputs' mean level | mid-band | 0.33 V (ss) | 0.44 | 0.56 (ff) | | model fit; records (b71b143's cells, before the buffer's divider was resized for its drawing) |
-| supply current, buffer and ibias included | mid-band | 3.754 mA (ff) | 3.811 | 3.894 (ss) | at most 5 at tt (current) | extracted; CI (main) |
+| supply current, buffer and ibias included | mid-band | 3.738 mA (ff) | 3.799 | 3.888 (ss) | at most 5 at tt (current) | extracted; CI (main) |
 | current into vdd (ibias's 100 uA not included) | every code and vtune | 3.15 mA (tt, code 0) | 3.15-3.84 | 3.90 (ss, code 7) | | model; records (b71b143's cells) |
-| start-up, supply ramp to 90% of the swing | mid-band, against main's steady swing | 29.6 ns (ff) | 33.8 | 40.6 (ss) | at most 100 (startup) | extracted; CI |
+| start-up, supply ramp to 90% of the swing | mid-band, against main's steady swing | 29.7 ns (ff) | 34.0 | 40.7 (ss) | at most 100 (startup) | extracted; CI |
 | start-up at codes 0 and 7 | | 25.8 ns (ff, code 0) | 28.6 / 33.4 | 38.9 (ss, code 7) | at most 100 | extracted; startup-codes (b71b143's cells) |
-| source-node resonance over 2 f0, nfet side | mid-band | 1.015 (ff) | 1.017 | 1.023 (ss) | 0.85-1.15 (source_resonance_n) | extracted; CI |
-| source-node resonance over 2 f0, pfet side | mid-band | 0.992 (ff) | 1.006 | 1.009 (ss) | 0.85-1.15 (source_resonance_p) | extracted; CI |
-| frequency pushing, mid-band | vdd +30 mV | 7.40 MHz/V (ff) | 10.43 | 10.43 (tt) | at most 50 (stretch) | extracted; CI (push) |
+| source-node resonance over 2 f0, nfet side | mid-band | 1.015 (ff) | 1.018 | 1.023 (ss) | 0.85-1.15 (source_resonance_n) | extracted; CI |
+| source-node resonance over 2 f0, pfet side | mid-band | 0.991 (ff) | 1.006 | 1.009 (ss) | 0.85-1.15 (source_resonance_p) | extracted; CI |
+| frequency pushing, mid-band | vdd +30 mV | 7.37 MHz/V (ff) | 10.47 | 10.90 (ss) | at most 50 (stretch) | extracted; CI (push) |
 | frequency pushing, mid-band | 1.71-1.89 V | 6.8 MHz/V (ss) | 11.8 | 11.8 (tt) | | model; records (b71b143's cells) |
 | frequency against temperature, mid-band | linear fit from -+ 20 C | -0.233 MHz/K (tt) | -0.233 | -0.201 (ff) | | model; records (b71b143's cells) |
-| swing with mismatch, least of 20 samples | mid-band | 1.311 V (ss, b71b143's cells) | 1.338 | 1.344 (ff, b71b143's cells) | at least 0.8 (swing_mismatch, at tt) | extracted; CI at tt, mismatch at ss and ff |
-| waveform asymmetry with mismatch, worst of 20 | mid-band | 1.30% (ff, b71b143's cells) | 2.51 | 2.51 (tt) | at most 10 (symmetry_mismatch, at tt) | extracted; CI at tt, mismatch at ss and ff (b71b143's cells: 2.20 at ss) |
-| largest voltage across two terminals of any MOS | every code and vtune | 1.822 V (tt) | 1.822 | 1.904 (ff) | at most 1.95 (the project's stress rows) | extracted; CI (tune; at the CI crossings of main at most 1.910; crossings on b71b143's cells at most 1.910) |
-| amplitude loop: overshoot after a current step out of the detector's hold | mid-band | 0.13% (ss) | 3.52 | 11.8 (ff) | at most 30 (the project's) | extracted; CI (alc_step; before the filtered set point the bench stepped ibias by 5%: docs/review.md) |
-| amplitude loop: settling after the step, 2% | mid-band | 16.5 ns (ff) | 17.9 | 23.8 (ss) | at most 80 (the project's) | extracted; CI |
-| amplitude loop: start, kick to 2% of the swing | mid-band | 15.2 ns (ff) | 17.2 | 17.2 (tt) | at most 30 (the project's) | extracted; CI |
-| open band pin (towards 0.9 V through 10 Mohm) | | 0.030 V (ff) | 0.051 | 0.073 (ss) | at most 0.3 (the project's) | extracted; CI (openpin; crossings on b71b143's cells at most 0.085) |
-| model against transistors, frequency, worst held-out point | every code | 0.075% (tt) | 0.075 | 0.099 (ff) | at most 1.5 (model_agreement) | model and extracted; CI (model) |
-| model against transistors, buffer output / current, worst held-out point | every code | 0.61 / 0.22% (tt, ff) | 0.61 / 0.22 | 0.99 / 0.52 (ss) | | model and extracted; CI (model) |
+| swing with mismatch, least of 20 samples | mid-band | 1.311 V (ss, b71b143's cells) | 1.320 | 1.344 (ff, b71b143's cells) | at least 0.8 (swing_mismatch, at tt) | extracted; CI at tt, mismatch at ss and ff |
+| waveform asymmetry with mismatch, worst of 20 | mid-band | 1.30% (ff, b71b143's cells) | 2.54 | 2.54 (tt) | at most 10 (symmetry_mismatch, at tt) | extracted; CI at tt, mismatch at ss and ff (b71b143's cells: 2.20 at ss) |
+| largest voltage across two terminals of any MOS | every code and vtune | 1.820 V (tt) | 1.820 | 1.904 (ff) | at most 1.95 (the project's stress rows) | extracted; CI (tune; at the CI crossings of main at most 1.910; crossings on b71b143's cells at most 1.910) |
+| amplitude loop: overshoot after a current step out of the detector's hold | mid-band | 0.13% (ss) | 4.27 | 12.4 (ff) | at most 30 (the project's) | extracted; CI (alc_step; before the filtered set point the bench stepped ibias by 5%: docs/review.md) |
+| amplitude loop: settling after the step, 2% | mid-band | 16.9 ns (ff) | 17.1 | 23.8 (ss) | at most 80 (the project's) | extracted; CI |
+| amplitude loop: start, kick to 2% of the swing | mid-band | 15.6 ns (ff) | 17.6 | 17.6 (tt) | at most 30 (the project's) | extracted; CI |
+| open band pin (towards 0.9 V through 10 Mohm) | | 0.029 V (ff) | 0.050 | 0.073 (ss) | at most 0.3 (the project's) | extracted; CI (openpin; crossings on b71b143's cells at most 0.085) |
+| model against transistors, frequency, worst held-out point | every code | 0.073% (tt) | 0.073 | 0.098 (ff) | at most 1.5 (model_agreement) | model and extracted; CI (model) |
+| model against transistors, buffer output / current, worst held-out point | every code | 0.60 / 0.21% (tt) | 0.60 / 0.21 | 0.99 / 0.52 (ss) | | model and extracted; CI (model) |
 
 ## The tune line and the ibias pin
 
@@ -139,18 +139,20 @@ through the amplitude loop's set point (behind a low-pass filter near
 copies of ibias that no filter covers. ibias_sens (sens) splits the pin's
 K in oscillation into those paths and gives each filter's gain; their
 bound |K_fast| + |K_setpoint| g_setpoint + |K_well| g_well is the pin's FM
-gain at an offset. With pn's total (CI), the pin current noise that costs
-1 dB of the estimate, i = sqrt(0.26 L 2 df^2) / K_pin:
+gain at an offset (make sens on the cells of 24b8a93, before the OTA's
+load was degenerated, F30; not run again). With pn's total (CI), the pin
+current noise that costs 1 dB of the estimate, i = sqrt(0.26 L 2 df^2) /
+K_pin:
 
 | corner | pin's FM gain at 100 kHz / 1 MHz (bound) | pin current noise for 1 dB at 100 kHz / 1 MHz |
 |---|---|---|
-| tt | 21.4 / 9.0 kHz per uA | 104 / 113 pA/rtHz |
-| ss | 38.6 / 20.8 kHz per uA | 97 / 73 pA/rtHz |
-| ff | 8.2 / 2.6 kHz per uA | 108 / 256 pA/rtHz |
+| tt | 21.4 / 9.0 kHz per uA | 144 / 155 pA/rtHz |
+| ss | 38.6 / 20.8 kHz per uA | 157 / 124 pA/rtHz |
+| ff | 8.2 / 2.6 kHz per uA | 130 / 275 pA/rtHz |
 
-So the reference that feeds ibias should carry at most about 73 pA/rtHz at
-1 MHz and 97 pA/rtHz at 100 kHz (the worst corner, ss) for pn's figures to
-hold within 1 dB. The set point's charger, which fills its filter at
+So the reference that feeds ibias should carry at most about 124 pA/rtHz
+at 1 MHz (the worst corner, ss) and 130 pA/rtHz at 100 kHz (ff) for pn's
+figures to hold within 1 dB. The set point's charger, which fills its filter at
 power-up, wakes for a step of ibias of more than about 1% (a move of the
 unfiltered threshold past its dead zone of about +-6 mV): such a step
 reaches the swing at once, and only smaller and slower moves, noise
@@ -159,10 +161,11 @@ among them, are filtered (docs/failures.md F28).
 Phase noise is an ESTIMATE: ngspice has no periodic noise analysis and its
 devices are silent in transient, so pn (pn/) combines an impulse
 sensitivity function from charge kicks at sixteen phases with device noise
-densities from .noise along the cycle, and the slow bias nodes as FM; the
-amplitude loop's detector followers and sink, which conduct with the
-tank's peaks, are taken along the cycle under the ISF of their nodes
-(docs/blocks/pn.md). It is tested against an ideal RLC tank whose answer
+densities from .noise along the cycle, and the slow bias nodes as FM,
+from .noise at a DC point held at the amplitude loop's bias in
+oscillation and gains from settled step runs; the loop's detector
+followers and sink, which conduct with the tank's peaks, are taken along
+the cycle under the ISF of their nodes (docs/blocks/pn.md). It is tested against an ideal RLC tank whose answer
 is known (tests/test_pn.py).
 
 ## Plots
@@ -182,9 +185,10 @@ docs/review.md.
 
 ![frequency against supply and temperature](plot_drift.png)
 
-Phase noise against offset with its breakdown at tt (ESTIMATE; pn at tt,
-`signoff sim` on commit 14d8db0, its log copied to build/records/pn.tt.log
-and drawn by `make plot-pn`):
+Phase noise against offset with its breakdown at tt (ESTIMATE; pn at tt
+in `signoff run signoff/kumtank.toml` on the cells and pn of
+docs/failures.md F30, its log copied to build/records/pn.tt.log and drawn
+by `make plot-pn`):
 
 ![phase noise](plot_pn.png)
 

@@ -497,23 +497,27 @@ of the cells as they stood then (the run is named with each figure).
 - Fix: the bench steps the pin by +-0.5 uA (24b8a93), inside the dead zone;
   the datasheet states the dead zone.
 
-## F24. The phase-noise targets and the FM budget, missed at tt and ss (pn, amplitude loop, core, varactor)
-- Seen (pn at tt, ss, ff on 14d8db0, the estimate that counts the loop's
-  detector along the cycle, F29; docs/blocks/pn.md): pn_1mhz_dbc -117.02 /
-  -113.58 / -120.69 dBc/Hz at tt / ss / ff against the project's targets
-  -122.0 / -123.5 / -120.5 (ff met); pn_100khz_dbc -90.20 at tt against
-  -100; fom_dbc -179.10 at tt against -184. Every FM group but the vtune
-  driver together sits 20.3 / 26.6 / 8.3 dB over its budget at 100 kHz
-  and 12.4 / 18.5 / 1.7 dB at 1 MHz; the amplitude loop, the core's bias
-  gates and the varactor's gates are over their shares, the well and the
-  band x nodes under (band x 0.3-0.7 dB over at ss). tail_advantage
-  (stretch) is met at every corner: 12.6 / 7.2 / 17.3 dB.
+## F24. The phase-noise targets and the FM budget, missed at every corner (pn, amplitude loop, core, varactor)
+- Seen (pn at tt, ss, ff on the cells and pn of F30, the estimate that
+  takes the loop's devices at its bias in oscillation; docs/blocks/pn.md):
+  pn_1mhz_dbc -114.25 / -108.94 / -120.08 dBc/Hz at tt / ss / ff against
+  the project's targets -122.0 / -123.5 / -120.5 (none met; ff by 0.42
+  dB); pn_100khz_dbc -87.36 at tt against -100; fom_dbc -176.36 at tt
+  against -184. Every FM group but the vtune driver together sits 23.3 /
+  30.4 / 10.8 dB over its budget at 100 kHz and 15.9 / 23.3 / 3.8 dB at
+  1 MHz; the amplitude loop, the core's bias gates and the varactor's
+  gates are over their shares, the well under, the band x nodes over at
+  ss. tail_advantage (stretch) reads 9.8 / 2.6 / 16.7 dB: missed at ss.
+  Before F30's mend the estimate read -117.02 / -113.58 / -120.69.
 - Cause: what no filter covers. In the loop, the detector's and reference's
   4/0.15 followers and the integrator's devices (their flicker at vpk, vr
   and vre, docs/blocks/alc.md; the detector's followers, conducting in
-  pulses along the cycle, are the loop's largest terms at 1 MHz); on the core's bias gates, the ibias
-  reference diode reaching the replica through the loop's unfiltered
-  steering tail (five times the tail at the DC point, docs/blocks/core.md);
+  pulses along the cycle, are the loop's largest terms at 1 MHz); on the
+  core's bias gates, the ibias reference diode reaching the replica
+  through the loop's unfiltered steering tail (docs/blocks/core.md) and,
+  since F30's mend, the loop's steered devices (the OTA's current into
+  vre reaches the bias gates through the steering pair and the output
+  mirror; the bias gates' part is now the largest at every corner);
   on the varactor's gates, the 1.2 kohm gate resistors' thermal noise, a
   trade against tank loss (docs/blocks/var.md).
 - Attempt 1 (merged, a7c3cee and 74277cb): the threshold filtered at about
@@ -564,3 +568,61 @@ of the cells as they stood then (the run is named with each figure).
 - Not changed: the loop's other devices (the OTA, off at the DC point;
   the steering pair and output mirror at full drive) are still taken at
   the DC point (docs/blocks/pn.md, "What stays approximate").
+
+## F30. The estimate took the amplitude loop's steered devices at full drive and read its FM steps unsettled (pn; kumtank_alc)
+- Seen: pn's FM chains took `.noise` at the bare DC point, where the loop
+  is at full drive: the steering pair switched to the output side, the
+  integrator's OTA (its tail a copy of the pair's other side) off, the
+  output mirror at 250 uA. In oscillation the loop sits at balance and
+  the OTA carries about 3 uA a side at ss. pn on 50e63c4 (ss) held those
+  devices at the loop's bias in oscillation and weighed their currents by
+  closed-loop K_I: -107.93 dBc/Hz at 1 MHz, against -124.45 as the FM
+  chains counted them (row steered_counted, within 1 dB: -16.52 dB).
+  Reading those weights showed a second fault: the FM step runs (20 ns,
+  read from 2.5 ns) caught about half of the loop's answer; vre's K_I
+  read -1092 kHz/uA against a settled -2026 at ss (the loop settles with
+  about 7 ns).
+- Cause: the FM step's premise that a bias device keeps its DC-point bias
+  held for the mirrors, not for the loop's devices whose current its
+  state sets; and the step runs were shorter than the loop's settling.
+- Fix in pn (edafc89): the FM chains and the groups' DC impedance matrix
+  at a DC point held at the loop's bias in oscillation (the detector
+  followers' gates lifted by ideal DC sources until vpk sits at its mean;
+  the loop's other nets then within 4.6 mV of theirs); Kumtank's step
+  runs 60 ns, read over their last 20 ns. pn at tt / ss / ff on the cells
+  of 5419106: pn_1mhz_dbc -117.02 / -113.58 / -120.69 -> -111.47 /
+  -106.87 / -119.16 (phase_noise missed at ss), tail_gain_db 12.59 /
+  7.21 / 17.33 -> 7.04 / 0.50 / 15.81, steered_agree_db -0.29 / -0.17 /
+  -0.80.
+- Fix in the circuit: of the steered devices' term, the OTA's 2/1 mirror
+  load (xmla, xmlb) made the most at every corner (-111.2 dBc/Hz each at
+  ss). Each attempt read first in a scratch copy of pn's held-noise deck
+  (the steered devices held at their bias in oscillation, pn's K_I), then
+  by alc_step (`signoff sim`, scratch copies of the cells):
+  1. 4/2 on 5 kohm (the group -4.3 dB at ss): alc_start_settle 15.8 ->
+     29.6 ns at ss (limit 30; 4/2 alone 29.1): the larger load slows the
+     mirror that the start's recovery waits for. Not kept.
+  2. 2/1 on 10 kohm (-3.3 / -4.1 / -4.4 dB at ss / tt / ff): pn
+     -114.43 / -109.17 / -120.21, alc_start_settle 16.2 ns at ss and
+     28.1 with ff transistors, passives high, 85 C, 1.89 V (27.6
+     before); but xmlb's Vds at ff 0.20 V against a Vdsat of 0.19, and
+     steered_agree_db -1.01 at ff (the row: -1 to 1). Not kept.
+  3. 4/1 on 10 kohm (-4.3 dB at ss): alc_start_settle 31.2 ns with ff
+     transistors and passives high. Not kept.
+  4. 3/0.67 on 10 kohm (kept: W/L 4.5 at the 2/1's area; Vdsat 0.14 V
+     at ff): the group -3.0 / -3.6 / -3.4 dB. alc_start_settle 28.5 ns
+     with ff transistors and passives high; alc_overshoot 38.8% with ss
+     transistors and passives low, -40 C, 1.71 V, where the cells before
+     the change read 35.7% (the project's limit 30; that crossing is not
+     run in CI).
+- Figures (the kept cells and pn, `signoff run signoff/kumtank.toml` in
+  a scratch worktree): pn_1mhz_dbc -114.25 / -108.94
+  / -120.08 dBc/Hz at tt / ss / ff: the row phase_noise met, by 0.94 dB at
+  ss; steered_agree_db -0.33 / -0.21 / -0.98; tail_gain_db 9.82 / 2.57 /
+  16.72: the stretch row tail_advantage missed at ss.
+- Open: at ff the two routes to the steered devices' term differ by
+  0.98 dB, mostly on the devices whose current leaves by vo (the output
+  mirror's diode and the pair's vo side), which the FM chains read 2.8 /
+  3.2 dB under their held term; not understood. The FM groups of the
+  loop and the core's bias gates carry most of the total at tt and ss
+  (F24).

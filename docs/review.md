@@ -64,7 +64,7 @@ the band selection, which are not built yet: they stay open here.
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R21 the set point carries the reference's flicker into f | kumtank_alc's threshold low-pass filtered: vgbf = vgb + Ig Rset through 3.3 Mohm with 4.0 pF to vgb (about 12 kHz at tt, C tau 5.3e-17), a dead-zone charger for the start (docs/blocks/alc.md); pn at every corner with the FM budget (CI run); ibias_sens (make sens) | pn: pn_1mhz_dbc -117.02 / -113.58 / -120.69 dBc/Hz (tt/ss/ff; pn on 14d8db0, the loop's detector counted along the cycle; -115.06 / -110.71 / -120.96 in R21's run), pn_100khz_dbc -90.20 / -85.73 / -98.24; the reference group vr fell 9-10 dB (tt -94.2 / -122.0 -> -101.9 / -130.6 dBc/Hz at 100 kHz / 1 MHz, pn tt on 24b8a93). ibias_sens (tt / ss / ff): K_setpoint -129 / -236 / -32 kHz/uA through a filter of -18.7 / -20.2 / -13.8 dB at 100 kHz and -34.2 / -33.4 / -31.2 dB at 1 MHz; the pin's FM gain (bound) 21.4 / 38.6 / 8.2 kHz/uA at 100 kHz, 9.0 / 20.8 / 2.6 at 1 MHz | the reference's flicker filtered; the FM budget's other groups (the loop's followers and integrator, the core's bias gates, the varactor's gates) still over their shares, and the phase-noise targets missed (docs/failures.md F24) |
+| R21 the set point carries the reference's flicker into f | kumtank_alc's threshold low-pass filtered: vgbf = vgb + Ig Rset through 3.3 Mohm with 4.0 pF to vgb (about 12 kHz at tt, C tau 5.3e-17), a dead-zone charger for the start (docs/blocks/alc.md); pn at every corner with the FM budget (CI run); ibias_sens (make sens) | pn: pn_1mhz_dbc -114.25 / -108.94 / -120.08 dBc/Hz (tt/ss/ff; the run that README names, the loop's devices at its bias in oscillation, F30; -115.06 / -110.71 / -120.96 in R21's run, before F29 and F30), pn_100khz_dbc -87.36 / -81.51 / -96.61; the reference group vr fell 9-10 dB (tt -94.2 / -122.0 -> -101.9 / -130.6 dBc/Hz at 100 kHz / 1 MHz, pn tt on 24b8a93). ibias_sens (tt / ss / ff): K_setpoint -129 / -236 / -32 kHz/uA through a filter of -18.7 / -20.2 / -13.8 dB at 100 kHz and -34.2 / -33.4 / -31.2 dB at 1 MHz; the pin's FM gain (bound) 21.4 / 38.6 / 8.2 kHz/uA at 100 kHz, 9.0 / 20.8 / 2.6 at 1 MHz | the reference's flicker filtered; the FM budget's other groups (the loop's followers and integrator, the core's bias gates, the varactor's gates) still over their shares, and the phase-noise targets missed (docs/failures.md F24) |
 | R22 vtune carries the tank's second harmonic | a 10.9 pF shunt MIM at the varactors' node inside kumtank_var, no series R (docs/blocks/var.md); main's vtune_ripple_mv with the row vtune_ripple (at most 10 mV); vtune_drv with the row vtune_driver (at most 1 MHz); the fault vtune_mim.patch (the MIM left out) | CI run: vtune_ripple_mv 4.07 / 4.32 / 2.81 mV (tt/ss/ff; 63.9 / 93.3 / 37.6 before, docs/blocks/var.md); vtune_driver 0.604 / 0.343 / 0.614 MHz between 0 ohm and 10 kohm (3.43 MHz at tt before); the fault vtune_mim fails vtune_ripple (faults 3 of 3). The tune path's pole: 12.8 GHz ohm / R at tt (the datasheet) | met; the fault is caught by vtune_ripple |
 | R23 the pin's current noise is outside the estimate | pn states that it takes the pin as noiseless; ibias_sens gives the pin's FM gain; the datasheet gives the pin current noise that costs 1 dB | docs/datasheet.md, "The ibias pin": the pin current noise that costs 1 dB of pn's estimate at 100 kHz and 1 MHz at each corner, from ibias_sens (make sens) and pn (CI run) | met |
 | R24 the outputs' common mode does not suit a CML divider | the divider (kumtank_div2), not built yet | | open: belongs to the divider |
@@ -72,7 +72,7 @@ the band selection, which are not built yet: they stay open here.
 | R26 cell comments are a design notebook | a reading: each cell's header a few lines, one to three lines beside a device or group; the history in docs/blocks/ (core.md, band.md, alc.md, var.md, buf.md) and docs/failures.md | the cells' comments rewritten (kumtank_core, kumtank_band, kumtank_alc, kumtank_var, kumtank_buf, the body) | met (a reading, not a test) |
 | R27 only three blocks drawn | kumtank_buf drawn (layout/kumtank_buf.tcl), DRC and LVS clean, extracted, its row buf_out_vpk in kumtank_drawn.toml; kumtank_alc not drawn yet | CI run: kumtank_drawn SIGNOFF PASS: DRC (KLayout and Magic), LVS and pex of the core, varactor, band array and buffer; buf_out_vpk and the other drawn rows met; the planted layout fault caught | the buffer met; the amplitude loop open (signoff/pending), the macro's assembly and LEF later |
 | R28 a filtered set point starts empty | the dead-zone charger (comparator of vgbh against vgbf, about 150 uA while they differ by more than about 6 mV, off in steady state; 0.2 of its excess into the output mirror: full drive at the DC point whatever Cf holds); startup takes t90 against main's steady swing in its own deck and prints the filtered node at 100 ns (row startup_filtered, at most 1%); startup at codes 0 and 7 (docs/blocks/alc.md); make startup-long | CI run: startup t90 33.8 / 40.6 / 29.6 ns against main's steady swing in the deck itself; the filtered node at 100 ns within 0.075 / 0.19 / 0.22% of its DC value (startup_filtered, at most 1%); alc_step (a current step out of the detector's hold) overshoot 3.5 / 0.13 / 11.8%, settle 17.9 / 23.8 / 16.5 ns, start settle 17.2 / 15.8 / 15.2 ns; the n-well's own start path (F27): well_settle 0.53 / 0.62 / 0.56 us. The run to 5 tau (make startup-long, about six hours on one core) was started outside CI and its result is not in | met in CI; the 5-tau run not finished |
-| R29 the phase-noise targets out of reach of the parts named | pn's FM budget: every group but the vtune driver together 6 dB under the core and tank, five parts a fifth each, OVER marked, at 100 kHz and 1 MHz at every corner (docs/blocks/pn.md); pn reads vtune's K at the varactors' node (the source and an .ic on the node stepped together); the vtune filter a shunt MIM alone; fm_check, an independent check of the largest group that pn does not mark as the loop's | pn on 14d8db0: the FM budget at every corner in docs/blocks/pn.md: the rest against its budget +20.3 / +26.6 / +8.3 dB at 100 kHz and +12.4 / +18.5 / +1.7 dB at 1 MHz (tt/ss/ff); vtune's K -152 MHz/V at tt read at the node. fm_check (make sens): varactor gates -110.1 / -131.4 dBc/Hz at tt (pn tt on 24b8a93: -110.4 / -131.7 for the part, -111.1 / -131.8 for the group), -111.9 / -133.4 ss, -110.8 / -131.9 ff | the budget printed and the vtune K read at its node; the well and band x under their shares; the loop, the core's bias gates and the varactor's gates over (F24) |
+| R29 the phase-noise targets out of reach of the parts named | pn's FM budget: every group but the vtune driver together 6 dB under the core and tank, five parts a fifth each, OVER marked, at 100 kHz and 1 MHz at every corner (docs/blocks/pn.md); pn reads vtune's K at the varactors' node (the source and an .ic on the node stepped together); the vtune filter a shunt MIM alone; fm_check, an independent check of the largest group that pn does not mark as the loop's | the run that README names: the FM budget at every corner in docs/blocks/pn.md: the rest against its budget +23.3 / +30.4 / +10.8 dB at 100 kHz and +15.9 / +23.3 / +3.8 dB at 1 MHz (tt/ss/ff); vtune's K -152 MHz/V at tt read at the node. fm_check (make sens): varactor gates -110.1 / -131.4 dBc/Hz at tt (pn tt on 24b8a93: -110.4 / -131.7 for the part, -111.1 / -131.8 for the group), -111.9 / -133.4 ss, -110.8 / -131.9 ff | the budget printed and the vtune K read at its node; the well and band x under their shares; the loop, the core's bias gates and the varactor's gates over (F24) |
 | R30 the nearest band can be one that cannot reach | the band selection, not built yet | | open: belongs to the band selection |
 | R31 the prescaler's converter loads I alone | the prescaler, not built yet | | open: belongs to the prescaler |
 | R32 a transistor co-simulation of a calibration does not fit CI | the model's hold and band-switch settling, bandsel on the model, not built yet | | open: belongs to the band selection |
@@ -82,6 +82,7 @@ A finding of the phase-noise estimate after the review:
 | finding | test or run | result | state |
 |---|---|---|---|
 | the loop's detector followers taken at the DC point (F29) | pn's row followers_counted, every corner | along the cycle -123.5 / -118.3 / -133.8 dBc/Hz, 6.9-10.6 dB over the DC point's; counted since 14d8db0: pn_1mhz_dbc -117.02 / -113.58 / -120.69 | met |
+| the loop's steered devices taken at full drive, its FM steps read unsettled (F30) | pn's row steered_counted, every corner; the OTA's load degenerated | -16.52 dB at ss before; now -0.33 / -0.21 / -0.98; pn_1mhz_dbc -114.25 / -108.94 / -120.08 | met |
 
 **Why alc_step's stimulus moved.** Until the filtered set point, alc_step
 stepped the bench's ibias by 5% and read the swing's answer within 80 ns.

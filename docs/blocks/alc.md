@@ -307,10 +307,41 @@ start-up run, tt and ff, with the dead zone swept as above.
 - The loop groups stay over their share (above): the reference and
   detector followers (4/0.15) and the integrator's devices are not behind
   the filter.
+- alc_overshoot with ss transistors and passives low (-40 C, 1.71 V):
+  38.8% against the project's 30 (35.7% on the cells before the OTA's
+  load was degenerated; alc_step outside CI, F30).
 - Not run: mismatch samples (the dead zone's edges against the pair's and
   units' offsets), startup at the crossings, srcres, push, the model
   bench, pn at ff. openpin (tt, ss, ff; /tmp/alc/openpin5) met its three
   rows: swing 1.420 / 1.407 / 1.430 V, pin 0.051 / 0.073 / 0.030 V.
+
+## The OTA's load (docs/failures.md F30)
+
+Once pn took the loop's devices at the loop's bias in oscillation (F30),
+the OTA's 2/1 mirror load (xmla, xmlb) was the largest of the loop's
+steered devices at every corner (-111.2 dBc/Hz each at 1 MHz at ss): its
+flicker enters vre, whose current moves the swing and so f (the FM step's
+K_I of vre -1986 kHz/uA at ss, -827 at tt, -204 at ff). The load is now
+3/0.67 on 10 kohm each (res_high_po l 9.2): W/L 4.5 at the 2/1's area,
+with gm R about 1. vre sits at 0.27 V at ff and the 10 kohm drops 0.08 V
+there, so the load's W/L was raised to keep xmlb's Vdsat (0.14 V at ff,
+0.19 at 2/1) under its Vds (0.20 V); a larger area slowed the start's
+recovery, which waits for the mirror (attempts in F30).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| the steered devices' term at 1 MHz, held (dBc/Hz; before, pn of edafc89) | -117.19 (-112.48) | -111.50 (-107.93) | -128.26 (-123.54) |
+| pn_1mhz_dbc (before) | -114.25 (-111.47) | -108.94 (-106.87) | -120.08 (-119.16) |
+| alc_step overshoot_pct / settle_ns / start_settle_ns | 4.27 / 17.1 / 17.6 | 0.13 / 23.8 / 16.7 | 12.4 / 16.9 / 15.6 |
+| main swing_vpk / i_total_ma | 1.386 / 3.799 | 1.376 / 3.888 | 1.390 / 3.738 |
+
+pn and alc_step from `signoff run signoff/kumtank.toml` on these cells in
+a scratch worktree. alc_step at two crossings
+(`signoff sim` with a configuration adding the corners, scratch copies):
+with ff transistors and passives high at 85 C, 1.89 V start_settle 28.5 ns
+(27.6 on the cells before); with ss transistors and passives low at
+-40 C, 1.71 V the overshoot 38.8% (35.7% before; the project's limit 30,
+a crossing that CI does not run: open below).
 
 ## History: the earlier passes
 

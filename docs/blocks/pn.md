@@ -78,15 +78,33 @@ only).
    node that settles within the run: the varactor gates, the core's bias
    gates, the loop's nodes) by a DC current into each node, scaled once so
    that it moves about 5 mV; K = df / (the node's held step), from the drift
-   of crossing times over 2.5-20 ns against the clean run, with the
-   amplitude loop running, so a node inside the loop gets the closed loop's
-   K. K per node = K_group / n (equal by symmetry). Then `.noise` at the DC
-   point of sum K_i v(node_i), built from a VCVS chain in the measurement
-   deck, so correlated node noise adds coherently:
-   `L_fm = S_fm / (2 df^2)` (= K^2 S_v / (2 df^2) for one node). At the DC
-   point the amplitude loop is at full drive and does not answer, so S_v of
-   a node inside the loop holds the loop's own output noise without the
-   loop's suppression. **Closed-loop nodes.** For the groups stepped by a
+   of crossing times over the last 20 ns of a 60 ns run against a clean
+   run as long, with the amplitude loop running, so a node inside the loop
+   gets the closed loop's K. The loop answers a step with time constants
+   up to about 7 ns (its integrator, at ss): a 20 ns run read from 2.5 ns,
+   as pn first did, caught about half of the frequency's answer to a
+   current into vre (-1092 against a settled -2026 kHz/uA at ss). The tail
+   rival has no loop; its steps run 20 ns and are read from 2.5 ns. K per
+   node = K_group / n (equal by symmetry). Then `.noise` at a DC point of
+   sum K_i v(node_i), built from a VCVS chain in the measurement deck, so
+   correlated node noise adds coherently:
+   `L_fm = S_fm / (2 df^2)` (= K^2 S_v / (2 df^2) for one node).
+   **The held DC point.** At the bare DC point the detector sees no swing:
+   its hold vpk sits near 0 V and the loop is at full drive, the steering
+   pair switched to the output side, the integrator's OTA (whose tail
+   copies the pair's other side) off and the output mirror at 250 uA. The
+   FM `.noise` and the groups' DC impedance matrix (below) are taken
+   instead at a DC point held at the loop's bias in oscillation
+   (`detector_hold`): a DC current from each detector follower's gate-bias
+   net (the far end of the loop resistor on its gate, vgb) into the gate,
+   from ideal sources (no noise, no admittance), lifts the gates until vpk
+   sits at its mean over the clean run's last whole cycles; a sweep of 0
+   to 60 uA in 30 steps, interpolated, then secant corrections to within
+   1 mV. The loop's other nets then follow: every net of the loop's MOS
+   (but the followers' gates) must sit within 25 mV of its mean in
+   oscillation, and sat within a few mV (the run below). There the loop
+   still does not answer: vpk follows the lifted gates, not the swing.
+   **Closed-loop nodes.** For the groups stepped by a
    current, K_I = df / I is what a current put into each node of the group
    does in oscillation (the step run: the loop and every other node free;
    K_I = K n step / I). At the DC point the same currents, one group at a
@@ -109,12 +127,12 @@ only).
    integrator vre kept 1.1 of 5 mV and is stepped by a current). The log
    prints Z, and for each current-stepped group K, z_closed / z_open and
    the effective gain. What stays approximate: Z is a DC impedance at the
-   DC point (the loop's nodes have their poles above 20 MHz, so it holds
-   at 1 MHz, and at 100 kHz better), the noise currents are taken equal on
-   a group's nodes, and the loop's devices other than the detector's
-   (below) are taken at the DC point, at full drive: the OTA, off there,
-   adds no noise, and the steering pair and output mirror carry their
-   full-drive currents. Tests: a resistor network's Z, and a follower chain whose
+   held DC point (the loop's nodes have their poles above 20 MHz, so it
+   holds at 1 MHz, and at 100 kHz better), the noise currents are taken
+   equal on a group's nodes, and the loop's devices other than the
+   detector's (below) are taken at the held DC point, not along the cycle
+   (their nets but the hold ripple by at most about 30 mV over the
+   cycle at ss). Tests: a resistor network's Z, and a follower chain whose
    upstream node's noise is counted once (tests/test_pn.py).
    **Orientation.** An extracted netlist names either diffusion the drain:
    Magic wrote half of the core's fingers with the tank node as source,
@@ -150,8 +168,41 @@ only).
    1 dB at every corner; since the estimate counts the cycle's term itself,
    the row guards that it keeps doing so). The kicks' ISF of vpk stays
    within about 25% of its mean along the cycle; the step runs' K_I, the
-   second route to the same weight, gives the followers' term 0.4 / 0.7 /
-   0.8 dB lower at tt / ss / ff (run below).
+   second route to the same weight, gives the followers' term 0.2 / 0.8 /
+   1.3 dB higher at tt / ss / ff (run below; 0.4 / 0.7 / 0.8 dB lower
+   while the step runs were read unsettled, F30). The kicks' runs last
+   20 ns, as the specification sets them, and end before the loop has
+   settled; that the kicks' weight reads under the settled K_I is
+   consistent with that, and is not corrected.
+   **The loop's steered devices.** The loop's MOS whose drain current
+   differs by over a fifth between the bare and the held DC point (read
+   from the two operating points: the steering pair and its va diode, the
+   OTA with its enable mirror, the output mirror), with the loop resistors
+   between their drains and sources, are the steered devices. pn takes
+   their term a second way: the group copied into a deck of its own, every
+   net it shares with the rest of the macro held by a DC source at its mean
+   in oscillation (vre, vo, vcs, vbp, vpk, vr and the supplies), its own
+   nets free (their DC point is then the group's bias in oscillation); the
+   output is sum_p K_I(p) i(p) over the held nets, each net's short-circuit
+   current under its closed-loop K_I (the FM step's where the net is a
+   one-node current-stepped group, vre, else a current step of its own, as
+   the FM steps are run; a net reached only by gates, and the supplies,
+   weigh 0). pn prints that term (steered_held_1mhz_dbc) beside the same
+   devices' shares of the FM chains, read from ngspice's per-generator
+   `.noise` output (steered_counted_1mhz_dbc), and their difference,
+   steered_agree_db (the row steered_counted: within 1 dB at every
+   corner). One route weighs the group's currents by K_I at the nets where
+   they leave it; the other carries every device's noise through the DC
+   point's network to the FM groups' nodes and weighs those through Z. So
+   the row checks the devices' bias at the FM chains' DC point and the
+   network between them and the groups; it does not check vre's K_I, which
+   both routes use and which weighs the largest part (the OTA's current
+   into vre). That weight read -1971 kHz/uA at ss in pn's 60 ns run
+   (0.07 uA, read over its last 20 ns); an 80 ns run of the same step
+   (0.115 uA), read in 4 ns windows, settled at -2026 kHz/uA after about
+   40 ns (a scratch run on the cells of 5419106, not a bench). While the
+   FM chains were taken at the bare DC point, the row read -16.52 dB at ss
+   (50e63c4).
 8. **FM budget (design review R29).** Every FM group but the bench's
    1 kohm vtune driver, together, should sit at least 6 dB under the core
    and tank (the ISF sources: the core's devices, the tank's and the source
@@ -193,9 +244,10 @@ only).
 Left out of this first cut (named in the printout): buffer, varactor and
 band-switch channel noise; the source inductors' R at low frequency (it acts
 as supply pushing, below -150 dBc/Hz at 1 MHz for 6 ohm); bench supply noise.
-The FM `.noise` runs at the DC point, not in oscillation, so the core's
-noise reaching the slow nodes is taken at DC-point bias, and so is every
-device of the amplitude loop but its detector's followers and sink.
+The FM `.noise` runs at a DC point (held at the amplitude loop's bias in
+oscillation), not in oscillation, so the core's noise reaching the slow
+nodes is taken at DC bias, and so is every device of the amplitude loop
+but its detector's followers and sink (which pn takes along the cycle).
 
 ## Tests (`python3 -m pytest tests/test_pn.py -q`, about 8 s)
 
@@ -218,84 +270,122 @@ device of the amplitude loop but its detector's followers and sink.
   devices add in power; an FM chain's per-device share (K1^2 4kT R1 of
   K1 v(n1) + K2 v(n2)) and its removal; the followers and the sink found
   in a netlist, the steering pair not.
+- The held DC point: a diode that carries pA at the bare DC point and
+  20 uA at the held one (a hold of 20 uA into 20 kohm lifts its driver to
+  0.6 V) gives its own share of the FM chain against
+  K^2 2qI ((Vt/I) || R)^2 at both points; a target that the hold's sweep
+  never reaches fails.
+- The steered devices: two resistors in series held between two nets
+  give K_I^2 4kT/2k, and their midpoint, free, sits half-way; the nets a
+  group shares, and of those the ones it drives; the rule that picks the
+  devices whose current the hold moves.
 - Failures exit non-zero with a message and print no figure: missing header,
   missing netlist, garbled SIGNOFF_VDD, garbled wrdata/rawfile, an ngspice
   error, a dead oscillator (loop gain 0.5), a missing fixture.
 
 ## Runs at every corner
 
-`signoff sim signoff/kumtank.toml pn --corner C` at tt, ss and ff on
-commit 14d8db0 (the estimate that counts the loop's detector along the
-cycle; the cells of 2bfb8c3), whose CI run printed the same figures: the core, varactor, band array and buffer
-extracted, the amplitude loop a schematic. ESTIMATES, dBc/Hz at 100 kHz /
-1 MHz unless named.
+The pn bench of `signoff run signoff/kumtank.toml` at tt, ss and ff, on
+the cells and pn of docs/failures.md F30 (the FM chains at the loop's
+bias in oscillation, settled step runs, the OTA's load 3/0.67 on 10 kohm)
+in a scratch worktree. The
+core, varactor, band array and buffer extracted, the amplitude loop a
+schematic. ESTIMATES, dBc/Hz at 100 kHz / 1 MHz unless named.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pn_1mhz_dbc (row: at most -108; the project's target -122.0 / -123.5 / -120.5) | -117.02 | -113.58 | -120.69 |
-| pn_100khz_dbc (target at tt: at most -100) | -90.20 | -85.73 | -98.24 |
-| pn_10mhz_dbc | -140.37 | -138.89 | -141.58 |
-| fom_dbc (target at tt: at most -184) | -179.10 | -175.22 | -183.13 |
-| tail_gain_db (stretch: at least 6) | 12.59 | 7.21 | 17.33 |
+| pn_1mhz_dbc (row: at most -108; the project's target -122.0 / -123.5 / -120.5) | -114.25 | -108.94 | -120.08 |
+| pn_100khz_dbc (target at tt: at most -100) | -87.36 | -81.51 | -96.61 |
+| pn_10mhz_dbc | -139.33 | -136.29 | -141.34 |
+| fom_dbc (target at tt: at most -184) | -176.36 | -170.59 | -182.55 |
+| tail_gain_db (stretch: at least 6) | 9.82 | 2.57 (missed) | 16.72 |
 | tail_vds_min_v (R7: at least 0.3) | 0.369 | 0.212 (the rival's tail leaves saturation; pn says so) | 0.542 |
-| isf_pm_agree_pct (at most 10) | 1.90 | 1.88 | 0.49 |
-| core and tank (core_tank_*) | -104.7 / -124.8 | -106.4 / -126.5 | -103.1 / -123.1 |
-| every group but the vtune driver (fm_rest_*) | -90.4 / -118.3 | -85.8 / -113.9 | -100.8 / -127.4 |
-| its budget (6 dB under the core and tank) | -110.7 / -130.8 | -112.4 / -132.5 | -109.1 / -129.1 |
+| isf_pm_agree_pct (at most 10) | 2.64 | 1.74 | 0.56 |
+| core and tank (core_tank_*) | -104.8 / -124.8 | -106.0 / -126.4 | -103.1 / -123.1 |
+| every group but the vtune driver (fm_rest_*) | -87.5 / -114.9 | -81.5 / -109.1 | -98.3 / -125.2 |
+| its budget (6 dB under the core and tank) | -110.7 / -130.8 | -112.0 / -132.4 | -109.1 / -129.1 |
+
+The held DC point and the loop's steered devices (1 MHz):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| hold: DC current into each follower's gate (uA) | 25.08 | 23.81 | 26.75 |
+| vpk at the held point = its mean in oscillation (V; bare DC point) | 0.3839 (0.0423) | 0.3574 (0.0228) | 0.4137 (0.0707) |
+| the loop's other nets from their means, worst (mV) | 3.4 (vo) | 4.6 (vo) | 2.0 (qa) |
+| steered devices held at their bias, K_I weights (steered_held_1mhz_dbc) | -117.19 | -111.50 | -128.26 |
+| the same devices as the FM chains count them (steered_counted_1mhz_dbc) | -117.52 | -111.71 | -129.24 |
+| steered_agree_db (row steered_counted: -1 to 1) | -0.33 | -0.21 | -0.98 |
+| of them, the OTA's load xmla (xmlb alike), held / counted | -120.7 / -121.0 | -115.1 / -115.3 | -131.9 / -132.8 |
+| the OTA's input xmib (xmia alike), held / counted | -130.0 / -130.3 | -124.2 / -124.4 | -140.9 / -141.8 |
+| the output mirror's diode xmo, held / counted | -137.2 / -138.3 | -132.4 / -132.6 | -142.8 / -145.6 |
+| K_I of vre from its FM step, K z_closed (kHz/uA) | -827 | -1986 | -204 |
 
 The detector's followers and sink (each its own source; the two followers
 within 0.1 dB of each other), 1 MHz:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| the two followers along the cycle, kicks' ISF (followers_cycle_1mhz_dbc; counted) | -123.54 | -118.29 | -133.77 |
-| the same noise under the step runs' K_I (followers_cycle_ki_1mhz_dbc) | -123.97 | -118.95 | -134.54 |
-| the two followers at the DC point, as the FM chains carry them (followers_dcpoint_1mhz_dbc) | -131.61 | -128.84 | -140.70 |
+| the two followers along the cycle, kicks' ISF (followers_cycle_1mhz_dbc; counted) | -123.69 | -118.29 | -134.10 |
+| the same noise under the step runs' K_I (followers_cycle_ki_1mhz_dbc) | -123.52 | -117.45 | -132.80 |
+| the two followers at the held DC point, as the FM chains carry them (followers_dcpoint_1mhz_dbc) | -121.57 | -113.16 | -131.24 |
 | followers_agree_db (row followers_counted: -1 to 1) | 0.00 | 0.00 | 0.00 |
-| the hold's sink along the cycle (at the DC point) | -133.5 (-141.0) | -127.6 (-136.5) | -144.1 (-151.2) |
-| vpk's ISF from kicks, mean / 2 pi (kHz/uA) | 61.9 | 112.8 | 19.1 |
+| the hold's sink along the cycle (at the held DC point) | -133.7 (-135.5) | -127.7 (-127.8) | -144.6 (-144.3) |
+| vpk's ISF from kicks, mean / 2 pi (kHz/uA) | 60.6 | 112.4 | 18.1 |
 
 The budget's parts (each summed coherently) against their shares (a fifth
-of the budget: -117.7 / -137.8 at tt, -119.4 / -139.5 at ss, -116.1 /
+of the budget: -117.7 / -137.8 at tt, -119.0 / -139.4 at ss, -116.1 /
 -136.1 at ff); OVER where above:
 
 | part | tt | ss | ff |
 |---|---|---|---|
-| amplitude loop | -92.5 / -120.7 OVER | -88.1 / -116.3 OVER | -102.7 / -131.3 OVER |
-| core bias gates | -96.4 / -124.1 OVER | -89.7 / -117.6 OVER | -106.4 / -133.9 OVER |
-| varactor gates | -110.4 / -131.7 OVER | -112.0 / -133.5 OVER | -111.1 / -132.1 OVER |
-| varactor well | -119.9 / -148.5 under | -123.9 / -152.5 under | -119.7 / -149.0 under |
-| band x (on and off) | -118.1 / -138.6 under | -118.7 / -139.2 OVER (+0.7 / +0.3 dB) | -118.5 / -138.9 under |
+| amplitude loop | -94.5 / -123.1 OVER | -89.0 / -117.4 OVER | -104.2 / -133.2 OVER |
+| core bias gates | -88.3 / -115.2 OVER | -82.2 / -109.2 OVER | -99.1 / -126.1 OVER |
+| varactor gates | -108.0 / -130.6 OVER | -109.6 / -132.4 OVER | -109.8 / -131.5 OVER |
+| varactor well | -118.1 / -146.2 under | -120.1 / -148.0 under | -119.1 / -148.2 under |
+| band x (on and off) | -124.4 / -141.0 under | -118.2 / -134.2 OVER (+0.7 / +5.2 dB) | -123.9 / -143.0 under |
 
 Each group alone (its nodes summed without their correlation; the loop's
 groups without the detector's devices, which stand on their own lines):
 
 | FM group or device | tt | ss | ff |
 |---|---|---|---|
-| vtune (the bench's 1 kohm driver; no share) | -107.2 / -127.2 | -109.2 / -129.3 | -107.2 / -127.2 |
-| core bias gates | -99.3 / -126.9 | -92.7 / -120.4 | -109.4 / -136.7 |
-| varactor gates | -111.1 / -131.8 | -112.8 / -133.7 | -111.7 / -132.3 |
-| varactor well | -119.9 / -148.5 | -123.9 / -152.5 | -119.7 / -149.0 |
-| band x (on) | -151.7 / -171.8 | -146.0 / -166.2 | -155.2 / -175.3 |
-| band x (off) | -120.9 / -141.3 | -121.5 / -142.0 | -121.3 / -141.6 |
-| amplitude loop xalc.vdf | -123.9 / -151.5 | -117.2 / -145.1 | -136.1 / -163.5 |
-| amplitude loop xalc.vgb | -110.7 / -137.7 | -104.2 / -131.5 | -125.9 / -152.5 |
-| amplitude loop xalc.vgbf (against vgb) | -107.2 / -148.5 | -104.5 / -146.4 | -115.2 / -157.5 |
-| amplitude loop xalc.vpk | -110.9 / -135.6 | -108.1 / -133.2 | -120.5 / -144.7 |
-| amplitude loop xalc.vr | -101.9 / -130.6 | -97.7 / -126.4 | -113.9 / -143.1 |
-| amplitude loop xalc.vre | -99.0 / -125.4 | -98.9 / -124.7 | -109.6 / -136.2 |
-| follower xalc.xmd1 along the cycle (xmd2 alike) | -98.3 / -126.5 | -93.0 / -121.3 | -108.5 / -136.8 |
-| sink xalc.xms1 along the cycle | -107.1 / -133.5 | -100.7 / -127.6 | -118.1 / -144.1 |
+| vtune (the bench's 1 kohm driver; no share) | -107.1 / -127.1 | -109.2 / -129.3 | -107.1 / -127.2 |
+| core bias gates | -91.3 / -118.2 | -85.3 / -112.2 | -102.1 / -129.1 |
+| varactor gates | -109.5 / -131.1 | -111.2 / -133.0 | -110.8 / -131.7 |
+| varactor well | -118.1 / -146.2 | -120.1 / -148.0 | -119.1 / -148.2 |
+| band x (on) | -157.9 / -176.8 | -154.4 / -172.8 | -160.7 / -180.5 |
+| band x (off) | -127.4 / -146.2 | -121.4 / -139.8 | -126.7 / -146.5 |
+| amplitude loop xalc.vdf | -131.7 / -159.6 | -114.8 / -142.9 | -140.6 / -168.4 |
+| amplitude loop xalc.vgb | -110.9 / -137.9 | -100.0 / -127.3 | -117.5 / -144.1 |
+| amplitude loop xalc.vgbf (against vgb) | -103.8 / -145.2 | -98.8 / -140.7 | -111.4 / -153.7 |
+| amplitude loop xalc.vpk | -114.9 / -137.9 | -104.6 / -127.8 | -120.9 / -143.7 |
+| amplitude loop xalc.vr | -150.8 / -179.4 | -140.4 / -169.0 | -156.1 / -185.4 |
+| amplitude loop xalc.vre | -115.5 / -142.3 | -120.0 / -147.0 | -119.8 / -146.7 |
+| follower xalc.xmd1 along the cycle (xmd2 alike) | -98.5 / -126.7 | -93.0 / -121.3 | -108.9 / -137.1 |
+| sink xalc.xms1 along the cycle | -107.3 / -133.7 | -100.7 / -127.7 | -118.6 / -144.6 |
+
+A group's line is its gain squared times S_v of its own nodes, the gain
+being the effective w = Z^-T K_I where the group is stepped by a current;
+where the groups' nodes are coupled (the loop's and the bias gates'), a
+noise that reaches several nodes is counted on the group it acts
+through.
 
 What sets the total: at 1 MHz the FM groups lie over the core and tank at
-tt and ss (the rest -118.3 and -113.9 against -124.8 and -126.5) and under
-it at ff. Within them, the amplitude loop's part and the core's bias gates
-lead: the loop's by its followers' flicker along the cycle (each follower
--126.5 / -121.3 / -136.8 at 1 MHz) and its integrator vre and reference
-vr, the bias gates by the reference diode through the loop's steering
-tail (docs/blocks/core.md). The targets met: ff at 1 MHz (by 0.19 dB) and
-tail_advantage at every corner; missed: 1 MHz at tt and ss, 100 kHz and
-FOM at tt (docs/failures.md F24).
+every corner (the rest -114.9 / -109.1 / -125.2 against -124.8 / -126.4 /
+-123.1; at ff nearly level). Within them the core's bias gates' part
+leads; it carries the reference diode through the loop's steering tail
+(docs/blocks/core.md) and the loop's steered devices, whose current into
+vre (the OTA's) and vo reaches the bias gates through the steering pair
+and the output mirror. The amplitude loop's part follows, led by its
+detector's followers along the cycle. The targets are all missed: 1 MHz
+at every corner (ff by 0.42 dB), 100 kHz and FOM at tt, tail_advantage
+at ss (docs/failures.md F24, F30).
+
+Before the held DC point and the settled step runs (pn at tt / ss / ff
+on 14d8db0, the cells of 2bfb8c3) the estimate read -117.02 / -113.58 /
+-120.69 at 1 MHz; with them on the same cells (edafc89) -111.47 /
+-106.87 / -119.16, and with the OTA's load degenerated as above -114.25 /
+-108.94 / -120.08.
 
 **The independent check (R29's item 4).** The largest group outside the
 amplitude loop and the core's bias gates is the varactor's gates. fm_check
@@ -305,12 +395,17 @@ not touch the gates) reads it from two oscillating runs of main's
 circuit, each from its own DC point (clean, and with 2 uA into each gate),
 and the `.noise` of the two gates' sum at the DC point: -110.1 / -131.4
 dBc/Hz at tt, -111.9 / -133.4 ss, -110.8 / -131.9 ff, against pn's part
-line -110.4 / -131.7, -112.0 / -133.5, -111.1 / -132.1 (the run above):
-within 0.4 dB at every corner and both offsets. Of the loop, the
-detector's followers and sink have a second route to their weight in pn
-itself (K_I against kicks, above); the loop's other groups and the core's
-bias gates, which pn weights through the loop's DC impedance matrix,
-have no such check yet.
+line -110.4 / -131.7, -112.0 / -133.5, -111.1 / -132.1 (pn on 14d8db0):
+within 0.4 dB at every corner and both offsets. pn's part line now reads
+-108.0 / -130.6, -109.6 / -132.4, -109.8 / -131.5 (the run above, with
+the settled step runs and the held DC point; the varactor's cells are
+unchanged): 1.0-2.3 dB over fm_check at 100 kHz and 0.4-1.0 dB at 1 MHz;
+fm_check was not run again, and the difference is not traced. Of the loop, the detector's followers and
+sink have a second route to their weight in pn itself (K_I against
+kicks, above), and the steered devices a second route to their term
+(the row steered_counted); the loop's other groups and the core's bias
+gates as a whole, which pn weights through the DC impedance matrix, have
+no such check yet.
 
 ## Findings
 
