@@ -55,10 +55,15 @@ typical and max over the corners and crossings, each marked extracted,
 schematic or model and naming its run, with the plots. Below: every row of
 the specification and of the project at the three corners, from
 build/signoff/kumtank/spec/values.csv and the benches' logs of
-`signoff run signoff/kumtank.toml` on the cells and pn of
-docs/failures.md F30 (a scratch worktree; spec 34 of 34 items met, the
-stretch row tail_advantage missed at ss; its faults stage was not
-waited for). signoff/pending lists one item: the amplitude loop's layout,
+the CI run (`.ci/run` on a clean clone with an empty HOME) of commit
+44029ed, the cells and pn of docs/failures.md F30: `make test` took 4498
+s on 8 cores (pn about 30 minutes a corner; over the 30 minutes aimed at,
+docs/review.md, bench times), `signoff run signoff/kumtank.toml` ended
+SIGNOFF PASS (spec 34 of 34 items met, the stretch row tail_advantage
+missed at ss, faults 3 of 3 caught) and signoff/kumtank_drawn.toml
+SIGNOFF PASS. A `signoff run` of the same cells and pn in a scratch
+worktree printed the same figures. signoff/pending lists one item: the
+amplitude loop's layout,
 not drawn yet. The core, varactor, band array and buffer are simulated
 extracted (C only, Magic's netlist with each MOS's fingers merged, `make
 extract`), the other blocks from their schematics; signoff labels every
@@ -111,15 +116,15 @@ output mirror), the amplitude loop's unfiltered devices (its detector's
 followers, conducting in pulses along the cycle, the largest) and the
 varactor's gates (docs/failures.md F24, F30).
 
-The planted faults, run by signoff on patched copies (CI run of 14d8db0): the
+The planted faults, run by signoff on patched copies in the same run: the
 nfet source inductor at f0 in place of 2 f0 (tests/faults/ls_n_f0.patch)
 reads ratio_n 0.80 at every corner and fails source_resonance_n; band bits
 1 and 2 at swapped weights (tests/faults/band_swap.patch) read
 freq_err_pct 5.84 / 6.41 / 5.10 (tt/ss/ff) and fail model_agreement; the
 vtune filter's MIM left out (tests/faults/vtune_mim.patch) reads
-vtune_ripple_mv 50.0 / 70.8 / 28.9 and fails vtune_ripple. The drawn
+vtune_ripple_mv 49.6 / 70.6 / 28.4 and fails vtune_ripple. The drawn
 blocks' own configuration (signoff/kumtank_drawn.toml) ended SIGNOFF PASS
-in that run: DRC (KLayout and Magic) and LVS of the core, varactor,
+in the same run: DRC (KLayout and Magic) and LVS of the core, varactor,
 band array and buffer, their rows on the layout (band_q_on 52.7 / 48.2 /
 58.1, band_step 45.1 / 52.1 / 38.8 fF, var_delta_c 73.3 / 82.1 / 63.4 fF,
 core_gm 6.55 / 7.04 / 6.11 mS, buf_out_vpk 0.522 / 0.486 / 0.538 V at

@@ -616,7 +616,8 @@ of the cells as they stood then (the run is named with each figure).
      the change read 35.7% (the project's limit 30; that crossing is not
      run in CI).
 - Figures (the kept cells and pn, `signoff run signoff/kumtank.toml` in
-  a scratch worktree): pn_1mhz_dbc -114.25 / -108.94
+  a scratch worktree; the CI run of 44029ed printed the same, make test
+  4498 s): pn_1mhz_dbc -114.25 / -108.94
   / -120.08 dBc/Hz at tt / ss / ff: the row phase_noise met, by 0.94 dB at
   ss; steered_agree_db -0.33 / -0.21 / -0.98; tail_gain_db 9.82 / 2.57 /
   16.72: the stretch row tail_advantage missed at ss.

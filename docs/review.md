@@ -58,7 +58,12 @@ on the cells of 24b8a93 (the target committed in 066db74), which are
 The CI run of 14d8db0 (the same cells, the estimate mended: F29) gave
 every figure of that run again but pn's, which the rows below name as
 "pn on 14d8db0": SIGNOFF PASS for both, spec 33 of 33, faults 3 of 3,
-make test 2761 s.
+make test 2761 s. The CI run of 44029ed (the estimate at the amplitude
+loop's bias in oscillation and the OTA's load degenerated: F30), which
+README names, gave the phase-noise figures that the rows below quote as
+"the run that README names": SIGNOFF PASS for both, spec 34 of 34 (the
+stretch row tail_advantage missed at ss), faults 3 of 3, make test
+4498 s.
 R24, R30, R31 and R32 belong to the quadrature divider, the prescaler and
 the band selection, which are not built yet: they stay open here.
 
@@ -113,7 +118,10 @@ make test 2761 s (spec 1289 s, faults 838 s); pn 704-728 s a corner, with
 the detector's kicks (17 runs) and its cycle noise added; tune 596-634 s,
 srcres 396-414 s, model 366-376 s, startup 160-174 s, main 22 s at tt.
 The CI run of 6ed0493 (pn's code tidied; the same values.csv) took 3177 s
-(spec 1513 s, faults 954 s) with nothing else running alongside it.
+(spec 1513 s, faults 954 s) with nothing else running alongside it. The
+CI run of 44029ed took 4498 s (spec 2381 s, faults 1150 s) with nothing
+else running: pn 1734-1859 s a corner, since Kumtank's FM step runs last
+60 ns (docs/failures.md F30); pn's bench time-out is 60 minutes.
 
 ## Crossings (make crossings, outside CI)
 

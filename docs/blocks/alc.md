@@ -336,7 +336,7 @@ recovery, which waits for the mirror (attempts in F30).
 | main swing_vpk / i_total_ma | 1.386 / 3.799 | 1.376 / 3.888 | 1.390 / 3.738 |
 
 pn and alc_step from `signoff run signoff/kumtank.toml` on these cells in
-a scratch worktree. alc_step at two crossings
+a scratch worktree (the CI run of 44029ed printed the same). alc_step at two crossings
 (`signoff sim` with a configuration adding the corners, scratch copies):
 with ff transistors and passives high at 85 C, 1.89 V start_settle 28.5 ns
 (27.6 on the cells before); with ss transistors and passives low at

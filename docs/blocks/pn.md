@@ -141,9 +141,10 @@ only).
    now oriented as a schematic would name it (the tank or tail side the
    drain, a supply the source; `oriented`) before the sources are read
    (docs/failures.md F18).
-   **The loop's devices that move with the tank.** At the DC point the
-   amplitude loop is at full drive: the detector's hold vpk sits near
-   0 V, its followers near threshold and the hold's sink in triode. In
+   **The loop's devices that move with the tank.** At the bare DC point
+   the amplitude loop is at full drive: the detector's hold vpk sits near
+   0 V, its followers near threshold and the hold's sink in triode; at the
+   held DC point the followers carry the sink's current steadily. In
    oscillation the followers conduct in pulses at each peak of their
    tank node and the sink carries their charge away. These devices are
    read from the netlist (`loop_moving`: a kumtank_alc MOS with its gate
@@ -155,7 +156,7 @@ only).
    where h of its drain and source nodes (vdf, vpk) comes from charge
    kicks into them (8 phases over half a period, since the followers
    charge the hold at both peaks; each kick moves its node by about
-   10 mV on its MIM). Their shares of every FM chain at the DC point
+   10 mV on its MIM). Their shares of every FM chain at the held DC point
    (ngspice's per-generator `.noise` output) are taken out of that chain,
    and their terms along the cycle added, in power, to the FM total, the
    amplitude loop's part of the budget and the rest. pn prints for each
@@ -197,8 +198,8 @@ only).
    the row checks the devices' bias at the FM chains' DC point and the
    network between them and the groups; it does not check vre's K_I, which
    both routes use and which weighs the largest part (the OTA's current
-   into vre). That weight read -1971 kHz/uA at ss in pn's 60 ns run
-   (0.07 uA, read over its last 20 ns); an 80 ns run of the same step
+   into vre). That weight read -1971 kHz/uA at ss in pn's 60 ns run on
+   50e63c4 (0.07 uA, read over its last 20 ns); an 80 ns run of the same step
    (0.115 uA), read in 4 ns windows, settled at -2026 kHz/uA after about
    40 ns (a scratch run on the cells of 5419106, not a bench). While the
    FM chains were taken at the bare DC point, the row read -16.52 dB at ss
@@ -288,7 +289,7 @@ but its detector's followers and sink (which pn takes along the cycle).
 The pn bench of `signoff run signoff/kumtank.toml` at tt, ss and ff, on
 the cells and pn of docs/failures.md F30 (the FM chains at the loop's
 bias in oscillation, settled step runs, the OTA's load 3/0.67 on 10 kohm)
-in a scratch worktree. The
+in a scratch worktree; the CI run of 44029ed printed the same figures. The
 core, varactor, band array and buffer extracted, the amplitude loop a
 schematic. ESTIMATES, dBc/Hz at 100 kHz / 1 MHz unless named.
 
