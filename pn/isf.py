@@ -225,6 +225,23 @@ def flatten(lines, subs, prefix='', netmap=None, params=None, cellpath=()):
 
 # ---------------------------------------------------------------- ngspice I/O
 
+def write_deck(path, title, text, control):
+    """A batch deck: a title line, the netlist text and a control block
+    (one thread, wrdata with one scale and vector names, no init file)."""
+    with open(path, 'w') as f:
+        f.write(f'* {title}\n{text}\n.control\nset num_threads=1\nset wr_singlescale\n'
+                f'set wr_vecnames\noption noinit\n{control}\nquit\n.endc\n.end\n')
+    return path
+
+
+def noise_at_offsets(d, vec, where):
+    """One-sided density (squared) of a .noise output vector at OFFSETS,
+    from read_wrdata's columns; a missing column is an error."""
+    if vec.lower() not in d:
+        raise PnError(f'{where}: no column {vec}')
+    return np.interp(OFFSETS, d['frequency'], d[vec.lower()] ** 2)
+
+
 def run_ngspice(deck_path, work):
     logp = deck_path[:-3] + '.log'
     try:
@@ -405,13 +422,9 @@ class Osc:
             f.write('set num_threads=1\n')
 
     def deck(self, name, body, control):
-        p = os.path.join(self.work, f'{self.tag}_{name}.sp')
-        with open(p, 'w') as f:
-            f.write(f'* pn ESTIMATE deck {self.tag} {name} (written by pn/pn.py)\n')
-            f.write(self.head + '\n' + self.circuit + '\n' + body + '\n')
-            f.write('.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n'
-                    'option noinit\n' + control + '\nquit\n.endc\n.end\n')
-        return p
+        return write_deck(os.path.join(self.work, f'{self.tag}_{name}.sp'),
+                          f'pn ESTIMATE deck {self.tag} {name} (written by pn/pn.py)',
+                          self.head + '\n' + self.circuit + '\n' + body, control)
 
     # -- 1. settle and save the state at a rising crossing
     def settle(self, kick_ic, uic=False):
@@ -682,9 +695,8 @@ class Osc:
         name of ngspice's per-generator output vector}) reads each such
         device's own share of every output (.noise with a summary at every
         point), left in self.fm_dev_sv[key] for the whole chain and in
-        self.fm_dev_subset[name][key], self.fm_dev_node[node][key]; a key
-        may name a list of vectors (one device's generators), which add in
-        power. extra: netlist lines for this deck only (a DC hold)."""
+        self.fm_dev_subset[name][key], self.fm_dev_node[node][key]. extra:
+        netlist lines for this deck only (a DC hold)."""
         subsets = subsets or {}
         refs = refs or {}
         devices = devices or {}
@@ -712,8 +724,7 @@ class Osc:
         outs += [f'fmn{i}' for i in range(len(per))]
         files = [f'{self.tag}_fmout{i}.dat' for i in range(len(outs))]
         dkeys = sorted(devices)
-        devices = {k: [v] if isinstance(v, str) else list(v) for k, v in devices.items()}
-        vecs = ' '.join(['onoise_spectrum'] + [v for k in dkeys for v in devices[k]])
+        vecs = ' '.join(['onoise_spectrum'] + [devices[k] for k in dkeys])
         summary = ' 1' if devices else ''
         ctl = ''.join(f'noise v({o}) vfmin dec 1 {OFFSETS[0]:g} {OFFSETS[-1]:g}{summary}\n'
                       f'setplot previous\nwrdata {f} {vecs}\ndestroy all\n'
@@ -722,13 +733,10 @@ class Osc:
         run_ngspice(p, self.work)
 
         def s_of(f, vec='onoise_spectrum'):
-            d = read_wrdata(os.path.join(self.work, f), len(OFFSETS))
-            if vec.lower() not in d:
-                raise PnError(f'{f}: no column {vec}')
-            return np.interp(OFFSETS, d['frequency'], d[vec.lower()] ** 2)
+            return noise_at_offsets(read_wrdata(os.path.join(self.work, f), len(OFFSETS)), vec, f)
 
         def devs_of(f):
-            return {k: sum(s_of(f, v) for v in devices[k]) for k in dkeys}
+            return {k: s_of(f, devices[k]) for k in dkeys}
         names = sorted(subsets)
         self.fm_subset_sv = {name: s_of(files[1 + j]) for j, name in enumerate(names)}
         self.fm_node_sv = {n: s_of(files[1 + len(names) + i]) for i, n in enumerate(per)}
@@ -758,11 +766,8 @@ def mos_noise(work, tag, head, devices, phases_v):
                       f'h{s} o{s} 0 vd{s} 1']
             ctl += [f'noise v(o{s}) vg{s} dec 1 1e5 1e9', 'setplot previous',
                     f'wrdata {tag}_n_{s}.dat onoise_spectrum', 'destroy all']
-    p = os.path.join(work, f'{tag}_mosnoise.sp')
-    with open(p, 'w') as f:
-        f.write(f'* pn ESTIMATE: device noise along the cycle ({tag})\n{head}\n'
-                + '\n'.join(lines) + '\n.control\nset num_threads=1\nset wr_singlescale\n'
-                'set wr_vecnames\noption noinit\n' + '\n'.join(ctl) + '\nquit\n.endc\n.end\n')
+    p = write_deck(os.path.join(work, f'{tag}_mosnoise.sp'), f'pn ESTIMATE: device noise along the cycle ({tag})',
+                   f'{head}\n' + '\n'.join(lines), '\n'.join(ctl))
     run_ngspice(p, work)
     out = {}
     for di, (name, _, _) in enumerate(devices):

@@ -15,8 +15,8 @@ import types
 import numpy as np
 
 from isf import (KB, KICK_FRAC, MOS_MODELS, NPH, OFFSETS, Osc, PnError, db, flatten,
-                 freq_shift, isf_line, log, mos_noise, parse_subckts, read_wrdata, run_ngspice, spice_lines, split_params,
-                 top_lines, total)
+                 freq_shift, isf_line, log, mos_noise, noise_at_offsets, parse_subckts, read_wrdata, run_ngspice,
+                 spice_lines, split_params, top_lines, total, write_deck)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BODY = 'cells/kumtank_body.inc'
@@ -549,21 +549,14 @@ def held_noise(osc, group, means, ki):
     ctl = ['op', f'wrdata {f_op} ' + ' '.join(f'v({n})' for n in own),
            f'noise v({prev}) vfmin dec 1 {OFFSETS[0]:g} {OFFSETS[-1]:g} 1', 'setplot previous',
            f'wrdata {f_n} {vecs}']
-    p = os.path.join(osc.work, f'{osc.tag}_held.sp')
-    with open(p, 'w') as f:
-        f.write(f'* pn ESTIMATE: a group held at its bias in oscillation ({osc.tag})\n{osc.head}\n'
-                + '\n'.join(lines) + '\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n'
-                'option noinit\n' + '\n'.join(ctl) + '\nquit\n.endc\n.end\n')
+    p = write_deck(os.path.join(osc.work, f'{osc.tag}_held.sp'),
+                   f'pn ESTIMATE: a group held at its bias in oscillation ({osc.tag})',
+                   f'{osc.head}\n' + '\n'.join(lines), '\n'.join(ctl))
     run_ngspice(p, osc.work)
     op = read_wrdata(os.path.join(osc.work, f_op), 1)
     d = read_wrdata(os.path.join(osc.work, f_n), len(OFFSETS))
-
-    def s_of(vec):
-        if vec.lower() not in d:
-            raise PnError(f'{f_n}: no column {vec}')
-        return np.interp(OFFSETS, d['frequency'], d[vec.lower()] ** 2)
-    return ({e['name']: s_of(noise_vector(e)) for e in mos}, s_of('onoise_spectrum'),
-            {n: float(op[f'v({n})'][0]) for n in own})
+    return ({e['name']: noise_at_offsets(d, noise_vector(e), f_n) for e in mos},
+            noise_at_offsets(d, 'onoise_spectrum', f_n), {n: float(op[f'v({n})'][0]) for n in own})
 
 
 TAIL_VDS_MIN = 0.3   # V: the rival's tail kept in saturation over the cycle (R7)
@@ -901,8 +894,7 @@ def estimate(work, tag, head, body_path, subs, temp, vdd, tail=False):
             ', '.join(f'{n} {means[n]:.4f} V (K_I {ki.get(n, 0) / 1e9:.4g} kHz/uA)' for n in sorted(means))
             + '; own nets at the DC point against their means (mV): ' +
             ', '.join(f'{n} {1e3 * (own[n] - osc.clean_mean(n)):+.1f}' for n in sorted(own)))
-        steer_rep = {e['name']: (held_s[e['name']], osc.fm_dev_sv[e['name']]) for e in steer[0]}
-        steer_rep = (steer_rep, held_tot)
+        steer_rep = ({e['name']: (held_s[e['name']], osc.fm_dev_sv[e['name']]) for e in steer[0]}, held_tot)
 
     def h_node(n, how):
         if n in SUPPLY_NETS:
